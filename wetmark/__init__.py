@@ -1,0 +1,1 @@
+"""Wetmark measurement and model code."""

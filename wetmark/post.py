@@ -1,0 +1,111 @@
+"""Figures of the pair benches, from the waveforms that each deck writes in its run folder.
+
+Run as `python3 -m wetmark.post BENCH` in the project root; the run folder comes from SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wetmark.measure import MeasureError, crossings, lock_cycle, logic_level, mean_period, read_wrdata, settled_lead
+
+WAVES = ["vdd", "qa", "qb", "bit", "tick"]
+LOCK_CYCLES = 16
+CODES = 4
+
+
+def pair_figures(path):
+    """Bit, settled lead, frequency and lock cycle of one pair transient."""
+    waves = read_wrdata(path, WAVES)
+    vdd = float(np.median(waves["vdd"]))
+    edges_a = crossings(waves["time"], waves["qa"], 0.5 * vdd)
+    edges_b = crossings(waves["time"], waves["qb"], 0.5 * vdd)
+    if len(edges_a) < 8 or len(edges_b) < 8:
+        return {"oscillates": False, "edges_a": len(edges_a), "edges_b": len(edges_b)}
+    period = mean_period(edges_a[-8:])
+    lead = settled_lead(edges_a, edges_b)
+    tolerance = 0.1 * abs(lead) + 0.005 * period
+    return {
+        "oscillates": True,
+        "bit": logic_level(waves["bit"][-1], vdd),
+        "lead": lead,
+        "freq": 1.0 / period,
+        "lock": lock_cycle(edges_a, edges_b, tolerance),
+    }
+
+
+# BENCHES
+
+def bits(folder):
+    figures = pair_figures(folder / "waves.txt")
+    if not figures["oscillates"]:
+        raise MeasureError(f"pair did not oscillate ({figures['edges_a']} and {figures['edges_b']} edges)")
+    return {
+        "bit": figures["bit"],
+        "lead_ps": figures["lead"] * 1e12,
+        "lead_abs_ps": abs(figures["lead"]) * 1e12,
+        "freq_mhz": figures["freq"] * 1e-6,
+    }
+
+
+def flips(folder):
+    reference = pair_figures(folder / "waves_ref.txt")
+    row = pair_figures(folder / "waves_row.txt")
+    for name, figures in (("reference", reference), ("row", row)):
+        if not figures["oscillates"]:
+            raise MeasureError(f"pair did not oscillate in the {name} run")
+    return {
+        "flipped": int(reference["bit"] != row["bit"]),
+        "lead_ref_ps": reference["lead"] * 1e12,
+        "lead_row_ps": row["lead"] * 1e12,
+    }
+
+
+def coupling(folder):
+    locked, result = 0, {}
+    for code in range(CODES):
+        figures = pair_figures(folder / f"waves_code{code}.txt")
+        ok = figures["oscillates"] and figures["lock"] is not None and figures["lock"] <= LOCK_CYCLES
+        locked += int(ok)
+        if figures["oscillates"]:
+            result[f"lead_code{code}_ps"] = figures["lead"] * 1e12
+    result["codes_locked"] = locked
+    return result
+
+
+def startup(folder):
+    files = sorted(folder.glob("waves_state*.txt"))
+    if not files:
+        raise MeasureError(f"no waves_state*.txt in {folder}")
+    stuck, result = 0, {}
+    for path in files:
+        figures = pair_figures(path)
+        ok = figures["oscillates"] and figures["lock"] is not None and figures["lock"] <= LOCK_CYCLES
+        stuck += int(not ok)
+    result["stuck_states"] = stuck
+    result["states_run"] = len(files)
+    return result
+
+
+BENCHES = {"bits": bits, "flips": flips, "coupling": coupling, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m wetmark.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
