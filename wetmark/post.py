@@ -89,7 +89,77 @@ def startup(folder):
     return result
 
 
-BENCHES = {"bits": bits, "flips": flips, "coupling": coupling, "startup": startup}
+MACRO_WAVES = (["vdd", "pd", "nb", "valid", "fault"] + [f"key{i}" for i in range(8)] + [f"en{i}" for i in range(8)]
+               + [f"bit{i}" for i in range(8)])
+SETTLE_SHARE = 0.01
+DECISION_LEAD = 2e-9
+
+
+def enable_windows(time, enables, vdd):
+    """(rise, fall) of each pair's enable, in pair order; a pair never enabled fails."""
+    windows = []
+    for index, enable in enumerate(enables):
+        rises = crossings(time, enable, 0.5 * vdd)
+        falls = crossings(time, enable, 0.5 * vdd, rising=False)
+        if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+            raise MeasureError(f"pair {index}: {len(rises)} enable rises and {len(falls)} falls, one of each expected")
+        windows.append((rises[0], falls[0]))
+    return windows
+
+
+def settle_time(time, value, start, final, share=SETTLE_SHARE):
+    """Time after start at which value last leaves final by more than share of final."""
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - final) > share * abs(final)))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == len(time) - 1:
+        raise MeasureError("the value never settles within the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+def macro(folder):
+    waves = read_wrdata(folder / "waves.txt", MACRO_WAVES)
+    time = waves["time"]
+    vdd = float(np.median(waves["vdd"]))
+    release = crossings(time, waves["pd"], 0.5 * vdd, rising=False)
+    if len(release) != 1:
+        raise MeasureError(f"{len(release)} falling PD edges, one expected")
+    release = release[0]
+    valid_rise = crossings(time, waves["valid"], 0.5 * vdd)
+    valid = int(len(valid_rise) == 1)
+    windows = enable_windows(time, [waves[f"en{i}"] for i in range(8)], vdd)
+    result = {"pair_us": max(fall - rise for rise, fall in windows) * 1e6}
+
+    # BIAS
+    final = float(np.median(waves["nb"][time >= windows[0][0]]))
+    result["bias_us"] = settle_time(time, waves["nb"], release, final) * 1e6
+
+    # WORD AGAINST THE SAMPLERS
+    errors = 0
+    if valid:
+        after = time >= valid_rise[0]
+        key = [logic_level(waves[f"key{i}"][-1], vdd) for i in range(8)]
+        for i in range(8):
+            held = waves[f"key{i}"][after]
+            if np.any(np.abs(held - held[-1]) > 0.5 * vdd):
+                valid = 0
+        for i, (rise, fall) in enumerate(windows):
+            decision = np.interp(fall - DECISION_LEAD, time, waves[f"bit{i}"])
+            errors += int(logic_level(decision, vdd) != key[i])
+        result["wake_us"] = (valid_rise[0] - release) * 1e6
+        result["key"] = sum(bit << i for i, bit in enumerate(key))
+    else:
+        errors = 8
+        result["wake_us"] = (time[-1] - release) * 1e6
+    if logic_level(waves["fault"][-1], vdd):
+        valid = 0
+    result["valid"] = valid
+    result["word_errors"] = errors
+    return result
+
+
+BENCHES = {"macro": macro, "bits": bits, "flips": flips, "coupling": coupling, "startup": startup}
 
 
 def main(argv):

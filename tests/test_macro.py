@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from wetmark import post
+from wetmark.measure import MeasureError
+from waves import VDD, write
+
+
+def macro_waves(windows, bits, key=None, valid_at=9.0e-6, tau=100e-9, stop=10e-6, step=2e-9):
+    """Columns in the order of post.MACRO_WAVES for a macro with the given enable windows and bits."""
+    time = np.arange(0, stop, step)
+    key = bits if key is None else key
+    pd = np.where(time < 50e-9, VDD, 0.0)
+    nb = np.where(time < 50e-9, 0.0, 0.5 * (1 - np.exp(-(time - 50e-9) / tau)))
+    valid = np.where(time >= valid_at, VDD, 0.0)
+    fault = np.zeros_like(time)
+    keys = [np.where(time >= valid_at, VDD * k, 0.0) for k in key]
+    enables = [np.where((time >= rise) & (time < fall), VDD, 0.0) for rise, fall in windows]
+    bit_waves = [np.where((time >= rise) & (time < fall), VDD * b, 0.0) for (rise, fall), b in zip(windows, bits)]
+    return [time, np.full_like(time, VDD), pd, nb, valid, fault] + keys + enables + bit_waves
+
+
+def windows(lengths, start=0.95e-6):
+    result = []
+    for length in lengths:
+        result.append((start, start + length))
+        start += length + 40e-9
+    return result
+
+
+BITS = [1, 0, 1, 1, 0, 0, 1, 0]
+
+
+def test_macro_known_answers(tmp_path):
+    write(tmp_path / "waves.txt", macro_waves(windows([1.0e-6] * 8), BITS))
+    figures = post.macro(tmp_path)
+    assert figures["wake_us"] == pytest.approx(8.95, abs=0.01)
+    assert figures["pair_us"] == pytest.approx(1.0, abs=0.01)
+    assert figures["bias_us"] == pytest.approx(0.1 * np.log(100), abs=0.01)
+    assert figures["valid"] == 1
+    assert figures["word_errors"] == 0
+    assert figures["key"] == 0b01001101
+
+
+def test_longest_window_in_either_order(tmp_path):
+    write(tmp_path / "waves.txt", macro_waves(windows([1.05e-6] + [0.9e-6] * 7), BITS))
+    assert post.macro(tmp_path)["pair_us"] == pytest.approx(1.05, abs=0.01)
+    write(tmp_path / "waves.txt", macro_waves(windows([0.9e-6] * 7 + [1.05e-6]), BITS))
+    assert post.macro(tmp_path)["pair_us"] == pytest.approx(1.05, abs=0.01)
+
+
+def test_word_error_is_counted(tmp_path):
+    key = list(BITS)
+    key[3] = 0
+    write(tmp_path / "waves.txt", macro_waves(windows([1.0e-6] * 8), BITS, key=key))
+    assert post.macro(tmp_path)["word_errors"] == 1
+
+
+def test_missing_valid(tmp_path):
+    write(tmp_path / "waves.txt", macro_waves(windows([1.0e-6] * 8), BITS, valid_at=20e-6))
+    figures = post.macro(tmp_path)
+    assert figures["valid"] == 0
+    assert figures["wake_us"] > 9.9
+
+
+def test_pair_never_enabled_fails(tmp_path):
+    spans = windows([1.0e-6] * 8)
+    spans[5] = (20e-6, 21e-6)
+    write(tmp_path / "waves.txt", macro_waves(spans, BITS))
+    with pytest.raises(MeasureError):
+        post.macro(tmp_path)
