@@ -69,3 +69,23 @@ def test_pair_never_enabled_fails(tmp_path):
     write(tmp_path / "waves.txt", macro_waves(spans, BITS))
     with pytest.raises(MeasureError):
         post.macro(tmp_path)
+
+
+def fault_waves(valid_at, fault_at, stop=12e-6, step=5e-9):
+    time = np.arange(0, stop, step)
+    pd = np.where(time < 100e-9, VDD, 0.0)
+    valid = np.where(time >= valid_at, VDD, 0.0)
+    fault = np.where(time >= fault_at, VDD, 0.0)
+    keys = [np.zeros_like(time) for _ in range(8)]
+    return [time, np.full_like(time, VDD), pd, valid, fault] + keys
+
+
+def test_fault_run_known_answer(tmp_path):
+    write(tmp_path / "waves.txt", fault_waves(valid_at=10.6e-6, fault_at=2.1e-6))
+    figures = post.fault(tmp_path)
+    assert figures == {"valid": 1, "fault": 1, "key": 0, "wake_us": pytest.approx(10.5, abs=0.01)}
+
+
+def test_fault_run_that_hangs(tmp_path):
+    write(tmp_path / "waves.txt", fault_waves(valid_at=20e-6, fault_at=2.1e-6))
+    assert post.fault(tmp_path)["valid"] == 0

@@ -159,7 +159,28 @@ def macro(folder):
     return result
 
 
-BENCHES = {"macro": macro, "bits": bits, "flips": flips, "coupling": coupling, "startup": startup}
+FAULT_WAVES = ["vdd", "pd", "valid", "fault"] + [f"key{i}" for i in range(8)]
+
+
+def fault(folder):
+    """VALID and FAULT of a macro run in which no pair can tick."""
+    waves = read_wrdata(folder / "waves.txt", FAULT_WAVES)
+    time = waves["time"]
+    vdd = float(np.median(waves["vdd"]))
+    release = crossings(time, waves["pd"], 0.5 * vdd, rising=False)
+    if len(release) != 1:
+        raise MeasureError(f"{len(release)} falling PD edges, one expected")
+    valid_rise = crossings(time, waves["valid"], 0.5 * vdd)
+    key = sum(logic_level(waves[f"key{i}"][-1], vdd) << i for i in range(8))
+    return {
+        "valid": int(len(valid_rise) == 1),
+        "fault": logic_level(waves["fault"][-1], vdd),
+        "key": key,
+        "wake_us": ((valid_rise[0] if len(valid_rise) else time[-1]) - release[0]) * 1e6,
+    }
+
+
+BENCHES = {"macro": macro, "fault": fault, "bits": bits, "flips": flips, "coupling": coupling, "startup": startup}
 
 
 def main(argv):

@@ -1,0 +1,14 @@
+Wetmark macro with the reference input cut while PD is low, which must end in FAULT and VALID
+.include $ROOT/cells/pair.sp
+.include $ROOT/cells/wetmark.sp
+.include $ROOT/benches/macro_fixture.inc
+
+.param reference=0
+
+.control
+set num_threads=1
+save v(vdd) v(pd) v(valid) v(fault) v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7)
+tran 2n 12u
+wrdata waves.txt v(vdd) v(pd) v(valid) v(fault) v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7)
+.endc
+.end
