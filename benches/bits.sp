@@ -1,0 +1,13 @@
+Wetmark pair lead, bit and frequency
+.include $ROOT/cells/pair.sp
+.include $ROOT/benches/pair_fixture.inc
+
+xpair vdd 0 en nb pb vl vh vh vres bit tick pair
+
+.control
+set num_threads=1
+save v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+tran 1n 2.1u 0 0.2n
+wrdata waves.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+.endc
+.end

@@ -1,0 +1,68 @@
+Wetmark pair start-up from stuck-prone states
+.include $ROOT/cells/pair.sp
+.include $ROOT/benches/pair_fixture.inc
+
+xpair vdd 0 en nb pb vl vh vh vres bit tick pair
+
+* INITIAL STATE
+* Bias, ladder and enable are up at time zero, and the pair's caps and latches start where the parameters put them.
+.param started=1
+.param capa=0 capb=0 qa=0 qb=0 qxa=1 qxb=1 sa=0 ra=0 sb=0 rb=0
+.ic v(xpair.capa)={capa*vdd} v(xpair.capb)={capb*vdd}
+.ic v(xpair.qa)={qa*vdd} v(xpair.qb)={qb*vdd}
+.ic v(xpair.xlatcha.qx)={qxa*vdd} v(xpair.xlatchb.qx)={qxb*vdd}
+.ic v(xpair.sa)={sa*vdd} v(xpair.ra)={ra*vdd} v(xpair.sb)={sb*vdd} v(xpair.rb)={rb*vdd}
+
+.control
+set num_threads=1
+save v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* BOTH CAPS AT VSS, BOTH DISCHARGING
+alterparam capa=0 capb=0 qa=0 qb=0 qxa=1 qxb=1 sa=0 ra=0 sb=0 rb=0
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state0.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* BOTH CAPS AT VDD, BOTH CHARGING
+alterparam capa=1 capb=1 qa=1 qb=1 qxa=0 qxb=0
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state1.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* BOTH AT VL, DISCHARGING
+alterparam capa=0.25 capb=0.25 qa=0 qb=0 qxa=1 qxb=1
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state2.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* BOTH AT VH, CHARGING
+alterparam capa=0.55 capb=0.55 qa=1 qb=1 qxa=0 qxb=0
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state3.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* ANTI-PHASE, A RISING FROM VL AND B FALLING FROM VH
+alterparam capa=0.25 capb=0.55 qa=1 qb=0 qxa=0 qxb=1
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state4.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* ANTI-PHASE, THE OTHER WAY
+alterparam capa=0.55 capb=0.25 qa=0 qb=1 qxa=1 qxb=0
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state5.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* MID-SWING, A CHARGING AND B DISCHARGING
+alterparam capa=0.4 capb=0.4 qa=1 qb=0 qxa=0 qxb=1
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state6.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+
+* SET AND RESET TOGETHER, LATCHES AT MID-RAIL
+alterparam capa=0.4 capb=0.4 qa=0.5 qb=0.5 qxa=0.5 qxb=0.5 sa=1 ra=1 sb=1 rb=1
+reset
+tran 1n 1.2u 0 0.2n
+wrdata waves_state7.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
+.endc
+.end

@@ -1,0 +1,91 @@
+.subckt pair VDD VSS EN NB PB VL VHA VHB VRES BIT TICK
+
+* ENABLE BUFFER, ALWAYS ON
+XMBP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u       ; drives the header gates
+XMBN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; off in power-down, 0.5 um in the ledger
+
+* SUPPLY HEADER
+* Two devices in series leak about a third of one device of the same width.
+XMH1 VMID ENB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6   ; about 25 mV drop at 150 uA, ss_cold
+XMH2 VDDS ENB VMID VDD sg13_lv_pmos w=30u l=0.13u ng=6  ; about 25 mV drop at 150 uA, ss_cold
+
+* LOCAL PMOS BIAS
+* The pMOS mirrors take their gate from a diode on the switched rail, so the header drop cancels.
+XMPG PBL NB VSS VSS sg13_lv_nmos w=6u l=5u          ; 10 uA, same as the discharge mirrors
+XMPD PBL PBL VDDS VDDS sg13_lv_pmos w=12u l=2.5u    ; same as the charge mirrors
+
+* RELEASE DELAY
+* The blocks are released about 20 ns after the header closes, once PBL has settled and the clamps have emptied both caps.
+XMDS DLY PBL VDDS VDDS sg13_lv_pmos w=2.4u l=2.5u   ; about 2 uA
+XMDR DLY ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; holds the delay empty while EN is low
+XCD DLY VSS cap_cmim w=4.5u l=4.5u                  ; 30 fF
+XMD1P DLYB DLY VDDS VDDS sg13_lv_pmos w=0.6u l=0.13u  ; logic
+XMD1N DLYB DLY VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
+XMD2P ENI DLYB VDDS VDDS sg13_lv_pmos w=2u l=0.13u    ; drives seven enable inputs
+XMD2N ENI DLYB VSS VSS sg13_lv_nmos w=1u l=0.13u      ; drives seven enable inputs
+
+* OSCILLATORS
+xcore VDDS VSS ENI NB PBL VRES QA QB CAPA CAPB core
+xlowa VDDS VSS ENI NB PBL VL CAPA SA comp_lo
+xhigha VDDS VSS ENI NB PBL CAPA VHA RA comp_hi
+xlatcha VDDS VSS SA RA ENI QA QBA latch
+xlowb VDDS VSS ENI NB PBL VL CAPB SB comp_lo
+xhighb VDDS VSS ENI NB PBL CAPB VHB RB comp_hi
+xlatchb VDDS VSS SB RB ENI QB QBB latch
+
+* ARBITER
+xsampler VDDS VSS ENI QA QB BITI TICKI sampler
+
+* OUTPUT ISOLATION, ALWAYS ON
+* BIT and TICK are forced low while EN is low, because the switched side floats then.
+XMBIP BITN BITI VDDS VDDS sg13_lv_pmos w=0.6u l=0.13u  ; logic
+XMBIN BITN BITI VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
+XMBOP1 BITO1 ENB VDD VDD sg13_lv_pmos w=1u l=0.13u     ; off in power-down, stacked
+XMBOP2 BIT BITN BITO1 VDD sg13_lv_pmos w=1u l=0.13u    ; off in power-down, stacked
+XMBON1 BIT ENB VSS VSS sg13_lv_nmos w=0.4u l=0.13u     ; holds BIT low
+XMBON2 BIT BITN VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
+XMTIP TICKN TICKI VDDS VDDS sg13_lv_pmos w=0.6u l=0.13u  ; logic
+XMTIN TICKN TICKI VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
+XMTOP1 TICKO1 ENB VDD VDD sg13_lv_pmos w=1u l=0.13u      ; off in power-down, stacked
+XMTOP2 TICK TICKN TICKO1 VDD sg13_lv_pmos w=1u l=0.13u   ; off in power-down, stacked
+XMTON1 TICK ENB VSS VSS sg13_lv_nmos w=0.4u l=0.13u      ; holds TICK low
+XMTON2 TICK TICKN VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
+
+* ROUTES
+XWL VL VSS cparasitic c=5f
+XWHA VHA VSS cparasitic c=5f
+XWHB VHB VSS cparasitic c=5f
+XWR VRES VSS cparasitic c=5f
+XWS VDDS VSS cparasitic c=20f
+
+* WIRE LOADS
+* Short local routes, about 1 fF each, on every inner node.
+XWL_ENB ENB VSS cparasitic c=1f
+XWL_VMID VMID VSS cparasitic c=1f
+XWL_PBL PBL VSS cparasitic c=1f
+XWL_DLYB DLYB VSS cparasitic c=1f
+XWL_ENI ENI VSS cparasitic c=1f
+XWL_QA QA VSS cparasitic c=1f
+XWL_QB QB VSS cparasitic c=1f
+XWL_CAPA CAPA VSS cparasitic c=1f
+XWL_CAPB CAPB VSS cparasitic c=1f
+XWL_SA SA VSS cparasitic c=1f
+XWL_RA RA VSS cparasitic c=1f
+XWL_QBA QBA VSS cparasitic c=1f
+XWL_SB SB VSS cparasitic c=1f
+XWL_RB RB VSS cparasitic c=1f
+XWL_QBB QBB VSS cparasitic c=1f
+XWL_BITI BITI VSS cparasitic c=1f
+XWL_TICKI TICKI VSS cparasitic c=1f
+XWL_BITN BITN VSS cparasitic c=1f
+XWL_BITO1 BITO1 VSS cparasitic c=1f
+XWL_TICKN TICKN VSS cparasitic c=1f
+XWL_TICKO1 TICKO1 VSS cparasitic c=1f
+.ends pair
+
+* OFF-WIDTH LEDGER, EN LOW
+* Devices that hold VDD while the pair is idle. Everything else sits on VDDS, which collapses.
+*   XMH1, XMH2   header, 30 um pMOS, two in series    about 110 nA at ff_hot, scaled from a 10 um stack
+*   XMBN         0.5 um nMOS                          about 4 nA at ff_hot
+*   XMBOP1       1 um pMOS, in series with XMBOP2     under 12 nA at ff_hot
+*   XMTOP1       1 um pMOS, in series with XMTOP2     under 12 nA at ff_hot

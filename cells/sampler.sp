@@ -1,0 +1,81 @@
+.subckt sampler VDD VSS EN QA QB BIT TICK
+
+* MUTEX
+* The cross-coupled nMOS sits at the foot, so both stack nodes are cleared while idle.
+XMA_P1 mutex_a QA VDD VDD sg13_lv_pmos w=1u l=0.2u  ; area for a few ps of offset
+XMA_P2 mutex_a mutex_b VDD VDD sg13_lv_pmos w=1u l=0.2u  ; same as its twin
+XMA_N1 mutex_a QA mutex_a_stack VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
+XMA_N2 mutex_a_stack mutex_b VSS VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
+XMB_P1 mutex_b QB VDD VDD sg13_lv_pmos w=1u l=0.2u  ; mirror of side A
+XMB_P2 mutex_b mutex_a VDD VDD sg13_lv_pmos w=1u l=0.2u  ; mirror of side A
+XMB_N1 mutex_b QB mutex_b_stack VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
+XMB_N2 mutex_b_stack mutex_a VSS VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
+XCA mutex_a VSS cparasitic c=1f  ; equal wires on both sides
+XCB mutex_b VSS cparasitic c=1f
+
+* METASTABILITY FILTER
+* A grant rises only once its own mutex node sits a pMOS threshold below the other one.
+XFA_P grant_a mutex_a mutex_b VDD sg13_lv_pmos w=0.3u l=0.13u  ; light load on the mutex
+XFA_N grant_a mutex_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; light load on the mutex
+XFB_P grant_b mutex_b mutex_a VDD sg13_lv_pmos w=0.3u l=0.13u  ; mirror of side A
+XFB_N grant_b mutex_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; mirror of side A
+
+* HOLD LATCH
+* Written only while both requests are high, so a lone edge never changes BIT.
+XHS_1 bit_n grant_a hold_set VSS sg13_lv_nmos w=1u l=0.13u  ; wider than the toggle branch so BIT moves first
+XHS_2 hold_set QB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; wider than the toggle branch so BIT moves first
+XHR_1 BIT grant_b hold_reset VSS sg13_lv_nmos w=1u l=0.13u  ; mirror of the set branch
+XHR_2 hold_reset QA VSS VSS sg13_lv_nmos w=1u l=0.13u  ; mirror of the set branch
+XHK_P1 BIT bit_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; keeper, sets the rising edge
+XHK_N1 BIT bit_n VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak so the reset pMOS wins
+XHK_P2 bit_n BIT VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; keeper, sets the rising edge
+XHK_N2 bit_n BIT VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak so the reset pMOS wins
+XHE bit_n EN VDD VDD sg13_lv_pmos w=1u l=0.13u  ; clears BIT while EN is low
+
+* TOGGLE MASTER
+* Loaded with the inverse of TICK while both mutex nodes are high, that is with both requests low.
+XTI_A master_tail mutex_a idle_stack VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum load on the mutex
+XTI_B idle_stack mutex_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum load on the mutex
+XTM_1 master TICK master_tail VSS sg13_lv_nmos w=0.5u l=0.13u  ; overpowers the keeper pMOS
+XTM_2 master_n tick_n master_tail VSS sg13_lv_nmos w=0.5u l=0.13u  ; overpowers the keeper pMOS
+XTMK_P1 master master_n VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak keeper
+XTMK_N1 master master_n VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak keeper
+XTMK_P2 master_n master VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak keeper
+XTMK_N2 master_n master VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak keeper
+
+* TOGGLE SLAVE
+* Written from the grants rather than the raw requests, so TICK never moves ahead of BIT.
+XTC_A1 tick_tail grant_a tick_stack_a VSS sg13_lv_nmos w=0.5u l=0.13u  ; narrow so TICK lags BIT
+XTC_A2 tick_stack_a QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; narrow so TICK lags BIT
+XTC_B1 tick_tail grant_b tick_stack_b VSS sg13_lv_nmos w=0.5u l=0.13u  ; mirror of side A
+XTC_B2 tick_stack_b QA VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; mirror of side A
+XTS_1 TICK master_n tick_tail VSS sg13_lv_nmos w=0.3u l=0.5u  ; narrow so TICK trails BIT
+XTS_2 tick_n master tick_tail VSS sg13_lv_nmos w=0.3u l=0.5u  ; narrow so TICK trails BIT
+XTK_P1 TICK tick_n VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak, so the TICK rise trails BIT
+XTK_N1 TICK tick_n VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak so the reset pMOS wins
+XTK_P2 tick_n TICK VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak, so the TICK rise trails BIT
+XTK_N2 tick_n TICK VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak so the reset pMOS wins
+XTE tick_n EN VDD VDD sg13_lv_pmos w=1u l=0.13u  ; clears TICK while EN is low
+
+* OUTPUT WIRES
+XCBIT BIT VSS cparasitic c=2f
+XCTICK TICK VSS cparasitic c=2f
+
+* WIRE LOADS
+* Short local routes, about 1 fF each, on every inner node.
+XWL_mutex_a_stack mutex_a_stack VSS cparasitic c=1f
+XWL_mutex_b_stack mutex_b_stack VSS cparasitic c=1f
+XWL_grant_a grant_a VSS cparasitic c=1f
+XWL_grant_b grant_b VSS cparasitic c=1f
+XWL_bit_n bit_n VSS cparasitic c=1f
+XWL_hold_set hold_set VSS cparasitic c=1f
+XWL_hold_reset hold_reset VSS cparasitic c=1f
+XWL_master_tail master_tail VSS cparasitic c=1f
+XWL_idle_stack idle_stack VSS cparasitic c=1f
+XWL_master master VSS cparasitic c=1f
+XWL_master_n master_n VSS cparasitic c=1f
+XWL_tick_n tick_n VSS cparasitic c=1f
+XWL_tick_tail tick_tail VSS cparasitic c=1f
+XWL_tick_stack_a tick_stack_a VSS cparasitic c=1f
+XWL_tick_stack_b tick_stack_b VSS cparasitic c=1f
+.ends sampler
