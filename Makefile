@@ -14,7 +14,7 @@ setup:
 # MAIN JOB
 # The whole macro with the sequencer at typical, one mismatch draw.
 macro: cosim
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 1 --out build/macro
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 2 --out build/macro
 	@grep -h -E "^(key|wake_us|valid|word_errors|pair_us|bias_us) = " build/macro/spec/macro/*/run.log || true
 
 # TESTS

@@ -15,16 +15,17 @@ VLOGIC vlogic 0 {vdd}
 VREFSUP vrefsup 0 {vdd}
 
 * REFERENCE CURRENT
-* 10 uA with 10 MOhm and 0.2 pF of source impedance, cut at 2.2 us.
-IREF vrefsup iref PWL(0 10u 2.2u 10u 2.21u 0)
+* 10 uA with 10 MOhm and 0.2 pF of source impedance. With asleep=1 the input is cut.
+.param asleep=0
+IREF vrefsup iref {10u*(1-asleep)}
 RREF vrefsup iref 10meg
 CREF iref 0 0.2p
 
 * CONTROL INPUTS
-* Edges of 200 ps through the output stage. PD falls at 50 ns and rises again at 2.2 us, EN0 is high from
-* 1.0 us to 2.2 us. The drive inverts, so the sources carry the complements.
-VPDB pdb 0 PWL(0 0 50n 0 50.2n {vdd} 2.2u {vdd} 2.2002u 0)
-VENB enb 0 PWL(0 {vdd} 1u {vdd} 1.0002u 0 2.2u 0 2.2002u {vdd})
+* Edges of 200 ps through the output stage, which inverts. PD falls at 50 ns and EN0 rises at 1 us. With
+* asleep=1 PD stays high and EN0 low.
+VPDB pdb 0 PWL(0 0 50n 0 50.2n {vdd*(1-asleep)})
+VENB enb 0 PWL(0 {vdd} 1u {vdd} 1.0002u {vdd*asleep})
 VSEL0 vsel0b 0 {vdd}
 VSEL1 vsel1b 0 {vdd}
 xdpd vlogic 0 pdb pd drive
@@ -62,28 +63,40 @@ CTICK7 tick7 0 2f
 
 .control
 set num_threads=1
-save i(VDD) v(bit1) v(tick1) v(bit7) v(tick7) v(bit0) v(tick0)
-tran 1n 12u
 
 * ACTIVE, PAIR 0 RUNNING AFTER LOCK
+save i(VDD) v(bit1) v(tick1) v(bit7) v(tick7)
+tran 1n 2.1u 0 0.2n uic
 meas tran active_a avg i(VDD) from=1.6u to=2.1u
-let active_ua = -active_a * 1e6
-print active_ua
-
-* POWER-DOWN, AFTER THE NODES SETTLE
-meas tran pd_a avg i(VDD) from=10u to=12u
-let pd_ua = -pd_a * 1e6
-print pd_ua
-
-* OUTPUTS OF IDLE PAIRS
 meas tran bit1_max max v(bit1) from=1.6u to=2.1u
 meas tran tick1_max max v(tick1) from=1.6u to=2.1u
-meas tran bit7_max max v(bit7) from=10u to=12u
-meas tran tick7_max max v(tick7) from=10u to=12u
-meas tran bit0_max max v(bit0) from=10u to=12u
-meas tran tick0_max max v(tick0) from=10u to=12u
-let outputs_off_mv = 1000 * max(vecmax(bit1_max), vecmax(tick1_max))
-let outputs_off_mv = 1000 * max(vector(outputs_off_mv), vector(0))
-print outputs_off_mv
+let active_ua = -active_a * 1e6
+let active_off = vector(2)
+let active_off[0] = bit1_max
+let active_off[1] = tick1_max
+let active_off_mv = 1000 * vecmax(active_off)
+echo "active_ua = $&active_ua"
+echo "outputs_off_mv = $&active_off_mv"
+
+* POWER-DOWN WITH THE REFERENCE CUT, AFTER THE NODES SETTLE
+alterparam asleep=1
+reset
+save i(VDD) v(bit0) v(tick0) v(bit7) v(tick7)
+tran 10n 10u uic
+meas tran pd_a avg i(VDD) from=8u to=10u
+meas tran bit0_max max v(bit0) from=8u to=10u
+meas tran tick0_max max v(tick0) from=8u to=10u
+meas tran bit7_max max v(bit7) from=8u to=10u
+meas tran tick7_max max v(tick7) from=8u to=10u
+let pd_ua = -pd_a * 1e6
+let sleep_off = vector(4)
+let sleep_off[0] = bit0_max
+let sleep_off[1] = tick0_max
+let sleep_off[2] = bit7_max
+let sleep_off[3] = tick7_max
+let sleep_off_mv = 1000 * vecmax(sleep_off)
+
+echo "pd_ua = $&pd_ua"
+echo "outputs_off_mv = $&sleep_off_mv"
 .endc
 .end
