@@ -1,5 +1,8 @@
 * The whole macro with the sequencer through d_cosim, from power-down release.
 
+* The clock and the bridge events set most of the time points, and a relative tolerance of 1e-3 halves them.
+.options reltol=1e-3
+
 * SEQUENCER OUTPUT STAGE
 * Stands for the logic's output cells that drive EN and the pins, sized as a unit inverter of the cell library.
 .subckt drive VDD VSS A Y
