@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetmark.toml
 
-.PHONY: all setup macro check test signoff pending clean
+.PHONY: all setup macro check test pending clean fault-run crossings
 
 all: cosim
 
@@ -16,6 +16,16 @@ setup:
 macro: cosim
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 2 --out build/macro
 	@grep -h -E "^(key|wake_us|valid|word_errors|pair_us|bias_us) = " build/macro/spec/macro/*/run.log || true
+
+# LONGER RUNS
+# The whole macro with the reference input cut while PD is low must end in FAULT and VALID.
+fault-run: cosim
+	$(SIGNOFF) sim benches/longer.toml fault --corner tt --out build/fault
+
+# The pair bench at the crossings of process corner against supply.
+crossings:
+	$(SIGNOFF) sim $(CONFIG) bits --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/slow_high
+	$(SIGNOFF) sim $(CONFIG) bits --corner ff_hot --samples 0 --at vdd=1.08 --out build/crossings/fast_low
 
 # TESTS
 test:

@@ -7,7 +7,7 @@ xpair vdd 0 en nb pb vl vh vh vres bit tick pair
 .control
 set num_threads=1
 save v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
-tran 1n 1.35u 0 0.2n uic
+tran 1n 1.2u 0 0.2n uic
 wrdata waves.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 .endc
 .end

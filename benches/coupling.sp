@@ -18,25 +18,25 @@ save v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 alterparam sel0=0
 alterparam sel1=0
 reset
-tran 1n 1.35u 0 0.2n uic
+tran 1n 1.2u 0 0.2n uic
 wrdata waves_code0.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 alterparam sel0=1
 alterparam sel1=0
 reset
-tran 1n 1.35u 0 0.2n uic
+tran 1n 1.2u 0 0.2n uic
 wrdata waves_code1.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 alterparam sel0=0
 alterparam sel1=1
 reset
-tran 1n 1.35u 0 0.2n uic
+tran 1n 1.2u 0 0.2n uic
 wrdata waves_code2.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 alterparam sel0=1
 alterparam sel1=1
 reset
-tran 1n 1.35u 0 0.2n uic
+tran 1n 1.2u 0 0.2n uic
 wrdata waves_code3.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 .endc
 .end

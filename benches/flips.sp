@@ -7,7 +7,7 @@ xpair vdd 0 en nb pb vl vh vh vres bit tick pair
 .control
 set num_threads=1
 save v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
-tran 1n 1.35u 0 0.2n uic
+tran 1n 1.2u 0 0.2n uic
 wrdata waves_row.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * REFERENCE CONDITIONS
@@ -15,7 +15,7 @@ wrdata waves_row.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 alterparam vdd=1.2
 option temp=27
 reset
-tran 1n 1.35u 0 0.2n uic
+tran 1n 1.2u 0 0.2n uic
 wrdata waves_ref.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 .endc
 .end

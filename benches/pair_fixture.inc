@@ -19,11 +19,11 @@ RREF vrefsup iref 10meg
 CREF iref 0 0.2p
 
 * CONTROL INPUTS
-* PD falls at 50 ns and EN rises at 400 ns, with 200 ps edges through the output stage, which inverts.
+* PD falls at 50 ns and EN rises at 250 ns, with 200 ps edges through the output stage, which inverts.
 * With started=1 both are already released at time zero.
 .param sel0=0 sel1=0 started=0
 VPDB pdb 0 PWL(0 {vdd*started} 50n {vdd*started} 50.2n {vdd})
-VENB enb 0 PWL(0 {vdd*(1-started)} 400n {vdd*(1-started)} 400.2n 0)
+VENB enb 0 PWL(0 {vdd*(1-started)} 250n {vdd*(1-started)} 250.2n 0)
 VSEL0 vsel0b 0 {vdd*(1-sel0)}
 VSEL1 vsel1b 0 {vdd*(1-sel1)}
 xdpd vlogic 0 pdb pd drive

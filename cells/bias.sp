@@ -10,7 +10,9 @@ XMPDN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; minimum, always on
 XMCUT IREF PDB NREF VSS sg13_lv_nmos w=2u l=0.13u     ; opens the reference in power-down
 XMREF NREF IREF VSS VSS sg13_lv_nmos w=6u l=5u        ; same as the discharge mirrors, 30 um2
 XMNCL IREF PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; pulls NB to VSS in power-down
-XRNB IREF NB VSS rppd w=2u l=1u                       ; link from the pin to the NB route, carries no DC
+* A metal link, because an rppd link here held the bias off after power-down in ngspice: the reference current
+* vanished into its r3_cmc device at 15 mV and NB never rose.
+XRNB IREF NB Rparasitic r=20                          ; route from the pin to NB, carries no DC
 * The cut switch makes the diode a cascoded loop, which stalled the transient without a cap on its gate.
 XCREF IREF VSS cap_cmim w=18u l=18u                   ; 0.5 pF
 

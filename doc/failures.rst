@@ -22,7 +22,9 @@ Comparator delay of 3 to 6 ns
 Pair at 21 MHz
    The period is 2 Ceff (VH - VL) / I plus four comparator-and-latch delays, because the cap overshoots each
    threshold by the delay and needs as long again to return. With 2.5 ns per threshold the pair ran at 21.4 MHz
-   at tt, and the pair window of 1.1 us needs 23.5 MHz or more. The comparators are being made faster.
+   at tt, and the pair window of 1.1 us needs 23.5 MHz or more. Moving each comparator's second-stage trip
+   close to the balance of its first stage cut the delay to 1.2 to 1.5 ns, and the MIM went from 0.45 to 0.38 pF,
+   which gives 25.0 MHz at tt (``bits`` bench, schematic).
 
 Reference starved at ss_cold
    A cut switch in series with the IREF pin had only about 0.6 V of gate drive above NB. It was moved inside the
@@ -53,9 +55,20 @@ Kick-back on VL and VH of 17 and 28 mV
    4 mV and settling stays at 255 ns or less.
 
 Pair transient stops with a time step too small
-   With the sampler in the pair, the ``bits`` bench stopped about 50 ns after EN with and without mismatch,
-   while the same pair with its sampler replaced by capacitors ran through. A maximum step of 0.2 ns let it
-   pass, so the error control steps over a sharp event.
+   With 1 ns steps the pair transient stopped wherever both oscillators' comparators and latches switched within
+   one step, at tt and ff_hot, with and without mismatch. Newton did not converge at that point for any smaller
+   step, and the sampler, the bias loop and the coupler were each ruled out by substitution. Estimated 1 fF wire
+   loads on every inner node did not cure it alone. The pair benches now cap the step at 0.2 ns, which passed at
+   all three corners. The cause is not found, and the cap costs about twice the CPU time.
+
+Operating point of the idle pairs
+   With the headers open, every idle pair's switched rail and inner nodes float, and the DC operating point did
+   not converge (ngspice fell back to a transient operating point, which failed at ss_cold for two Vres codes).
+   Every deck now starts from initial conditions (``uic``), as the supply comes up in silicon.
+
+Vres code bit 1 had no effect in the coupling bench
+   ngspice's ``alterparam`` takes one parameter, so a line setting two set only the first, and codes 2 and 3 ran
+   as codes 0 and 1. The benches now set one parameter per line.
 
 Sequencer
 ---------
