@@ -57,8 +57,8 @@ First review
      - serious
      - TICK toggles only on a completed arbitration, which needs both edges. A pair with no TICK for 60 clocks
        stores 0, sets FAULT, and the sequence goes on.
-     - Icarus test ``tests/seq`` (stuck TICK), and the ``fault`` bench (whole macro with IREF cut, project row
-       fault_valid).
+     - Icarus test ``tests/seq`` (stuck TICK) in CI. The ``fault`` bench (whole macro with IREF cut) runs
+       outside CI as ``make fault-run``, because one run takes over half an hour.
    * - R7
      - Comparator noise gives 40 to 50 ps of lead jitter, not 5 ps, so the error rate after the vote is far above
        1e-4.

@@ -118,14 +118,19 @@ def settle_time(time, value, start, final, share=SETTLE_SHARE):
     return float(time[outside[-1] + 1] - start)
 
 
-def macro(folder):
-    waves = read_wrdata(folder / "waves.txt", MACRO_WAVES)
+def macro_run(path, names):
+    """Waves, time, supply and the one PD release of a whole-macro run."""
+    waves = read_wrdata(path, names)
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
     release = crossings(time, waves["pd"], 0.5 * vdd, rising=False)
     if len(release) != 1:
         raise MeasureError(f"{len(release)} falling PD edges, one expected")
-    release = release[0]
+    return waves, time, vdd, release[0]
+
+
+def macro(folder):
+    waves, time, vdd, release = macro_run(folder / "waves.txt", MACRO_WAVES)
     valid_rise = crossings(time, waves["valid"], 0.5 * vdd)
     valid = int(len(valid_rise) == 1)
     windows = enable_windows(time, [waves[f"en{i}"] for i in range(8)], vdd)
@@ -164,19 +169,14 @@ FAULT_WAVES = ["vdd", "pd", "valid", "fault"] + [f"key{i}" for i in range(8)]
 
 def fault(folder):
     """VALID and FAULT of a macro run in which no pair can tick."""
-    waves = read_wrdata(folder / "waves.txt", FAULT_WAVES)
-    time = waves["time"]
-    vdd = float(np.median(waves["vdd"]))
-    release = crossings(time, waves["pd"], 0.5 * vdd, rising=False)
-    if len(release) != 1:
-        raise MeasureError(f"{len(release)} falling PD edges, one expected")
+    waves, time, vdd, release = macro_run(folder / "waves.txt", FAULT_WAVES)
     valid_rise = crossings(time, waves["valid"], 0.5 * vdd)
     key = sum(logic_level(waves[f"key{i}"][-1], vdd) << i for i in range(8))
     return {
         "valid": int(len(valid_rise) == 1),
         "fault": logic_level(waves["fault"][-1], vdd),
         "key": key,
-        "wake_us": ((valid_rise[0] if len(valid_rise) else time[-1]) - release[0]) * 1e6,
+        "wake_us": ((valid_rise[0] if len(valid_rise) else time[-1]) - release) * 1e6,
     }
 
 
