@@ -14,9 +14,9 @@ VREFSUP vrefsup 0 {vdd}
 
 * REFERENCE CURRENT
 * 10 uA with 10 MOhm and 0.2 pF of source impedance.
-IREF vrefsup iref 10u
-RREF vrefsup iref 10meg
-CREF iref 0 0.2p
+IREF vrefsup nb 10u
+RREF vrefsup nb 10meg
+CREF nb 0 0.2p
 
 * CONTROL INPUTS
 * PD falls at 50 ns and EN rises at 250 ns, with 200 ps edges through the output stage, which inverts.
@@ -32,7 +32,7 @@ xds0 vlogic 0 vsel0b vsel0 drive
 xds1 vlogic 0 vsel1b vsel1 drive
 
 * BIAS AND LADDER
-xbias vdd 0 iref pd nb pb bias
+xbias vdd 0 pd nb pb bias
 xladder vdd 0 pd vsel0 vsel1 vl vh vres ladder
 
 * ROUTES AND IDLE PAIRS

@@ -1,20 +1,18 @@
-.subckt bias VDD VSS IREF PD NB PB
+.subckt bias VDD VSS PD NB PB
 
 * POWER-DOWN CONTROL
 XMPDP PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; minimum, always on
 XMPDN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; minimum, always on
 
 * REFERENCE DIODE
+* NB is the IREF pin itself, so the reference current enters at the diode.
 * The cut switch sits inside the diode loop, so its drop never reaches NB. In series with the pin it
 * had only 0.6 V of gate drive at ss_cold and starved the reference.
-XMCUT IREF PDB NREF VSS sg13_lv_nmos w=2u l=0.13u     ; opens the reference in power-down
-XMREF NREF IREF VSS VSS sg13_lv_nmos w=6u l=5u        ; same as the discharge mirrors, 30 um2
-XMNCL IREF PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; pulls NB to VSS in power-down
-* A metal link, because an rppd link here held the bias off after power-down in ngspice: the reference current
-* vanished into its r3_cmc device at 15 mV and NB never rose.
-XRNB IREF NB Rparasitic r=20                          ; route from the pin to NB, carries no DC
+XMCUT NB PDB NREF VSS sg13_lv_nmos w=2u l=0.13u     ; opens the reference in power-down
+XMREF NREF NB VSS VSS sg13_lv_nmos w=6u l=5u        ; same as the discharge mirrors, 30 um2
+XMNCL NB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; pulls NB to VSS in power-down
 * The cut switch makes the diode a cascoded loop, which stalled the transient without a cap on its gate.
-XCREF IREF VSS cap_cmim w=18u l=18u                   ; 0.5 pF
+XCREF NB VSS cap_cmim w=18u l=18u                   ; 0.5 pF
 
 * PB BRANCH
 XMPBN PBX NB VSS VSS sg13_lv_nmos w=6u l=5u       ; 10 uA copy of IREF

@@ -36,7 +36,7 @@ Transient stalled at node iref
 Bias dead after power-down in the whole macro
    The reference pin joined NB through a short rppd link. After PD fell, the 10 uA reference current flowed into
    that r3_cmc device at 15 mV and NB never rose, so no pair ticked and every pair timed out. Replacing the link
-   with a plain resistor let NB rise at once. The link is now a metal route (the kit's ``Rparasitic``).
+   with a plain resistor let NB rise at once. The link is gone, and the IREF pin is now the NB net itself.
 
 Release 37 ns after EN
    The release delay cap was too large. It was halved to give about 30 ns.

@@ -7,9 +7,9 @@ VDD vdd 0 {vdd}
 VPAIR vddp vdd 0
 
 * REFERENCE CURRENT
-IREF 0 iref 10u
-RIREF iref 0 20meg
-XCIREF iref 0 cparasitic c=50f
+IREF 0 nb 10u
+RIREF nb 0 20meg
+XCIREF nb 0 cparasitic c=50f
 
 * POWER-DOWN AND ENABLE
 * EN reaches the pair through an inverter, as from the sequencer.
@@ -20,7 +20,7 @@ XENP en ensr vdd vdd sg13_lv_pmos w=1u l=0.13u
 XENN en ensr 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * BIAS
-xbias vdd 0 iref pd nb pb bias
+xbias vdd 0 pd nb pb bias
 
 * THRESHOLD LADDER
 * VL at 0.25, VH at 0.55, VRES at 0.95 of VDD, about 10 uA.

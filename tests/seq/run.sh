@@ -2,7 +2,7 @@
 # Run one sequencer test in Icarus from the project root: bench, stuck_tick, reset or reset_catch.
 set -eu
 
-test=${1:?usage: tests/seq/run.sh bench|stuck_tick|reset|reset_catch}
+test=${1:?usage: tests/seq/run.sh bench|stuck_tick|reset|reset_catch [--figure]}
 build=build/seq
 model=tests/seq/pair_model.sv
 defines=""
@@ -62,4 +62,10 @@ if [ $expect = fail ]; then
 fi
 
 grep -v '\$finish called' $build/$test.log
+
+# With --figure the count is the result, so a bench that ran and found failures still exits 0 and signoff judges
+# the printed figure. A missing figure line has already failed above.
+if [ "${2:-}" = --figure ]; then
+  exit 0
+fi
 [ $status -eq 0 ] && [ "$count" -eq 0 ]

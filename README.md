@@ -94,6 +94,9 @@ project's sign-off command.
 - The pair has two upper threshold inputs, VHA and VHB, where the plan has one VH. The macro ties both to the
   ladder's VH. The coupling bench feeds VHB from its own rppd divider 1.8% of VDD lower, which is a 4 sigma
   threshold difference between the oscillators.
+- The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
+  straight into the diode. A short rppd link between the pin and NB held the bias off after power-down in
+  ngspice, and a metal link would have to be a kit device that the sign-off netlist does not carry.
 - The pair makes its own pMOS mirror bias from NB behind its header, so the header drop cancels in the charge
   mirrors. The PB port of the pair is not used inside it.
 - The MIM is 0.38 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
