@@ -38,6 +38,17 @@ Bias dead after power-down in the whole macro
    that r3_cmc device at 15 mV and NB never rose, so no pair ticked and every pair timed out. Replacing the link
    with a plain resistor let NB rise at once. The link is gone, and the IREF pin is now the NB net itself.
 
+Ladder dead in the whole macro
+   In the macro runs of CI every pair timed out with FAULT. The bias came up (NB at 0.413 V at tt), but the
+   ladder's string stayed at 0 V: the header pulled its top node to only 55 mV and no current reached the lower
+   units. The same ladder comes up in the one-pair benches. The cause is not found. It looks like the fault of the
+   bias link above, an rppd chain that starts at 0 V and never conducts. Not fixed.
+
+Spurious EN edge in the macro post-processing
+   With ``uic`` each EN output starts at 0 V and its driver first swings up, so the post-processing saw a falling
+   EN edge at about 15 ps and stopped with "1 enable rises and 2 falls". Only edges after PD release must count.
+   Not fixed yet, so the macro rows give no figure.
+
 Release 37 ns after EN
    The release delay cap was too large. It was halved to give about 30 ns.
 

@@ -61,11 +61,12 @@ if [ $expect = fail ]; then
   exit 1
 fi
 
-grep -v '\$finish called' $build/$test.log
-
-# With --figure the count is the result, so a bench that ran and found failures still exits 0 and signoff judges
-# the printed figure. A missing figure line has already failed above.
+# With --figure the count alone is printed and is the result, so a bench that ran and found failures still exits 0
+# and signoff judges the figure. A missing figure line has already failed above.
 if [ "${2:-}" = --figure ]; then
+  echo "$figure = $count"
   exit 0
 fi
+
+grep -v '\$finish called' $build/$test.log
 [ $status -eq 0 ] && [ "$count" -eq 0 ]

@@ -28,7 +28,37 @@ Every figure below comes from the schematic with the kit's junction areas and es
 `signoff sim` on `signoff/wetmark.toml` (the bench and corner are named). No layout exists yet, and the model is
 not built. Only a SIGNOFF PASS from `signoff run` is a sign-off; these are design runs.
 
-RESULTS_TABLE
+The table below is copied from `spec/table.md`, which `signoff run` wrote in the CI run of this version
+(schematic, 86 minutes on 8 cores). Rows marked "not measured" gave no figure: the whole-macro rows because that
+run does not work yet (see `signoff/pending`), the model rows because the model is not built, and idle_outputs
+because its unit was judged before `as_printed` was set (it read 0.026 mV at ff_hot).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| power-down release to valid, whole macro with sequencer (transistors) | at most 10 |  | us |  |  |  | not measured |
+| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 |  |  |  |  |  | not measured |
+| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.5625 |  | tt, mean of 32 samples | 0.5625 | 0.5625 | met on the schematic |
+| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 2583.3 | ps | tt, sigma of 32 samples | 2583.3 | 2583.3 | measured on the schematic (stretch) |
+| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 67.24 | ps | ss_cold | 0.26656 | 67.24 | met on the schematic (stretch) |
+| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1807 | uA | ff_hot | 1.1807 | 1.1807 | met on the schematic |
+| supply current with one pair running (transistors) | at most 300 | 204.67 | uA | tt | 204.67 | 204.67 | met on the schematic |
+| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
+| lead per unit threshold mismatch, model against transistors | at most 20 |  | % |  |  |  | not measured |
+| bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 |  |  |  |  |  | not measured |
+| valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 |  |  |  |  |  | not measured |
+| power-down release to bias within 1% of its final value (transistors) | at most 1 |  | us |  |  |  | not measured |
+| longest pair enable window, lock and vote included (transistors) | at most 1.1 |  | us |  |  |  | not measured |
+| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 24.345 | MHz | ss_cold | 24.345 | 25.566 | met on the schematic |
+| Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 |  |  |  |  |  | not measured |
+| initial states from which a pair fails to oscillate and lock (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met |
+| flipped share of 3% or less (transistors) | at most 0.03 |  |  |  |  |  | not measured (stretch) |
+| flipped bits over temperature and supply at every corner (model) | at most 3 |  | % |  |  |  | not measured (stretch) |
+| bit error rate after the vote of seven samples (model) | at most 0.0001 |  |  |  |  |  | not measured (stretch) |
+| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 |  | mV |  |  |  | not measured |
 
 The rows that are not met, or not built, are listed in `signoff/pending`, which CI prints.
 
@@ -110,4 +140,26 @@ project's sign-off command.
 - BIT and TICK leave each pair through always-on gates that hold them low while EN is low, so idle pairs never
   drive mid-level inputs into the sequencer.
 
-CPU_TABLE
+## Run times
+
+CPU time of one run of each bench at tt, from the CI run (one thread per run, 8 runs side by side):
+
+| bench | runs in CI | one run at tt |
+|---|---|---|
+| macro | 6 | 42 min |
+| flips | 128 | 2.4 min |
+| bits | 35 | 1.0 min |
+| current | 2 | about 11 min |
+| coupling, startup | 3 each | about 5 min |
+| seq, flow | 1 each | 1 and 3 min |
+
+The whole CI run took 86 minutes on 8 cores, against the aim of 30 minutes and the plan's estimate of 45. The
+macro runs (42 minutes each against a 25 minute target) and the 0.2 ns step cap of the pair benches are the
+largest shares.
+
+## Crossings
+
+The `bits` bench was run once at the crossings (`make crossings`, schematic): 21.3 MHz with ss devices and wcs
+passives at 1.32 V and -40 C, and 30.8 MHz with ff devices and bcs passives at 1.08 V and 125 C, which misses the
+30 MHz limit of row frequency. The ladder and sampler block benches passed at both crossings. The other blocks
+have not been run there.
