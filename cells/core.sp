@@ -13,7 +13,7 @@ XMTPA VSS UPA CHA VDD sg13_lv_pmos w=1u l=0.13u     ; dumps it to VSS while disc
 XMCNA DSA NB VSS VSS sg13_lv_nmos w=6u l=5u         ; 10 uA discharge mirror, 30 um2 keeps its share of the lead under 10%
 XMSNA CAPA DNA DSA VSS sg13_lv_nmos w=1u l=0.13u    ; steers the discharge current from the cap
 XMTNA VDD UPA DSA VSS sg13_lv_nmos w=1u l=0.13u     ; dumps it to VDD while charging, source stays near 0.55 V
-XMKA CAPA ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.5 pF from VDD in a few ns
+XMKA CAPA ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.4 pF from VDD in a few ns
 XCA CAPA VSS cap_cmim w=15.9u l=15.9u               ; 0.38 pF, sets about 25 MHz with four comparator delays
 XWA CAPA VSS cparasitic c=10f                       ; top plate route
 
@@ -26,7 +26,7 @@ XMTPB VSS UPB CHB VDD sg13_lv_pmos w=1u l=0.13u     ; dumps it to VSS while disc
 XMCNB DSB NB VSS VSS sg13_lv_nmos w=6u l=5u         ; 10 uA discharge mirror, 30 um2 keeps its share of the lead under 10%
 XMSNB CAPB DNB DSB VSS sg13_lv_nmos w=1u l=0.13u    ; steers the discharge current from the cap
 XMTNB VDD UPB DSB VSS sg13_lv_nmos w=1u l=0.13u     ; dumps it to VDD while charging, source stays near 0.55 V
-XMKB CAPB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.5 pF from VDD in a few ns
+XMKB CAPB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.4 pF from VDD in a few ns
 XCB CAPB VSS cap_cmim w=15.9u l=15.9u               ; 0.38 pF, sets about 25 MHz with four comparator delays
 XWB CAPB VSS cparasitic c=10f                       ; top plate route
 
