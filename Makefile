@@ -7,33 +7,42 @@ CONFIG := signoff/wetmark.toml
 all: cosim
 
 -include rtl/rtl.mk
+-include layout/layout.mk
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # MAIN JOB
 # The whole macro with the sequencer at typical, one mismatch draw.
-macro: cosim
+macro: cosim layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 2 --out build/macro
 	@grep -h -E "^(key|wake_us|valid|word_errors|pair_us|bias_us) = " build/macro/spec/macro/*/run.log || true
 
 # LONGER RUNS
 # The whole macro with the reference input cut while PD is low must end in FAULT and VALID.
-fault-run: cosim
+fault-run: cosim layout
 	$(SIGNOFF) sim benches/longer.toml fault --corner tt --out build/fault
 
-# The pair bench at the crossings of process corner against supply.
-crossings:
-	$(SIGNOFF) sim $(CONFIG) bits --corner ss_cold --samples 0 --at vdd=1.32 --out build/crossings/slow_high
-	$(SIGNOFF) sim $(CONFIG) bits --corner ff_hot --samples 0 --at vdd=1.08 --out build/crossings/fast_low
+# Each block's shortest bench at the crossings of transistors against supply and passives. The pair bench
+# stands for the comparators, latch, core and bias, which have no bench of their own.
+CROSSINGS := slow_high fast_low tt_wcs tt_bcs
+CROSSING_BENCHES := bits ladder_block sampler_block comparators_block
+
+crossings: layout
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench-$$corner || { echo "crossing run failed: $$bench $$corner"; status=1; }; \
+	done; done; exit $$status
 
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test seq-test cosim
-	$(SIGNOFF) run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+check: test seq-test cosim layout
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/pair_core.toml || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"

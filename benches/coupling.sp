@@ -3,13 +3,14 @@ Wetmark pair lock with a 4 sigma threshold difference, for each Vres code
 .include $ROOT/benches/pair_fixture.inc
 
 * THRESHOLD DIFFERENCE
-* B's upper threshold sits at 0.532 VDD against A's 0.55 VDD. That is 1.8% of VDD, or 6% of the 0.30 VDD swing,
-* which is 4 sigma of the frequency difference that the comparator offsets give.
-xrtop vdd vhb 0 rppd w=1u l=46.8u
-xrbot vhb 0 0 rppd w=1u l=53.2u
+* B's upper threshold sits at 0.515 VDD against A's 0.55 VDD, 38 mV at 1.08 V. The lead sigma at tt (885 ps over
+* 32 seeds, bits bench) and the lead per mV of a VHB step (93 ps, benches/blocks/step.sp) put the
+* threshold-referred sigma at 9.5 mV, so this is a pair of 4 sigma.
+xrtop vdd vhb 0 rppd w=1u l=48.5u
+xrbot vhb 0 0 rppd w=1u l=51.5u
 xwire_vhb vhb 0 cparasitic c=40f
 
-xpair vdd 0 en nb pb vl vh vhb vres bit tick pair
+xpair vdd 0 en nb vl vh vhb vres bit tick pair
 
 .control
 set num_threads=1
@@ -18,25 +19,25 @@ save v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 alterparam sel0=0
 alterparam sel1=0
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.86u uic
 wrdata waves_code0.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 alterparam sel0=1
 alterparam sel1=0
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.86u uic
 wrdata waves_code1.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 alterparam sel0=0
 alterparam sel1=1
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.86u uic
 wrdata waves_code2.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 alterparam sel0=1
 alterparam sel1=1
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.86u uic
 wrdata waves_code3.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 .endc
 .end

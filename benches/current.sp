@@ -66,7 +66,7 @@ set num_threads=1
 
 * ACTIVE, PAIR 0 RUNNING AFTER LOCK
 save i(VDD) v(bit1) v(tick1) v(bit7) v(tick7)
-tran 1n 2.1u 0 0.2n uic
+tran 1n 2.1u uic
 meas tran active_a avg i(VDD) from=1.6u to=2.1u
 meas tran bit1_max max v(bit1) from=1.6u to=2.1u
 meas tran tick1_max max v(tick1) from=1.6u to=2.1u

@@ -1,8 +1,5 @@
 * The whole macro with the sequencer through d_cosim, from power-down release.
 
-* The clock and the bridge events set most of the time points, and a relative tolerance of 1e-3 halves them.
-.options reltol=1e-3
-
 * SEQUENCER OUTPUT STAGE
 * Stands for the logic's output cells that drive EN and the pins, sized as a unit inverter of the cell library.
 .subckt drive VDD VSS A Y
@@ -28,7 +25,8 @@ RREF vrefsup iref 10meg
 CREF iref 0 0.2p
 
 * CLOCK
-* 50 MHz through 1 kOhm into 20 fF, about 50 ps edges at the logic.
+* 50 MHz through 1 kOhm into 20 fF, about 50 ps edges at the logic. A clock made in the event domain saved time
+* points but made d_cosim report time reversals, which fail the run (doc/failures.rst).
 VCLK clock_source 0 PULSE(0 {vdd} 7n 100p 100p 9.9n 20n)
 RCLK clock_source clk 1k
 CCLK clk 0 20f

@@ -2,7 +2,7 @@ Wetmark pair start-up from stuck-prone states
 .include $ROOT/cells/pair.sp
 .include $ROOT/benches/pair_fixture.inc
 
-xpair vdd 0 en nb pb vl vh vh vres bit tick pair
+xpair vdd 0 en nb vl vh vh vres bit tick pair
 
 * INITIAL STATE
 * Bias, ladder and enable are up at time zero, and the pair's caps and latches start where the parameters put them.
@@ -29,7 +29,7 @@ alterparam ra=0
 alterparam sb=0
 alterparam rb=0
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state0.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * BOTH CAPS AT VDD, BOTH CHARGING
@@ -40,7 +40,7 @@ alterparam qb=1
 alterparam qxa=0
 alterparam qxb=0
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state1.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * BOTH AT VL, DISCHARGING
@@ -51,7 +51,7 @@ alterparam qb=0
 alterparam qxa=1
 alterparam qxb=1
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state2.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * BOTH AT VH, CHARGING
@@ -62,7 +62,7 @@ alterparam qb=1
 alterparam qxa=0
 alterparam qxb=0
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state3.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * ANTI-PHASE, A RISING FROM VL AND B FALLING FROM VH
@@ -73,7 +73,7 @@ alterparam qb=0
 alterparam qxa=0
 alterparam qxb=1
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state4.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * ANTI-PHASE, THE OTHER WAY
@@ -84,7 +84,7 @@ alterparam qb=1
 alterparam qxa=1
 alterparam qxb=0
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state5.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * MID-SWING, A CHARGING AND B DISCHARGING
@@ -95,7 +95,7 @@ alterparam qb=0
 alterparam qxa=0
 alterparam qxb=1
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state6.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 
 * SET AND RESET TOGETHER, LATCHES AT MID-RAIL
@@ -110,7 +110,7 @@ alterparam ra=1
 alterparam sb=1
 alterparam rb=1
 reset
-tran 1n 1.2u 0 0.2n uic
+tran 1n 1.2u uic
 wrdata waves_state7.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 .endc
 .end

@@ -1,15 +1,15 @@
 .subckt comp_hi VDD VSS EN NB PB INP INM OUT
 
 * INPUT STAGE
-XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=6u l=1u       ; about 28 uA tail from NB, sets the delay
-XMINP D1 INP TAIL VSS sg13_lv_nmos w=5.6u l=0.7u    ; 3.9 um2, W/L 8, moderate inversion, sets the offset
-XMINM D2 INM TAIL VSS sg13_lv_nmos w=5.6u l=0.7u    ; 3.9 um2, W/L 8, moderate inversion, sets the offset
-XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=1.2u l=0.3u         ; low gm, keeps its share of the offset near 10%
-XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=1.2u l=0.3u         ; low gm, keeps its share of the offset near 10%
+XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=6u l=1u       ; about 32 uA tail from NB, sets the delay
+XMINP D1 INP TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
+XMINM D2 INM TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
+XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=1.6u l=0.6u      ; 0.96 um2, a larger mirror pole costs the 23.5 MHz at ss_cold
+XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=1.6u l=0.6u      ; 0.96 um2, a larger mirror pole costs the 23.5 MHz at ss_cold
 
 * GAIN STAGE
-XMGP N2 D2 VDD VDD sg13_lv_pmos w=1.2u l=0.3u         ; same as the load, 14 uA at balance
-XMGN N2 NB VSS VSS sg13_lv_nmos w=3.5u l=1u         ; near the balance current, so N2 trips close to balance
+XMGP N2 D2 VDD VDD sg13_lv_pmos w=1.6u l=0.6u       ; same as the load
+XMGN N2 NB VSS VSS sg13_lv_nmos w=3.5u l=1u         ; 16% over the load current, tracks the tail through the same length
 
 * OUTPUT
 * OUT is held high while EN is low, so the latch stays in discharge.

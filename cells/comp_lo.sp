@@ -1,15 +1,24 @@
 .subckt comp_lo VDD VSS EN NB PB INP INM OUT
 
 * INPUT STAGE
-XMTAIL TAIL PB VDD VDD sg13_lv_pmos w=12u l=1u      ; about 28 uA tail from PB, sets the delay
-XMINP D1 INP TAIL VDD sg13_lv_pmos w=5.6u l=0.7u    ; 3.9 um2, W/L 8, moderate inversion, sets the offset
-XMINM D2 INM TAIL VDD sg13_lv_pmos w=5.6u l=0.7u    ; 3.9 um2, W/L 8, moderate inversion, sets the offset
-XMLD1 D1 D1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u      ; low gm, keeps its share of the offset near 10%
-XMLD2 D2 D1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u      ; low gm, keeps its share of the offset near 10%
+XMTAIL TAIL PB VDD VDD sg13_lv_pmos w=12u l=1u      ; about 24 uA tail from PB, sets the delay
+XMINP D1 INP TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
+XMINM D2 INM TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
+
+* LOADS
+* The 10 kOhm source resistors cut the loads' gm to 0.38 of the input pair's, so their threshold mismatch counts
+* about a third. A larger load area would slow the mirror pole and cost the 23.5 MHz at ss_cold, and a larger
+* resistor pushes the input pair into triode at ss_cold.
+XMLD1 D1 D1 S1 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
+XMLD2 D2 D1 S2 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
+XRLD1 S1 VSS VSS rppd w=1u l=38u                    ; 10 kOhm, 0.11 V at 11 uA
+XRLD2 S2 VSS VSS rppd w=1u l=38u                    ; 10 kOhm, 0.11 V at 11 uA
 
 * GAIN STAGE
-XMGN N2 D2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u         ; same as the load, 14 uA at balance
-XMGP N2 PB VDD VDD sg13_lv_pmos w=1.5u l=1u         ; near the balance current, so N2 trips close to balance
+* XMGN has no source resistor, so it already sinks more than XMGP at the balance and N2 falls ahead of it.
+* Its mismatch counts less than a tenth at the input.
+XMGN N2 D2 VSS VSS sg13_lv_nmos w=1u l=0.5u         ; small gate on D2
+XMGP N2 PB VDD VDD sg13_lv_pmos w=1.5u l=1u         ; about 3.5 uA
 
 * OUTPUT
 * OUT is held high while EN is low, so the latch sees set with reset and stays in discharge.
@@ -23,6 +32,8 @@ XMON2 NS EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u     ; logic
 XWL_TAIL TAIL VSS cparasitic c=1f
 XWL_D1 D1 VSS cparasitic c=1f
 XWL_D2 D2 VSS cparasitic c=1f
+XWL_S1 S1 VSS cparasitic c=1f
+XWL_S2 S2 VSS cparasitic c=1f
 XWL_N2 N2 VSS cparasitic c=1f
 XWL_NS NS VSS cparasitic c=1f
 .ends comp_lo

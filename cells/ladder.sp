@@ -91,3 +91,9 @@ XP11 VRES VSEL1_n pair_high VDD sg13_lv_pmos w=0.5u l=0.13u  ; gate load only be
 * The pass devices stop a threshold above VSS, so VRES is clamped to VSS while PD is high.
 XCLAMP VRES PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum leak onto VRES in operation
 .ends ladder
+
+* OFF-WIDTH LEDGER, PD HIGH
+* Devices that hold VDD in power-down. Leaks are from a DC run at ff_hot with the string at VSS.
+*   XHEAD        4 um pMOS                            51 nA
+*   XP00 to XP11 n-well at VDD over terminals at VSS  under 0.1 nA each, junction only
+* The select inverters sit on the collapsed top node, and XCLAMP holds VRES at VSS with no voltage across it.

@@ -1,4 +1,4 @@
-.subckt pair VDD VSS EN NB PB VL VHA VHB VRES BIT TICK
+.subckt pair VDD VSS EN NB VL VHA VHB VRES BIT TICK
 
 * ENABLE BUFFER, ALWAYS ON
 XMBP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u       ; drives the header gates
@@ -11,8 +11,14 @@ XMH2 VDDS ENB VMID VDD sg13_lv_pmos w=30u l=0.13u ng=6  ; about 25 mV drop at 15
 
 * LOCAL PMOS BIAS
 * The pMOS mirrors take their gate from a diode on the switched rail, so the header drop cancels.
-XMPG PBL NB VSS VSS sg13_lv_nmos w=6u l=5u          ; 10 uA, same as the discharge mirrors
-XMPD PBL PBL VDDS VDDS sg13_lv_pmos w=12u l=2.5u    ; same as the charge mirrors
+XMPG1 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
+XMPG2 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
+XMPG3 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
+XMPG4 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
+XMPD1 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
+XMPD2 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
+XMPD3 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
+XMPD4 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
 
 * RELEASE DELAY
 * The blocks are released about 20 ns after the header closes, once PBL has settled and the clamps have emptied both caps.
@@ -34,7 +40,7 @@ xhighb VDDS VSS ENI NB PBL CAPB VHB RB comp_hi
 xlatchb VDDS VSS SB RB ENI QB QBB latch
 
 * ARBITER
-xsampler VDDS VSS ENI QA QB BITI TICKI sampler
+xsampler VDDS VSS ENI QA QB QBA QBB BITI TICKI sampler
 
 * OUTPUT ISOLATION, ALWAYS ON
 * BIT and TICK are forced low while EN is low, because the switched side floats then.
@@ -84,8 +90,10 @@ XWL_TICKO1 TICKO1 VSS cparasitic c=1f
 .ends pair
 
 * OFF-WIDTH LEDGER, EN LOW
-* Devices that hold VDD while the pair is idle. Everything else sits on VDDS, which collapses.
-*   XMH1, XMH2   header, 30 um pMOS, two in series    about 110 nA at ff_hot, scaled from a 10 um stack
-*   XMBN         0.5 um nMOS                          about 4 nA at ff_hot
-*   XMBOP1       1 um pMOS, in series with XMBOP2     under 12 nA at ff_hot
-*   XMTOP1       1 um pMOS, in series with XMTOP2     under 12 nA at ff_hot
+* Devices that hold VDD while the pair is idle, in operation and in power-down. Everything else sits on VDDS, which
+* collapses. Leaks are from a DC run at ff_hot with VDDS at VSS.
+*   XMH1, XMH2   header, 30 um pMOS, two in series    111 nA (one device alone 376 nA)
+*   XMBN         0.5 um nMOS                          3.3 nA
+*   XMBOP1       1 um pMOS, in series with XMBOP2     13 nA
+*   XMTOP1       1 um pMOS, in series with XMTOP2     13 nA
+* About 140 nA a pair, 1.12 uA for eight.

@@ -1,15 +1,39 @@
-.subckt sampler VDD VSS EN QA QB BIT TICK
+.subckt sampler VDD VSS EN QA QB QAN QBN BIT TICK
+
+* ARMING
+* Both latches leave the release together, so QA and QB rise as an exact tie, which is no arbitration. The mutex
+* is armed only once both requests have been high and then both low, so its first contest is the first real
+* one. The release tie left the mutex metastable in every pair, and the transient could not pass it.
+XSP seen_n EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; clears SEEN while EN is low
+XSN1 seen_n QA seen_stack VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
+XSN2 seen_stack QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
+XSIP seen seen_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; logic
+XSIN seen seen_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; logic
+XSKP seen_n seen VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak keeper, loses to the stack
+XSKN seen_n seen VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak keeper, loses to the clear
+XAP arm_n EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; clears ARM while EN is low
+XAN1 arm_n seen arm_stack1 VSS sg13_lv_nmos w=0.5u l=0.13u  ; after both were high
+XAN2 arm_stack1 QAN arm_stack2 VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests low, one gate on each
+XAN3 arm_stack2 QBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests low, one gate on each
+XAIP arm arm_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; drives the four mutex gates
+XAIN arm arm_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; drives the four mutex gates
+XAKP arm_n arm VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak keeper, loses to the stack
+XAKN arm_n arm VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak keeper, loses to the clear
 
 * MUTEX
 * The cross-coupled nMOS sits at the foot, so both stack nodes are cleared while idle.
 XMA_P1 mutex_a QA VDD VDD sg13_lv_pmos w=1u l=0.2u  ; area for a few ps of offset
 XMA_P2 mutex_a mutex_b VDD VDD sg13_lv_pmos w=1u l=0.2u  ; same as its twin
 XMA_N1 mutex_a QA mutex_a_stack VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
-XMA_N2 mutex_a_stack mutex_b VSS VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
+XMA_N2 mutex_a_stack mutex_b mutex_a_foot VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
+XMA_N3 mutex_a_foot arm VSS VSS sg13_lv_nmos w=2u l=0.13u  ; on once armed, wide so the mutex keeps its speed
+XMA_P3 mutex_a arm VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; holds mutex_a high, no grant, until armed
 XMB_P1 mutex_b QB VDD VDD sg13_lv_pmos w=1u l=0.2u  ; mirror of side A
 XMB_P2 mutex_b mutex_a VDD VDD sg13_lv_pmos w=1u l=0.2u  ; mirror of side A
 XMB_N1 mutex_b QB mutex_b_stack VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
-XMB_N2 mutex_b_stack mutex_a VSS VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
+XMB_N2 mutex_b_stack mutex_a mutex_b_foot VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
+XMB_N3 mutex_b_foot arm VSS VSS sg13_lv_nmos w=2u l=0.13u  ; mirror of side A
+XMB_P3 mutex_b arm VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; mirror of side A
 XCA mutex_a VSS cparasitic c=1f  ; equal wires on both sides
 XCB mutex_b VSS cparasitic c=1f
 
@@ -78,4 +102,13 @@ XWL_tick_n tick_n VSS cparasitic c=1f
 XWL_tick_tail tick_tail VSS cparasitic c=1f
 XWL_tick_stack_a tick_stack_a VSS cparasitic c=1f
 XWL_tick_stack_b tick_stack_b VSS cparasitic c=1f
+XWL_seen_n seen_n VSS cparasitic c=1f
+XWL_seen seen VSS cparasitic c=1f
+XWL_seen_stack seen_stack VSS cparasitic c=1f
+XWL_arm_n arm_n VSS cparasitic c=1f
+XWL_arm arm VSS cparasitic c=2f
+XWL_arm_stack1 arm_stack1 VSS cparasitic c=1f
+XWL_arm_stack2 arm_stack2 VSS cparasitic c=1f
+XWL_mutex_a_foot mutex_a_foot VSS cparasitic c=1f
+XWL_mutex_b_foot mutex_b_foot VSS cparasitic c=1f
 .ends sampler

@@ -106,3 +106,100 @@ Second review
      - The mismatch-off runs for lead_systematic must use the extracted core netlist and fail where it is
        missing, and a planted layout fault of a few femtofarads on one cap node must fail the goal.
      - Pending rows for the pair core layout and its planted fault, until the core is drawn.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed after it landed. Its netlists, benches and CI results were read, and
+runs were repeated outside CI to find causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In the macro bench VL, VH and VRES stay at 0 V and every pair times out with FAULT. The deck's
+       ``.param a0={aunif(0.5,0.5)}`` shadows the kit's rppd parameter ``a0``, so every rppd of that deck is a
+       dead load.
+     - serious
+     - Deck parameters renamed with a prefix (``init_cap_a0``). Both failure notes that blamed rppd corrected.
+       The macro post-processing counts EN edges only after PD release.
+     - ``macro`` bench (function_typ, function, wakeup) at every corner; pytest cases for an EN glitch before
+       and after the release.
+   * - C2
+     - The lead is set by comp_lo's 0.18 um2 loads, not by the input pairs: at tt over 8 seeds the loads alone
+       give 2,267 ps of lead sigma and the input pairs alone 831 ps.
+     - serious
+     - Input pairs of 8/0.5 um (4 um2, W/L 16). comp_lo's loads are 2/0.5 um over 10 kOhm rppd source
+       resistors, its gain device has none, and comp_hi's loads and gain device are 1.6/0.6 um. The lead sigma
+       fell from 2,117 to 1,066 ps (bits bench, tt, 8 seeds). The input pairs hold about 55% of the variance
+       at 27 C, not the 85% asked for, so the fix is incomplete and listed in ``signoff/pending``.
+     - Block bench ``benches/blocks/budget.py`` (mismatch budget by device group at 27 C and the four flips
+       conditions), and row flips.
+   * - C3
+     - The coupling bench's 1.8% threshold step is well inside one sigma of the measured lead.
+     - serious
+     - The step comes from the measured lead sigma (885 ps over 32 seeds) and the lead per mV of a VHB step
+       (93 ps): 38 mV at 1.08 V, a pair of 4 sigma.
+     - ``coupling`` bench, row lock_cold.
+   * - C4
+     - Without the 0.2 ns step cap the bits bench stops at 517 ns ("trouble with node nb"), and runs stop even
+       with it.
+     - serious
+     - Two causes. In the circuit: at the release both latches raise QA and QB together, so the mutex met an
+       exact tie as its first contest and sat metastable, and the runs that stopped at the release at -40 C
+       and 1.08 V stopped there. The sampler now arms its mutex only after both requests have been high and
+       then both low, so the release is never arbitrated. In the simulator: a 0.5 to 1 ns step across a
+       comparator trip makes Newton diverge into a NaN, from which ngspice 45 does not recover with OSDI
+       devices, and nb is only the first node named. The cap is gone, and ``trtol=0.2`` with
+       ``reltol=1e-3`` keeps ngspice from taking the diverging step. With the armed mutex all 32 flips runs at
+       -40 C and 1.08 V finished (design run; 3 had stopped in the last CI run). A larger ``trtol`` still
+       stops (bits bench, tt, seed 2: at 0.94 us with ``trtol=0.5``, at 0.99 us with the default), so the
+       simulator side is not closed.
+     - Every bench at every corner; a run that stops fails its row.
+   * - C5
+     - CI takes 86 minutes on 8 cores, and a macro run that reaches VALID takes 63 minutes.
+     - serious
+     - Step cap lifted and ``reltol=1e-3``. The tighter truncation error that C4 needs costs more than the cap
+       saved, so CI is still far over 45 minutes and 200 CPU-minutes (see the README's run times). A clock in
+       the event domain removed about 30% of the macro's iterations over its first 2 us but made d_cosim fail
+       the run with time reversals, so it was taken out. Listed in ``signoff/pending``.
+     - The README's record of each CI run.
+   * - C6
+     - The pair fixture enables the pair 200 ns after PD, on a rising bias, and leaves out the gate load that
+       the idle pairs hang on NB.
+     - serious
+     - PD falls at 10 ns and EN rises 0.9 us later, as after the sequencer's 45-clock wait. NB carries the
+       gates of the seven idle pairs' mirrors, comp_hi tails and comp_hi gain devices.
+     - ``bits``, ``flips``, ``coupling`` benches.
+   * - C7
+     - The PB branch of the bias burns 10 uA that no pair uses, and the off-width ledger leaves out the ladder
+       header.
+     - moderate
+     - PB branch and port removed. Ledgers in the bias, ladder and pair list every device that holds VDD in
+       power-down, with its leak from a DC run at ff_hot; they add up to the current bench's figure.
+     - ``current`` bench, rows pd_current and active_current.
+   * - C8
+     - The frequency window and the pair time cannot both hold at the crossings of C against supply.
+     - moderate
+     - None that keeps the architecture. The crossings are run outside CI and listed with their figures.
+     - ``make crossings``, recorded in the README.
+   * - C9
+     - comp_hi's tail may leave saturation at ss_cold.
+     - moderate
+     - Operating-point table at ss_cold in the README. comp_lo's load resistors went to 10 kOhm, which
+       takes its input pair out of triode. comp_hi's tail keeps only 3 mV at ss_cold and 6 mV at the fast
+       crossing, where comp_hi trips about 45 mV early. Listed in ``signoff/pending``.
+     - ``benches/blocks/comparators.sp``, operating points in the README.
+   * - C10
+     - The flips deck's ``reset`` re-reads the row's ``.temp``, so its "27 C" reference ran at the row's
+       temperature.
+     - serious
+     - The temperature is set after the reset. For seeds 1 and 2 the reference leads of a flips run at 125 C
+       and 1.32 V (-1829.65 and 1970.14 ps) equal those of the bits bench at tt to the picosecond.
+     - Row flips; the comparison is repeated whenever the deck changes.

@@ -34,23 +34,61 @@ Transient stalled at node iref
    The cascoded diode loop had no capacitance on its gate. A 0.5 pF MIM was added on IREF.
 
 Bias dead after power-down in the whole macro
-   The reference pin joined NB through a short rppd link. After PD fell, the 10 uA reference current flowed into
-   that r3_cmc device at 15 mV and NB never rose, so no pair ticked and every pair timed out. Replacing the link
-   with a plain resistor let NB rise at once. The link is gone, and the IREF pin is now the NB net itself.
+   The reference pin joined NB through a short rppd link, and after PD fell NB never rose. The link was blamed
+   and removed, and the IREF pin is now the NB net itself. The real cause was the deck parameter below, which
+   turned every rppd of the macro deck into a dead load.
 
 Ladder dead in the whole macro
-   In the macro runs of CI every pair timed out with FAULT. The bias came up (NB at 0.413 V at tt), but the
-   ladder's string stayed at 0 V: the header pulled its top node to only 55 mV and no current reached the lower
-   units. The same ladder comes up in the one-pair benches. The cause is not found. It looks like the fault of the
-   bias link above, an rppd chain that starts at 0 V and never conducts. Not fixed.
+   In the macro runs of CI every pair timed out with FAULT. The bias came up, but VL, VH and VRES stayed at 0 V
+   and the header pulled the string's top node to only 55 mV. The macro deck drew each pair's initial state from
+   parameters named ``a0`` to ``a7``. A deck parameter whose value is an expression shadows the parameter of the
+   same name inside a kit subcircuit, and the kit's rppd computes its parasitic area from a local ``a0``, so
+   every rppd of that deck became a dead load. The one-pair benches have no such parameter, which is why their
+   ladder worked. The deck's parameters now have long, prefixed names (``init_cap_a0``).
 
 Spurious EN edge in the macro post-processing
    With ``uic`` each EN output starts at 0 V and its driver first swings up, so the post-processing saw a falling
-   EN edge at about 15 ps and stopped with "1 enable rises and 2 falls". Only edges after PD release must count.
-   Not fixed yet, so the macro rows give no figure.
+   EN edge at about 15 ps and stopped with "1 enable rises and 2 falls". Only edges after PD release count now.
 
 Release 37 ns after EN
    The release delay cap was too large. It was halved to give about 30 ns.
+
+Unused PB branch
+   The bias made a 10 uA PB current that no pair used. The branch and its port are gone, which took the active
+   current from 204.7 to 196.3 uA at tt and the power-down current from 1.1807 to 1.1746 uA at ff_hot.
+
+Off-width ledger short of the measured current
+   The ledger left out the ladder header. A DC run at ff_hot gives 51 nA for its 4 um, not the 0.4 uA first
+   estimated, and the ledgers of pair, bias and ladder now add up to the current bench's figure.
+
+Comparator loads of ten times the area
+   Loads of 2u/2u slowed comp_lo from 1.26 to 4.15 ns at tt through the mirror pole, and the ss_cold frequency
+   allows about 0.6 ns more delay in all. The loads are now small devices over rppd source resistors, which cut
+   their share of the input-referred offset instead.
+
+Source resistor under the gain device
+   A resistor under comp_lo's gain device as well pushed its delay to 3.4 ns, because D2 then had to swing
+   0.2 V. The gain device has none, and its mismatch counts less than a tenth at the input.
+
+comp_hi tail at short length
+   A comp_hi tail at L = 0.5 um gave headroom, but its current ranged from 24 to 64 uA over the corners, and with
+   the gain device at L = 1 um comp_hi switched 50 mV ahead of its threshold at ff_hot. Tail and gain device stay
+   at L = 1 um and the input pair was widened instead.
+
+comp_lo input pair in triode at ss_cold
+   With 16 kOhm load resistors and the bias at its final current, comp_lo's inputs sat 32 mV inside triode at
+   ss_cold and its tail at the edge. The resistors are now 10 kOhm, which gives the inputs 61 mV of margin on the
+   comparator block bench, at a load weight of 0.38 instead of 0.28.
+
+Mismatch groups compared on different draws
+   ``mm_ok=0`` skips a device's random draws, so every later device of the netlist gets another draw and a group
+   run compares different mismatch from the run with every source on. The budget bench now places an identical
+   kit device on node 0 after each device that it switches off, which takes the skipped draws. With every source
+   on it then gives the bits bench's leads for seeds 1 and 2 to the picosecond.
+
+Step bench lost its first measure
+   In ``benches/blocks/step.sp`` a measure taken before ``reset`` is gone from the current plot afterwards. The
+   first run's figures are now carried across as variables.
 
 Ladder and sampler
 ------------------
@@ -72,10 +110,47 @@ Kick-back on VL and VH of 17 and 28 mV
 
 Pair transient stops with a time step too small
    With 1 ns steps the pair transient stopped wherever both oscillators' comparators and latches switched within
-   one step, at tt and ff_hot, with and without mismatch. Newton did not converge at that point for any smaller
-   step, and the sampler, the bias loop and the coupler were each ruled out by substitution. Estimated 1 fF wire
-   loads on every inner node did not cure it alone. The pair benches now cap the step at 0.2 ns, which passed at
-   all three corners. The cause is not found, and the cap costs about twice the CPU time.
+   one step. The first cut capped the step at 0.2 ns, which hid the fault and doubled the CPU time, and runs
+   still stopped at -40 C. The message names node nb only because nb is the first unknown of the deck. When
+   ngspice takes a 0.5 to 1 ns step across a comparator trip or across the release, Newton diverges, the
+   switched rail runs to about 1e17 V and the PSP model returns NaN. ngspice 45 then restarts the OSDI devices
+   from that failed solution, so no smaller step recovers. Shorting the bias cut switch, a settled bias, an ideal
+   switched rail, decoupling, a 1 Ohm header and 20 fF on the latch nodes each failed to remove it. A tighter
+   truncation error (``trtol=0.2`` with ``reltol=1e-3``) keeps ngspice from taking the diverging step, and every
+   final-state run of the design session finished with it. It is not proven robust, and it costs about 40%
+   more time than the old cap. The runs that still stopped at the release had a second cause in the circuit,
+   the mutex's tie (next note). Options that were tried on the bits transient at tt, seed 2, and still stopped
+   (design runs): ``trtol`` of 0.3, 0.5, 1 and the default, with gear or trapezoidal integration; with the
+   default ``trtol``, ``rshunt`` of 1e12 to 1e7 Ohm, ``cshunt``, ``itl4=50``, looser ``abstol``, ``vntol``
+   or ``reltol``, ``xmu=0.4`` and KLU. Gear at ``trtol=0.5`` finished only with 1e7 Ohm from every node to
+   ground, which is not the circuit, and took as many iterations as ``trtol=0.2``. The simulator side stays
+   open (``signoff/pending``, convergence).
+
+Mutex metastable at the release
+   At the release both latches raise QA and QB together, by design, so the mutex met an exact tie as its first
+   contest. It sat metastable, and the transients that stopped at the release at -40 C and 1.08 V (seeds 11,
+   15, 17, 19 and 29 of the flips bench) stopped there. Delaying QB into the mutex by 20 ps let every one of
+   them pass, which showed the cause. The sampler now arms its mutex only after both requests have been high
+   and then both low (SEEN and ARM latches, cleared while EN is low), so its first contest is the first real
+   one; until then both mutex nodes are held high and no grant can rise.
+
+Snap loop on the release delay
+   A regenerative pMOS (XMDF) from DLYB back to DLY was tried, so that ENI would rise as one sharp edge. The bits
+   transient at tt, seed 2, then stopped exactly where the loop snapped, and without it the same seed finished,
+   so it was taken out.
+
+Clock in the event domain broke the macro run
+   The macro bench's analog clock (a pulse through 1 kOhm and 20 fF into a bridge) costs a small step at each
+   edge. A ``d_osc`` clock in the event domain, which no transistor would see, cut the first 2 us at tt from
+   48,700 to 33,400 iterations. Over the whole run, though, ngspice rejected steps after d_cosim had advanced
+   Icarus to a clock edge, and d_cosim printed "time reversal" errors at 6 and 7 clock edges of the two tt runs,
+   which fail the run. The analog clock is back (both tt runs had reached VALID with the word equal to the
+   samplers' bits, 9.30 us for seed 2).
+
+Comparators enabled ahead of the latches
+   Enabling the comparators 2.6 ns before the latches and clamps cured one stopped release but caused another
+   at the comparator enable, where the latch's floating pMOS stack nodes diverged first. It also moved the
+   locked lead of two seeds by about 1 ns and flipped one bit, so it was taken out.
 
 Operating point of the idle pairs
    With the headers open, every idle pair's switched rail and inner nodes float, and the DC operating point did
@@ -99,3 +174,39 @@ Flow power rings outside the die
 Clock root driving 16 buffers against a fanout limit of 8
    The sink region spans only a few wire units, so with 100 um between buffers none were inserted.
    CTS_BUF_DISTANCE is set to 20 um.
+
+Pair core layout
+----------------
+
+pSD spacing between mirror fingers
+   The pMOS mirror fingers' pSD implants were 0.26 um apart, under the 0.31 um rule (pSD.b, 8 errors). One pSD
+   rectangle now covers each finger group.
+
+Cap nodes loaded unequally by the supply tracks
+   The first extraction put 1.4 fF more on CAPA than on CAPB, because the supply tracks ran to verticals on the
+   left only and only the CAPA vertical crossed them. Supply verticals on both sides cured it. Each mirror
+   output now lies between a supply track and the other output, so CHA and CHB see alike neighbours.
+
+Ramp bench never reached its thresholds
+   From zero initial conditions 10 uA takes about 30 ns to charge the bias gates, so the ramp bench's EN now
+   rises at 80 ns.
+
+Wire-load estimates in the drawn cell
+   signoff's LVS rejects ``cparasitic`` as a device that cannot be drawn, so the core's wire-load estimates were
+   removed once the extracted core replaced them in every bench.
+
+Narrow mirror fingers
+   Four 1.5 um nMOS fingers of 5 um length give 8.6 uA where one 6 um device gives 10.4 uA, and four 3 um pMOS
+   fingers give 6% more than one 12 um device. With single-device references the drawn core ran the pair 10%
+   slow (21.9 MHz at tt). The reference diodes in the bias and the pair's local bias are now drawn from the same
+   fingers.
+
+Pair slow on the extracted core
+   The extracted cap nodes carry about 35 fF of wiring against the 10 fF estimated, and with the mirrors fixed
+   the pair still ran at 23.5 MHz at tt and 22.8 MHz at ss_cold, under the 23.5 MHz that the pair window needs.
+   The MIM units went from 7.95 to 7.45 um (0.33 pF per oscillator), which gives 25.5, 24.8 and 26.4 MHz at
+   tt, ss_cold and ff_hot on the extracted core (``bits`` bench, design runs).
+
+Shielding hid a wide-line gap
+   KLayout's two-layer spacing check with shielding on hid the gap between two wide lines. The own rule script
+   turns shielding off and removes duplicate pairs, and a test covers that case.

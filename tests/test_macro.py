@@ -89,3 +89,46 @@ def test_fault_run_known_answer(tmp_path):
 def test_fault_run_that_hangs(tmp_path):
     write(tmp_path / "waves.txt", fault_waves(valid_at=20e-6, fault_at=2.1e-6))
     assert post.fault(tmp_path)["valid"] == 0
+
+
+def test_enable_glitch_before_release_is_ignored(tmp_path):
+    columns = macro_waves(windows([1.0e-6] * 8), BITS)
+    time = columns[0]
+    glitch = np.where(time < 10e-9, VDD, 0.0)
+    for index in range(14, 22):
+        columns[index] = np.maximum(columns[index], glitch)
+    write(tmp_path / "waves.txt", columns)
+    figures = post.macro(tmp_path)
+    assert figures["pair_us"] == pytest.approx(1.0, abs=0.01)
+    assert figures["valid"] == 1
+
+
+def test_enable_glitch_after_release_fails(tmp_path):
+    columns = macro_waves(windows([1.0e-6] * 8), BITS)
+    time = columns[0]
+    columns[16] = np.maximum(columns[16], np.where((time > 0.5e-6) & (time < 0.6e-6), VDD, 0.0))
+    write(tmp_path / "waves.txt", columns)
+    with pytest.raises(MeasureError):
+        post.macro(tmp_path)
+
+
+def test_bias_kick_after_enable_is_not_settling(tmp_path):
+    columns = macro_waves(windows([1.0e-6] * 8), BITS)
+    time = columns[0]
+    kick = np.where((time > 2.0e-6) & (time < 2.04e-6), -0.02, 0.0)
+    columns[3] = columns[3] + kick
+    write(tmp_path / "waves.txt", columns)
+    assert post.macro(tmp_path)["bias_us"] == pytest.approx(0.1 * np.log(100), abs=0.01)
+
+
+def test_bias_unsettled_at_enable_is_followed(tmp_path):
+    tau = 250e-9
+    columns = macro_waves(windows([1.0e-6] * 8), BITS, tau=tau)
+    write(tmp_path / "waves.txt", columns)
+    time = columns[0]
+    first = (time >= 0.95e-6) & (time < 1.95e-6)
+    final = np.median(columns[3][first])
+    expected = -tau * np.log(1 - 0.99 * final / 0.5)
+    figure = post.macro(tmp_path)["bias_us"]
+    assert figure == pytest.approx(expected * 1e6, abs=0.01)
+    assert figure > 0.9

@@ -95,27 +95,40 @@ SETTLE_SHARE = 0.01
 DECISION_LEAD = 2e-9
 
 
-def enable_windows(time, enables, vdd):
-    """(rise, fall) of each pair's enable, in pair order; a pair never enabled fails."""
+def enable_windows(time, enables, vdd, release):
+    """(rise, fall) of each pair's enable after PD release, in pair order; a pair never enabled fails.
+
+    Edges before the release are left out, because every driver swings once as the supply starts from zero.
+    """
     windows = []
     for index, enable in enumerate(enables):
         rises = crossings(time, enable, 0.5 * vdd)
         falls = crossings(time, enable, 0.5 * vdd, rising=False)
+        rises, falls = rises[rises > release], falls[falls > release]
         if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
             raise MeasureError(f"pair {index}: {len(rises)} enable rises and {len(falls)} falls, one of each expected")
         windows.append((rises[0], falls[0]))
     return windows
 
 
-def settle_time(time, value, start, final, share=SETTLE_SHARE):
-    """Time after start at which value last leaves final by more than share of final."""
-    after = time >= start
-    outside = np.nonzero(after & (np.abs(value - final) > share * abs(final)))[0]
-    if outside.size == 0:
+def settle_time(time, value, start, final, end=None, share=SETTLE_SHARE):
+    """Time after start at which value last leaves final by more than share of final, looking up to end.
+
+    A value still outside at end is followed to the end of the run instead.
+    """
+    span = time >= start
+    if end is not None:
+        span &= time < end
+    outside = np.abs(value - final) > share * abs(final)
+    last = np.nonzero(span)[0][-1]
+    if end is not None and outside[last]:
+        return settle_time(time, value, start, final, None, share)
+    found = np.nonzero(span & outside)[0]
+    if found.size == 0:
         return 0.0
-    if outside[-1] == len(time) - 1:
+    if found[-1] == len(time) - 1:
         raise MeasureError("the value never settles within the run")
-    return float(time[outside[-1] + 1] - start)
+    return float(time[found[-1] + 1] - start)
 
 
 def macro_run(path, names):
@@ -133,12 +146,15 @@ def macro(folder):
     waves, time, vdd, release = macro_run(folder / "waves.txt", MACRO_WAVES)
     valid_rise = crossings(time, waves["valid"], 0.5 * vdd)
     valid = int(len(valid_rise) == 1)
-    windows = enable_windows(time, [waves[f"en{i}"] for i in range(8)], vdd)
+    windows = enable_windows(time, [waves[f"en{i}"] for i in range(8)], vdd, release)
     result = {"pair_us": max(fall - rise for rise, fall in windows) * 1e6}
 
     # BIAS
-    final = float(np.median(waves["nb"][time >= windows[0][0]]))
-    result["bias_us"] = settle_time(time, waves["nb"], release, final) * 1e6
+    # Judged up to the first enable. Each pair's header then kicks NB by about 2% for some 40 ns, which is a
+    # load step on a settled bias, not settling.
+    first = windows[0]
+    final = float(np.median(waves["nb"][(time >= first[0]) & (time < first[1])]))
+    result["bias_us"] = settle_time(time, waves["nb"], release, final, end=first[0]) * 1e6
 
     # WORD AGAINST THE SAMPLERS
     errors = 0

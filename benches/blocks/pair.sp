@@ -20,7 +20,7 @@ XENP en ensr vdd vdd sg13_lv_pmos w=1u l=0.13u
 XENN en ensr 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * BIAS
-xbias vdd 0 pd nb pb bias
+xbias vdd 0 pd nb bias
 
 * THRESHOLD LADDER
 * VL at 0.25, VH at 0.55, VRES at 0.95 of VDD, about 10 uA.
@@ -34,7 +34,7 @@ XCH vh 0 cap_cmim w=36u l=36u
 XCR vres 0 cap_cmim w=26u l=26u
 
 * PAIR
-xpair vddp 0 en nb pb vl vh vh vres bit tick pair
+xpair vddp 0 en nb vl vh vh vres bit tick pair
 
 * SEQUENCER INPUT LOAD
 XBLP bitl bit vdd vdd sg13_lv_pmos w=0.5u l=0.13u

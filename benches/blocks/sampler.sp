@@ -39,9 +39,12 @@ Ren enable_drive en 5k
 XCEN en vss cparasitic c=5f
 
 * REQUEST DRIVERS
-* Each source is inverted by a kit inverter on the rail, so QA and QB have real edges.
+* Each source is inverted by a kit inverter on the rail, so QA and QB have real edges, and inverted again for the
+* latches' other outputs QAN and QBN. Both requests first rise together at 8 ns, as both latches do at release,
+* which arms the mutex without a contest; B rises there even in the dead-oscillator run, which then stops it.
 * The drivers carry no mismatch, so the offset printed is the sampler's own.
 Vdrive_a drive_a 0 PWL(0 {vdd}
++ 8n {vdd} 8.2n 0 12n 0 12.2n {vdd}
 + 20n {vdd} 20.2n 0 40n 0 40.2n {vdd}
 + 60n {vdd} 60.2n 0 80n 0 80.2n {vdd}
 + 100n {vdd} 100.2n 0 120n 0 120.2n {vdd}
@@ -59,6 +62,7 @@ Vdrive_a drive_a 0 PWL(0 {vdd}
 + 580n {vdd} 580.2n 0 600n 0 600.2n {vdd}
 + 620n {vdd} 620.2n 0 640n 0 640.2n {vdd})
 Vdrive_b drive_b 0 PWL(0 {vdd}
++ 8n {vdd} 8.2n 0 12n 0 12.2n {vdd}
 + {20e-9+d0} {vdd} {20.2e-9+d0} {low_b} {40e-9+d0} {low_b} {40.2e-9+d0} {vdd}
 + {60e-9+d1} {vdd} {60.2e-9+d1} {low_b} {80e-9+d1} {low_b} {80.2e-9+d1} {vdd}
 + {100e-9+d2} {vdd} {100.2e-9+d2} {low_b} {120e-9+d2} {low_b} {120.2e-9+d2} {vdd}
@@ -81,11 +85,17 @@ XDA_P qa gate_a rail rail sg13_lv_pmos w=0.6u l=0.13u mm_ok=0
 XDA_N qa gate_a vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
 XDB_P qb gate_b rail rail sg13_lv_pmos w=0.6u l=0.13u mm_ok=0
 XDB_N qb gate_b vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
+XDA2_P qan qa rail rail sg13_lv_pmos w=0.6u l=0.13u mm_ok=0
+XDA2_N qan qa vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
+XDB2_P qbn qb rail rail sg13_lv_pmos w=0.6u l=0.13u mm_ok=0
+XDB2_N qbn qb vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
 XCQA qa vss cparasitic c=5f
 XCQB qb vss cparasitic c=5f
+XCQAN qan vss cparasitic c=3f
+XCQBN qbn vss cparasitic c=3f
 
 * DEVICE UNDER TEST
-XDUT rail vss en qa qb bit tick sampler
+XDUT rail vss en qa qb qan qbn bit tick sampler
 
 * ISOLATION GATE LOADS
 XLB_P bit_out bit vdd_main vdd_main sg13_lv_pmos w=0.7u l=0.13u
@@ -128,7 +138,7 @@ print bit_margin_ps
 * TICKS AND RESOLUTION
 * Leads alternate in sign, A first on even cycles.
 compose magnitudes values 200 200 20 20 10 10 5 5 2 2 1 1 0.5 0.5 0.2 0.2
-meas tran tick_before find v(tick) at=15n
+meas tran tick_before find v(tick) at=16n
 let previous = tick_before gt half
 let ticks = 0
 let resolution_ps = 200
@@ -160,7 +170,7 @@ set half = $&half
 alterparam alive=0
 reset
 tran 0.5n 260n
-meas tran tick_before find v(tick) at=15n
+meas tran tick_before find v(tick) at=16n
 let previous = tick_before gt $half
 let tick_dead = 0
 let k = 0

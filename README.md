@@ -7,7 +7,7 @@ the pairs one after another, votes over seven samples of each, and raises VALID 
 so every figure is untrimmed.
 
 ```
- IREF ──► bias ──NB,PB──────────────┬────────────┬── ... ──┐
+ IREF ──► bias ──NB─────────────────┬────────────┬── ... ──┐
  PD  ───► (power-down)              │            │         │
  VSEL[1:0] ─► ladder ──VL,VH,VRES───┤            │         │
                                   pair0        pair1  ... pair7
@@ -17,39 +17,38 @@ so every figure is untrimmed.
           └─► KEY[7:0], VALID, FAULT
 
  pair = supply header (closed while EN is high), release delay, isolation of BIT and TICK
-        + core (2 x 0.38 pF cap_cmim, 10 uA charge and discharge mirrors, coupler nMOS, clamps)
+        + core (2 x 0.33 pF cap_cmim in common centroid, 10 uA charge and discharge mirrors
+                in interdigitated fingers, coupler nMOS, clamps), drawn and extracted
         + per oscillator: comp_lo, comp_hi, latch
         + sampler (symmetric NAND arbiter, BIT hold latch, TICK toggle)
 ```
 
 ## Results
 
-Every figure below comes from the schematic with the kit's junction areas and estimated wire loads, run by
-`signoff sim` on `signoff/wetmark.toml` (the bench and corner are named). No layout exists yet, and the model is
-not built. Only a SIGNOFF PASS from `signoff run` is a sign-off; these are design runs.
-
-The table below is copied from `spec/table.md`, which `signoff run` wrote in the CI run of this version
-(schematic, 86 minutes on 8 cores). Rows marked "not measured" gave no figure: the whole-macro rows because that
-run does not work yet (see `signoff/pending`), the model rows because the model is not built, and idle_outputs
-because its unit was judged before `as_printed` was set (it read 0.026 mV at ff_hot).
+The table below is copied from `spec/table.md`, which `signoff run signoff/wetmark.toml` wrote in the CI run of
+this version on a clean clone (105 minutes on 8 cores). Every figure comes from the transistors with the pair
+core extracted from its layout and every other block from its schematic with the kit's junction areas and
+estimated wire loads; signoff's status column says "schematic" because most blocks are. The model is not
+built, so its rows are not measured. Row flips gave no figure because 3 of its 128 runs stopped (see
+`signoff/pending`). Only a SIGNOFF PASS from `signoff run` is a sign-off; this run ended open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| power-down release to valid, whole macro with sequencer (transistors) | at most 10 |  | us |  |  |  | not measured |
+| power-down release to valid, whole macro with sequencer (transistors) | at most 10 | 9.1671 | us | ss_cold sample 2 | 8.6072 | 9.1671 | met on the schematic |
 | share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 |  |  |  |  |  | not measured |
-| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.5625 |  | tt, mean of 32 samples | 0.5625 | 0.5625 | met on the schematic |
-| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 2583.3 | ps | tt, sigma of 32 samples | 2583.3 | 2583.3 | measured on the schematic (stretch) |
-| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 67.24 | ps | ss_cold | 0.26656 | 67.24 | met on the schematic (stretch) |
-| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1807 | uA | ff_hot | 1.1807 | 1.1807 | met on the schematic |
-| supply current with one pair running (transistors) | at most 300 | 204.67 | uA | tt | 204.67 | 204.67 | met on the schematic |
+| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.375 |  | tt, mean of 32 samples | 0.375 | 0.375 | met on the schematic |
+| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 884.84 | ps | tt, sigma of 32 samples | 884.84 | 884.84 | measured on the schematic (stretch) |
+| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 20.713 | ps | ss_cold | 6.7664 | 20.713 | met on the schematic (stretch) |
+| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1742 | uA | ff_hot | 1.1742 | 1.1742 | met on the schematic |
+| supply current with one pair running (transistors) | at most 300 | 211.8 | uA | tt | 211.8 | 211.8 | met on the schematic |
 | mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
 | lead per unit threshold mismatch, model against transistors | at most 20 |  | % |  |  |  | not measured |
-| bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 |  |  |  |  |  | not measured |
-| valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 |  |  |  |  |  | not measured |
-| power-down release to bias within 1% of its final value (transistors) | at most 1 |  | us |  |  |  | not measured |
-| longest pair enable window, lock and vote included (transistors) | at most 1.1 |  | us |  |  |  | not measured |
-| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 24.345 | MHz | ss_cold | 24.345 | 25.566 | met on the schematic |
-| Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 |  |  |  |  |  | not measured |
+| bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.80722 | us | ff_hot sample 1 | 0.48606 | 0.80722 | met on the schematic |
+| longest pair enable window, lock and vote included (transistors) | at most 1.1 | 1.02 | us | ss_cold sample 2 | 0.94 | 1.02 | met on the schematic |
+| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 26.43 | MHz | ff_hot | 24.815 | 26.43 | met on the schematic |
+| Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 4 |  | tt temp=-40 vdd=1.08 | 4 | 4 | met on the schematic |
 | initial states from which a pair fails to oscillate and lock (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -58,9 +57,13 @@ because its unit was judged before `as_printed` was set (it read 0.026 mV at ff_
 | flipped share of 3% or less (transistors) | at most 0.03 |  |  |  |  |  | not measured (stretch) |
 | flipped bits over temperature and supply at every corner (model) | at most 3 |  | % |  |  |  | not measured (stretch) |
 | bit error rate after the vote of seven samples (model) | at most 0.0001 |  |  |  |  |  | not measured (stretch) |
-| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 |  | mV |  |  |  | not measured |
+| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.025902 | mV | ff_hot | 8.3031e-05 | 0.025902 | met on the schematic |
 
-The rows that are not met, or not built, are listed in `signoff/pending`, which CI prints.
+The flipped bits of the flips runs that finished are 3 of 29 at -40 C and 1.08 V, 7 of 32 at -40 C and
+1.32 V, 9 of 32 at 125 C and 1.08 V, and 0 of 32 at 125 C and 1.32 V. Row lock_cold was met in that run with a
+threshold step of 2.0% of VDD. The step is now 38 mV, a pair of 4 sigma of this design, at which code 0 does
+not lock at ss_cold (3 of 4 codes, design run), so the row is listed in `signoff/pending`. The drawn core passes DRC, LVS and its own row in `signoff/pair_core.toml`
+(SIGNOFF PASS in the same CI run).
 
 ## Technique
 
@@ -68,12 +71,21 @@ The rows that are not met, or not built, are listed in `signoff/pending`, which 
   both latches are held in discharge. About 30 ns after EN rises a local delay releases the clamps, comparators,
   latches and sampler together, so both oscillators start their first ramp from VSS at the same instant. The lead
   then grows in the direction that mismatch sets and never passes through an unlocked state.
-- Threshold-dominated mismatch. The comparators' input pairs (about 4 um2, W/L of 8 or more) set the lead. The
-  10 uA mirrors are 30 um2 per device, so their share stays small.
+- Threshold-dominated mismatch. The comparators' input pairs (4 um2, W/L 16) are meant to set the lead. comp_lo's
+  loads sit over 10 kOhm rppd source resistors, which cut their share of the input-referred offset. The 10 uA
+  mirrors are 30 um2 per side in four interdigitated fingers. The measured budget below shows that the input
+  pairs do not dominate yet.
 - Symmetric arbiter. The sampler is a cross-coupled NAND mutex with a metastability filter and mirrored devices
-  on both sides. Its offset sigma is 2.3 ps (sampler block bench, 16 mismatch samples at tt).
+  on both sides. Its offset sigma is 2.2 ps, and every sample gave 16 ticks and a BIT margin of 30 ps or more (sampler block
+  bench, 16 mismatch samples at tt, schematic, design run). Because the release makes QA and QB rise together, the mutex is armed only after both requests have
+  been high and then both low: the release is never arbitrated, and the first contest is the first real one.
 - TICK toggles only on a completed arbitration, which needs both rising edges. A dead oscillator stops TICK, and
   the sequencer stores 0 and sets FAULT after 60 clocks without a TICK edge.
+- A drawn core. The two MIMs are four 7.45 um units each in an ABBA/BAAB array ringed by dummy units, the
+  mirrors are interdigitated with end dummies, the coupler sits on the axis of symmetry, and CAPA and CAPB run as
+  mirror images on TopMetal2. Every bench simulates the extracted core.
+
+![Drawn pair core](doc/pair_core.png)
 
 ## Ports
 
@@ -97,69 +109,188 @@ make setup
 make macro
 ```
 
-`make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and runs the whole macro
-at tt with two mismatch draws, from PD release to VALID, and prints KEY and the wake-up time. `make check` runs
-the project's own tests (pytest for the measurement code, the sequencer's Icarus tests), then `signoff run
-signoff/wetmark.toml`, and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make check`.
+`make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
+layout, runs the whole macro at tt with two mismatch draws, from PD release to VALID, and prints KEY and the
+wake-up time (about an hour of CPU per draw, run side by side). `make check` runs the project's own tests
+(pytest for the measurement code and the rule script, the sequencer's Icarus tests), then `signoff run` on
+`signoff/wetmark.toml` and `signoff/pair_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it
+needs, calls `make check` and prints its wall and CPU time.
 
 The project needs these tools, which the machine image provides: ngspice 45 with d_cosim, Icarus Verilog 13,
-the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command.
+KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a SIGNOFF PASS from `signoff run` is a sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels `pair.sp` and `wetmark.sp` |
+| `layout/` | the pair core's klayout.db script, its own rule check (LU.b, wide-metal spacing) and its plot |
 | `benches/` | ngspice decks of the sign-off benches, and block benches under `benches/blocks/` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `flow/` | the sequencer's OpenROAD flow |
 | `wetmark/` | measurement code that turns bench waveforms into figures |
 | `tests/` | pytest cases, the sequencer's Icarus tests and the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`wetmark.toml` for the macro, `pair_core.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | design review and design failures |
 
 ## Design notes
 
 - The pair has two upper threshold inputs, VHA and VHB, where the plan has one VH. The macro ties both to the
-  ladder's VH. The coupling bench feeds VHB from its own rppd divider 1.8% of VDD lower, which is a 4 sigma
-  threshold difference between the oscillators.
+  ladder's VH. The coupling bench feeds VHB from its own rppd divider 3.5% of VDD lower (38 mV at 1.08 V). The
+  lead sigma at tt (885 ps over 32 seeds, CI run) and the lead per mV of a VHB step (93 ps,
+  `benches/blocks/step.sp`, design run on the same netlist) put the threshold-referred sigma at 9.5 mV, so that
+  step is a pair of 4 sigma. The first cut's 1.8% step was about 2 sigma of this design.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
-  straight into the diode. A short rppd link between the pin and NB held the bias off after power-down in
-  ngspice, and a metal link would have to be a kit device that the sign-off netlist does not carry.
-- The pair makes its own pMOS mirror bias from NB behind its header, so the header drop cancels in the charge
-  mirrors. The PB port of the pair is not used inside it.
-- The MIM is 0.38 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
-  counts four times in the period (the cap overshoots each threshold by the delay and needs as long to return),
-  and with 1.2 to 1.5 ns per threshold a 0.45 pF MIM ran at 21 MHz, under the 23.5 MHz that the 1.1 us pair
-  window needs.
-- The pair benches cap the time step at 0.2 ns. With 1 ns steps, Newton failed whenever both oscillators'
-  comparators switched within one step, and no smaller step recovered from that point. Every deck starts from
-  initial conditions (`uic`), because the DC operating point of the unpowered pairs (floating behind open
-  headers) did not converge.
+  straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
+  header, so the header drop cancels in the charge mirrors.
+- The mirrors in the core are four fingers per side (nMOS 1.5/5 um, pMOS 3/2.5 um), and the reference diodes
+  in the bias and in each pair's local bias are drawn from the same fingers. Narrow fingers carry 17% less
+  (nMOS) and 6% more (pMOS) current than one wide device of the same area, so single-device references would
+  move the frequency by 10%.
+- The MIM is 0.33 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
+  counts four times in the period, and the extracted cap nodes carry about 35 fF of wiring. The pair runs at
+  25.5, 24.8 and 26.4 MHz at tt, ss_cold and ff_hot on the extracted core (`bits` bench, design runs), above
+  the 23.5 MHz that the 1.1 us pair window needs.
+- The pair benches release PD at 10 ns and raise EN 0.9 us later, as after the sequencer's 45-clock bias wait,
+  and NB carries the gates that the seven idle pairs hang on it (mirrors, comp_hi tails and gain devices).
+- There is no step cap. At the release both latches raise QA and QB together, and the mutex used to meet that
+  exact tie as its first contest; it sat metastable and the transient stopped there. The armed mutex removes
+  that case from the circuit. A 0.5 to 1 ns step across a comparator trip still makes Newton diverge into a
+  NaN that ngspice 45 does not recover from with OSDI devices, so the `[spice]` options keep a tighter
+  truncation error (`trtol=0.2` with `reltol=1e-3`, gear). Against the old 0.2 ns cap with `reltol=1e-4` the
+  lead moved by 0.6 to 5% and the frequency by under 0.1%, and no bit changed (seeds 1 and 2 at tt). It is not
+  proven robust: a stopped run fails its row.
+- Every deck starts from initial conditions (`uic`), because the DC operating point of the unpowered pairs
+  (floating behind open headers) does not converge.
 - BIT and TICK leave each pair through always-on gates that hold them low while EN is low, so idle pairs never
   drive mid-level inputs into the sequencer.
+- A pair whose lead is under the arbiter's resolution gives a BIT that toggles every cycle. With mismatch off
+  every pair is such a pair, so the macro's nominal run cannot judge the word.
+
+### Comparators at their thresholds, ss_cold
+
+Operating points from `benches/blocks/comparators.sp` (schematic, ss_cold, each comparator's input tied to its
+threshold). Margin is |Vds| - |Vdsat|.
+
+| device | comp_lo Vgs | Vds | Vdsat | margin | comp_hi Vgs | Vds | Vdsat | margin |
+|---|---|---|---|---|---|---|---|---|
+| tail | 0.616 | 0.225 | 0.177 | 48 mV | 0.477 | 0.164 | 0.161 | 3 mV |
+| input pair | 0.587 | 0.252 | 0.134 | 118 mV | 0.427 | 0.146 | 0.110 | 36 mV |
+| loads | 0.490 | 0.490 | 0.129 | 361 mV | 0.770 | 0.770 | 0.275 | 495 mV |
+
+The tails' margins are 146 and 84 mV at tt and 259 and 154 mV at ff_hot. comp_hi's tail is 3 mV out of triode
+at ss_cold, which is not the margin the review asked for (C9); it stays listed in `signoff/pending`. The delays
+on a 27 mV/ns ramp are 1.85 ns (comp_lo) and 1.14 ns (comp_hi) at ss_cold.
+
+### Mismatch budget
+
+`benches/blocks/budget.py` switches mismatch off (`mm_ok=0`) for every device outside one group and runs the
+pair bench for fixed seeds at 27 C and 1.2 V and at the four flips conditions. Sigma is the lead sigma of the
+group alone; weight is the slope of its leads at a condition against its leads at 27 C and 1.2 V, and the
+residual is what that slope leaves. The figures below come from a design run on the schematic core (seeds 1 to
+8, `trtol=0.3`) with comp_lo's load resistors at 16 kOhm. They were not repeated after the resistors went to
+10 kOhm and the drawn core came in. Runs that stopped are left out, so the seed count is given.
+
+| group | condition | seeds | sigma (ps) | weight | residual (ps) |
+|---|---|---|---|---|---|
+| every source | 27 C, 1.20 V | 8 | 565 | 1 | 0 |
+| every source | -40 C, 1.08 V | 8 | 567 | 0.98 | 126 |
+| every source | -40 C, 1.32 V | 8 | 197 | 0.32 | 88 |
+| every source | 125 C, 1.08 V | 5 | 7765 | 2.77 | 8727 |
+| every source | 125 C, 1.32 V | 7 | 1074 | 1.63 | 566 |
+| comparator input pairs | 27 C, 1.20 V | 7 | 888 | 1 | 0 |
+| comparator input pairs | -40 C, 1.08 V | 7 | 861 | 1.04 | 54 |
+| comparator input pairs | -40 C, 1.32 V | 7 | 354 | 0.42 | 19 |
+| comparator input pairs | 125 C, 1.08 V | 5 | 2896 | 3.59 | 901 |
+| comparator input pairs | 125 C, 1.32 V | 5 | 793 | 1.32 | 107 |
+| comparator loads and gain stages | 27 C, 1.20 V | 8 | 747 | | |
+| comp_lo loads and gain stage | 27 C, 1.20 V | 7 | 679 | | |
+| comparator tails and output logic | 27 C, 1.20 V | 8 | 203 | | |
+
+With the first cut's 0.6/0.3 um loads the loads alone gave 1,875 ps against 793 ps for the input pairs. Now
+the input pairs hold about 55% of the summed group variance at 27 C, against the 85% of the plan, and the loads
+sit at 0.84 of their sigma against the third that the review asks for. At 125 C and 1.08 V the pair does not
+lock (leads of 5 to 9 ns at about 32 MHz), which dominates the flips there. Both stay listed in
+`signoff/pending`. In the run with the intermediate cells the other groups were small: charge mirrors 196 ps,
+discharge mirrors 170 ps, MIM 94 ps, latches and steering 113 ps, coupler, sampler, bias and ladder under 5 ps.
+
+## Pair core layout
+
+`layout/pair_core.py` draws the `core` cell from the kit's PCells (`make layout` writes `build/layout/core.gds`).
+`signoff/pair_core.toml` judges that block alone as kind analog: the kit's KLayout DRC, LVS against
+`cells/core.sp`, capacitance-only extraction, and the project row `ramp_skew` (the ramp-time difference of
+CAPA and CAPB from 0.25 to 0.55 VDD with equal steering inputs, coupler off and mismatch off, `benches/core_ramp.sp`).
+`signoff/wetmark.toml` carries the core's layout key, so every macro and pair bench simulates the extracted
+core. `layout/rules.py` measures two of the kit's rules on the GDS (`make layout-rules`): every part of an N+
+area outside an n-well within 20 um of a substrate tie (LU.b), and the space beside wide lines on Metal1 to
+Metal5 and TopMetal2. Its tests draw a clean layout and one that breaks each rule.
+
+| figure | value | run |
+|---|---|---|
+| area | 10,199 um2 | `signoff run signoff/pair_core.toml`, design run |
+| DRC errors, kit deck (density and antenna rules not run) | 0 | same |
+| LVS | match | same |
+| own LU.b and wide-metal check | 0 violations | `layout/rules.py`, design run |
+| wiring on CAPA, CAPB (coupling between them included) | 36.4, 36.7 fF | extracted netlist of the same run |
+| ramp_skew at tt, ss_cold, ff_hot | CI_SKEW | CI run (extracted layout) |
+
+The planted layout fault (`tests/faults/core_cap_load.patch`) draws CAPA's Metal3 vertical 3 um wide, which
+adds about 4 fF to CAPA alone. It must fail `ramp_skew` and the goal `lead_systematic_ratio`.
+
+## Independent checks
+
+Before a bench's figure gated anything it was compared once with a run that must agree:
+
+| figure | compared with | result |
+|---|---|---|
+| flips reference leads (27 C, 1.2 V) | bits bench at tt, same seeds 1 and 2 | equal to the picosecond (-1829.65 and 1970.14 ps, first-cut pair; repeated on the pair with the new fixture) |
+| budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
+| bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
+| power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
+| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ |
 
 ## Run times
 
-CPU time of one run of each bench at tt, from the CI run (one thread per run, 8 runs side by side):
+The CI run of this version on a clean clone took 105 minutes on 8 cores. Its own CPU-time print failed in that
+run (an awk variable named `system`, since mended); from the run times of the benches it used about 800
+CPU-minutes. Both are far over the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not
+finish it within CI's 120 minutes. CPU time of one run of each bench, one thread:
 
-| bench | runs in CI | one run at tt |
-|---|---|---|
-| macro | 6 | 42 min |
-| flips | 128 | 2.4 min |
-| bits | 35 | 1.0 min |
-| current | 2 | about 11 min |
-| coupling, startup | 3 each | about 5 min |
-| seq, flow | 1 each | 1 and 3 min |
+| bench | runs in CI | one run | target |
+|---|---|---|---|
+| macro | 6 | 80 to 85 min (8 runs side by side) | 10 min |
+| flips | 128 | about 100 s | 40 s |
+| bits | 35 | about 45 s | 20 s |
+| current | 2 | about 9 min | |
+| coupling, startup | 3 each | about 4 and 5 min | |
+| seq, flow | 1 each | 1 and 3 min | |
 
-The whole CI run took 86 minutes on 8 cores, against the aim of 30 minutes and the plan's estimate of 45. The
-macro runs (42 minutes each against a 25 minute target) and the 0.2 ns step cap of the pair benches are the
-largest shares.
+The step cap is gone, but the tighter truncation error that replaced it (`trtol=0.2`) costs about 40% more time
+than the cap did, and the 0.9 us bias wait adds about 16% to each pair run. The macro has about 900 devices over
+75,000 time points, and each time point costs about 45 ms of PSP evaluations, so its time is set by the device
+count and by the time points that the oscillators need, not by the clock.
 
 ## Crossings
 
-The `bits` bench was run once at the crossings (`make crossings`, schematic): 21.3 MHz with ss devices and wcs
-passives at 1.32 V and -40 C, and 30.8 MHz with ff devices and bcs passives at 1.08 V and 125 C, which misses the
-30 MHz limit of row frequency. The ladder and sampler block benches passed at both crossings. The other blocks
-have not been run there.
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings: ss devices with wcs
+passives at 1.32 V and -40 C (slow_high), ff devices with bcs passives at 1.08 V and 125 C (fast_low), and tt
+devices against wcs and bcs passives at 1.2 V and 27 C. The pair bench stands for the comparators, latch, core
+and bias, and the comparator block bench gives their operating points and delay. Figures from a design run of
+`make crossings` before the mutex was armed, with the sampler row run again after it (extracted core in the
+pair bench, schematic elsewhere):
+
+| bench | slow_high | fast_low | tt_wcs | tt_bcs |
+|---|---|---|---|---|
+| pair frequency (MHz) | 21.6 | 38.5 (miss) | 24.1 | 27.2 |
+| ladder VL, VH, Vres code 0 (share of VDD) | 0.249, 0.548, 0.897 | 0.249, 0.548, 0.896 | 0.249, 0.548, 0.896 | 0.249, 0.547, 0.896 |
+| ladder settling (ns) | 254 | 175 | 255 | 174 |
+| sampler BIT margin (ps), 16 ticks, dead side stops TICK (armed mutex, rerun) | 44 | 69 | 44 | 41 |
+| comp_lo, comp_hi tail margin (mV) | 198, 126 | 110, 6 | 145, 84 | 146, 84 |
+| comp_lo, comp_hi delay on a 27 mV/ns ramp (ns) | 1.80, 1.35 | 1.46, -1.69 (miss) | 1.73, 0.90 | 1.72, 0.88 |
+
+- fast_low misses the frequency window. comp_hi's tail sits 6 mV from triode there, and comp_hi trips 1.7 ns
+  (about 45 mV) before its threshold, which shrinks the swing. The same early trip shows at 125 C and 1.08 V
+  with tt devices, where the pair runs at 37.4 MHz (bits bench, two seeds) and does not lock in the flips runs.
+  comp_hi's headroom at low supply and high temperature is the next repair.
+- slow_high stays in the frequency window but under the 23.5 MHz that the 1.1 us pair window needs (C8).
