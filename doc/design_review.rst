@@ -157,8 +157,10 @@ runs were repeated outside CI to find causes.
        then both low, so the release is never arbitrated. In the simulator: a 0.5 to 1 ns step across a
        comparator trip makes Newton diverge into a NaN, from which ngspice 45 does not recover with OSDI
        devices, and nb is only the first node named. The cap is gone, and ``trtol=0.2`` with
-       ``reltol=1e-3`` keeps ngspice from taking the diverging step. With the armed mutex all 32 flips runs at
-       -40 C and 1.08 V finished (design run; 3 had stopped in the last CI run). A larger ``trtol`` still
+       ``reltol=1e-3`` keeps ngspice from taking the diverging step. With the armed mutex all 128 flips runs
+       finished in the CI run of ab28004 (3 had stopped in the CI run before), but two runs of it still
+       stopped: the macro at ss_cold sample 1 at the release of pair 1, and one initial state of the startup
+       bench at ff_hot. A larger ``trtol`` still
        stops (bits bench, tt, seed 2: at 0.94 us with ``trtol=0.5``, at 0.99 us with the default), so the
        simulator side is not closed.
      - Every bench at every corner; a run that stops fails its row.

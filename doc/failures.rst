@@ -144,8 +144,9 @@ Clock in the event domain broke the macro run
    edge. A ``d_osc`` clock in the event domain, which no transistor would see, cut the first 2 us at tt from
    48,700 to 33,400 iterations. Over the whole run, though, ngspice rejected steps after d_cosim had advanced
    Icarus to a clock edge, and d_cosim printed "time reversal" errors at 6 and 7 clock edges of the two tt runs,
-   which fail the run. The analog clock is back (both tt runs had reached VALID with the word equal to the
-   samplers' bits, 9.30 us for seed 2).
+   which fail the run. Seed 1 also counted one word error there (pair 4's BIT changed 12 times in its window and
+   differed just before EN fell from the vote), where the CI run with the analog clock counted none. The analog
+   clock is back.
 
 Comparators enabled ahead of the latches
    Enabling the comparators 2.6 ns before the latches and clamps cured one stopped release but caused another

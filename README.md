@@ -26,44 +26,50 @@ so every figure is untrimmed.
 ## Results
 
 The table below is copied from `spec/table.md`, which `signoff run signoff/wetmark.toml` wrote in the CI run of
-this version on a clean clone (105 minutes on 8 cores). Every figure comes from the transistors with the pair
-core extracted from its layout and every other block from its schematic with the kit's junction areas and
-estimated wire loads; signoff's status column says "schematic" because most blocks are. The model is not
-built, so its rows are not measured. Row flips gave no figure because 3 of its 128 runs stopped (see
-`signoff/pending`). Only a SIGNOFF PASS from `signoff run` is a sign-off; this run ended open.
+commit ab28004 on a clean clone (112 minutes on 8 cores, 866 CPU-minutes). Every figure comes from the
+transistors with the pair core extracted from its layout and every other block from its schematic with the kit's
+junction areas and estimated wire loads; signoff's status column says "schematic" because most blocks are. The
+model is not built, so its rows are not measured. That run ended SIGNOFF FAIL: two transients stopped with a time
+step too small (the macro at ss_cold sample 1, at the release of pair 1, which leaves rows wakeup, function,
+bias_settle and pair_time without a figure; one initial state of the startup bench at ff_hot), and the pending
+list of that commit named a function_typ miss from a design run that the CI run did not repeat. The pending list
+was then set to that run's findings, with nothing else changed. Only a SIGNOFF PASS from `signoff run` is a
+sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| power-down release to valid, whole macro with sequencer (transistors) | at most 10 | 9.1671 | us | ss_cold sample 2 | 8.6072 | 9.1671 | met on the schematic |
-| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 |  |  |  |  |  | not measured |
+| power-down release to valid, whole macro with sequencer (transistors) | at most 10 |  | us |  |  |  | not measured |
+| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0.03125 | 0.25 | missed on the schematic |
 | share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.375 |  | tt, mean of 32 samples | 0.375 | 0.375 | met on the schematic |
-| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 884.84 | ps | tt, sigma of 32 samples | 884.84 | 884.84 | measured on the schematic (stretch) |
-| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 20.713 | ps | ss_cold | 6.7664 | 20.713 | met on the schematic (stretch) |
-| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1742 | uA | ff_hot | 1.1742 | 1.1742 | met on the schematic |
-| supply current with one pair running (transistors) | at most 300 | 211.8 | uA | tt | 211.8 | 211.8 | met on the schematic |
+| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 886.19 | ps | tt, sigma of 32 samples | 886.19 | 886.19 | measured on the schematic (stretch) |
+| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 33.644 | ps | ss_cold | 7.0346 | 33.644 | met on the schematic (stretch) |
+| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.175 | uA | ff_hot | 1.175 | 1.175 | met on the schematic |
+| supply current with one pair running (transistors) | at most 300 | 211.89 | uA | tt | 211.89 | 211.89 | met on the schematic |
 | mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
 | lead per unit threshold mismatch, model against transistors | at most 20 |  | % |  |  |  | not measured |
 | bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.80722 | us | ff_hot sample 1 | 0.48606 | 0.80722 | met on the schematic |
-| longest pair enable window, lock and vote included (transistors) | at most 1.1 | 1.02 | us | ss_cold sample 2 | 0.94 | 1.02 | met on the schematic |
-| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 26.43 | MHz | ff_hot | 24.815 | 26.43 | met on the schematic |
-| Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 4 |  | tt temp=-40 vdd=1.08 | 4 | 4 | met on the schematic |
-| initial states from which a pair fails to oscillate and lock (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 |  |  |  |  |  | not measured |
+| power-down release to bias within 1% of its final value (transistors) | at most 1 |  | us |  |  |  | not measured |
+| longest pair enable window, lock and vote included (transistors) | at most 1.1 |  | us |  |  |  | not measured |
+| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 26.444 | MHz | ff_hot | 24.809 | 26.444 | met on the schematic |
+| Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 3 |  | ss_cold temp=-40 vdd=1.08 | 3 | 4 | missed on the schematic |
+| initial states from which a pair fails to oscillate and lock (transistors) | at most 0 |  |  |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met |
-| flipped share of 3% or less (transistors) | at most 0.03 |  |  |  |  |  | not measured (stretch) |
+| flipped share of 3% or less (transistors) | at most 0.03 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0.03125 | 0.25 | missed on the schematic (stretch) |
 | flipped bits over temperature and supply at every corner (model) | at most 3 |  | % |  |  |  | not measured (stretch) |
 | bit error rate after the vote of seven samples (model) | at most 0.0001 |  |  |  |  |  | not measured (stretch) |
-| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.025902 | mV | ff_hot | 8.3031e-05 | 0.025902 | met on the schematic |
+| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.025926 | mV | ff_hot | 8.3217e-05 | 0.025926 | met on the schematic |
 
-The flipped bits of the flips runs that finished are 3 of 29 at -40 C and 1.08 V, 7 of 32 at -40 C and
-1.32 V, 9 of 32 at 125 C and 1.08 V, and 0 of 32 at 125 C and 1.32 V. Row lock_cold was met in that run with a
-threshold step of 2.0% of VDD. The step is now 38 mV, a pair of 4 sigma of this design, at which code 0 does
-not lock at ss_cold (3 of 4 codes, design run), so the row is listed in `signoff/pending`. The drawn core passes DRC, LVS and its own row in `signoff/pair_core.toml`
-(SIGNOFF PASS in the same CI run).
+Figures of the macro runs that finished (same CI run): wake-up 9.15 and 9.29 us at tt, 8.91 and 8.99 us at
+ff_hot and 9.51 us at ss_cold sample 2; longest pair window 0.98 to 1.06 us; bias settling 0.49 to 0.81 us;
+VALID raised with FAULT low and no word error in all five. Flipped bits, every one of the 128 runs finished: 4 of
+32 at -40 C and 1.08 V, 7 of 32 at -40 C and 1.32 V, 8 of 32 at 125 C and 1.08 V and 1 of 32 at 125 C and
+1.32 V. Row lock_cold locks all four codes at tt and ff_hot and 3 of 4 at ss_cold with a 38 mV step, a pair of
+4 sigma of this design. The drawn core passes DRC, LVS and its own row in `signoff/pair_core.toml` (SIGNOFF PASS
+in the same CI run).
 
 ## Technique
 
@@ -111,7 +117,7 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws, from PD release to VALID, and prints KEY and the
-wake-up time (about an hour of CPU per draw, run side by side). `make check` runs the project's own tests
+wake-up time (75 to 100 minutes of CPU per draw, two draws run side by side). `make check` runs the project's own tests
 (pytest for the measurement code and the rule script, the sequencer's Icarus tests), then `signoff run` on
 `signoff/wetmark.toml` and `signoff/pair_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it
 needs, calls `make check` and prints its wall and CPU time.
@@ -233,7 +239,7 @@ Metal5 and TopMetal2. Its tests draw a clean layout and one that breaks each rul
 | LVS | match | same |
 | own LU.b and wide-metal check | 0 violations | `layout/rules.py`, design run |
 | wiring on CAPA, CAPB (coupling between them included) | 36.4, 36.7 fF | extracted netlist of the same run |
-| ramp_skew at tt, ss_cold, ff_hot | CI_SKEW | CI run (extracted layout) |
+| ramp_skew at tt, ss_cold, ff_hot | 3.43, 2.60, 5.37 ps | CI run of ab28004 (extracted layout) |
 
 The planted layout fault (`tests/faults/core_cap_load.patch`) draws CAPA's Metal3 vertical 3 um wide, which
 adds about 4 fF to CAPA alone. It must fail `ramp_skew` and the goal `lead_systematic_ratio`.
@@ -245,31 +251,35 @@ Before a bench's figure gated anything it was compared once with a run that must
 | figure | compared with | result |
 |---|---|---|
 | flips reference leads (27 C, 1.2 V) | bits bench at tt, same seeds 1 and 2 | equal to the picosecond (-1829.65 and 1970.14 ps, first-cut pair; repeated on the pair with the new fixture) |
+| flips reference leads, armed mutex | bits bench at tt in the CI run of ab28004, seeds 1 to 3, flips runs at -40 C, 1.08 V and 125 C, 1.32 V | equal to the picosecond (2286.88, 372.94 and -1140.17 ps) |
 | budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
 | bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
-| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ |
+| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in the five macro runs of the CI run that finished |
 
 ## Run times
 
-The CI run of this version on a clean clone took 105 minutes on 8 cores. Its own CPU-time print failed in that
-run (an awk variable named `system`, since mended); from the run times of the benches it used about 800
-CPU-minutes. Both are far over the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not
-finish it within CI's 120 minutes. CPU time of one run of each bench, one thread:
+The CI run of commit ab28004 on a clean clone took 112 minutes on 8 cores and 866 CPU-minutes (printed by
+`.ci/run`). Both are far over the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not
+finish it within CI's 120 minutes. Time of one run of each bench in that CI run, one thread each, eight runs side
+by side (from the times of each run folder's files):
 
-| bench | runs in CI | one run | target |
-|---|---|---|---|
-| macro | 6 | 80 to 85 min (8 runs side by side) | 10 min |
-| flips | 128 | about 100 s | 40 s |
-| bits | 35 | about 45 s | 20 s |
-| current | 2 | about 9 min | |
-| coupling, startup | 3 each | about 4 and 5 min | |
-| seq, flow | 1 each | 1 and 3 min | |
+| bench | runs in CI | one run | CPU-minutes in all | target |
+|---|---|---|---|---|
+| macro | 6 | 96 to 105 min (one stopped at 16 min) | 426 | 10 min |
+| flips | 128 | 47 to 159 s, median 121 s | 256 | 40 s |
+| bits | 35 | 38 to 69 s, median 50 s | 29 | 20 s |
+| coupling | 3 | 3 to 5 min | 13 | |
+| startup | 3 | about 1.7 min | 5 | |
+| current | 2 | about 9 min (earlier CI run; this run's folder times do not show it) | | |
+| seq, flow | 1 each | 1 and 3 min (earlier CI run) | | |
 
-The step cap is gone, but the tighter truncation error that replaced it (`trtol=0.2`) costs about 40% more time
-than the cap did, and the 0.9 us bias wait adds about 16% to each pair run. The macro has about 900 devices over
-75,000 time points, and each time point costs about 45 ms of PSP evaluations, so its time is set by the device
-count and by the time points that the oscillators need, not by the clock.
+The truncation error that C4 needs (`trtol=0.2`) sets the time points: a locked pair takes about 7,000 accepted
+time points per microsecond (about 280 a cycle, most of them in the 0.3 ns around each latch edge; tt design
+run of the macro, seed 2), and a
+macro time point costs about 70 ms, almost all of it PSP evaluations of the eight pairs' 1,600 MOS devices. A
+looser truncation error stops the transients (`doc/failures.rst`), so the budget stays open in
+`signoff/pending`.
 
 ## Crossings
 
