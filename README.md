@@ -33,7 +33,7 @@ model is not built, so its rows are not measured. That run ended SIGNOFF FAIL: t
 step too small (the macro at ss_cold sample 1, at the release of pair 1, which leaves rows wakeup, function,
 bias_settle and pair_time without a figure; one initial state of the startup bench at ff_hot), and the pending
 list of that commit named a function_typ miss from a design run that the CI run did not repeat. The pending list
-was then set to that run's findings, with nothing else changed. Only a SIGNOFF PASS from `signoff run` is a
+was then set to that run's findings, with no change to circuits, benches or configuration. Only a SIGNOFF PASS from `signoff run` is a
 sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
