@@ -139,6 +139,15 @@ Snap loop on the release delay
    transient at tt, seed 2, then stopped exactly where the loop snapped, and without it the same seed finished,
    so it was taken out.
 
+Macro stopped at the release of pair 1 at ss_cold
+   In the CI run of ab28004 the macro at ss_cold, sample 1, stopped at 2.061 us with a time step too small. A
+   rerun of the same deck up to that instant (design run) shows the release delay's inverter output DLYB at
+   0.59 V and falling through its 0.6 V threshold, ENI just leaving VSS, and steps of 0.6 to 0.8 ns: the slow
+   ENI edge releases every latch and comparator of the pair together and half-way, and Newton diverges on the
+   next step. The mutex no longer takes part (it is disarmed there). The fix is a release edge that is sharp at
+   every corner without a loop back onto DLY (the XMDF loop stopped the bits transient where it snapped); it is
+   open.
+
 Clock in the event domain broke the macro run
    The macro bench's analog clock (a pulse through 1 kOhm and 20 fF into a bridge) costs a small step at each
    edge. A ``d_osc`` clock in the event domain, which no transistor would see, cut the first 2 us at tt from
