@@ -2,8 +2,8 @@
 
 * INPUT STAGE
 XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=6u l=1u       ; about 32 uA tail from NB, sets the delay
-XMINP D1 INP TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
-XMINM D2 INM TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
+XMINP D1 INP TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
+XMINM D2 INM TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
 XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=1.6u l=0.6u      ; 0.96 um2, a larger mirror pole costs the 23.5 MHz at ss_cold
 XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=1.6u l=0.6u      ; 0.96 um2, a larger mirror pole costs the 23.5 MHz at ss_cold
 

@@ -2,13 +2,14 @@
 
 * INPUT STAGE
 XMTAIL TAIL PB VDD VDD sg13_lv_pmos w=12u l=1u      ; about 24 uA tail from PB, sets the delay
-XMINP D1 INP TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
-XMINM D2 INM TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 sets the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
+XMINP D1 INP TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
+XMINM D2 INM TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
 
 * LOADS
-* The 10 kOhm source resistors cut the loads' gm to 0.38 of the input pair's, so their threshold mismatch counts
-* about a third. A larger load area would slow the mirror pole and cost the 23.5 MHz at ss_cold, and a larger
-* resistor pushes the input pair into triode at ss_cold.
+* The 10 kOhm source resistors cut the loads' gm to 0.38 of the input pair's, meant to make their threshold
+* mismatch count about a third. Not met: the mismatch budget (README, a design run with 16 kOhm) measured the
+* loads and gain stage at 0.84 of the input pairs' sigma. A larger load area would slow the mirror pole and cost
+* the 23.5 MHz at ss_cold, and a larger resistor pushes the input pair into triode at ss_cold.
 XMLD1 D1 D1 S1 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
 XMLD2 D2 D1 S2 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
 XRLD1 S1 VSS VSS rppd w=1u l=38u                    ; 10 kOhm, 0.11 V at 11 uA
@@ -16,7 +17,7 @@ XRLD2 S2 VSS VSS rppd w=1u l=38u                    ; 10 kOhm, 0.11 V at 11 uA
 
 * GAIN STAGE
 * XMGN has no source resistor, so it already sinks more than XMGP at the balance and N2 falls ahead of it.
-* Its mismatch counts less than a tenth at the input.
+* Its mismatch is meant to count less than a tenth at the input; the budget measured it only with the loads.
 XMGN N2 D2 VSS VSS sg13_lv_nmos w=1u l=0.5u         ; small gate on D2
 XMGP N2 PB VDD VDD sg13_lv_pmos w=1.5u l=1u         ; about 3.5 uA
 

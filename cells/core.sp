@@ -21,12 +21,12 @@ XMCNA3 DSA NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one finger, same as the r
 XMCNA4 DSA NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one finger, same as the reference diode's
 XMSNA CAPA DNA DSA VSS sg13_lv_nmos w=1u l=0.13u    ; steers the discharge current from the cap
 XMTNA VDD UPA DSA VSS sg13_lv_nmos w=1u l=0.13u     ; dumps it to VDD while charging, source stays near 0.55 V
-XMKA CAPA ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.4 pF from VDD in a few ns
-* 0.38 pF in four units of the common-centroid array, which together set about 25 MHz with four comparator delays
-XCA1 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
-XCA2 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
-XCA3 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
-XCA4 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
+XMKA CAPA ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.33 pF from VDD in a few ns
+* 0.33 pF (1.5 fF/um2 on 222 um2, about 5 fF more on the unit edges) in four units of the common-centroid array, which together set about 25 MHz with four comparator delays
+XCA1 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
+XCA2 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
+XCA3 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
+XCA4 CAPA VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
 
 * OSCILLATOR B
 XMIB DNB UPB VDD VDD sg13_lv_pmos w=1u l=0.13u      ; logic
@@ -45,12 +45,12 @@ XMCNB3 DSB NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one finger, same as the r
 XMCNB4 DSB NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one finger, same as the reference diode's
 XMSNB CAPB DNB DSB VSS sg13_lv_nmos w=1u l=0.13u    ; steers the discharge current from the cap
 XMTNB VDD UPB DSB VSS sg13_lv_nmos w=1u l=0.13u     ; dumps it to VDD while charging, source stays near 0.55 V
-XMKB CAPB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.4 pF from VDD in a few ns
-* 0.38 pF in four units of the common-centroid array, which together set about 25 MHz with four comparator delays
-XCB1 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
-XCB2 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
-XCB3 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
-XCB4 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.38 pF
+XMKB CAPB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u     ; clamp, empties 0.33 pF from VDD in a few ns
+* 0.33 pF (1.5 fF/um2 on 222 um2, about 5 fF more on the unit edges) in four units of the common-centroid array, which together set about 25 MHz with four comparator delays
+XCB1 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
+XCB2 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
+XCB3 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
+XCB4 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
 
 * COUPLER
 XMCPL CAPA VRES CAPB VSS sg13_lv_nmos w=0.5u l=12u  ; about 150 kOhm over the ramp, 120 to 190 kOhm over codes and corners

@@ -3,7 +3,8 @@
 * ARMING
 * Both latches leave the release together, so QA and QB rise as an exact tie, which is no arbitration. The mutex
 * is armed only once both requests have been high and then both low, so its first contest is the first real
-* one. The release tie left the mutex metastable in every pair, and the transient could not pass it.
+* one. The release tie could leave the mutex metastable, and the transients that stopped at the release at
+* -40 C and 1.08 V stopped there.
 XSP seen_n EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; clears SEEN while EN is low
 XSN1 seen_n QA seen_stack VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
 XSN2 seen_stack QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
