@@ -129,7 +129,7 @@ Pair transient stops with a time step too small
 Mutex metastable at the release
    At the release both latches raise QA and QB together, by design, so the mutex met an exact tie as its first
    contest. It sat metastable, and the transients that stopped at the release at -40 C and 1.08 V (seeds 11,
-   15, 17, 19 and 29 of the flips bench) stopped there. Delaying QB into the mutex by 20 ps let every one of
+   15, 17, 19 and 29 of the flips bench) stopped there. Delaying QB into the mutex by 20 ps (design run) let every one of
    them pass, which showed the cause. The sampler now arms its mutex only after both requests have been high
    and then both low (SEEN and ARM latches, cleared while EN is low), so its first contest is the first real
    one; until then both mutex nodes are held high and no grant can rise.
