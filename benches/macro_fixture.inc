@@ -25,9 +25,12 @@ RREF vrefsup iref 10meg
 CREF iref 0 0.2p
 
 * CLOCK
-* 50 MHz through 1 kOhm into 20 fF, about 50 ps edges at the logic. A clock made in the event domain saved time
-* points but made d_cosim report time reversals, which fail the run (doc/failures.rst).
-VCLK clock_source 0 PULSE(0 {vdd} 7n 100p 100p 9.9n 20n)
+* 50 MHz as a sine from the supply rail to VSS, as a crystal oscillator's buffer delivers it, through 1 kOhm into
+* 20 fF; the bridge's threshold at half the supply stands for the sequencer's clock receiver. A sine has no corners,
+* so ngspice sets no breakpoints on it: a pulse with 100 ps edges cost about 3,400 time points per microsecond
+* before the first pair ran, a third of the run (doc/failures.rst). A clock made in the event domain saved time
+* points too but made d_cosim report time reversals, which fail the run.
+VCLK clock_source 0 SIN({0.5*vdd} {0.5*vdd} 50meg 0 0 -90)
 RCLK clock_source clk 1k
 CCLK clk 0 20f
 

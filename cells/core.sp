@@ -53,7 +53,7 @@ XCB3 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
 XCB4 CAPB VSS cap_cmim w=7.45u l=7.45u              ; one quarter of the 0.33 pF
 
 * COUPLER
-XMCPL CAPA VRES CAPB VSS sg13_lv_nmos w=0.5u l=12u  ; about 150 kOhm over the ramp, 120 to 190 kOhm over codes and corners
+XMCPL CAPA VRES CAPB VSS sg13_lv_nmos w=0.5u l=9u   ; about 90 to 143 kOhm over codes and corners, scaled from 12 um; a 4 sigma pair locks at code 0 at ss_cold
 
 * LAYOUT DUMMIES
 * Every terminal of a dummy is tied to its own rail, so none carries current or charge.

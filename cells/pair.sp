@@ -27,16 +27,19 @@ XMDR DLY ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; holds the delay empty whil
 XCD DLY VSS cap_cmim w=4.5u l=4.5u                  ; 30 fF
 XMD1P DLYB DLY VDDS VDDS sg13_lv_pmos w=0.6u l=0.13u  ; logic
 XMD1N DLYB DLY VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
-XMD2P ENI DLYB VDDS VDDS sg13_lv_pmos w=2u l=0.13u    ; drives seven enable inputs
-XMD2N ENI DLYB VSS VSS sg13_lv_nmos w=1u l=0.13u      ; drives seven enable inputs
+XMD2P ENI DLYB VDDS VDDS sg13_lv_pmos w=2u l=0.13u    ; drives four enable inputs
+XMD2N ENI DLYB VSS VSS sg13_lv_nmos w=1u l=0.13u      ; drives four enable inputs
 
 * OSCILLATORS
+* The comparators' outputs are released with EN, ahead of the rest: their bias is up once the header closes, so
+* their outputs settle during the release delay, and the ENI edge moves only the latches, the core and the
+* sampler. With every block on one edge the release was the point where the transient stopped (doc/failures.rst).
 xcore VDDS VSS ENI NB PBL VRES QA QB CAPA CAPB core
-xlowa VDDS VSS ENI NB PBL VL CAPA SA comp_lo
-xhigha VDDS VSS ENI NB PBL CAPA VHA RA comp_hi
+xlowa VDDS VSS EN NB PBL VL CAPA SA comp_lo
+xhigha VDDS VSS EN NB PBL CAPA VHA RA comp_hi
 xlatcha VDDS VSS SA RA ENI QA QBA latch
-xlowb VDDS VSS ENI NB PBL VL CAPB SB comp_lo
-xhighb VDDS VSS ENI NB PBL CAPB VHB RB comp_hi
+xlowb VDDS VSS EN NB PBL VL CAPB SB comp_lo
+xhighb VDDS VSS EN NB PBL CAPB VHB RB comp_hi
 xlatchb VDDS VSS SB RB ENI QB QBB latch
 
 * ARBITER

@@ -123,8 +123,14 @@ Pair transient stops with a time step too small
    (design runs): ``trtol`` of 0.3, 0.5, 1 and the default, with gear or trapezoidal integration; with the
    default ``trtol``, ``rshunt`` of 1e12 to 1e7 Ohm, ``cshunt``, ``itl4=50``, looser ``abstol``, ``vntol``
    or ``reltol``, ``xmu=0.4`` and KLU. Gear at ``trtol=0.5`` finished only with 1e7 Ohm from every node to
-   ground, which is not the circuit, and took as many iterations as ``trtol=0.2``. The simulator side stays
-   open (``signoff/pending``, convergence).
+   ground, which is not the circuit, and took as many iterations as ``trtol=0.2``. With the comparators'
+   outputs released ahead of the latches, seed 2 finished at ``trtol=0.5`` with 26% fewer time points, but seeds
+   1, 4, 5, 6 and 7 then stopped at comparator trips in the locked oscillation; ``reltol=2e-3`` moved the leads
+   of seeds 1 to 6 by 45 to 76 ps, more than a flip can bear; a 2 ns largest step saved 1% of the iterations
+   (design runs). In ngspice's transient loop a time point that fails to converge is retried with a smaller
+   step from the last Newton iterate, which OSDI devices read as their voltages, and the kit's PSP 103 source
+   has no limiting function, so after one divergent iterate every retry down to 1e-21 s fails. The simulator
+   side stays open (``signoff/pending``, convergence).
 
 Mutex metastable at the release
    At the release both latches raise QA and QB together, by design, so the mutex met an exact tie as its first
@@ -144,9 +150,19 @@ Macro stopped at the release of pair 1 at ss_cold
    rerun of the same deck up to that instant (design run) shows the release delay's inverter output DLYB at
    0.59 V and falling through its 0.6 V threshold, ENI just leaving VSS, and steps of 0.6 to 0.8 ns: the slow
    ENI edge releases every latch and comparator of the pair together and half-way, and Newton diverges on the
-   next step. The mutex no longer takes part (it is disarmed there). The fix is a release edge that is sharp at
-   every corner without a loop back onto DLY (the XMDF loop stopped the bits transient where it snapped); it is
-   open.
+   next step. The mutex no longer takes part (it is disarmed there). The comparators' outputs are now released
+   with EN, about 30 ns ahead of ENI, so the ENI edge moves only the latches, the core and the sampler; the same
+   deck with that change ran past pair 1's release to 2.3 us with pair 1 ticking (design run), and the startup
+   bench's eight states at ff_hot, one of which had stopped at 0.163 us, all finished (design run).
+
+Pulse clock's corners cost a third of the macro's time points
+   The macro bench's clock was a pulse with 100 ps edges. ngspice sets a breakpoint at each of its four
+   corners and restarts from steps of about 1 ps at order one after each, which took about 35 time points per
+   edge: 4,500 points per microsecond before the first pair ran, against 1,100 for the one-pair bench without
+   a clock, and a third of the 98,000 points of a run (CI run of ab28004, tt, sample 1). Edges of 300 ps or 1 ns
+   saved only 6% and 17% over the first 0.3 us. The clock is now a 50 MHz sine through the same 1 kOhm and
+   20 fF, which has no corners: the first 2.5 us at tt took 14,680 points against 21,612, with the same EN and
+   BIT edges 1.5 ns earlier, as the sine crosses half the supply 2 ns before the pulse did (design run).
 
 Clock in the event domain broke the macro run
    The macro bench's analog clock (a pulse through 1 kOhm and 20 fF into a bridge) costs a small step at each
@@ -160,7 +176,10 @@ Clock in the event domain broke the macro run
 Comparators enabled ahead of the latches
    Enabling the comparators 2.6 ns before the latches and clamps cured one stopped release but caused another
    at the comparator enable, where the latch's floating pMOS stack nodes diverged first. It also moved the
-   locked lead of two seeds by about 1 ns and flipped one bit, so it was taken out.
+   locked lead of two seeds by about 1 ns and flipped one bit, so it was taken out. That try gated the
+   comparators' bias; the release now kept (the note on the macro at ss_cold above) gates only their output
+   stages, with EN, while their bias is already up, and moved the leads of seeds 1 to 8 at tt by 4 ps at most
+   (``bits`` bench, design run against the CI run of ab28004).
 
 Operating point of the idle pairs
    With the headers open, every idle pair's switched rail and inner nodes float, and the DC operating point did

@@ -238,7 +238,7 @@ verticals["ENB"] = 48.0
 
 # COUPLER
 # On the axis, with CAPA on its left end and CAPB on its right end.
-mos("nmos", 0.5, 12.0, -6.34, -7.0, coupler_gate, coupler_drain, "CAPA", "VRES", "CAPB")
+mos("nmos", 0.5, 9.0, -4.84, -7.0, coupler_gate, coupler_drain, "CAPA", "VRES", "CAPB")
 rect("Activ", -1.0, -9.0, 1.0, -8.5)
 rect("pSD", -1.15, -9.15, 1.15, -8.35)
 for x in (-0.72, -0.36, 0.0, 0.36, 0.72):
