@@ -43,8 +43,8 @@ xwire_vl vl 0 cparasitic c=40f
 xwire_vh vh 0 cparasitic c=40f
 xwire_vres vres 0 cparasitic c=40f
 xidle_mirror 0 nb 0 0 sg13_lv_nmos w=126u l=5u ng=21  ; XMPG, XMCNA and XMCNB of seven pairs
-xidle_tail 0 nb 0 0 sg13_lv_nmos w=84u l=1u ng=14     ; XMTAIL of both comp_hi, seven pairs
-xidle_gain 0 nb 0 0 sg13_lv_nmos w=49u l=1u ng=14     ; XMGN of both comp_hi, seven pairs
+xidle_tail 0 nb 0 0 sg13_lv_nmos w=70u l=1u ng=14     ; XMTAIL of both comp_hi, seven pairs
+xidle_gain 0 nb 0 0 sg13_lv_nmos w=40.6u l=1u ng=14   ; XMGN of both comp_hi, seven pairs
 
 * SEQUENCER INPUT LOAD
 cbit bit 0 2f

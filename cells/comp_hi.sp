@@ -1,15 +1,15 @@
 .subckt comp_hi VDD VSS EN NB PB INP INM OUT
 
 * INPUT STAGE
-XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=6u l=1u       ; about 32 uA tail from NB, sets the delay
-XMINP D1 INP TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
-XMINM D2 INM TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom, tail only 3 mV out of triode at ss_cold
-XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=1.6u l=0.6u      ; 0.96 um2, a larger mirror pole costs the 23.5 MHz at ss_cold
-XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=1.6u l=0.6u      ; 0.96 um2, a larger mirror pole costs the 23.5 MHz at ss_cold
+XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=5u l=1u       ; about 27 uA tail from NB, sets the delay
+XMINP D1 INP TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom
+XMINM D2 INM TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom
+XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=2.4u l=0.6u      ; W/L 4, so the diode leaves the input pair out of triode at 1.08 V and 125 C
+XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=2.4u l=0.6u      ; W/L 4, so the diode leaves the input pair out of triode at 1.08 V and 125 C
 
 * GAIN STAGE
-XMGP N2 D2 VDD VDD sg13_lv_pmos w=1.6u l=0.6u       ; same as the load
-XMGN N2 NB VSS VSS sg13_lv_nmos w=3.5u l=1u         ; 16% over the load current, tracks the tail through the same length
+XMGP N2 D2 VDD VDD sg13_lv_pmos w=2.4u l=0.6u       ; same as the load
+XMGN N2 NB VSS VSS sg13_lv_nmos w=2.9u l=1u         ; 16% over the load current, tracks the tail through the same length
 
 * OUTPUT
 * OUT is held high while EN is low, so the latch stays in discharge.

@@ -145,7 +145,10 @@ runs were repeated outside CI to find causes.
      - The coupling bench's 1.8% threshold step is well inside one sigma of the measured lead.
      - serious
      - The step comes from the measured lead sigma (885 ps over 32 seeds) and the lead per mV of a VHB step
-       (93 ps): 38 mV at 1.08 V, a pair of 4 sigma.
+       (93 ps): 38 mV at 1.08 V, a pair of 4 sigma. With that step the 12 um coupler left code 0 at an
+       11.2 ns lead at ss_cold, past a quarter period, so 3 of 4 codes locked. The coupler is now 9 um long,
+       three quarters of the resistance, and code 0 settles at a 4.8 ns lead with all four codes locked
+       (coupling bench, ss_cold, -40 C, 1.08 V, design run on the extracted core).
      - ``coupling`` bench, row lock_cold.
    * - C4
      - Without the 0.2 ns step cap the bits bench stops at 517 ns ("trouble with node nb"), and runs stop even
@@ -160,9 +163,13 @@ runs were repeated outside CI to find causes.
        ``reltol=1e-3`` keeps ngspice from taking the diverging step. With the armed mutex all 128 flips runs
        finished in the CI run of ab28004 (3 had stopped in the CI run before), but two runs of it still
        stopped: the macro at ss_cold sample 1 at the release of pair 1, and one initial state of the startup
-       bench at ff_hot. A larger ``trtol`` still
-       stops (bits bench, tt, seed 2: at 0.94 us with ``trtol=0.5``, at 0.99 us with the default), so the
-       simulator side is not closed.
+       bench at ff_hot. Both stopped where one ENI edge released every block of the pair half-way at once. The
+       comparators' output stages now take EN, about 30 ns ahead of ENI, so the ENI edge moves only the
+       latches, the core and the sampler; both cases then finished (design runs: the macro deck past pair 1's
+       release to 2.3 us, the startup bench at ff_hot with 0 stuck states of 8). A larger ``trtol`` still
+       stops: with that release tt seed 2 finished at ``trtol=0.5``, but seeds 1, 4, 5, 6 and 7 stopped at
+       comparator trips. ngspice retries a failed time point from the last Newton iterate, which the OSDI
+       devices read, and the kit's PSP 103 has no limiting function, so the simulator side is not closed.
      - Every bench at every corner; a run that stops fails its row.
    * - C5
      - CI takes 86 minutes on 8 cores, and a macro run that reaches VALID takes 63 minutes.
@@ -170,7 +177,11 @@ runs were repeated outside CI to find causes.
      - Step cap lifted and ``reltol=1e-3``. The tighter truncation error that C4 needs costs more than the cap
        saved, so CI is still far over 45 minutes and 200 CPU-minutes (see the README's run times). A clock in
        the event domain removed about 30% of the macro's iterations over its first 2 us but made d_cosim fail
-       the run with time reversals, so it was taken out. Listed in ``signoff/pending``.
+       the run with time reversals, so it was taken out. The pulse clock's four corners per cycle cost about
+       35 time points each, a third of a macro run; the clock is now a 50 MHz sine through the same 1 kOhm and
+       20 fF, which took 14,680 time points over the first 2.5 us at tt against 21,612 (design run).
+       ``reltol=2e-3`` moved leads by 45 to 76 ps and a 2 ns largest step saved 1% (design runs), so neither
+       was taken. Listed in ``signoff/pending``.
      - The README's record of each CI run.
    * - C6
      - The pair fixture enables the pair 200 ns after PD, on a rising bias, and leaves out the gate load that

@@ -155,6 +155,15 @@ Macro stopped at the release of pair 1 at ss_cold
    deck with that change ran past pair 1's release to 2.3 us with pair 1 ticking (design run), and the startup
    bench's eight states at ff_hot, one of which had stopped at 0.163 us, all finished (design run).
 
+Macro stopped at the release of pair 0 at ss_cold with the sine clock
+   With the sine clock the macro at ss_cold, sample 2, stopped at 1.012 us, at the release of pair 0, in a CI
+   run of the previous commit (8c1cc04) that was stopped there. Without the pulse's breakpoints every 10 ns the
+   steps grew to 0.45 ns along the slow DLY ramp, DLYB fell 0.1 V a step through its threshold, and the next
+   step had to carry ENI's 0.5 ns edge and the release of every latch and clamp at once (rerun of that deck up
+   to the stop). ENI's driver is now weak, 0.3/1 um on both sides, so ENI rises over 2.6 ns (10 to 90%), a
+   slope the truncation error follows; the same deck then ran through the release to 1.06 us with both
+   oscillators starting together (design run).
+
 Pulse clock's corners cost a third of the macro's time points
    The macro bench's clock was a pulse with 100 ps edges. ngspice sets a breakpoint at each of its four
    corners and restarts from steps of about 1 ps at order one after each, which took about 35 time points per
@@ -180,6 +189,17 @@ Comparators enabled ahead of the latches
    comparators' bias; the release now kept (the note on the macro at ss_cold above) gates only their output
    stages, with EN, while their bias is already up, and moved the leads of seeds 1 to 8 at tt by 4 ps at most
    (``bits`` bench, design run against the CI run of ab28004).
+
+comp_hi in triode at 125 C and 1.08 V
+   On the comparator block bench at tt, 125 C and 1.08 V, comp_hi's pMOS load diode (1.6/0.6 um at 20 uA)
+   takes 0.78 V of the supply, its input pair sits at a Vds of 62 mV, its tail is 33 mV inside triode, and it
+   trips 2.0 ns before its threshold (design run). That is the condition where the pair runs at 32 to 37 MHz,
+   does not lock and flips most. Loads of 2.4/0.6 um with a 5 um tail (27 uA) and a 2.9 um gain device gave
+   17 to 180 mV of tail margin over tt, ss_cold, ff_hot, the fast crossing and 125 C with 1.08 V, and delays
+   of 1.04 to 1.70 ns, against 1.14 ns at ss_cold before (block bench, design runs); the pair then ran at 27.8
+   MHz at 125 C and 1.08 V and 25.5 MHz at ff_hot, but its transient at ss_cold stopped at the release,
+   0.944 us, with a time step too small (``bits`` bench, nominal, design runs). It was taken out until that
+   stop is understood; other sizes tried are in the pending row comp_hi_headroom.
 
 Operating point of the idle pairs
    With the headers open, every idle pair's switched rail and inner nodes float, and the DC operating point did

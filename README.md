@@ -74,8 +74,9 @@ in the same CI run).
 ## Technique
 
 - In-phase release. While EN is low the pair is unpowered behind its header, both caps are clamped to VSS and
-  both latches are held in discharge. About 30 ns after EN rises a local delay releases the clamps, comparators,
-  latches and sampler together, so both oscillators start their first ramp from VSS at the same instant. The lead
+  both latches are held in discharge. The comparators' outputs are released with EN, and about 30 ns later a
+  local delay releases the clamps, latches and sampler of both oscillators on one edge, so both start their first
+  ramp from VSS at the same instant. The lead
   then grows in the direction that mismatch sets and never passes through an unlocked state.
 - Threshold-dominated mismatch. The comparators' input pairs (4 um2, W/L 16) are meant to set the lead. comp_lo's
   loads sit over 10 kOhm rppd source resistors, which cut their share of the input-referred offset. The 10 uA
@@ -146,7 +147,18 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   ladder's VH. The coupling bench feeds VHB from its own rppd divider 3.5% of VDD lower (38 mV at 1.08 V). The
   lead sigma at tt (885 ps over 32 seeds, CI run) and the lead per mV of a VHB step (93 ps,
   `benches/blocks/step.sp`, design run on the same netlist) put the threshold-referred sigma at 9.5 mV, so that
-  step is a pair of 4 sigma. The first cut's 1.8% step was about 2 sigma of this design.
+  step is a pair of 4 sigma. The first cut's 1.8% step was about 2 sigma of this design. Both figures were
+  measured with the 12 um coupler and not repeated with the 9 um one, which took the lead sigma of seeds 1 to 8
+  at tt from 1,067 to 644 ps (bits bench, design runs).
+- The coupler is 0.5/9 um. At 12 um a 4 sigma pair settled at an 11.2 ns lead at code 0 at ss_cold, past a
+  quarter period, so that code did not lock; at 9 um it settles at 4.8 ns (coupling bench, design run). The
+  shorter coupler also moved the lead of seed 7 at tt from +233 to -275 ps while most leads only shrank
+  (bits bench, design runs): the lead mixes mismatch whose lead scales with the coupler's resistance and mismatch
+  whose lead hardly depends on it, which is one way the weights move with temperature and supply.
+- The comparators' output stages take EN, not the delayed ENI, because releasing every block of the pair on
+  one slow edge stopped the macro at ss_cold and one startup state at ff_hot (`doc/failures.rst`).
+- The macro bench's 50 MHz clock is a sine through 1 kOhm and 20 fF into the bridge, whose threshold stands for
+  the sequencer's clock receiver. A pulse's corners cost ngspice about 35 time points each, a third of a run.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
   straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
   header, so the header drop cancels in the charge mirrors.
@@ -163,8 +175,9 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
 - There is no step cap. At the release both latches raise QA and QB together, and the mutex used to meet that
   exact tie as its first contest; it sat metastable and the transient stopped there. The armed mutex removes
   that case from the circuit. A 0.5 to 1 ns step across a comparator trip still makes Newton diverge into a
-  NaN that ngspice 45 does not recover from with OSDI devices, so the `[spice]` options keep a tighter
-  truncation error (`trtol=0.2` with `reltol=1e-3`, gear). Against the old 0.2 ns cap with `reltol=1e-4` the
+  NaN that ngspice 45 does not recover from with OSDI devices (it retries from the last Newton iterate, which
+  OSDI devices read, and PSP 103 has no limiting), so the `[spice]` options keep a tighter truncation error
+  (`trtol=0.2` with `reltol=1e-3`, gear). Against the old 0.2 ns cap with `reltol=1e-4` the
   lead moved by 0.6 to 5% and the frequency by under 0.1%, and no bit changed (seeds 1 and 2 at tt). It is not
   proven robust: a stopped run fails its row.
 - Every deck starts from initial conditions (`uic`), because the DC operating point of the unpowered pairs
