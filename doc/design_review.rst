@@ -136,8 +136,9 @@ runs were repeated outside CI to find causes.
        give 2,267 ps of lead sigma and the input pairs alone 831 ps.
      - serious
      - Input pairs of 8/0.5 um (4 um2, W/L 16). comp_lo's loads are 2/0.5 um over 10 kOhm rppd source
-       resistors, its gain device has none, and comp_hi's loads and gain device are 1.6/0.6 um. The lead sigma
-       fell from 2,117 to 1,066 ps (bits bench, tt, 8 seeds). The input pairs hold about 55% of the variance
+       resistors, its gain device has none, and comp_hi's loads and gain device were 1.6/0.6 um (now 2.4/0.6 um, for
+       headroom, C9). The lead sigma fell from 2,117 to 1,066 ps (bits bench, tt, 8 seeds, with the 1.6/0.6 um
+       loads); the budget was not measured again after the comp_hi and coupler changes. The input pairs hold about 55% of the variance
        at 27 C, not the 85% asked for, so the fix is incomplete and listed in ``signoff/pending``.
      - Block bench ``benches/blocks/budget.py`` (mismatch budget by device group at 27 C and the four flips
        conditions), and row flips.
@@ -206,8 +207,10 @@ runs were repeated outside CI to find causes.
      - comp_hi's tail may leave saturation at ss_cold.
      - moderate
      - Operating-point table at ss_cold in the README. comp_lo's load resistors went to 10 kOhm, which
-       takes its input pair out of triode. comp_hi's tail keeps only 3 mV at ss_cold and 6 mV at the fast
-       crossing, where comp_hi trips about 45 mV early. Listed in ``signoff/pending``.
+       takes its input pair out of triode. comp_hi's loads went from 1.6/0.6 to 2.4/0.6 um and its tail from 6
+       to 5 um: its tail margin is now 17 to 180 mV over the three corners, both crossings and tt at 125 C
+       and 1.08 V (3 mV at ss_cold and 33 mV inside triode at 125 C and 1.08 V before), and it no longer trips
+       early at the fast crossing (block bench, design runs).
      - ``benches/blocks/comparators.sp``, operating points in the README.
    * - C10
      - The flips deck's ``reset`` re-reads the row's ``.temp``, so its "27 C" reference ran at the row's

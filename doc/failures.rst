@@ -198,8 +198,10 @@ comp_hi in triode at 125 C and 1.08 V
    17 to 180 mV of tail margin over tt, ss_cold, ff_hot, the fast crossing and 125 C with 1.08 V, and delays
    of 1.04 to 1.70 ns, against 1.14 ns at ss_cold before (block bench, design runs); the pair then ran at 27.8
    MHz at 125 C and 1.08 V and 25.5 MHz at ff_hot, but its transient at ss_cold stopped at the release,
-   0.944 us, with a time step too small (``bits`` bench, nominal, design runs). It was taken out until that
-   stop is understood; other sizes tried are in the pending row comp_hi_headroom.
+   0.944 us, with a time step too small (``bits`` bench, nominal, design runs). With the weak ENI driver (note
+   on the macro at ss_cold with the sine clock) that run finished at 24.4 MHz, and 1 of 8 seeds flipped at
+   125 C and 1.08 V against 2 of 8 before, with every pair locked (design runs), so the new sizes are in. Loads
+   of 2.4/0.6 um with a 4 um tail gave 33 mV or more of margin but 1.42 to 2.0 ns of delay.
 
 Operating point of the idle pairs
    With the headers open, every idle pair's switched rail and inner nodes float, and the DC operating point did

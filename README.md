@@ -156,7 +156,9 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   (bits bench, design runs): the lead mixes mismatch whose lead scales with the coupler's resistance and mismatch
   whose lead hardly depends on it, which is one way the weights move with temperature and supply.
 - The comparators' output stages take EN, not the delayed ENI, because releasing every block of the pair on
-  one slow edge stopped the macro at ss_cold and one startup state at ff_hot (`doc/failures.rst`).
+  one edge stopped the macro at ss_cold and one startup state at ff_hot (`doc/failures.rst`). ENI's driver is
+  weak (0.3/1 um), so ENI rises over about 3 ns, a slope that ngspice's truncation error follows; with a 0.5 ns
+  edge the macro at ss_cold stopped at a release once the sine clock let the steps grow to 0.45 ns.
 - The macro bench's 50 MHz clock is a sine through 1 kOhm and 20 fF into the bridge, whose threshold stands for
   the sequencer's clock receiver. A pulse's corners cost ngspice about 35 time points each, a third of a run.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
@@ -194,13 +196,16 @@ threshold). Margin is |Vds| - |Vdsat|.
 
 | device | comp_lo Vgs | Vds | Vdsat | margin | comp_hi Vgs | Vds | Vdsat | margin |
 |---|---|---|---|---|---|---|---|---|
-| tail | 0.616 | 0.225 | 0.177 | 48 mV | 0.477 | 0.164 | 0.161 | 3 mV |
-| input pair | 0.587 | 0.252 | 0.134 | 118 mV | 0.427 | 0.146 | 0.110 | 36 mV |
-| loads | 0.490 | 0.490 | 0.129 | 361 mV | 0.770 | 0.770 | 0.275 | 495 mV |
+| tail | 0.616 | 0.225 | 0.177 | 48 mV | 0.477 | 0.177 | 0.158 | 19 mV |
+| input pair | 0.587 | 0.252 | 0.134 | 118 mV | 0.414 | 0.223 | 0.105 | 118 mV |
+| loads | 0.490 | 0.490 | 0.129 | 361 mV | 0.680 | 0.680 | 0.215 | 465 mV |
 
-The tails' margins are 146 and 84 mV at tt and 259 and 154 mV at ff_hot. comp_hi's tail is 3 mV out of triode
-at ss_cold, which is not the margin the review asked for (C9); it stays listed in `signoff/pending`. The delays
-on a 27 mV/ns ramp are 1.85 ns (comp_lo) and 1.14 ns (comp_hi) at ss_cold.
+comp_hi's loads are 2.4/0.6 um over a 5 um tail (27 uA). With the earlier 1.6/0.6 um loads and 6 um tail its
+tail was 3 mV out of triode at ss_cold, and at tt, 125 C and 1.08 V the load diode took 0.78 V, left the input
+pair at 62 mV of Vds and made comp_hi trip 2.0 ns before its threshold, which is where the pair ran at 32 to
+37 MHz and flipped most. comp_hi's tail margin is now 19, 104 and 180 mV at ss_cold, tt and ff_hot, 56 and 142
+mV at the fast and slow crossings, and 17 mV at tt, 125 C and 1.08 V; its delay on a 27 mV/ns ramp is 1.06 to
+1.87 ns over those six conditions, against 1.85 ns for comp_lo at ss_cold (block bench, design runs).
 
 ### Mismatch budget
 
@@ -209,7 +214,7 @@ pair bench for fixed seeds at 27 C and 1.2 V and at the four flips conditions. S
 group alone; weight is the slope of its leads at a condition against its leads at 27 C and 1.2 V, and the
 residual is what that slope leaves. The figures below come from a design run on the schematic core (seeds 1 to
 8, `trtol=0.3`) with comp_lo's load resistors at 16 kOhm. They were not repeated after the resistors went to
-10 kOhm and the drawn core came in. Runs that stopped are left out, so the seed count is given.
+10 kOhm, the drawn core came in, the coupler went to 9 um and comp_hi's loads to 2.4/0.6 um. Runs that stopped are left out, so the seed count is given.
 
 | group | condition | seeds | sigma (ps) | weight | residual (ps) |
 |---|---|---|---|---|---|
@@ -306,14 +311,16 @@ pair bench, schematic elsewhere):
 | bench | slow_high | fast_low | tt_wcs | tt_bcs |
 |---|---|---|---|---|
 | pair frequency (MHz) | 21.6 | 38.5 (miss) | 24.1 | 27.2 |
+| pair frequency after the comp_hi change (MHz) | 21.5 | 30.25 (miss) | | |
 | ladder VL, VH, Vres code 0 (share of VDD) | 0.249, 0.548, 0.897 | 0.249, 0.548, 0.896 | 0.249, 0.548, 0.896 | 0.249, 0.547, 0.896 |
 | ladder settling (ns) | 254 | 175 | 255 | 174 |
 | sampler BIT margin (ps), 16 ticks, dead side stops TICK (armed mutex, rerun) | 44 | 69 | 44 | 41 |
 | comp_lo, comp_hi tail margin (mV) | 198, 126 | 110, 6 | 145, 84 | 146, 84 |
 | comp_lo, comp_hi delay on a 27 mV/ns ramp (ns) | 1.80, 1.35 | 1.46, -1.69 (miss) | 1.73, 0.90 | 1.72, 0.88 |
+| comp_hi tail margin, delay after the comp_hi change (mV, ns) | 142, 1.87 | 56, 1.06 | | |
 
-- fast_low misses the frequency window. comp_hi's tail sits 6 mV from triode there, and comp_hi trips 1.7 ns
-  (about 45 mV) before its threshold, which shrinks the swing. The same early trip shows at 125 C and 1.08 V
-  with tt devices, where the pair runs at 37.4 MHz (bits bench, two seeds) and does not lock in the flips runs.
-  comp_hi's headroom at low supply and high temperature is the next repair.
+- fast_low missed the frequency window at 38.5 MHz: comp_hi's tail sat 6 mV from triode there, and comp_hi
+  tripped 1.7 ns (about 45 mV) before its threshold, which shrank the swing. With comp_hi's new loads and tail
+  it trips 1.06 ns after its threshold and the pair runs at 30.25 MHz, still just over the 30 MHz limit (design
+  runs of the comparator and pair benches at that crossing; the other rows of the table were not repeated).
 - slow_high stays in the frequency window but under the 23.5 MHz that the 1.1 us pair window needs (C8).
