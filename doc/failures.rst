@@ -126,8 +126,8 @@ Pair transient stops with a time step too small
    ground, which is not the circuit, and took as many iterations as ``trtol=0.2``. With the comparators'
    outputs released ahead of the latches, seed 2 finished at ``trtol=0.5`` with 26% fewer time points, but seeds
    1, 4, 5, 6 and 7 then stopped at comparator trips in the locked oscillation; ``reltol=2e-3`` moved the leads
-   of seeds 1 to 6 by 45 to 76 ps, more than a flip can bear; a 2 ns largest step saved 1% of the iterations
-   (design runs). In ngspice's transient loop a time point that fails to converge is retried with a smaller
+   of seeds 1 to 6 by 45 to 76 ps, more than a flip can bear; a 2 ns largest step saved 1% of the iterations,
+   and ``maxord=3`` ran the same as the default (design runs). In ngspice's transient loop a time point that fails to converge is retried with a smaller
    step from the last Newton iterate, which OSDI devices read as their voltages, and the kit's PSP 103 source
    has no limiting function, so after one divergent iterate every retry down to 1e-21 s fails. The simulator
    side stays open (``signoff/pending``, convergence).
@@ -172,6 +172,16 @@ Pulse clock's corners cost a third of the macro's time points
    saved only 6% and 17% over the first 0.3 us. The clock is now a 50 MHz sine through the same 1 kOhm and
    20 fF, which has no corners: the first 2.5 us at tt took 14,680 points against 21,612, with the same EN and
    BIT edges 1.5 ns earlier, as the sine crosses half the supply 2 ns before the pulse did (design run).
+
+Sine clock made d_cosim report time reversals
+   In the CI run of 7b8eaf4 four of the six macro runs (tt samples 1 and 2, ss_cold sample 1, ff_hot sample 2)
+   printed "Error: time reversal ... in Icarus Shim VPI" once or twice, each time about 5 ns into a clock
+   period, where the sine crosses the bridge's threshold: ngspice rejected a step after the bridge had handed
+   Icarus the clock edge and went back by about 37 ps. signoff voids a run with an error line, so those runs
+   gave no figures, although their waves show VALID with FAULT low, no word error, wake-up 9.25 to 9.47 us and
+   pair windows up to 1.04 us (the project's post-processing run by hand on them). The pulse clock of the
+   CI run of ab28004 gave no reversal, because its edges sit on breakpoints with steps of a few ps. A clock
+   whose crossing is a breakpoint but whose corners cost fewer points is the next fix.
 
 Clock in the event domain broke the macro run
    The macro bench's analog clock (a pulse through 1 kOhm and 20 fF into a bridge) costs a small step at each

@@ -26,50 +26,50 @@ so every figure is untrimmed.
 ## Results
 
 The table below is copied from `spec/table.md`, which `signoff run signoff/wetmark.toml` wrote in the CI run of
-commit ab28004 on a clean clone (112 minutes on 8 cores, 866 CPU-minutes). Every figure comes from the
+commit 7b8eaf4 on a clean clone (96 minutes on 8 cores, 747 CPU-minutes). Every figure comes from the
 transistors with the pair core extracted from its layout and every other block from its schematic with the kit's
 junction areas and estimated wire loads; signoff's status column says "schematic" because most blocks are. The
-model is not built, so its rows are not measured. That run ended SIGNOFF FAIL: two transients stopped with a time
-step too small (the macro at ss_cold sample 1, at the release of pair 1, which leaves rows wakeup, function,
-bias_settle and pair_time without a figure; one initial state of the startup bench at ff_hot), and the pending
-list of that commit named a function_typ miss from a design run that the CI run did not repeat. The pending list
-was then set to that run's findings, with no change to circuits, benches or configuration. Only a SIGNOFF PASS from `signoff run` is a
-sign-off.
+model is not built, so its rows are not measured. That run ended SIGNOFF FAIL: four of the six macro runs
+printed a d_cosim "time reversal" error at a crossing of the new sine clock, and signoff voids a run with an error
+line, so rows wakeup, function_typ, function, bias_settle and pair_time have no figure (`doc/failures.rst`). The
+pending list was then set to that run's findings, with no change to circuits, benches or configuration. Only a
+SIGNOFF PASS from `signoff run` is a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | power-down release to valid, whole macro with sequencer (transistors) | at most 10 |  | us |  |  |  | not measured |
-| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0.03125 | 0.25 | missed on the schematic |
-| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.375 |  | tt, mean of 32 samples | 0.375 | 0.375 | met on the schematic |
-| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 886.19 | ps | tt, sigma of 32 samples | 886.19 | 886.19 | measured on the schematic (stretch) |
-| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 33.644 | ps | ss_cold | 7.0346 | 33.644 | met on the schematic (stretch) |
-| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.175 | uA | ff_hot | 1.175 | 1.175 | met on the schematic |
-| supply current with one pair running (transistors) | at most 300 | 211.89 | uA | tt | 211.89 | 211.89 | met on the schematic |
+| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.25 | missed on the schematic |
+| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.4375 |  | tt, mean of 32 samples | 0.4375 | 0.4375 | met on the schematic |
+| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 518.57 | ps | tt, sigma of 32 samples | 518.57 | 518.57 | measured on the schematic (stretch) |
+| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 10.23 | ps | ss_cold | 5.4997 | 10.23 | met on the schematic (stretch) |
+| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1759 | uA | ff_hot | 1.1759 | 1.1759 | met on the schematic |
+| supply current with one pair running (transistors) | at most 300 | 192.28 | uA | tt | 192.28 | 192.28 | met on the schematic |
 | mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
 | lead per unit threshold mismatch, model against transistors | at most 20 |  | % |  |  |  | not measured |
-| bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 |  |  |  |  |  | not measured |
 | valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 |  |  |  |  |  | not measured |
 | power-down release to bias within 1% of its final value (transistors) | at most 1 |  | us |  |  |  | not measured |
 | longest pair enable window, lock and vote included (transistors) | at most 1.1 |  | us |  |  |  | not measured |
-| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 26.444 | MHz | ff_hot | 24.809 | 26.444 | met on the schematic |
-| Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 3 |  | ss_cold temp=-40 vdd=1.08 | 3 | 4 | missed on the schematic |
-| initial states from which a pair fails to oscillate and lock (transistors) | at most 0 |  |  |  |  |  | not measured |
+| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 24.427 | MHz | ss_cold | 24.427 | 25.52 | met on the schematic |
+| Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 4 |  | tt temp=-40 vdd=1.08 | 4 | 4 | met on the schematic |
+| initial states from which a pair fails to oscillate and lock (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met |
-| flipped share of 3% or less (transistors) | at most 0.03 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0.03125 | 0.25 | missed on the schematic (stretch) |
+| flipped share of 3% or less (transistors) | at most 0.03 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.25 | missed on the schematic (stretch) |
 | flipped bits over temperature and supply at every corner (model) | at most 3 |  | % |  |  |  | not measured (stretch) |
 | bit error rate after the vote of seven samples (model) | at most 0.0001 |  |  |  |  |  | not measured (stretch) |
-| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.025926 | mV | ff_hot | 8.3217e-05 | 0.025926 | met on the schematic |
+| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.02593 | mV | ff_hot | 8.3501e-05 | 0.02593 | met on the schematic |
 
-Figures of the macro runs that finished (same CI run): wake-up 9.15 and 9.29 us at tt, 8.91 and 8.99 us at
-ff_hot and 9.51 us at ss_cold sample 2; longest pair window 0.98 to 1.06 us; bias settling 0.49 to 0.81 us;
-VALID raised with FAULT low and no word error in all five. Flipped bits, every one of the 128 runs finished: 4 of
-32 at -40 C and 1.08 V, 7 of 32 at -40 C and 1.32 V, 8 of 32 at 125 C and 1.08 V and 1 of 32 at 125 C and
-1.32 V. Row lock_cold locks all four codes at tt and ff_hot and 3 of 4 at ss_cold with a 38 mV step, a pair of
-4 sigma of this design. The drawn core passes DRC, LVS and its own row in `signoff/pair_core.toml` (SIGNOFF PASS
-in the same CI run).
+Figures of the macro runs (same CI run): the two runs without the error gave wake-up 9.15 us (ff_hot sample 1)
+and 9.65 us (ss_cold sample 2), pair windows of 1.00 and 1.06 us, bias settling of 0.78 and 0.47 us, VALID with
+FAULT low and no word error. The waves of the four voided runs, read by the project's post-processing by hand,
+show the same: wake-up 9.25 to 9.47 us, pair windows up to 1.04 us, VALID, no word error. Every transient of the
+run finished. Flipped bits: 0 of 32 at -40 C and 1.08 V, 3 of 32 at -40 C and 1.32 V, 8 of 32 at 125 C and
+1.08 V and 1 of 32 at 125 C and 1.32 V. Row lock_cold locks all four codes at -40 C and 1.08 V at every corner
+with a 38 mV step. The drawn core passes DRC, LVS and its own row in `signoff/pair_core.toml` (SIGNOFF PASS in
+the same CI run).
 
 ## Technique
 
@@ -118,7 +118,7 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws, from PD release to VALID, and prints KEY and the
-wake-up time (75 to 100 minutes of CPU per draw, two draws run side by side). `make check` runs the project's own tests
+wake-up time (about 80 minutes of CPU per draw, two draws run side by side). `make check` runs the project's own tests
 (pytest for the measurement code and the rule script, the sequencer's Icarus tests), then `signoff run` on
 `signoff/wetmark.toml` and `signoff/pair_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it
 needs, calls `make check` and prints its wall and CPU time.
@@ -145,7 +145,7 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
 
 - The pair has two upper threshold inputs, VHA and VHB, where the plan has one VH. The macro ties both to the
   ladder's VH. The coupling bench feeds VHB from its own rppd divider 3.5% of VDD lower (38 mV at 1.08 V). The
-  lead sigma at tt (885 ps over 32 seeds, CI run) and the lead per mV of a VHB step (93 ps,
+  lead sigma at tt (885 ps over 32 seeds, CI run of ab28004) and the lead per mV of a VHB step (93 ps,
   `benches/blocks/step.sp`, design run on the same netlist) put the threshold-referred sigma at 9.5 mV, so that
   step is a pair of 4 sigma. The first cut's 1.8% step was about 2 sigma of this design. Both figures were
   measured with the 12 um coupler and not repeated with the 9 um one, which took the lead sigma of seeds 1 to 8
@@ -270,34 +270,35 @@ Before a bench's figure gated anything it was compared once with a run that must
 |---|---|---|
 | flips reference leads (27 C, 1.2 V) | bits bench at tt, same seeds 1 and 2 | equal to the picosecond (-1829.65 and 1970.14 ps, first-cut pair; repeated on the pair with the new fixture) |
 | flips reference leads, armed mutex | bits bench at tt in the CI run of ab28004, seeds 1 to 3, flips runs at -40 C, 1.08 V and 125 C, 1.32 V | equal to the picosecond (2286.88, 372.94 and -1140.17 ps) |
+| flips reference leads, 9 um coupler and new comp_hi | bits bench at tt in the CI run of 7b8eaf4, seeds 1 to 3, flips runs at -40 C, 1.08 V and 125 C, 1.32 V | equal to the picosecond (1461.27, 299.317 and -605.75 ps) |
 | budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
 | bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
-| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in the five macro runs of the CI run that finished |
+| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 7b8eaf4 (four of them voided by the d_cosim error and read by hand) |
 
 ## Run times
 
-The CI run of commit ab28004 on a clean clone took 112 minutes on 8 cores and 866 CPU-minutes (printed by
-`.ci/run`). Both are far over the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not
-finish it within CI's 120 minutes. Time of one run of each bench in that CI run, one thread each, eight runs side
-by side (from the times of each run folder's files):
+The CI run of commit 7b8eaf4 on a clean clone took 96 minutes on 8 cores and 747 CPU-minutes (printed by
+`.ci/run`); the one of ab28004 took 112 minutes and 866 CPU-minutes. Both are far over the aim of 45 minutes and
+200 CPU-minutes, and a machine with 2 cores could not finish it within CI's 120 minutes. Time of one run of each
+bench in the run of 7b8eaf4, one thread each, eight runs side by side (from the times of each run folder's
+files):
 
-| bench | runs in CI | one run | CPU-minutes in all | target |
+| bench | runs in CI | one run | minutes in all | target |
 |---|---|---|---|---|
-| macro | 6 | 96 to 105 min (one stopped at 16 min) | 426 | 10 min |
-| flips | 128 | 47 to 159 s, median 121 s | 256 | 40 s |
-| bits | 35 | 38 to 69 s, median 50 s | 29 | 20 s |
-| coupling | 3 | 3 to 5 min | 13 | |
-| startup | 3 | about 1.7 min | 5 | |
-| current | 2 | about 9 min (earlier CI run; this run's folder times do not show it) | | |
-| seq, flow | 1 each | 1 and 3 min (earlier CI run) | | |
+| macro | 6 | 76 to 80 min (96 to 105 with the pulse clock) | 468 | 10 min |
+| flips | 128 | 69 to 133 s, median 93 s | 199 | 40 s |
+| bits | 35 | 37 to 58 s, median 44 s | 26 | 20 s |
+| coupling | 3 | 4.3 to 5.4 min | 15 | |
+| startup | 3 | about 5.8 min | 18 | |
+| current | 2 | about 8.8 min | 18 | |
 
 The truncation error that C4 needs (`trtol=0.2`) sets the time points: a locked pair takes about 7,000 accepted
-time points per microsecond (about 280 a cycle, most of them in the 0.3 ns around each latch edge; tt design
-run of the macro, seed 2), and a
-macro time point costs about 70 ms, almost all of it PSP evaluations of the eight pairs' 1,600 MOS devices. A
-looser truncation error stops the transients (`doc/failures.rst`), so the budget stays open in
-`signoff/pending`.
+time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time point costs
+about 70 ms, 91% of it in device evaluation (PSP for the eight pairs' 1,600 MOS devices; `rusage` of a bits
+run). The sine clock took the macro from 98,000 to about 66,000 time points. A looser truncation error or
+`reltol`, a larger largest step and a higher integration order were tried and did not help (`doc/failures.rst`),
+so the budget stays open in `signoff/pending`.
 
 ## Crossings
 
