@@ -179,7 +179,7 @@ Sine clock made d_cosim report time reversals
    period, where the sine crosses the bridge's threshold: ngspice rejected a step after the bridge had handed
    Icarus the clock edge and went back by about 37 ps. signoff voids a run with an error line, so those runs
    gave no figures, although their waves show VALID with FAULT low, no word error, wake-up 9.25 to 9.47 us and
-   pair windows up to 1.04 us (the project's post-processing run by hand on them). The pulse clock of the
+   pair windows up to 1.04 us (the project's post-processing run on them outside signoff). The pulse clock of the
    CI run of ab28004 gave no reversal, because its edges sit on breakpoints with steps of a few ps. A clock
    whose crossing is a breakpoint but whose corners cost fewer points is the next fix.
 

@@ -64,7 +64,7 @@ SIGNOFF PASS from `signoff run` is a sign-off.
 
 Figures of the macro runs (same CI run): the two runs without the error gave wake-up 9.15 us (ff_hot sample 1)
 and 9.65 us (ss_cold sample 2), pair windows of 1.00 and 1.06 us, bias settling of 0.78 and 0.47 us, VALID with
-FAULT low and no word error. The waves of the four voided runs, read by the project's post-processing by hand,
+FAULT low and no word error. The waves of the four voided runs, read by the project's post-processing outside signoff,
 show the same: wake-up 9.25 to 9.47 us, pair windows up to 1.04 us, VALID, no word error. Every transient of the
 run finished. Flipped bits: 0 of 32 at -40 C and 1.08 V, 3 of 32 at -40 C and 1.32 V, 8 of 32 at 125 C and
 1.08 V and 1 of 32 at 125 C and 1.32 V. Row lock_cold locks all four codes at -40 C and 1.08 V at every corner
@@ -274,7 +274,7 @@ Before a bench's figure gated anything it was compared once with a run that must
 | budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
 | bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
-| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 7b8eaf4 (four of them voided by the d_cosim error and read by hand) |
+| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 7b8eaf4 (four of them voided by the d_cosim error, their waves read by the post-processing outside signoff) |
 
 ## Run times
 
