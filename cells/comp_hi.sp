@@ -1,11 +1,11 @@
 .subckt comp_hi VDD VSS EN NB PB INP INM OUT
 
 * INPUT STAGE
-XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=5u l=1u       ; about 27 uA tail from NB, sets the delay
+XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=5u l=1u       ; about 27 uA, five sixths of the 6 um tail's 32 uA; less current for headroom, sets the delay
 XMINP D1 INP TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom
 XMINM D2 INM TAIL VSS sg13_lv_nmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 for headroom
-XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=2.4u l=0.6u      ; W/L 4, so the diode leaves the input pair out of triode at 1.08 V and 125 C
-XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=2.4u l=0.6u      ; W/L 4, so the diode leaves the input pair out of triode at 1.08 V and 125 C
+XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=2.4u l=0.6u      ; W/L 4, input pair out of triode at 1.08 V and 125 C; the slower mirror pole leaves 24.4 MHz at ss_cold (CI run of 7b8eaf4)
+XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=2.4u l=0.6u      ; W/L 4, input pair out of triode at 1.08 V and 125 C; the slower mirror pole leaves 24.4 MHz at ss_cold (CI run of 7b8eaf4)
 
 * GAIN STAGE
 XMGP N2 D2 VDD VDD sg13_lv_pmos w=2.4u l=0.6u       ; same as the load

@@ -27,11 +27,11 @@ XMDR DLY ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; holds the delay empty whil
 XCD DLY VSS cap_cmim w=4.5u l=4.5u                  ; 30 fF
 XMD1P DLYB DLY VDDS VDDS sg13_lv_pmos w=0.6u l=0.13u  ; logic
 XMD1N DLYB DLY VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
-* ENI's driver is weak on purpose: ENI rises over about 3 ns, a slope that ngspice's truncation error follows.
+* ENI's driver is weak on purpose: ENI rises over about 2.6 ns, a slope that ngspice's truncation error follows.
 * A 0.5 ns edge, reached after 0.45 ns steps on the slow DLY ramp, stopped the macro at ss_cold (doc/failures.rst).
 * Both oscillators see the same edge, so the release stays in phase.
-XMD2P ENI DLYB VDDS VDDS sg13_lv_pmos w=0.3u l=1u     ; weak, about 3 ns rise into four enable inputs
-XMD2N ENI DLYB VSS VSS sg13_lv_nmos w=0.3u l=1u       ; weak, about 3 ns fall
+XMD2P ENI DLYB VDDS VDDS sg13_lv_pmos w=0.3u l=1u     ; weak, 2.6 ns rise (10 to 90%) into four enable inputs at ss_cold, design run
+XMD2N ENI DLYB VSS VSS sg13_lv_nmos w=0.3u l=1u       ; weak like the pMOS; the fall, while EN drops, was not measured
 
 * OSCILLATORS
 * The comparators' outputs are released with EN, ahead of the rest: their bias is up once the header closes, so

@@ -172,6 +172,7 @@ Pulse clock's corners cost a third of the macro's time points
    saved only 6% and 17% over the first 0.3 us. The clock is now a 50 MHz sine through the same 1 kOhm and
    20 fF, which has no corners: the first 2.5 us at tt took 14,680 points against 21,612, with the same EN and
    BIT edges 1.5 ns earlier, as the sine crosses half the supply 2 ns before the pulse did (design run).
+   Over whole runs it brought d_cosim time reversals (the note after the next).
 
 Sine clock made d_cosim report time reversals
    In the CI run of 7b8eaf4 four of the six macro runs (tt samples 1 and 2, ss_cold sample 1, ff_hot sample 2)

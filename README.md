@@ -161,6 +161,8 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   edge the macro at ss_cold stopped at a release once the sine clock let the steps grow to 0.45 ns.
 - The macro bench's 50 MHz clock is a sine through 1 kOhm and 20 fF into the bridge, whose threshold stands for
   the sequencer's clock receiver. A pulse's corners cost ngspice about 35 time points each, a third of a run.
+  Its crossings are not breakpoints, and in the CI run of 7b8eaf4 four of six macro runs printed a d_cosim
+  "time reversal" error there, which voids them; that is open (`signoff/pending`, `doc/failures.rst`).
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
   straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
   header, so the header drop cancels in the charge mirrors.
