@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetmark.toml
 
-.PHONY: all setup macro check test pending clean fault-run crossings
+.PHONY: all setup macro check test pending clean fault-run crossings datasheet-plots
 
 all: cosim
 
@@ -13,7 +13,7 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # MAIN JOB
-# The whole macro with the sequencer at typical, one mismatch draw.
+# The whole macro with the sequencer at typical, two mismatch draws.
 macro: cosim layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 2 --out build/macro
 	@grep -h -E "^(key|wake_us|valid|word_errors|pair_us|bias_us) = " build/macro/spec/macro/*/run.log || true
@@ -33,6 +33,13 @@ crossings: layout
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench-$$corner || { echo "crossing run failed: $$bench $$corner"; status=1; }; \
 	done; done; exit $$status
+
+# DATASHEET PLOTS
+# Reads the flips runs of the last whole sign-off run in build/signoff/wetmark and sweeps the pair at typical.
+datasheet-plots: layout
+	$(SIGNOFF) sim $(CONFIG) bits --corner tt --samples 0 --at temp=-40,-10,27,60,90,125 --at vdd=1.08,1.2,1.32 \
+	  -j 2 --out build/datasheet_sweep
+	$(PYTHON) doc/plots.py build/signoff/wetmark build/datasheet_sweep
 
 # TESTS
 test:

@@ -3,9 +3,10 @@ Wetmark pair lock with a 4 sigma threshold difference, for each Vres code
 .include $ROOT/benches/pair_fixture.inc
 
 * THRESHOLD DIFFERENCE
-* B's upper threshold sits at 0.515 VDD against A's 0.55 VDD, 38 mV at 1.08 V. The lead sigma at tt (885 ps over
-* 32 seeds, bits bench) and the lead per mV of a VHB step (93 ps, benches/blocks/step.sp) put the
-* threshold-referred sigma at 9.5 mV, so this is a pair of 4 sigma.
+* B's upper threshold sits at 0.515 VDD against A's 0.55 VDD, 38 mV at 1.08 V. It was sized as 4 sigma of the
+* 12 um coupler's design (9.5 mV of threshold). With the 9 um coupler the lead sigma at tt is 518.6 ps over 32
+* seeds and a VHB step gives 80 ps per mV (benches/blocks/step.sp), 6.5 mV of threshold, so the pair is now
+* about 6 sigma and the step stays.
 xrtop vdd vhb 0 rppd w=1u l=48.5u
 xrbot vhb 0 0 rppd w=1u l=51.5u
 xwire_vhb vhb 0 cparasitic c=40f

@@ -28,8 +28,7 @@ CREF iref 0 0.2p
 * 50 MHz as a sine from the supply rail to VSS, as a crystal oscillator's buffer delivers it, through 1 kOhm into
 * 20 fF; the bridge's threshold at half the supply stands for the sequencer's clock receiver. A sine has no corners,
 * so ngspice sets no breakpoints on it: a pulse with 100 ps edges cost about 3,400 time points per microsecond
-* before the first pair ran, a third of the run (doc/failures.rst). A clock made in the event domain saved time
-* points too but made d_cosim report time reversals, which fail the run.
+* before the first pair ran, a third of the run (doc/failures.rst).
 VCLK clock_source 0 SIN({0.5*vdd} {0.5*vdd} 50meg 0 0 -90)
 RCLK clock_source clk 1k
 CCLK clk 0 20f
@@ -99,4 +98,10 @@ asequencer
 +  d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0]
 + [d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 +  d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_valid d_fault] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=100p
+* delay is the sequencer's clock-to-output time, 1 ns, well inside the 16 ns that the flow's constraints allow
+* (4 ns output delay at 20 ns). It must be at least the largest time step (1 ns, from tran's 1 ns step): d_cosim
+* sends an output straight on only if it falls within delay of the end of the step that carried the clock edge.
+* Otherwise it cuts that step back to the edge, and when ngspice then shortens the repeated step too, d_cosim
+* reports a time reversal, which voids the run. With 100 ps, the sine clock's longer steps did that in four of
+* six macro runs (doc/failures.rst).
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=1n

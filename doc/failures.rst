@@ -172,17 +172,24 @@ Pulse clock's corners cost a third of the macro's time points
    saved only 6% and 17% over the first 0.3 us. The clock is now a 50 MHz sine through the same 1 kOhm and
    20 fF, which has no corners: the first 2.5 us at tt took 14,680 points against 21,612, with the same EN and
    BIT edges 1.5 ns earlier, as the sine crosses half the supply 2 ns before the pulse did (design run).
-   Over whole runs it brought d_cosim time reversals (the note after the next).
+   Over whole runs it brought d_cosim time reversals (the next note).
 
 Sine clock made d_cosim report time reversals
    In the CI run of 7b8eaf4 four of the six macro runs (tt samples 1 and 2, ss_cold sample 1, ff_hot sample 2)
    printed "Error: time reversal ... in Icarus Shim VPI" once or twice, each time about 5 ns into a clock
-   period, where the sine crosses the bridge's threshold: ngspice rejected a step after the bridge had handed
-   Icarus the clock edge and went back by about 37 ps. signoff voids a run with an error line, so those runs
+   period, where the sine crosses the bridge's threshold, and each time ngspice ended a step 28 to 44 ps before
+   the time that Icarus had already reached. signoff voids a run with an error line, so those runs
    gave no figures, although their waves show VALID with FAULT low, no word error, wake-up 9.25 to 9.47 us and
-   pair windows up to 1.04 us (the project's post-processing run on them outside signoff). The pulse clock of the
-   CI run of ab28004 gave no reversal, because its edges sit on breakpoints with steps of a few ps. A clock
-   whose crossing is a breakpoint but whose corners cost fewer points is the next fix.
+   pair windows up to 1.04 us (the project's post-processing run on them outside signoff). The cause is in
+   d_cosim's handling of outputs. It runs Icarus at the end of a converged step, and when Icarus answers a clock
+   edge with an output that lies more than the model's ``delay`` (100 ps) before the end of that step, d_cosim
+   cuts the step back to just after the edge. If ngspice then shortens the repeated step as well, the step ends
+   before the time Icarus has already reached, and the shim reports a reversal. The pulse clock's edges held
+   the steps at the crossing to a few ps, so every output fell within 100 ps and went straight out. The sine
+   lets the steps grow to the 1 ns largest step. The model's ``delay`` is now 1 ns, which stands for the
+   sequencer's clock-to-output time and is at least the largest step, so no output forces a step back. A small
+   design deck (the sequencer block bench with the sine clock and eight ring oscillators on EN to make ngspice
+   reject steps) printed 17 reversals in 10 us with 100 ps and none with 1 ns, with the same word.
 
 Clock in the event domain broke the macro run
    The macro bench's analog clock (a pulse through 1 kOhm and 20 fF into a bridge) costs a small step at each
@@ -191,7 +198,8 @@ Clock in the event domain broke the macro run
    Icarus to a clock edge, and d_cosim printed "time reversal" errors at 6 and 7 clock edges of the two tt runs,
    which fail the run. Seed 1 also counted one word error there (pair 4's BIT changed 12 times in its window and
    differed just before EN fell from the vote), where the CI run with the analog clock counted none. The analog
-   clock is back.
+   clock is back. Those reversals had the same cause as the sine clock's (the note before), an output delay
+   shorter than the step.
 
 Comparators enabled ahead of the latches
    Enabling the comparators 2.6 ns before the latches and clamps cured one stopped release but caused another

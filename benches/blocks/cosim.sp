@@ -57,7 +57,8 @@ asequencer
 +  d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0]
 + [d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 +  d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_valid d_fault] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=100p
+* delay is the clock-to-output time and at least the largest time step, as in benches/macro_fixture.inc.
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=1n
 
 .control
 set num_threads=1

@@ -244,6 +244,10 @@ module sequencer_bench;
     for (int i = 0; i < 8; i++) set_pair(i, 21.0, i % 2 == 0);
     run_case("crossing", 0);
 
+    // Bottom of the frequency row and the fast crossing of the pair bench, side by side.
+    for (int i = 0; i < 8; i++) set_pair(i, i % 2 ? 30.8 : 20.0, $random(seed));
+    run_case("limits", 0);
+
     // Slow pairs are sampled on their own cycle, so flips inside the vote land exactly.
     for (int i = 0; i < 8; i++) begin
       set_pair(i, 24.0, i < 4);
@@ -261,6 +265,7 @@ module sequencer_bench;
     edges_max[2] = 0;
     edges_max[5] = 10;
     edges_max[6] = 20;
+    edges_max[7] = 1;     // TICK stuck high
     run_case("dead_pairs", 0);
 
     for (int i = 0; i < 8; i++) set_pair(i, uniform(23.5, 31.0), $random(seed));

@@ -1,0 +1,59 @@
+* One pair with its bias and ladder, loaded as in the macro, enabled a few ns after a settled operating point.
+
+* SEQUENCER OUTPUT STAGE
+* Stands for the logic's output cells that drive EN and the pins, sized as a unit inverter of the cell library.
+.subckt model_drive VDD VSS A Y
+xp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u  ; unit inverter of the cell library
+xn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u  ; unit inverter of the cell library
+.ends model_drive
+
+* SUPPLIES
+VDD vdd 0 {vdd}             ; the pair's supply
+VLOGIC vlogic 0 {vdd}       ; the sequencer's output stages
+VREFSUP vrefsup 0 {vdd}     ; the reference current's own supply
+
+* REFERENCE CURRENT
+* 10 uA with 10 MOhm and 0.2 pF of source impedance.
+IREF vrefsup nb 10u         ; the macro's reference current
+RREF vrefsup nb 10meg       ; source resistance
+CREF nb 0 0.2p              ; source capacitance
+
+* CONTROL INPUTS
+* The operating point holds PD released and EN low, so the bias is settled at time zero and EN rises at 5 ns
+* with a 200 ps edge through the output stage, which inverts. This stands for the sequencer's 45-clock bias wait.
+VPDB pdb 0 {vdd}            ; PD low throughout
+VENB enb 0 PWL(0 {vdd} 5n {vdd} 5.2n 0)  ; EN rises at 5 ns
+VSEL0 vsel0b 0 {vdd}        ; code 0
+VSEL1 vsel1b 0 {vdd}        ; code 0
+xdpd vlogic 0 pdb pd model_drive      ; sequencer output stage
+xden vlogic 0 enb en model_drive      ; sequencer output stage
+xds0 vlogic 0 vsel0b vsel0 model_drive  ; sequencer output stage
+xds1 vlogic 0 vsel1b vsel1 model_drive  ; sequencer output stage
+
+* BIAS AND LADDER
+xbias vdd 0 pd nb bias
+xladder vdd 0 pd vsel0 vsel1 vl vh vres ladder
+
+* ROUTES AND IDLE PAIRS
+* Every gate that the seven idle pairs hang on NB, each loaded as a device with all other terminals at VSS.
+xwire_nb nb 0 cparasitic c=40f
+xwire_vl vl 0 cparasitic c=40f
+xwire_vh vh 0 cparasitic c=40f
+xwire_vres vres 0 cparasitic c=40f
+xidle_mirror 0 nb 0 0 sg13_lv_nmos w=126u l=5u ng=21  ; XMPG, XMCNA and XMCNB of seven pairs
+xidle_tail 0 nb 0 0 sg13_lv_nmos w=70u l=1u ng=14     ; XMTAIL of both comp_hi, seven pairs
+xidle_gain 0 nb 0 0 sg13_lv_nmos w=40.6u l=1u ng=14   ; XMGN of both comp_hi, seven pairs
+
+* SEQUENCER INPUT LOAD
+cbit bit 0 2f               ; the sequencer's synchroniser input
+ctick tick 0 2f             ; the sequencer's synchroniser input
+
+* THRESHOLDS OF A AND B
+* Each upper threshold comes from its own rppd divider of equal impedance, so a step between them holds only
+* the step. The deck sets the shares model_share_a and model_share_b.
+xrtop_a vdd vha 0 rppd w=1u l={100u*(1-model_share_a)}  ; 100 um string, about 25 kOhm seen from the tap
+xrbot_a vha 0 0 rppd w=1u l={100u*model_share_a}        ; 100 um string, about 25 kOhm seen from the tap
+xwire_vha vha 0 cparasitic c=40f
+xrtop_b vdd vhb 0 rppd w=1u l={100u*(1-model_share_b)}  ; equal string for B
+xrbot_b vhb 0 0 rppd w=1u l={100u*model_share_b}        ; equal string for B
+xwire_vhb vhb 0 cparasitic c=40f

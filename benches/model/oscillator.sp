@@ -1,0 +1,18 @@
+Wetmark oscillator ramps and period against an upper threshold step, coupler off
+.include $ROOT/cells/pair.sp
+.include $ROOT/benches/model/fixture.inc
+
+* UPPER THRESHOLDS, SHARES OF VDD
+.param model_share_a=0.55
+.param model_share_b=0.545
+
+* Vres at VSS turns the coupler off, so A and B run free and each shows its own period.
+xpair vdd 0 en nb vl vha vhb 0 bit tick pair
+
+.control
+set num_threads=1
+save v(vdd) v(vl) v(vha) v(vhb) v(xpair.capa) v(xpair.capb) v(xpair.qa) v(xpair.qb)
+tran 1n 330n
+wrdata oscillator.txt v(vdd) v(vl) v(vha) v(vhb) v(xpair.capa) v(xpair.capb) v(xpair.qa) v(xpair.qb)
+.endc
+.end

@@ -1,0 +1,703 @@
+Wetmark datasheet
+=================
+
+Wetmark is an 8-bit chip-identity macro for IHP SG13G2. It holds eight pairs of coupled relaxation oscillators,
+and each pair gives one bit of the word. Both oscillators of a pair charge and discharge a cap_cmim capacitor of
+0.33 pF with 10 uA between two thresholds taken from an rppd ladder (0.25 and 0.55 VDD). A triode nMOS between
+the two capacitors locks them in phase, and the small lead that device mismatch leaves decides the bit. A
+SystemVerilog sequencer reads the pairs one after another, takes a majority of seven samples of each, and raises
+VALID with the word on KEY. There is no trim, so every figure below is untrimmed.
+
+Only one pair runs at a time. Idle pairs sit behind open supply headers with both capacitors clamped to VSS, and
+a pair is released from that state with both oscillators starting their first ramp together. The lead then grows
+in the direction that mismatch sets without passing through an unlocked state.
+
+Block diagram
+-------------
+
+::
+
+   IREF ──► bias ──NB─────────────────┬────────────┬── ... ──┐
+   PD  ───► (power-down)              │            │         │
+   VSEL[1:0] ─► ladder ──VL,VH,VRES───┤            │         │
+                                    pair0        pair1  ... pair7
+                                    │ BIT,TICK     │         │
+   CLK ──► sequencer ◄──────────────┴────────────┴── ... ──┘
+            │ EN[7:0] ──────────────► pairs
+            └─► KEY[7:0], VALID, FAULT
+
+   pair = supply header, release delay, BIT and TICK isolation
+          + core: 2 x 0.33 pF cap_cmim (common centroid), 10 uA charge and discharge mirrors,
+            coupler nMOS, clamps (drawn and extracted)
+          + per oscillator: comp_lo, comp_hi, SR latch
+          + sampler: symmetric NAND arbiter, BIT hold latch, TICK toggle
+
+The pair core is drawn (figure below). The bias, ladder, comparators, latches and sampler exist as schematics
+only, and the sequencer has been through the stock OpenROAD flow on its own. No layout of the whole macro exists,
+so no macro area is given.
+
+.. image:: pair_core.png
+   :width: 60%
+
+The drawn pair core, plotted from its GDS by the layout's plot script (``make layout-plot``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V. The benches feed the sequencer's output stages from a second source at the same voltage.
+   * - IREF
+     - input
+     - 10 uA reference current into the macro. The pin is the NB net, so the current flows straight into the
+       bias diode. The power-down current below is measured with IREF cut. Power-down with IREF flowing was not
+       simulated.
+   * - PD
+     - input
+     - High cuts the bias and the ladder, opens every pair's header and resets the sequencer, which clears KEY,
+       VALID and FAULT.
+   * - VSEL0, VSEL1
+     - input
+     - Coupling code 0 to 3, Vres at 0.90, 0.93, 0.96 and 1.0 VDD. All figures below are at code 0 unless a
+       code is named. The benches hold the code static.
+   * - CLK
+     - input
+     - 50 MHz sequencer clock.
+   * - KEY[7:0]
+     - output
+     - The word, held from VALID until PD rises.
+   * - VALID
+     - output
+     - High once all eight pairs have been read.
+   * - FAULT
+     - output
+     - High if a pair gave no TICK edge for 60 clocks. That pair's bit reads 0.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 10 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+     -
+   * - Reference current into IREF
+     -
+     - 10
+     -
+     - uA
+     - benches use 10 MOhm and 0.2 pF of source impedance
+   * - CLK frequency
+     -
+     - 50
+     -
+     - MHz
+     - benches use a sine through 1 kOhm and 20 fF
+   * - PD, VSEL0, VSEL1 levels
+     - 0
+     -
+     - VDD
+     - V
+     - benches drive them through a unit inverter of the cell library
+
+Three corners are simulated in CI, and the figures below refer to them by name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Devices
+     - Passives
+     - VDD
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - bcs
+     - 1.32 V
+     - 125 C
+
+Power-down release to VALID
+---------------------------
+
+The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
+schematic, with the times measured in the macro runs of the CI run of 7b8eaf4 (see the table of electrical
+characteristics for their provenance).
+
+#. PD falls. The bias and the ladder start, and the sequencer leaves reset two clocks later.
+#. The bias settles within 1% of its final value in 0.47 to 0.78 us.
+#. 45 clocks (0.9 us) after PD falls, EN of pair 0 rises. Its header closes and its comparator outputs are
+   released. About 30 ns later a local delay releases the clamps, latches and sampler of both oscillators on one
+   edge.
+#. TICK toggles once for each completed arbitration, so once per oscillator period. The sequencer counts TICK
+   edges through a two-flop synchroniser, lets 16 cycles pass for lock, samples BIT on the next seven edges and
+   stores the majority.
+#. EN falls, and after a gap of two clocks the next pair is enabled. One pair window, lock and vote included,
+   lasted 1.00 to 1.06 us.
+#. After pair 7 all pairs are off, KEY is held and VALID rises, 9.15 to 9.65 us after PD fell.
+
+If a pair gives no TICK edge for 60 clocks (1.2 us), its bit is stored as 0, FAULT is set and the sequence goes
+on. KEY does not change again until PD rises.
+
+The pair window is set by the oscillator frequency, about 24 cycles plus 80 ns of synchroniser delay and gap, so
+it needs 23.5 MHz or more to stay within the specification's 1.1 us. The frequency falls with the supply (see
+the frequency plot below).
+
+Electrical characteristics
+--------------------------
+
+Sources are given as:
+
+- T, transistors. The pair core is the netlist extracted from its layout, and every other block is its schematic
+  with the kit's junction areas and estimated wire loads. The sign-off report calls these figures "schematic"
+  because most blocks are.
+- L, the extracted pair core alone, in its own sign-off configuration.
+- P, the macro bench's post-processing run outside signoff on the waves of runs that signoff voided.
+- M, the Python model.
+- D, a design run outside CI, as recorded in the README.
+
+Runs are given as:
+
+- CI, the CI run of commit 7b8eaf4 on a clean clone, ``signoff run`` of the macro configuration. It ended SIGNOFF
+  FAIL.
+- CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
+- Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
+
+Min, typ and max are over the three corners, with typ at tt, unless the condition says otherwise. A limit marked
+(stretch) gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 17 8 8 8 11 6 8 14
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - Frequency of a locked pair, mismatch off
+     - three corners
+     - 24.43 (ss_cold)
+     - 24.99
+     - 25.52 (ff_hot)
+     - 20 to 30
+     - MHz
+     - T
+     - CI
+   * - Frequency, 32 seeds
+     - tt
+     - 24.45
+     - 24.94 (median)
+     - 25.44
+     -
+     - MHz
+     - T
+     - CI
+   * - Frequency, mismatch off
+     - tt devices, -40 to 125 C, 1.08 to 1.32 V
+     - 23.35 (1.32 V)
+     - 24.99
+     - 27.81 (125 C, 1.08 V)
+     - 20 to 30
+     - MHz
+     - T
+     - Sweep
+   * - Active current, one pair running
+     - tt and ff_hot
+     -
+     - 192.3
+     - 228.0 (ff_hot)
+     - 300 at tt
+     - uA
+     - T
+     - CI
+   * - Power-down current, IREF cut
+     - tt and ff_hot
+     -
+     - 0.0040
+     - 1.176 (ff_hot)
+     - 5 at ff_hot
+     - uA
+     - T
+     - CI
+   * - Bias settling to 1% after PD release
+     - 2 unvoided macro runs
+     - 0.47 (ss_cold)
+     -
+     - 0.78 (ff_hot)
+     - 1
+     - us
+     - T, row voided
+     - CI
+   * - Bias settling to 1% after PD release
+     - 4 voided macro runs
+     - within 0.47
+     -
+     - within 0.78
+     - 1
+     - us
+     - P
+     - CI
+   * - Pair window, lock and vote included
+     - 2 unvoided macro runs
+     - 1.00 (ff_hot)
+     -
+     - 1.06 (ss_cold)
+     - 1.1
+     - us
+     - T, row voided
+     - CI
+   * - Pair window, lock and vote included
+     - 4 voided macro runs
+     -
+     -
+     - 1.04
+     - 1.1
+     - us
+     - P
+     - CI
+   * - Wake-up, PD release to VALID
+     - 2 unvoided macro runs
+     - 9.15 (ff_hot)
+     -
+     - 9.65 (ss_cold)
+     - 10
+     - us
+     - T, row voided
+     - CI
+   * - Wake-up, PD release to VALID
+     - 4 voided macro runs, both tt runs among them
+     - 9.25
+     -
+     - 9.47
+     - 10
+     - us
+     - P
+     - CI
+   * - Word errors (KEY against each pair's own decision), VALID raised with FAULT low
+     - all 6 macro runs
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - T (2 runs), P (4 runs)
+     - CI
+   * - Lead sigma of A over B
+     - tt, 32 seeds
+     -
+     - 518.6
+     -
+     - no limit
+     - ps
+     - T
+     - CI
+   * - Systematic lead, mismatch off
+     - three corners
+     - 5.50 (ff_hot)
+     - 7.30
+     - 10.23 (ss_cold)
+     - 1000 (stretch)
+     - ps
+     - T
+     - CI
+   * - Systematic lead over lead sigma
+     - three corners
+     -
+     -
+     - 0.0197
+     - 0.15
+     -
+     - T
+     - CI
+   * - Systematic lead, mismatch off
+     - tt devices, -40 to 125 C, 1.08 to 1.32 V
+     - 2.56
+     - 7.30
+     - 19.83 (125 C, 1.08 V)
+     -
+     - ps
+     - T
+     - Sweep
+   * - Ones over 32 seeds
+     - tt
+     -
+     - 14
+     -
+     - 10 to 22
+     - of 32
+     - T
+     - CI
+   * - Flipped bits against 27 C and 1.2 V, 32 seeds
+     - tt devices, -40 and 125 C, 1.08 and 1.32 V
+     - 0
+     -
+     - 8 (125 C, 1.08 V), missed
+     - 2
+     - of 32
+     - T
+     - CI
+   * - Flipped share
+     - same
+     - 0
+     -
+     - 25%, missed
+     - 3% (stretch)
+     -
+     - T
+     - CI
+   * - Flipped bits over temperature and supply, every corner
+     - 1,000 chips
+     - not built yet
+     - not built yet
+     - not built yet
+     - 3% (stretch)
+     -
+     - M
+     -
+   * - Uniqueness, mean pairwise Hamming distance
+     - 1,000 chips of 16 macros
+     - not built yet
+     - not built yet
+     - not built yet
+     - 45 to 55
+     - \%
+     - M
+     -
+   * - Bit error rate after the vote of seven
+     -
+     - not built yet
+     - not built yet
+     - not built yet
+     - 1e-4 (stretch)
+     -
+     - M
+     -
+   * - Lead per unit threshold mismatch, model against transistors
+     -
+     -
+     -
+     - not built yet
+     - 20
+     - \%
+     - M
+     -
+   * - Lead jitter, estimate from .noise
+     -
+     -
+     - not built yet
+     -
+     -
+     - ps
+     - M
+     -
+   * - Mismatch budget, comparator input pairs' share of lead variance
+     - 27 C, 1.2 V, 8 seeds
+     -
+     - about 55
+     -
+     - 85 (plan), missed
+     - \%
+     - T, schematic core
+     - D
+   * - Vres codes that lock a 4 sigma pair within 16 cycles
+     - -40 C, 1.08 V, each corner's devices
+     - 4
+     - 4
+     - 4
+     - 4
+     - of 4
+     - T
+     - CI
+   * - Initial states from which a pair fails to start and lock
+     - 8 states, three corners
+     - 0
+     - 0
+     - 0
+     - 0
+     - of 8
+     - T
+     - CI
+   * - Highest BIT or TICK level of an idle pair
+     - tt and ff_hot
+     -
+     - 0.0004
+     - 0.026 (ff_hot)
+     - 60
+     - mV
+     - T
+     - CI
+   * - Ramp skew of CAPA and CAPB, mismatch and coupler off
+     - three corners
+     - 2.59 (ss_cold)
+     - 3.33
+     - 5.27 (ff_hot)
+     - 20
+     - ps
+     - L
+     - CI core
+
+Notes on the table:
+
+- The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
+  power-down row at ff_hot, so the active current at ff_hot (228.0 uA) and the power-down current at tt
+  (4.0 nA) are printed by the same runs but not judged.
+- Four of the six macro runs (tt samples 1 and 2, ss_cold sample 1, ff_hot sample 2) printed a d_cosim "time
+  reversal" error at a crossing of the sine clock. signoff voids a run with an error line and then gives rows
+  wakeup, function_typ, function, bias_settle and pair_time no figure at all, so the figures of the two unvoided
+  runs (ff_hot sample 1 and ss_cold sample 2) are those that their post-processing printed. The two unvoided
+  runs gave KEY values of 85 and 62 for their own mismatch draws.
+- The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
+  the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
+- The mismatch budget comes from a design run of the budget bench on the schematic core (seeds 1 to 8,
+  ``trtol=0.3``) before the coupler went to 9 um and comp_hi's loads to 2.4/0.6 um. It was not repeated on the
+  cells of 7b8eaf4. The 85% is the target of the design plan, not a limit of the specification.
+
+Coupling codes
+--------------
+
+Lead of A over B with VHB 38 mV below VHA, at -40 C and 1.08 V (coupling bench, T, CI). All four codes locked
+within 16 cycles at all three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Code
+     - Vres (share of VDD)
+     - tt devices (ns)
+     - ss devices (ns)
+     - ff devices (ns)
+   * - 0
+     - 0.90
+     - -3.42
+     - -4.84
+     - -2.57
+   * - 1
+     - 0.93
+     - -2.72
+     - -3.69
+     - -2.07
+   * - 2
+     - 0.96
+     - -2.19
+     - -2.90
+     - -1.71
+   * - 3
+     - 1.0
+     - -1.82
+     - -2.35
+     - -1.43
+
+Flipped bits
+------------
+
+The flips bench runs one pair with its own mismatch draw first at 27 C and 1.2 V, then at the row's temperature
+and supply, and compares the two bits. The specification's limit is 2 of 32 at each of the four conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 28 36
+
+   * - Condition
+     - Flipped
+     - Seeds
+     - Their leads at 27 C, 1.2 V (ps)
+   * - -40 C, 1.08 V
+     - 0 of 32
+     -
+     -
+   * - -40 C, 1.32 V
+     - 3 of 32, missed
+     - 16, 21, 30
+     - -142, -103, 101
+   * - 125 C, 1.08 V
+     - 8 of 32, missed
+     - 8, 11, 12, 20, 24, 30, 31, 32
+     - -24, 500, -59, 141, 191, 101, 84, -366
+   * - 125 C, 1.32 V
+     - 1 of 32
+     - 8
+     - -24
+
+Seven of the eight seeds with the smallest reference lead (under 150 ps) flip at one condition or more. At
+-40 C and 1.32 V the leads of the flipped seeds shrink to 0.8 to 13 ps. Two of them change sign, and seed 16
+keeps its sign at -0.8 ps but reads the other bit, at a lead under the arbiter's offset sigma of 2.2 ps (sampler
+block bench, design run). At 125 C and 1.08 V the flipped seeds reverse to leads of 285 to 1,006 ps of the other
+sign. The weights of the mismatch groups move with temperature and supply, and pairs of small reference lead do
+not hold their sign.
+
+.. image:: flips_leads.png
+
+Reference leads of the 32 seeds (bars) and the seeds flipped at each condition (crosses), drawn by
+``doc/plots.py`` from the flips runs of the CI run of 7b8eaf4 (T).
+
+Frequency over temperature and supply
+-------------------------------------
+
+.. image:: frequency_temperature.png
+
+Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of 7b8eaf4
+at its three corners (T, squares).
+
+With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, but at 1.32 V
+it is 23.35 to 23.52 MHz from -40 to 125 C, at or under the 23.5 MHz that the pair window needs (Sweep). The macro
+was not run at tt with 1.32 V. Scaling the pair windows of the two unvoided macro runs with frequency gives about
+1.09 to 1.11 us there and a wake-up of about 9.9 to 10.0 us, which is an estimate at the specification's limits,
+not a measurement.
+
+Mismatch budget
+---------------
+
+.. image:: mismatch_budget.png
+
+Drawn by ``doc/plots.py`` from figures typed into it from the project README, section Mismatch budget (D).
+
+The left panel gives each device group's share of the summed lead variance at 27 C and 1.2 V, the right one the
+residual that a single weight per condition leaves against the 27 C leads. The comparator input pairs hold about
+55% against the planned 85%, and the comparator loads sit at 0.84 of the input pairs' sigma against the planned
+third. At 125 C and 1.08 V the pairs
+of that design run did not lock (leads of 5 to 9 ns with the comp_hi of that time), which sets the large residual
+there.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 14 12 14
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - Failed checks of the self-checking bench around the model
+     - 0
+     - 0
+     - CI
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - 0
+     - CI
+   * - DRC, routing and antenna violations of the routed sequencer
+     - 0
+     - 0
+     - CI
+   * - Worst setup or hold slack, slow and fast corners, 5% derate (ns)
+     - 0.0956
+     - 0
+     - CI
+
+Pair core layout
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 22 18
+
+   * - Figure
+     - Value
+     - Run
+   * - Area of the core cell
+     - 10,199 um2
+     - CI core
+   * - DRC errors, kit deck (density and antenna rules not run)
+     - 0
+     - CI core
+   * - LVS
+     - 61 devices and 10 ports match
+     - CI core
+   * - Extracted wiring capacitance, all nets (capacitance only)
+     - 212.6 fF
+     - CI core
+
+Open items
+----------
+
+The CI run of 7b8eaf4 ended SIGNOFF FAIL, so no release exists. The items below stand in the pending list of the
+sign-off configurations.
+
+- Flipped bits (binding) missed: 0, 3, 8 and 1 of 32 at -40 C with 1.08 V, -40 C with 1.32 V, 125 C with 1.08 V
+  and 125 C with 1.32 V, against 2 of 32. The stretch row of 3% is missed as well.
+- Wake-up, word errors at tt, VALID with a stable word at every corner, bias settling and pair time (binding)
+  have no sign-off figure, because four of six macro runs were voided by the d_cosim time reversal. The figures
+  that exist are in the table above (9.15 to 9.65 us, 0 word errors, 0.47 to 0.78 us, 1.00 to 1.06 us). The
+  pulse clock of the CI run of ab28004 gave no reversal and met the word-error row at tt with 0 errors.
+- Uniqueness and model agreement (binding) are not built yet, because the Python model does not exist. The same
+  holds for the stretch rows of flipped bits at every corner and bit error rate after the vote.
+- The second planted circuit fault, which must move a figure of the model, waits for the model.
+- The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
+  aimed at a goal. It is caught by the core's ramp-skew row instead (108 to 119 ps against 20 ps).
+- Flip budget. At the lower coupling bound, voted jitter alone is expected to flip about 6.5% of bits. The
+  needed ratio of lead sigma to jitter waits for the model's noise estimate.
+- Mismatch budget. The comparator input pairs hold about 55% of the lead variance at 27 C against the planned 85%.
+- Convergence. Every run of the CI run finished at ``trtol=0.2``, but a larger truncation error stops pair
+  transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``).
+- CI time. The CI run took 96 minutes on 8 cores and 747 CPU-minutes, against an aim of 45 minutes and 200
+  CPU-minutes.
+- Crossings (design runs of the pair bench, outside CI). With ff devices, bcs passives, 1.08 V and 125 C the pair
+  runs at 30.25 MHz, over the 30 MHz limit. With ss devices, wcs passives, 1.32 V and -40 C it runs at 21.5 MHz,
+  under the 23.5 MHz that the pair window needs. The macro was not run at either crossing.
+
+Not on the pending list, and found while making this datasheet: at tt with 1.32 V the frequency sits at 23.35 to
+23.52 MHz (Sweep), so the pair window and the wake-up are expected at about the specification's limits there
+(section Frequency over temperature and supply).
+
+Plots and how they were made
+----------------------------
+
+The plots other than the pair core are drawn by ``doc/plots.py`` from a sign-off build folder and the frequency
+sweep. The plots in this document were drawn from the build of the CI run of 7b8eaf4 and from the sweep below.
+The mismatch budget plot carries the design-run figures of the project README, because no sign-off build holds
+a budget output. The pair core plot comes from the layout script.
+
+The sweep ran the bits bench at tt with mismatch off, at six temperatures and three supplies, on commit 346a24e,
+whose cells differ from 7b8eaf4 in comments only. Its extracted core netlist was identical to that of the CI run,
+and its point at 27 C and 1.2 V gave 24.9929 MHz and 7.30224 ps, equal to the CI run's tt figures. The 18 runs
+took about 5 minutes on two cores.
+
+::
+
+   signoff sim signoff/wetmark.toml bits --corner tt --samples 0 \
+       --at temp=-40,-10,27,60,90,125 --at vdd=1.08,1.2,1.32 -j 2 --out build/datasheet_sweep
+   python3 doc/plots.py build/signoff/wetmark build/datasheet_sweep
+
+The script needs matplotlib.

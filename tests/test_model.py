@@ -1,0 +1,207 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from wetmark import model
+from wetmark.measure import MeasureError
+from waves import pair, write
+
+CASES = Path(__file__).parent / "cases"
+
+
+# UNIQUENESS
+
+def test_fair_bits_give_half():
+    bits = np.random.default_rng(3).integers(0, 2, size=(1000, 128))
+    # One chip pair's distance has a sigma of 0.5/sqrt(128); the mean over 1,000 chips is far tighter.
+    assert model.uniqueness(bits) == pytest.approx(0.5, abs=0.005)
+
+
+def test_equal_and_opposite_chips():
+    chip = np.random.default_rng(4).integers(0, 2, size=128)
+    assert model.uniqueness(np.array([chip, chip, chip])) == 0
+    assert model.uniqueness(np.array([chip, 1 - chip])) == 1
+
+
+def test_biased_bits_fall_below_half():
+    bits = np.random.default_rng(5).random((1000, 128)) < 0.8
+    assert model.uniqueness(bits) == pytest.approx(2 * 0.8 * 0.2, abs=0.01)
+
+
+def test_one_chip_fails():
+    with pytest.raises(model.ModelError):
+        model.uniqueness(np.zeros((1, 128)))
+
+
+# AGREEMENT
+
+def test_step_sensitivity_known_answer():
+    per_volt, systematic = model.step_sensitivity((-410e-12 + 5e-12, 5.9e-3), (410e-12 + 5e-12, -5.9e-3))
+    assert per_volt * 1e-3 == pytest.approx(-69.49e-12, rel=1e-3)
+    assert systematic == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_step_sensitivity_either_order():
+    first, second = (-400e-12, 6e-3), (380e-12, -6e-3)
+    assert model.step_sensitivity(first, second) == pytest.approx(model.step_sensitivity(second, first))
+
+
+def test_equal_steps_fail():
+    with pytest.raises(model.ModelError):
+        model.step_sensitivity((-400e-12, 6e-3), (-380e-12, 6e-3))
+
+
+def test_factor_of_two_and_sign_are_caught():
+    assert model.agreement_error(-72e-9, -72e-9) == 0
+    assert model.agreement_error(-144e-9, -72e-9) == pytest.approx(100)
+    assert model.agreement_error(-36e-9, -72e-9) == pytest.approx(50)
+    assert model.agreement_error(72e-9, -72e-9) == pytest.approx(200)
+    with pytest.raises(model.ModelError):
+        model.agreement_error(-72e-9, 0.0)
+
+
+# PHASE MODEL
+
+def triangle(high_a=0.66, high_b=0.66, conductance=0.0, variants=1):
+    level = np.linspace(0.0, 1.2, 13)
+    return model.Oscillators(
+        level=level, up=np.full(13, 10e-6), down=np.full(13, 10e-6), conductance=np.full(13, conductance),
+        capacitance=0.4e-12, high=np.tile([high_a, high_b], (variants, 1)), low=np.full((variants, 2), 0.3),
+        delay_high=1e-9, delay_low=1e-9, up_scale=np.ones((variants, 2)), down_scale=np.ones((variants, 2)),
+        cap_scale=np.ones((variants, 2)))
+
+
+def test_free_period_of_a_triangle():
+    # 0.36 V at 25 mV/ns each way plus 1 ns past each threshold, which adds 25 mV of swing at each end.
+    edges_a, edges_b = model.pair_transient(triangle(high_b=0.65), window=400e-9)[0]
+    period = 2 * (0.36 + 2 * 0.025) / 25e6
+    assert np.mean(np.diff(edges_a)[-3:]) == pytest.approx(period, rel=2e-3)
+    assert np.mean(np.diff(edges_a)[-3:]) - np.mean(np.diff(edges_b)[-3:]) == pytest.approx(2 * 0.01 / 25e6, rel=0.02)
+
+
+def test_locked_lead_follows_the_threshold_with_sign():
+    lower_b = model.settled_leads(model.pair_transient(triangle(high_b=0.659, conductance=8e-6)))
+    lower_a = model.settled_leads(model.pair_transient(triangle(high_a=0.659, conductance=8e-6)))
+    assert lower_b[0] < 0 < lower_a[0]
+    assert lower_a[0] == pytest.approx(-lower_b[0], rel=1e-3)
+
+
+def test_lead_goes_as_one_over_the_coupler():
+    lead = {conductance: model.settled_leads(model.pair_transient(triangle(high_b=0.659, conductance=conductance)))[0]
+            for conductance in (8e-6, 16e-6, 32e-6)}
+    assert lead[8e-6] - lead[16e-6] == pytest.approx(2 * (lead[16e-6] - lead[32e-6]), rel=0.05)
+
+
+# VOTE
+
+def test_vote_known_answers():
+    assert model.voted_error(np.array([0.0]), 10e-12)[0] == pytest.approx(0.5)
+    one = stats.norm.cdf(-1.0)
+    expected = sum(math.comb(7, k) * one ** k * (1 - one) ** (7 - k) for k in range(4, 8))
+    assert model.voted_error(np.array([10e-12, -10e-12]), 10e-12) == pytest.approx([expected, expected])
+    assert model.voted_error(np.array([100e-12]), 10e-12)[0] < 1e-15
+
+
+# BLOCK RUN OUTPUTS
+
+def test_printed_values_and_missing_ones():
+    values = model.printed("v(vl) = 2.98e-01\ntrip_hi             =  6.554280e-01\nNote: done\n")
+    assert values == {"v(vl)": 0.298, "trip_hi": 0.655428}
+    with pytest.raises(model.ModelError):
+        model.needed(values, ["v(vl)", "v(vh)"], "run.log")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(model.ModelError):
+        model.printed("trip_hi = 6.5e-01e3\n")
+
+
+def test_sweep_recovers_mirror_and_coupler(tmp_path):
+    level = np.linspace(0.25, 0.7, 46)
+    mirror = 10e-6 - 2e-6 * (level - 0.25)
+    conductance = 12e-6 - 20e-6 * (level - 0.25)
+    rows = []
+    for difference in (-0.02, 0.02):
+        capb = level + difference
+        # CAPA takes the mirror and the coupler's G·(VB - VA); VDIFF carries CAPB's own current.
+        into_a = -mirror - conductance * difference
+        into_b = -mirror + conductance * difference
+        current_diff = -into_b
+        current_capa = -(into_a - current_diff)
+        rows.append(np.column_stack([level, level, level, capb, level, current_capa, level, current_diff]))
+    np.savetxt(tmp_path / "sweep.txt", np.vstack(rows))
+    found_level, found_mirror, found_conductance = model.sweep(tmp_path / "sweep.txt")
+    assert found_level == pytest.approx(level)
+    assert found_mirror == pytest.approx(mirror, rel=1e-9)
+    assert found_conductance == pytest.approx(conductance, rel=1e-9)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasureError):
+        model.sweep(CASES / "model_garbled_sweep.txt")
+
+
+def test_missing_run_output_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.oscillator_figures(tmp_path / "oscillator.txt")
+    with pytest.raises((model.ModelError, OSError)):
+        model.dc_figures(tmp_path)
+
+
+def test_pair_run_lead_and_step(tmp_path):
+    time, vdd, qa, qb, _, _ = pair(period=37e-9, lead=-414e-12, cycles=14)
+    write(tmp_path / "pair_step.txt", [time, vdd, np.full_like(time, 0.66), np.full_like(time, 0.654), qa, qb])
+    lead, difference = model.pair_figures(tmp_path / "pair_step.txt")
+    assert lead == pytest.approx(-414e-12, abs=2e-12)
+    assert difference == pytest.approx(0.006)
+
+
+def test_settled_unsettled_and_short_pair_runs(tmp_path):
+    def run(cycles, lead_start=None):
+        time, vdd, qa, qb, _, _ = pair(period=37e-9, lead=-414e-12, cycles=cycles, lead_start=lead_start)
+        write(tmp_path / "pair_step.txt", [time, vdd, np.full_like(time, 0.66), np.full_like(time, 0.654), qa, qb])
+        return model.pair_figures(tmp_path / "pair_step.txt")
+
+    assert run(20, lead_start=-100e-12)[0] == pytest.approx(-414e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        run(14, lead_start=-100e-12)
+    with pytest.raises(MeasureError):
+        run(6)
+
+
+# KIT FILES
+
+def test_kit_coefficients_are_read(tmp_path):
+    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(
+        ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_nmos_factuo_mm  = 0.005\n"
+        ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n.param sg13g2_lv_pmos_factuo_mm  = 0.0033\n")
+    (tmp_path / "capacitors_mod_mismatch.lib").write_text(
+        ".subckt cap_cmim PLUS MINUS\n.param cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'\n.ends cap_cmim\n")
+    kit = model.mismatch_coefficients(tmp_path)
+    assert kit["nmos_vt"] == pytest.approx(3.9e-9)
+    assert kit["pmos_beta"] == pytest.approx(3.3e-9)
+    assert kit["mim"] == pytest.approx(1e-8)
+
+
+def test_kit_without_a_coefficient_fails(tmp_path):
+    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    (tmp_path / "capacitors_mod_mismatch.lib").write_text("")
+    with pytest.raises(model.ModelError):
+        model.mismatch_coefficients(tmp_path)
+
+
+def test_condition_header():
+    header = "* tt\n.temp 27\n.param vdd=1.2\n"
+    assert model.condition_header(header, -40, 1.08) == "* tt\n.temp -40\n.param vdd=1.08\n"
+    with pytest.raises(model.ModelError):
+        model.condition_header("* tt\n.param vdd=1.2\n", -40, 1.08)
+
+
+def test_geometry_from_a_netlist():
+    netlist = ".subckt comp_hi VDD VSS\nXMINP D1 INP TAIL VSS sg13_lv_nmos w=8u l=0.5u ; input\n.ends comp_hi\n"
+    assert model.geometry(netlist, "comp_hi", "XMINP") == pytest.approx((8e-6, 0.5e-6))
+    with pytest.raises(model.ModelError):
+        model.geometry(netlist, "comp_hi", "XMLD1")

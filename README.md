@@ -149,7 +149,9 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   `benches/blocks/step.sp`, design run on the same netlist) put the threshold-referred sigma at 9.5 mV, so that
   step is a pair of 4 sigma. The first cut's 1.8% step was about 2 sigma of this design. Both figures were
   measured with the 12 um coupler and not repeated with the 9 um one, which took the lead sigma of seeds 1 to 8
-  at tt from 1,067 to 644 ps (bits bench, design runs).
+  at tt from 1,067 to 644 ps (bits bench, design runs) and that of all 32 seeds to 518.6 ps (CI run of
+  7b8eaf4). With the 9 um coupler a VHB step gives 80.2 ps per mV at tt (`benches/blocks/step.sp`, design
+  run), so the threshold-referred sigma is 6.5 mV and the 38 mV step is now about 6 sigma. The step stays.
 - The coupler is 0.5/9 um. At 12 um a 4 sigma pair settled at an 11.2 ns lead at code 0 at ss_cold, past a
   quarter period, so that code did not lock; at 9 um it settles at 4.8 ns (coupling bench, design run). The
   shorter coupler also moved the lead of seed 7 at tt from +233 to -275 ps while most leads only shrank
@@ -157,12 +159,15 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   whose lead hardly depends on it, which is one way the weights move with temperature and supply.
 - The comparators' output stages take EN, not the delayed ENI, because releasing every block of the pair on
   one edge stopped the macro at ss_cold and one startup state at ff_hot (`doc/failures.rst`). ENI's driver is
-  weak (0.3/1 um), so ENI rises over about 3 ns, a slope that ngspice's truncation error follows; with a 0.5 ns
+  weak (0.3/1 um), so ENI rises over 2.6 ns (10 to 90%), a slope that ngspice's truncation error follows; with a 0.5 ns
   edge the macro at ss_cold stopped at a release once the sine clock let the steps grow to 0.45 ns.
 - The macro bench's 50 MHz clock is a sine through 1 kOhm and 20 fF into the bridge, whose threshold stands for
   the sequencer's clock receiver. A pulse's corners cost ngspice about 35 time points each, a third of a run.
-  Its crossings are not breakpoints, and in the CI run of 7b8eaf4 four of six macro runs printed a d_cosim
-  "time reversal" error there, which voids them; that is open (`signoff/pending`, `doc/failures.rst`).
+  d_cosim's output delay, which stands for the sequencer's clock-to-output time, is 1 ns, no less than the
+  largest time step. With 100 ps the sine's longer steps made d_cosim cut steps back after a clock edge, and
+  four of six macro runs of the CI run of 7b8eaf4 printed a "time reversal" error, which voids a run
+  (`doc/failures.rst`). With 1 ns both tt runs finished without one, with the same words (85 and 62) and
+  wake-up 0.7 and 0.95 ns later than those runs' waves (`signoff sim` of the macro bench at tt, design run).
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
   straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
   header, so the header drop cancels in the charge mirrors.
@@ -172,8 +177,10 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   move the frequency by 10%.
 - The MIM is 0.33 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
   counts four times in the period, and the extracted cap nodes carry about 35 fF of wiring. The pair runs at
-  25.5, 24.8 and 26.4 MHz at tt, ss_cold and ff_hot on the extracted core (`bits` bench, design runs), above
-  the 23.5 MHz that the 1.1 us pair window needs.
+  24.99, 24.43 and 25.52 MHz at tt, ss_cold and ff_hot on the extracted core (CI run of 7b8eaf4), above the
+  23.5 MHz that the 1.1 us pair window needs. The thresholds scale with VDD and the current does not, so the
+  frequency falls with the supply: at tt and 1.32 V it is 23.35 to 23.52 MHz from -40 to 125 C (`make
+  datasheet-plots` sweep, design run), at or under that 23.5 MHz (`signoff/pending`, crossings).
 - The pair benches release PD at 10 ns and raise EN 0.9 us later, as after the sequencer's 45-clock bias wait,
   and NB carries the gates that the seven idle pairs hang on it (mirrors, comp_hi tails and gain devices).
 - There is no step cap. At the release both latches raise QA and QB together, and the mutex used to meet that
@@ -241,6 +248,83 @@ lock (leads of 5 to 9 ns at about 32 MHz), which dominates the flips there. Both
 `signoff/pending`. In the run with the intermediate cells the other groups were small: charge mirrors 196 ps,
 discharge mirrors 170 ps, MIM 94 ps, latches and steering 113 ps, coupler, sampler, bias and ladder under 5 ps.
 
+With the present cells (9 um coupler, comp_hi loads 2.4/0.6 um) the budget bench was run again at 27 C, 1.2 V
+and at 125 C, 1.08 V, where the flips are worst, for seeds 1 to 4 only (design run, schematic core, every run
+finished). Share is of the summed group variance at the condition.
+
+| group | sigma at 27 C (ps) | share | sigma at 125 C, 1.08 V (ps) | share | weight | residual (ps) |
+|---|---|---|---|---|---|---|
+| every source | 1011 | 1 | 2559 | 1 | 2.53 | 197 |
+| comparator input pairs | 613 | 0.37 | 1403 | 0.30 | 2.29 | 44 |
+| comparator loads and gain stage | 444 | 0.19 | 1325 | 0.27 | 2.89 | 407 |
+| comparator tails and output logic | 43 | 0.002 | 382 | 0.022 | 8.81 | 25 |
+| charge mirrors | 119 | 0.014 | 315 | 0.015 | 2.64 | 34 |
+| discharge mirrors | 118 | 0.014 | 135 | 0.003 | 1.14 | 16 |
+| MIM | 52 | 0.003 | 146 | 0.003 | 2.83 | 7 |
+| latches and steering | 22 | 0.0005 | 200 | 0.006 | 9.01 | 48 |
+| sampler, coupler, bias and ladder | 4 or less | | 9 or less | | | |
+
+Four seeds give each sigma to about ±35%, so the table shows direction more than share. At 125 C and 1.08 V
+the loads' weight grows faster than the input pairs', and their residual (407 ps) is the largest, while the
+tails and output logic and the latches grow about ninefold; comp_hi's tail is 17 mV out of triode there. The
+shares at 27 C (input pairs 0.37 of the variance here) remain far from the plan's 85%, and the loads at 0.72
+of the input pairs' sigma remain above the third that the review asks for.
+
+### Model
+
+`wetmark/model.py` runs as the command bench `model` at each corner and takes every parameter from block runs
+that it makes there (`benches/model/`):
+
+- the pair with the coupler off (Vres at VSS) and VHB 0.5% of VDD below VHA, for the period, the ramp slopes,
+  the comparator delays and how far each turning point of the ramp moves with a threshold step;
+- DC runs of the ladder taps, of both comparators at their trip points (gm and current of the input pairs,
+  loads and mirror fingers), of the mirror current and coupler conductance along the ramp with both caps held,
+  and `.noise` of both comparators at their trip points;
+- the locked pair with VHB 0.5% of VDD below and above VHA, which is the transistor side of `model_agreement`
+  and gives the systematic lead.
+
+The DC and free-running runs are repeated at the four flips conditions for the drift of each weight. The model
+then draws 1,000 chips of 16 macros (seed 1) from the kit's Pelgrom coefficients, read from the kit's model
+files, for the comparator input pairs and first-stage loads, the charge and discharge mirror fingers and the MIM
+units, and composes each pair's lead from those offsets, their weights and the coupler's conductance.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| uniqueness (%) | 49.995 | 49.989 | 49.991 | 45 to 55 |
+| model against pair, lead per mV (%) | 3.38 | 10.33 | 11.26 | 20 at most |
+| lead per mV, model and pair (ps) | -73.55, -71.14 | -119.08, -107.93 | -68.41, -61.49 | |
+| flipped bits over temperature and supply, worst condition (%) | 5.07 | 4.64 | 6.43 | 3 at most (stretch) |
+| bit errors after the vote of seven | 4.2e-3 | 2.8e-3 | 5.5e-3 | 1e-4 at most (stretch) |
+| weak pairs, lead under twice the jitter (%) | 4.5 | 3.1 | 6.0 | |
+| jitter of the lead per sample, estimate (ps) | 16.7 | 15.9 | 21.0 | |
+| lead sigma (ps) | 593 | 846 | 563 | |
+| CPU time of the block runs (s) | 189 | 179 | 207 | |
+
+These come from design runs (`signoff sim`, extracted core, schematic elsewhere) of the code that CI runs. What
+the model leaves out or estimates:
+
+- The turning points move by measured shares of a threshold step (0.80 at the top and 0.29 at the bottom at tt),
+  and the model uses those shares. The shift of the bottom turning point is measured but not explained. Before
+  the shares were used the model gave 1.5 to 2.2 times the pair's lead per mV.
+- The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's. The tt lead sigma
+  of 593 ps against 518.6 ps over the 32 seeds of the transistors (CI run of 7b8eaf4) supports it; without the
+  mirrored shares the model gave 832 ps.
+- Gain stages, tails and output logic, comp_lo's rppd resistors, latches and steering, the sampler, the coupler,
+  bias and ladder, and comparator delay mismatch are left out. comp_lo's loads are referred to its input as
+  gm/(1+gm R), an approximation.
+- The jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
+  The comparators' input-referred noise from `.noise`, integrated from 100 kHz to 1/(4 delay), is divided by
+  the ramp slope; both oscillators add, and the lock forgets errors over a memory taken from the phase model.
+  The seven samples are taken as independent. The rppd string and the bias mirrors appear in the noise
+  summary, and the bench fails if they do not. The core's own mirror noise is not in it, because the core is
+  extracted and its devices are renamed.
+- The model's flips come from the drift of the weights alone, without noise. It does not show the transistors'
+  growth of the lead at 125 C and 1.08 V, where 8 of 32 pairs flipped.
+
+The planted fault `tests/faults/capb_wire_load.patch` types oscillator B's wire-load estimate as 10 fF for
+1 fF. The model then shows a systematic lead of 731 ps, 67% ones and 44.25% uniqueness at tt, out of the
+row's limit (`signoff sim` of the bench on a patched copy, design run).
+
 ## Pair core layout
 
 `layout/pair_core.py` draws the `core` cell from the kit's PCells (`make layout` writes `build/layout/core.gds`).
@@ -259,7 +343,7 @@ Metal5 and TopMetal2. Its tests draw a clean layout and one that breaks each rul
 | LVS | match | same |
 | own LU.b and wide-metal check | 0 violations | `layout/rules.py`, design run |
 | wiring on CAPA, CAPB (coupling between them included) | 36.4, 36.7 fF | extracted netlist of the same run |
-| ramp_skew at tt, ss_cold, ff_hot | 3.43, 2.60, 5.37 ps | CI run of ab28004 (extracted layout) |
+| ramp_skew at tt, ss_cold, ff_hot | 3.33, 2.59, 5.27 ps | CI run of 7b8eaf4 (extracted layout) |
 
 The planted layout fault (`tests/faults/core_cap_load.patch`) draws CAPA's Metal3 vertical 3 um wide, which
 adds about 4 fF to CAPA alone. It must fail `ramp_skew` and the goal `lead_systematic_ratio`.
@@ -276,6 +360,8 @@ Before a bench's figure gated anything it was compared once with a run that must
 | budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
 | bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
+| model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV |
+| the same figure | `benches/blocks/step.sp` at tt through `signoff sim` (A on the ladder's VH, B on its own divider, one edge, 4.8 mV step) | -80.2 against -71.1 ps/mV, 12.7% apart; the fixtures differ, and step.sp's even run already shows 43 ps of lead |
 | KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 7b8eaf4 (four of them voided by the d_cosim error, their waves read by the post-processing outside signoff) |
 
 ## Run times
