@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetmark.toml
 
-.PHONY: all setup macro check test pending clean fault-run crossings datasheet-plots
+.PHONY: all setup macro check test pending clean fault-run crossings datasheet-plots budget
 
 all: cosim
 
@@ -34,12 +34,18 @@ crossings: layout
 	    --out build/crossings/$$bench-$$corner || { echo "crossing run failed: $$bench $$corner"; status=1; }; \
 	done; done; exit $$status
 
+# MISMATCH BUDGET
+# Each device group alone, at 27 C and where the flips are worst; about 66 CPU-minutes.
+budget:
+	$(PYTHON) benches/blocks/budget.py --out build/budget --seeds 4 --conditions 27C_1.20V,125C_1.08V --jobs 2
+
 # DATASHEET PLOTS
-# Reads the flips runs of the last whole sign-off run in build/signoff/wetmark and sweeps the pair at typical.
+# Reads the flips runs of the last whole sign-off run in build/signoff/wetmark and the budget in build/budget,
+# and sweeps the pair at typical.
 datasheet-plots: layout
 	$(SIGNOFF) sim $(CONFIG) bits --corner tt --samples 0 --at temp=-40,-10,27,60,90,125 --at vdd=1.08,1.2,1.32 \
 	  -j 2 --out build/datasheet_sweep
-	$(PYTHON) doc/plots.py build/signoff/wetmark build/datasheet_sweep
+	$(PYTHON) doc/plots.py build/signoff/wetmark build/datasheet_sweep build/budget
 
 # TESTS
 test:

@@ -155,8 +155,8 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the macro runs of the CI run of 7b8eaf4 (see the table of electrical
-characteristics for their provenance).
+schematic, with the times measured in the six macro runs of the CI run of 25dc193 (two mismatch draws at each
+corner).
 
 #. PD falls. The bias and the ladder start, and the sequencer leaves reset two clocks later.
 #. The bias settles within 1% of its final value in 0.47 to 0.78 us.
@@ -186,14 +186,14 @@ Sources are given as:
   with the kit's junction areas and estimated wire loads. The sign-off report calls these figures "schematic"
   because most blocks are.
 - L, the extracted pair core alone, in its own sign-off configuration.
-- P, the macro bench's post-processing run outside signoff on the waves of runs that signoff voided.
 - M, the Python model.
 - D, a design run outside CI, as recorded in the README.
 
 Runs are given as:
 
-- CI, the CI run of commit 7b8eaf4 on a clean clone, ``signoff run`` of the macro configuration. It ended SIGNOFF
-  FAIL.
+- CI, the CI run of commit 25dc193 on a clean clone, ``signoff run`` of the macro configuration. It ended SIGNOFF
+  OPEN, with every failed row on the pending list. Apart from the macro's and the model's, its figures equal
+  those of the CI run of 7b8eaf4, value for value.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
 
@@ -259,67 +259,40 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - T
      - CI
    * - Bias settling to 1% after PD release
-     - 2 unvoided macro runs
-     - 0.47 (ss_cold)
-     -
-     - 0.78 (ff_hot)
+     - 6 macro runs
+     - 0.471 (ss_cold)
+     - 0.573
+     - 0.780 (ff_hot)
      - 1
      - us
-     - T, row voided
-     - CI
-   * - Bias settling to 1% after PD release
-     - 4 voided macro runs
-     - within 0.47
-     -
-     - within 0.78
-     - 1
-     - us
-     - P
+     - T
      - CI
    * - Pair window, lock and vote included
-     - 2 unvoided macro runs
-     - 1.00 (ff_hot)
-     -
-     - 1.06 (ss_cold)
+     - 6 macro runs, longest of each
+     - 1.001 (ff_hot)
+     - 1.020 to 1.040
+     - 1.060 (ss_cold)
      - 1.1
      - us
-     - T, row voided
-     - CI
-   * - Pair window, lock and vote included
-     - 4 voided macro runs
-     -
-     -
-     - 1.04
-     - 1.1
-     - us
-     - P
+     - T
      - CI
    * - Wake-up, PD release to VALID
-     - 2 unvoided macro runs
-     - 9.15 (ff_hot)
-     -
-     - 9.65 (ss_cold)
+     - 6 macro runs
+     - 9.147 (ff_hot)
+     - 9.306 to 9.426
+     - 9.646 (ss_cold)
      - 10
      - us
-     - T, row voided
+     - T
      - CI
-   * - Wake-up, PD release to VALID
-     - 4 voided macro runs, both tt runs among them
-     - 9.25
-     -
-     - 9.47
-     - 10
-     - us
-     - P
-     - CI
-   * - Word errors (KEY against each pair's own decision), VALID raised with FAULT low
-     - all 6 macro runs
+   * - Word errors (KEY against each pair's own decision), VALID raised with the word held
+     - 6 macro runs
      - 0
      - 0
      - 0
      - 0
      -
-     - T (2 runs), P (4 runs)
+     - T
      - CI
    * - Lead sigma of A over B
      - tt, 32 seeds
@@ -384,55 +357,64 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      -
      - T
      - CI
-   * - Flipped bits over temperature and supply, every corner
-     - 1,000 chips
-     - not built yet
-     - not built yet
-     - not built yet
-     - 3% (stretch)
-     -
+   * - Flipped bits over temperature and supply, worst condition
+     - 1,000 chips, three corners
+     - 4.64 (ss_cold)
+     - 5.07
+     - 6.43 (ff_hot), missed
+     - 3 (stretch)
+     - \%
      - M
-     -
+     - CI
    * - Uniqueness, mean pairwise Hamming distance
      - 1,000 chips of 16 macros
-     - not built yet
-     - not built yet
-     - not built yet
+     - 49.989 (ss_cold)
+     - 49.995
+     - 49.991 (ff_hot)
      - 45 to 55
      - \%
      - M
-     -
+     - CI
    * - Bit error rate after the vote of seven
-     -
-     - not built yet
-     - not built yet
-     - not built yet
+     - 1,000 chips, with the jitter estimate
+     - 2.8e-3 (ss_cold)
+     - 4.2e-3
+     - 5.5e-3 (ff_hot), missed
      - 1e-4 (stretch)
      -
      - M
+     - CI
+   * - Weak pairs, lead under twice the jitter
+     - 1,000 chips
+     - 3.1 (ss_cold)
+     - 4.5
+     - 6.0 (ff_hot)
      -
-   * - Lead per unit threshold mismatch, model against transistors
-     -
-     -
-     -
-     - not built yet
-     - 20
      - \%
      - M
-     -
-   * - Lead jitter, estimate from .noise
-     -
-     -
-     - not built yet
-     -
+     - CI
+   * - Lead per unit threshold mismatch, model against transistors
+     - three corners
+     - 3.38 (tt)
+     - 3.38
+     - 11.26 (ff_hot)
+     - 20
+     - \%
+     - M, T
+     - CI
+   * - Lead jitter per sample, estimate from .noise
+     - three corners
+     - 15.9 (ss_cold)
+     - 16.7
+     - 21.0 (ff_hot)
      -
      - ps
      - M
-     -
-   * - Mismatch budget, comparator input pairs' share of lead variance
-     - 27 C, 1.2 V, 8 seeds
-     -
-     - about 55
+     - CI
+   * - Mismatch budget, comparator input pairs' share of the summed group variance
+     - 27 C, 1.2 V and 125 C, 1.08 V, 4 seeds
+     - 49 (125 C, 1.08 V)
+     - 62
      -
      - 85 (plan), missed
      - \%
@@ -480,16 +462,15 @@ Notes on the table:
 - The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
   power-down row at ff_hot, so the active current at ff_hot (228.0 uA) and the power-down current at tt
   (4.0 nA) are printed by the same runs but not judged.
-- Four of the six macro runs (tt samples 1 and 2, ss_cold sample 1, ff_hot sample 2) printed a d_cosim "time
-  reversal" error at a crossing of the sine clock. signoff voids a run with an error line and then gives rows
-  wakeup, function_typ, function, bias_settle and pair_time no figure at all, so the figures of the two unvoided
-  runs (ff_hot sample 1 and ss_cold sample 2) are those that their post-processing printed. The two unvoided
-  runs gave KEY values of 85 and 62 for their own mismatch draws.
+- The two mismatch draws of the macro runs gave KEY values of 85 and 62 at every corner.
 - The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
   the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
-- The mismatch budget comes from a design run of the budget bench on the schematic core (seeds 1 to 8,
-  ``trtol=0.3``) before the coupler went to 9 um and comp_hi's loads to 2.4/0.6 um. It was not repeated on the
-  cells of 7b8eaf4. The 85% is the target of the design plan, not a limit of the specification.
+- The mismatch budget comes from a design run of the budget bench on the schematic core with the present
+  cells, seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only. The 85% is the target of the design plan, not a
+  limit of the specification.
+- The model's figures are taken from block runs at each corner, and what it leaves out is listed in the
+  project README, section Model. Its jitter is an estimate from ``.noise``, because ngspice has no periodic
+  noise analysis and its devices are silent in transient. Its flips come from the drift of the weights alone.
 
 Coupling codes
 --------------
@@ -568,7 +549,8 @@ not hold their sign.
 .. image:: flips_leads.png
 
 Reference leads of the 32 seeds (bars) and the seeds flipped at each condition (crosses), drawn by
-``doc/plots.py`` from the flips runs of the CI run of 7b8eaf4 (T).
+``doc/plots.py`` from the flips runs of the CI run of 7b8eaf4 (T), which the CI run of 25dc193 repeated
+exactly.
 
 Frequency over temperature and supply
 -------------------------------------
@@ -576,27 +558,29 @@ Frequency over temperature and supply
 .. image:: frequency_temperature.png
 
 Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of 7b8eaf4
-at its three corners (T, squares).
+at its three corners (T, squares), which the CI run of 25dc193 repeated exactly.
 
 With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, but at 1.32 V
 it is 23.35 to 23.52 MHz from -40 to 125 C, at or under the 23.5 MHz that the pair window needs (Sweep). The macro
-was not run at tt with 1.32 V. Scaling the pair windows of the two unvoided macro runs with frequency gives about
-1.09 to 1.11 us there and a wake-up of about 9.9 to 10.0 us, which is an estimate at the specification's limits,
-not a measurement.
+was not run at tt with 1.32 V. Scaling the pair windows of the tt macro runs with frequency gives about 1.09 to
+1.11 us there and a wake-up of about 9.9 to 10.0 us, which is an estimate at the specification's limits, not a
+measurement. It stands on the pending list under crossings.
 
 Mismatch budget
 ---------------
 
 .. image:: mismatch_budget.png
 
-Drawn by ``doc/plots.py`` from figures typed into it from the project README, section Mismatch budget (D).
+Drawn by ``doc/plots.py`` from the output of the budget bench (``make budget``, D, schematic core, seeds 1 to 4,
+the present cells, every run finished).
 
-The left panel gives each device group's share of the summed lead variance at 27 C and 1.2 V, the right one the
-residual that a single weight per condition leaves against the 27 C leads. The comparator input pairs hold about
-55% against the planned 85%, and the comparator loads sit at 0.84 of the input pairs' sigma against the planned
-third. At 125 C and 1.08 V the pairs
-of that design run did not lock (leads of 5 to 9 ns with the comp_hi of that time), which sets the large residual
-there.
+The budget bench switches mismatch off for every device outside one group and runs the pair for fixed seeds.
+The plot gives each group's share of the summed lead variance at 27 C and 1.2 V and at 125 C and 1.08 V, where
+the flips are worst. The comparator input pairs hold 0.62 and 0.49 against the planned 0.85, and the comparator
+loads and gain stage 0.33 and 0.43. With four seeds each sigma is known to about 35%, so the plot shows the
+direction more than the shares. Between the two conditions the loads' lead grows 2.89 times and the input pairs'
+2.29 times, and the tails and output logic and the latches grow about ninefold. The groups therefore turn
+against each other, and pairs of small lead change sign.
 
 Sequencer
 ---------
@@ -652,42 +636,33 @@ Pair core layout
 Open items
 ----------
 
-The CI run of 7b8eaf4 ended SIGNOFF FAIL, so no release exists. The items below stand in the pending list of the
-sign-off configurations.
+The CI run of 25dc193 ended SIGNOFF OPEN, so no release exists. The items below stand in the pending list of the
+sign-off configuration.
 
 - Flipped bits (binding) missed: 0, 3, 8 and 1 of 32 at -40 C with 1.08 V, -40 C with 1.32 V, 125 C with 1.08 V
-  and 125 C with 1.32 V, against 2 of 32. The stretch row of 3% is missed as well.
-- Wake-up, word errors at tt, VALID with a stable word at every corner, bias settling and pair time (binding)
-  have no sign-off figure, because four of six macro runs were voided by the d_cosim time reversal. The figures
-  that exist are in the table above (9.15 to 9.65 us, 0 word errors, 0.47 to 0.78 us, 1.00 to 1.06 us). The
-  pulse clock of the CI run of ab28004 gave no reversal and met the word-error row at tt with 0 errors.
-- Uniqueness and model agreement (binding) are not built yet, because the Python model does not exist. The same
-  holds for the stretch rows of flipped bits at every corner and bit error rate after the vote.
-- The second planted circuit fault, which must move a figure of the model, waits for the model.
+  and 125 C with 1.32 V, against 2 of 32. The stretch rows of 3% (transistors and model) are missed as well.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead (108 to 119 ps against 20 ps).
-- Flip budget. At the lower coupling bound, voted jitter alone is expected to flip about 6.5% of bits. The
-  needed ratio of lead sigma to jitter waits for the model's noise estimate.
-- Mismatch budget. The comparator input pairs hold about 55% of the lead variance at 27 C against the planned 85%.
+- Flip budget. At the lower coupling bound, voted jitter alone is expected to flip about 6.5% of bits. The model
+  now gives 16.7 ps of jitter per sample against a lead sigma of 593 ps at tt, but the minimum ratio of the two
+  and the narrower coupler window that it sets are not chosen yet.
+- Mismatch budget. The comparator input pairs hold 62% of the summed group variance at 27 C and 49% at 125 C
+  and 1.08 V, against the planned 85%.
 - Convergence. Every run of the CI run finished at ``trtol=0.2``, but a larger truncation error stops pair
   transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``).
-- CI time. The CI run took 96 minutes on 8 cores and 747 CPU-minutes, against an aim of 45 minutes and 200
+- CI time. The CI run took 89 minutes on 8 cores and 693 CPU-minutes, against an aim of 45 minutes and 200
   CPU-minutes.
 - Crossings (design runs of the pair bench, outside CI). With ff devices, bcs passives, 1.08 V and 125 C the pair
   runs at 30.25 MHz, over the 30 MHz limit. With ss devices, wcs passives, 1.32 V and -40 C it runs at 21.5 MHz,
-  under the 23.5 MHz that the pair window needs. The macro was not run at either crossing.
-
-Not on the pending list, and found while making this datasheet: at tt with 1.32 V the frequency sits at 23.35 to
-23.52 MHz (Sweep), so the pair window and the wake-up are expected at about the specification's limits there
-(section Frequency over temperature and supply).
+  and with tt devices at 1.32 V at 23.35 to 23.52 MHz, at or under the 23.5 MHz that the pair window needs. The
+  macro was not run at any crossing.
 
 Plots and how they were made
 ----------------------------
 
-The plots other than the pair core are drawn by ``doc/plots.py`` from a sign-off build folder and the frequency
-sweep. The plots in this document were drawn from the build of the CI run of 7b8eaf4 and from the sweep below.
-The mismatch budget plot carries the design-run figures of the project README, because no sign-off build holds
-a budget output. The pair core plot comes from the layout script.
+The plots other than the pair core are drawn by ``doc/plots.py`` (``make datasheet-plots``) from a sign-off
+build folder, the frequency sweep below and the budget bench's output (``make budget``). The pair core plot comes
+from the layout script.
 
 The sweep ran the bits bench at tt with mismatch off, at six temperatures and three supplies, on commit 346a24e,
 whose cells differ from 7b8eaf4 in comments only. Its extracted core netlist was identical to that of the CI run,

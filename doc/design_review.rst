@@ -180,7 +180,9 @@ runs were repeated outside CI to find causes.
        the event domain removed about 30% of the macro's iterations over its first 2 us but made d_cosim fail
        the run with time reversals, so it was taken out. The pulse clock's four corners per cycle cost about
        35 time points each, a third of a macro run; the clock is now a 50 MHz sine through the same 1 kOhm and
-       20 fF, which took 14,680 time points over the first 2.5 us at tt against 21,612 (design run).
+       20 fF, which took 14,680 time points over the first 2.5 us at tt against 21,612 (design run). d_cosim's
+       output delay is 1 ns, no less than the largest step, so that the sine's longer steps no longer cause
+       time reversals. CI of 25dc193: 89 minutes on 8 cores, 693 CPU-minutes, macro runs of 68 to 72 minutes.
        ``reltol=2e-3`` moved leads by 45 to 76 ps and a 2 ns largest step saved 1% (design runs), so neither
        was taken. Listed in ``signoff/pending``.
      - The README's record of each CI run.

@@ -189,7 +189,8 @@ Sine clock made d_cosim report time reversals
    lets the steps grow to the 1 ns largest step. The model's ``delay`` is now 1 ns, which stands for the
    sequencer's clock-to-output time and is at least the largest step, so no output forces a step back. A small
    design deck (the sequencer block bench with the sine clock and eight ring oscillators on EN to make ngspice
-   reject steps) printed 17 reversals in 10 us with 100 ps and none with 1 ns, with the same word.
+   reject steps) printed 17 reversals in 10 us with 100 ps and none with 1 ns, with the same word. In the CI run
+   of 25dc193 all six macro runs finished without a reversal, with 0 word errors.
 
 Clock in the event domain broke the macro run
    The macro bench's analog clock (a pulse through 1 kOhm and 20 fF into a bridge) costs a small step at each

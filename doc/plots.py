@@ -1,4 +1,7 @@
+import json
+import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -10,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 DOC = Path(__file__).resolve().parent
 BUILD = Path("build/signoff/wetmark")
 SWEEP = Path("build/datasheet_sweep")
+BUDGET = Path("build/budget")
 
 RUN_NAME = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z]+)?)(?:_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+))?"
                       r"(?:_sample_(?P<sample>\d+))?$")
@@ -154,42 +158,47 @@ def plot_frequency(build, sweep):
 
 # MISMATCH BUDGET
 
-# No sign-off build holds a budget output. These are the figures of the budget bench's design run on the
-# schematic core (seeds 1 to 8, trtol=0.3, cells before the 9 um coupler and the comp_hi change), as tabled in
-# the README under Mismatch budget.
-BUDGET_SIGMA = {"comparator input pairs": 888, "loads and gain stages": 747, "tails and output logic": 203}
-BUDGET_RESIDUAL = {
-    "every source": {"-40 C, 1.08 V": 126, "-40 C, 1.32 V": 88, "125 C, 1.08 V": 8727, "125 C, 1.32 V": 566},
-    "comparator input pairs": {"-40 C, 1.08 V": 54, "-40 C, 1.32 V": 19, "125 C, 1.08 V": 901, "125 C, 1.32 V": 107},
-}
 PLANNED_INPUT_SHARE = 0.85
+INPUTS = "comparator input pairs"
 
 
-def plot_budget():
-    figure, (shares, residuals) = plt.subplots(1, 2, figsize=(6.4, 2.8))
+def plot_budget(budget):
+    """Each group's share of the summed lead variance at each condition of a budget bench output."""
+    path = budget / "leads.json"
+    try:
+        leads = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise PlotError(f"{path}: {error}")
+    groups = [group for group in leads if group != "every source"]
+    if INPUTS not in groups:
+        raise PlotError(f"{path} has no group {INPUTS!r}")
+    conditions = list(leads[INPUTS])
 
-    total = sum(sigma ** 2 for sigma in BUDGET_SIGMA.values())
-    names = list(BUDGET_SIGMA)
-    shares.barh(names, [BUDGET_SIGMA[n] ** 2 / total for n in names], color="0.55")
-    shares.axvline(PLANNED_INPUT_SHARE, color="tab:red", linestyle="--", linewidth=0.8)
-    shares.invert_yaxis()
-    shares.set_xlim(0, 1)
-    shares.set_xlabel("share of summed variance, 27 C, 1.2 V", fontsize=7)
-    shares.set_title("Group shares (planned 0.85)", fontsize=8)
+    variance = {}
+    for group in groups:
+        for condition in conditions:
+            values = [v for v in leads[group].get(condition, []) if v is not None and math.isfinite(v)]
+            if len(values) < 2:
+                raise PlotError(f"{path}: {group} at {condition} has {len(values)} leads")
+            variance[group, condition] = statistics.pstdev(values) ** 2
+    shown = [g for g in groups if max(variance[g, c] for c in conditions) > 0.01 * max(variance.values())]
 
-    conditions = list(next(iter(BUDGET_RESIDUAL.values())))
-    width = 0.38
-    for k, (group, values) in enumerate(BUDGET_RESIDUAL.items()):
-        residuals.bar([i + (k - 0.5) * width for i in range(len(conditions))], [values[c] for c in conditions],
-                      width=width, label=group)
-    residuals.set_yscale("log")
-    residuals.set_xticks(range(len(conditions)))
-    residuals.set_xticklabels([c.replace(", ", "\n") for c in conditions])
-    residuals.set_ylabel("residual (ps)", fontsize=7)
-    residuals.set_title("Residual against 27 C leads", fontsize=8)
-    residuals.legend(fontsize=6, loc="upper left")
-    for axes in (shares, residuals):
-        axes.tick_params(labelsize=6)
+    figure, axes = plt.subplots(figsize=(6.0, 2.9))
+    width = 0.8 / len(conditions)
+    for k, condition in enumerate(conditions):
+        total = sum(variance[g, condition] for g in groups)
+        axes.barh([i + (k - (len(conditions) - 1) / 2) * width for i in range(len(shown))],
+                  [variance[g, condition] / total for g in shown], height=width,
+                  label=condition.replace("C_", " C, ").replace("V", " V"))
+    axes.axvline(PLANNED_INPUT_SHARE, color="tab:red", linestyle="--", linewidth=0.8)
+    axes.set_yticks(range(len(shown)))
+    axes.set_yticklabels(shown)
+    axes.invert_yaxis()
+    axes.set_xlim(0, 1)
+    axes.set_xlabel("share of summed lead variance (planned 0.85 for the input pairs)", fontsize=7)
+    axes.set_title("Mismatch budget by device group", fontsize=8)
+    axes.legend(fontsize=6, loc="lower right")
+    axes.tick_params(labelsize=6)
     figure.tight_layout()
     save(figure, "mismatch_budget.png")
 
@@ -197,10 +206,11 @@ def plot_budget():
 def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else BUILD
     sweep = Path(argv[2]) if len(argv) > 2 else SWEEP
+    budget = Path(argv[3]) if len(argv) > 3 else BUDGET
     try:
         plot_flips(build)
         plot_frequency(build, sweep)
-        plot_budget()
+        plot_budget(budget)
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

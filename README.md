@@ -26,30 +26,29 @@ so every figure is untrimmed.
 ## Results
 
 The table below is copied from `spec/table.md`, which `signoff run signoff/wetmark.toml` wrote in the CI run of
-commit 7b8eaf4 on a clean clone (96 minutes on 8 cores, 747 CPU-minutes). Every figure comes from the
-transistors with the pair core extracted from its layout and every other block from its schematic with the kit's
-junction areas and estimated wire loads; signoff's status column says "schematic" because most blocks are. The
-model is not built, so its rows are not measured. That run ended SIGNOFF FAIL: four of the six macro runs
-printed a d_cosim "time reversal" error at a crossing of the new sine clock, and signoff voids a run with an error
-line, so rows wakeup, function_typ, function, bias_settle and pair_time have no figure (`doc/failures.rst`). The
-pending list was then set to that run's findings, with no change to circuits, benches or configuration. Only a
-SIGNOFF PASS from `signoff run` is a sign-off.
+commit 25dc193 on a clean clone (89 minutes on 8 cores, 693 CPU-minutes). Every transistor figure comes from
+the pair core extracted from its layout and every other block from its schematic with the kit's junction areas
+and estimated wire loads; signoff's status column says "schematic" because most blocks are. Rows marked
+(model) come from the Python model, which takes its parameters from block runs at the same corner. That run
+ended SIGNOFF OPEN: every failed row is in `signoff/pending`, which lists what is unmet. The drawn core's own
+configuration ended SIGNOFF PASS. Only a SIGNOFF PASS from `signoff run` is a sign-off, so the macro is not
+signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| power-down release to valid, whole macro with sequencer (transistors) | at most 10 |  | us |  |  |  | not measured |
+| power-down release to valid, whole macro with sequencer (transistors) | at most 10 | 9.6461 | us | ss_cold sample 2 | 9.1466 | 9.6461 | met on the schematic |
 | share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.25 | missed on the schematic |
 | share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.4375 |  | tt, mean of 32 samples | 0.4375 | 0.4375 | met on the schematic |
 | sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 518.57 | ps | tt, sigma of 32 samples | 518.57 | 518.57 | measured on the schematic (stretch) |
 | magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 10.23 | ps | ss_cold | 5.4997 | 10.23 | met on the schematic (stretch) |
 | supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1759 | uA | ff_hot | 1.1759 | 1.1759 | met on the schematic |
 | supply current with one pair running (transistors) | at most 300 | 192.28 | uA | tt | 192.28 | 192.28 | met on the schematic |
-| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
-| lead per unit threshold mismatch, model against transistors | at most 20 |  | % |  |  |  | not measured |
-| bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 |  |  |  |  |  | not measured |
-| valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 |  |  |  |  |  | not measured |
-| power-down release to bias within 1% of its final value (transistors) | at most 1 |  | us |  |  |  | not measured |
-| longest pair enable window, lock and vote included (transistors) | at most 1.1 |  | us |  |  |  | not measured |
+| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 | 49.989 | % | ss_cold | 49.989 | 49.995 | met on the schematic |
+| lead per unit threshold mismatch, model against transistors | at most 20 | 11.258 | % | ff_hot | 3.3846 | 11.258 | met on the schematic |
+| bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.78025 | us | ff_hot sample 1 | 0.47116 | 0.78025 | met on the schematic |
+| longest pair enable window, lock and vote included (transistors) | at most 1.1 | 1.0602 | us | ss_cold sample 2 | 1.0005 | 1.0602 | met on the schematic |
 | oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 24.427 | MHz | ss_cold | 24.427 | 25.52 | met on the schematic |
 | Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 4 |  | tt temp=-40 vdd=1.08 | 4 | 4 | met on the schematic |
 | initial states from which a pair fails to oscillate and lock (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -58,18 +57,9 @@ SIGNOFF PASS from `signoff run` is a sign-off.
 | DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met |
 | flipped share of 3% or less (transistors) | at most 0.03 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.25 | missed on the schematic (stretch) |
-| flipped bits over temperature and supply at every corner (model) | at most 3 |  | % |  |  |  | not measured (stretch) |
-| bit error rate after the vote of seven samples (model) | at most 0.0001 |  |  |  |  |  | not measured (stretch) |
+| flipped bits over temperature and supply at every corner (model) | at most 3 | 6.4344 | % | ff_hot | 4.6391 | 6.4344 | missed on the schematic (stretch) |
+| bit error rate after the vote of seven samples (model) | at most 0.0001 | 0.005476 |  | ff_hot | 0.0027849 | 0.005476 | missed on the schematic (stretch) |
 | highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.02593 | mV | ff_hot | 8.3501e-05 | 0.02593 | met on the schematic |
-
-Figures of the macro runs (same CI run): the two runs without the error gave wake-up 9.15 us (ff_hot sample 1)
-and 9.65 us (ss_cold sample 2), pair windows of 1.00 and 1.06 us, bias settling of 0.78 and 0.47 us, VALID with
-FAULT low and no word error. The waves of the four voided runs, read by the project's post-processing outside signoff,
-show the same: wake-up 9.25 to 9.47 us, pair windows up to 1.04 us, VALID, no word error. Every transient of the
-run finished. Flipped bits: 0 of 32 at -40 C and 1.08 V, 3 of 32 at -40 C and 1.32 V, 8 of 32 at 125 C and
-1.08 V and 1 of 32 at 125 C and 1.32 V. Row lock_cold locks all four codes at -40 C and 1.08 V at every corner
-with a 38 mV step. The drawn core passes DRC, LVS and its own row in `signoff/pair_core.toml` (SIGNOFF PASS in
-the same CI run).
 
 ## Technique
 
@@ -166,8 +156,9 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   d_cosim's output delay, which stands for the sequencer's clock-to-output time, is 1 ns, no less than the
   largest time step. With 100 ps the sine's longer steps made d_cosim cut steps back after a clock edge, and
   four of six macro runs of the CI run of 7b8eaf4 printed a "time reversal" error, which voids a run
-  (`doc/failures.rst`). With 1 ns both tt runs finished without one, with the same words (85 and 62) and
-  wake-up 0.7 and 0.95 ns later than those runs' waves (`signoff sim` of the macro bench at tt, design run).
+  (`doc/failures.rst`). With 1 ns all six macro runs of the CI run of 25dc193 finished without one, with the
+  same words (85 and 62) and wake-up up to 1 ns later than the waves of 7b8eaf4's runs; every other figure of
+  the two runs is equal.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
   straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
   header, so the header drop cancels in the charge mirrors.
@@ -250,7 +241,9 @@ discharge mirrors 170 ps, MIM 94 ps, latches and steering 113 ps, coupler, sampl
 
 With the present cells (9 um coupler, comp_hi loads 2.4/0.6 um) the budget bench was run again at 27 C, 1.2 V
 and at 125 C, 1.08 V, where the flips are worst, for seeds 1 to 4 only (design run, schematic core, every run
-finished). Share is of the summed group variance at the condition.
+finished). Share is the group's variance over that of every source at the condition. With four seeds the
+groups' variances add up to only 0.59 of every source's at 27 C, so against the summed group variance the
+input pairs' share is 0.62 at 27 C and 0.49 at 125 C, 1.08 V (`doc/mismatch_budget.png`).
 
 | group | sigma at 27 C (ps) | share | sigma at 125 C, 1.08 V (ps) | share | weight | residual (ps) |
 |---|---|---|---|---|---|---|
@@ -267,8 +260,8 @@ finished). Share is of the summed group variance at the condition.
 Four seeds give each sigma to about ±35%, so the table shows direction more than share. At 125 C and 1.08 V
 the loads' weight grows faster than the input pairs', and their residual (407 ps) is the largest, while the
 tails and output logic and the latches grow about ninefold; comp_hi's tail is 17 mV out of triode there. The
-shares at 27 C (input pairs 0.37 of the variance here) remain far from the plan's 85%, and the loads at 0.72
-of the input pairs' sigma remain above the third that the review asks for.
+shares at 27 C remain far from the plan's 85%, and the loads at 0.72 of the input pairs' sigma remain above
+the third that the review asks for.
 
 ### Model
 
@@ -298,10 +291,11 @@ units, and composes each pair's lead from those offsets, their weights and the c
 | weak pairs, lead under twice the jitter (%) | 4.5 | 3.1 | 6.0 | |
 | jitter of the lead per sample, estimate (ps) | 16.7 | 15.9 | 21.0 | |
 | lead sigma (ps) | 593 | 846 | 563 | |
-| CPU time of the block runs (s) | 189 | 179 | 207 | |
+| CPU time of the block runs (s) | 166 | 160 | 170 | |
 
-These come from design runs (`signoff sim`, extracted core, schematic elsewhere) of the code that CI runs. What
-the model leaves out or estimates:
+These come from the CI run of 25dc193 (extracted core, schematic elsewhere); design runs of the same code gave
+the same figures, with 179 to 207 s of block-run CPU on a busier machine. What the model leaves out or
+estimates:
 
 - The turning points move by measured shares of a threshold step (0.80 at the top and 0.29 at the bottom at tt),
   and the model uses those shares. The shift of the bottom turning point is measured but not explained. Before
@@ -362,24 +356,26 @@ Before a bench's figure gated anything it was compared once with a run that must
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
 | model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV |
 | the same figure | `benches/blocks/step.sp` at tt through `signoff sim` (A on the ladder's VH, B on its own divider, one edge, 4.8 mV step) | -80.2 against -71.1 ps/mV, 12.7% apart; the fixtures differ, and step.sp's even run already shows 43 ps of lead |
-| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 7b8eaf4 (four of them voided by the d_cosim error, their waves read by the post-processing outside signoff) |
+| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 25dc193 |
+| every figure but the macro's and the model's, CI run of 25dc193 | the CI run of 7b8eaf4, whose circuits are the same and whose benches differ in d_cosim's output delay, the macro's named largest step, the new model bench and the sequencer bench's new cases | equal in every value of `spec/values.csv` |
 
 ## Run times
 
-The CI run of commit 7b8eaf4 on a clean clone took 96 minutes on 8 cores and 747 CPU-minutes (printed by
-`.ci/run`); the one of ab28004 took 112 minutes and 866 CPU-minutes. Both are far over the aim of 45 minutes and
-200 CPU-minutes, and a machine with 2 cores could not finish it within CI's 120 minutes. Time of one run of each
-bench in the run of 7b8eaf4, one thread each, eight runs side by side (from the times of each run folder's
-files):
+The CI run of commit 25dc193 on a clean clone took 89 minutes on 8 cores and 693 CPU-minutes (printed by
+`.ci/run`); those of 7b8eaf4 and ab28004 took 96 and 112 minutes, and 747 and 866 CPU-minutes. All are far over
+the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not finish it within CI's 120
+minutes. Time of one run of each bench in the run of 25dc193, one thread each, eight runs side by side (from
+the times of each run folder's files):
 
 | bench | runs in CI | one run | minutes in all | target |
 |---|---|---|---|---|
-| macro | 6 | 76 to 80 min (96 to 105 with the pulse clock) | 468 | 10 min |
-| flips | 128 | 69 to 133 s, median 93 s | 199 | 40 s |
-| bits | 35 | 37 to 58 s, median 44 s | 26 | 20 s |
-| coupling | 3 | 4.3 to 5.4 min | 15 | |
-| startup | 3 | about 5.8 min | 18 | |
-| current | 2 | about 8.8 min | 18 | |
+| macro | 6 | 68 to 72 min (96 to 105 with the pulse clock) | 415 | 10 min |
+| flips | 128 | 62 to 149 s, median 85 s | 188 | 40 s |
+| bits | 35 | 37 to 63 s, median 42 s | 25 | 20 s |
+| coupling | 3 | 4.5 to 5.3 min | 15 | |
+| startup | 3 | about 5.5 min | 16 | |
+| current | 2 | about 8.9 min | 18 | |
+| model | 3 | about 1.8 min, 160 to 170 s of block-run CPU | 9 | |
 
 The truncation error that C4 needs (`trtol=0.2`) sets the time points: a locked pair takes about 7,000 accepted
 time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time point costs
