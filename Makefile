@@ -35,7 +35,7 @@ crossings: layout
 	done; done; exit $$status
 
 # MISMATCH BUDGET
-# Each device group alone, at 27 C and where the flips are worst; about 66 CPU-minutes.
+# Each device group alone, at 27 C and where the flips are worst; about 66 CPU-minutes in a design run.
 budget:
 	$(PYTHON) benches/blocks/budget.py --out build/budget --seeds 4 --conditions 27C_1.20V,125C_1.08V --jobs 2
 

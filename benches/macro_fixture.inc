@@ -98,7 +98,7 @@ asequencer
 +  d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0]
 + [d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 +  d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_valid d_fault] sequencer
-* delay is the sequencer's clock-to-output time, 1 ns, well inside the 16 ns that the flow's constraints allow
+* delay stands for the sequencer's clock-to-output time. 1 ns is well inside the 16 ns that the flow's constraints allow
 * (4 ns output delay at 20 ns). It must be at least the largest time step (1 ns, from tran's 1 ns step): d_cosim
 * sends an output straight on only if it falls within delay of the end of the step that carried the clock edge.
 * Otherwise it cuts that step back to the edge, and when ngspice then shortens the repeated step too, d_cosim

@@ -21,7 +21,7 @@ XMPD3 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the c
 XMPD4 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
 
 * RELEASE DELAY
-* The blocks are released about 20 ns after the header closes, once PBL has settled and the clamps have emptied both caps.
+* The blocks are released about 30 ns after the header closes (32 ns at tt), once PBL has settled and the clamps have emptied both caps.
 XMDS DLY PBL VDDS VDDS sg13_lv_pmos w=2.4u l=2.5u   ; about 2 uA
 XMDR DLY ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; holds the delay empty while EN is low
 XCD DLY VSS cap_cmim w=4.5u l=4.5u                  ; 30 fF

@@ -370,7 +370,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 1,000 chips of 16 macros
      - 49.989 (ss_cold)
      - 49.995
-     - 49.991 (ff_hot)
+     - 49.995 (tt)
      - 45 to 55
      - \%
      - M
@@ -420,7 +420,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - \%
      - T, schematic core
      - D
-   * - Vres codes that lock a 4 sigma pair within 16 cycles
+   * - Vres codes that lock a pair 38 mV apart (about 6 sigma) within 16 cycles
      - -40 C, 1.08 V, each corner's devices
      - 4
      - 4
@@ -549,16 +549,15 @@ not hold their sign.
 .. image:: flips_leads.png
 
 Reference leads of the 32 seeds (bars) and the seeds flipped at each condition (crosses), drawn by
-``doc/plots.py`` from the flips runs of the CI run of 7b8eaf4 (T), which the CI run of 25dc193 repeated
-exactly.
+``doc/plots.py`` from the flips runs of the CI run of 25dc193 (T), equal to those of 7b8eaf4.
 
 Frequency over temperature and supply
 -------------------------------------
 
 .. image:: frequency_temperature.png
 
-Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of 7b8eaf4
-at its three corners (T, squares), which the CI run of 25dc193 repeated exactly.
+Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of 25dc193
+at its three corners (T, squares).
 
 With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, but at 1.32 V
 it is 23.35 to 23.52 MHz from -40 to 125 C, at or under the 23.5 MHz that the pair window needs (Sweep). The macro
@@ -648,6 +647,9 @@ sign-off configuration.
   and the narrower coupler window that it sets are not chosen yet.
 - Mismatch budget. The comparator input pairs hold 62% of the summed group variance at 27 C and 49% at 125 C
   and 1.08 V, against the planned 85%.
+- Model benches. The model's DC deck repeats the pair's local bias generator, ties the comparators' and the
+  core's enables to the supply and drives the core's steering inputs from a source, so a change to the pair's
+  bias or release does not reach those block runs. The kit's width and length mismatch terms are not drawn.
 - Convergence. Every run of the CI run finished at ``trtol=0.2``, but a larger truncation error stops pair
   transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``).
 - CI time. The CI run took 89 minutes on 8 cores and 693 CPU-minutes, against an aim of 45 minutes and 200

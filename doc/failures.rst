@@ -177,7 +177,7 @@ Pulse clock's corners cost a third of the macro's time points
 Sine clock made d_cosim report time reversals
    In the CI run of 7b8eaf4 four of the six macro runs (tt samples 1 and 2, ss_cold sample 1, ff_hot sample 2)
    printed "Error: time reversal ... in Icarus Shim VPI" once or twice, each time about 5 ns into a clock
-   period, where the sine crosses the bridge's threshold, and each time ngspice ended a step 28 to 44 ps before
+   period, where the sine crosses the bridge's threshold, and each time ngspice ended a step 27 to 44 ps before
    the time that Icarus had already reached. signoff voids a run with an error line, so those runs
    gave no figures, although their waves show VALID with FAULT low, no word error, wake-up 9.25 to 9.47 us and
    pair windows up to 1.04 us (the project's post-processing run on them outside signoff). The cause is in
@@ -199,8 +199,8 @@ Clock in the event domain broke the macro run
    Icarus to a clock edge, and d_cosim printed "time reversal" errors at 6 and 7 clock edges of the two tt runs,
    which fail the run. Seed 1 also counted one word error there (pair 4's BIT changed 12 times in its window and
    differed just before EN fell from the vote), where the CI run with the analog clock counted none. The analog
-   clock is back. Those reversals had the same cause as the sine clock's (the note before), an output delay
-   shorter than the step.
+   clock is back. Those reversals were probably of the same kind as the sine clock's (the note before), an
+   output delay shorter than the step, but that clock was not run again with the 1 ns delay.
 
 Comparators enabled ahead of the latches
    Enabling the comparators 2.6 ns before the latches and clamps cured one stopped release but caused another

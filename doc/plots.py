@@ -64,8 +64,8 @@ def bench_runs(folder, bench, needed):
             "sample": int(match.group("sample")) if match.group("sample") else None,
             **figures,
         })
-    for name in missing:
-        print(f"note: {bench}/{name} printed no {', '.join(needed)}, left out", file=sys.stderr)
+    if missing:
+        raise PlotError(f"{bench} runs without {', '.join(needed)}: {', '.join(missing)}")
     if not runs:
         raise PlotError(f"no run under {root} printed {', '.join(needed)}")
     return runs
@@ -177,11 +177,11 @@ def plot_budget(budget):
     variance = {}
     for group in groups:
         for condition in conditions:
-            values = [v for v in leads[group].get(condition, []) if v is not None and math.isfinite(v)]
-            if len(values) < 2:
-                raise PlotError(f"{path}: {group} at {condition} has {len(values)} leads")
+            values = leads[group].get(condition, [])
+            if len(values) < 2 or not all(v is not None and math.isfinite(v) for v in values):
+                raise PlotError(f"{path}: {group} at {condition} lacks a lead in one or more runs")
             variance[group, condition] = statistics.pstdev(values) ** 2
-    shown = [g for g in groups if max(variance[g, c] for c in conditions) > 0.01 * max(variance.values())]
+    shown = [g for g in groups if max(variance[g, c] for c in conditions) > 0.0]
 
     figure, axes = plt.subplots(figsize=(6.0, 2.9))
     width = 0.8 / len(conditions)

@@ -402,9 +402,11 @@ def lock_memory(edges_a, edges_b):
     error = np.abs(values - np.mean(values[-PAIR_CYCLES:]))
     usable = np.flatnonzero(error > 0.02 * error[0])
     if usable.size < 2:
-        return 1.0
+        raise ModelError("the phase model's lead settles too fast to give its memory")
     slope = np.polyfit(usable, np.log(error[usable]), 1)[0]
-    return float(max(1.0, -1.0 / slope)) if slope < 0 else float("inf")
+    if slope >= 0:
+        raise ModelError("the phase model's lead does not settle")
+    return float(max(1.0, -1.0 / slope))
 
 
 SOURCES = ["high", "low", "up", "down", "cap"]

@@ -4,7 +4,7 @@ VDD vdd 0 {vdd}                 ; the corner's supply
 IREF vdd nb 10u                 ; the macro's reference current
 RREF vdd nb 10meg               ; source impedance of the reference, as in the pair benches
 * Half the supply, the level at which the comparators' outputs are read.
-RHALF1 vdd half 100k            ; equal pair, 6 uA at most from the supply
+RHALF1 vdd half 100k            ; equal pair, 6.6 uA at 1.32 V
 RHALF2 half 0 100k              ; equal pair
 
 * BIAS AND LADDER

@@ -51,8 +51,8 @@ ctick tick 0 2f             ; the sequencer's synchroniser input
 * THRESHOLDS OF A AND B
 * Each upper threshold comes from its own rppd divider of equal impedance, so a step between them holds only
 * the step. The deck sets the shares model_share_a and model_share_b.
-xrtop_a vdd vha 0 rppd w=1u l={100u*(1-model_share_a)}  ; 100 um string, about 25 kOhm seen from the tap
-xrbot_a vha 0 0 rppd w=1u l={100u*model_share_a}        ; 100 um string, about 25 kOhm seen from the tap
+xrtop_a vdd vha 0 rppd w=1u l={100u*(1-model_share_a)}  ; 100 um string of about 26 kOhm, about 6.4 kOhm seen from the tap
+xrbot_a vha 0 0 rppd w=1u l={100u*model_share_a}        ; 100 um string of about 26 kOhm, about 6.4 kOhm seen from the tap
 xwire_vha vha 0 cparasitic c=40f
 xrtop_b vdd vhb 0 rppd w=1u l={100u*(1-model_share_b)}  ; equal string for B
 xrbot_b vhb 0 0 rppd w=1u l={100u*model_share_b}        ; equal string for B

@@ -244,7 +244,7 @@ module sequencer_bench;
     for (int i = 0; i < 8; i++) set_pair(i, 21.0, i % 2 == 0);
     run_case("crossing", 0);
 
-    // Bottom of the frequency row and the fast crossing of the pair bench, side by side.
+    // Bottom of the frequency row and 30.8 MHz, above the pair's 30.25 MHz at the fast crossing, side by side.
     for (int i = 0; i < 8; i++) set_pair(i, i % 2 ? 30.8 : 20.0, $random(seed));
     run_case("limits", 0);
 

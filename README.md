@@ -108,7 +108,7 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws, from PD release to VALID, and prints KEY and the
-wake-up time (about 80 minutes of CPU per draw, two draws run side by side). `make check` runs the project's own tests
+wake-up time (about 70 minutes of CPU per draw, two draws run side by side). `make check` runs the project's own tests
 (pytest for the measurement code and the rule script, the sequencer's Icarus tests), then `signoff run` on
 `signoff/wetmark.toml` and `signoff/pair_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it
 needs, calls `make check` and prints its wall and CPU time.
@@ -156,9 +156,9 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   d_cosim's output delay, which stands for the sequencer's clock-to-output time, is 1 ns, no less than the
   largest time step. With 100 ps the sine's longer steps made d_cosim cut steps back after a clock edge, and
   four of six macro runs of the CI run of 7b8eaf4 printed a "time reversal" error, which voids a run
-  (`doc/failures.rst`). With 1 ns all six macro runs of the CI run of 25dc193 finished without one, with the
-  same words (85 and 62) and wake-up up to 1 ns later than the waves of 7b8eaf4's runs; every other figure of
-  the two runs is equal.
+  (`doc/failures.rst`). With 1 ns all six macro runs of the CI run of 25dc193 finished without one. They gave
+  the same words (85 and 62) as the waves of 7b8eaf4's runs, wake-up 0.7 to 1.3 ns later and pair windows
+  within 0.4 ns, and every figure of the other benches was equal.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
   straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
   header, so the header drop cancels in the charge mirrors.
@@ -182,8 +182,9 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   (`trtol=0.2` with `reltol=1e-3`, gear). Against the old 0.2 ns cap with `reltol=1e-4` the
   lead moved by 0.6 to 5% and the frequency by under 0.1%, and no bit changed (seeds 1 and 2 at tt). It is not
   proven robust: a stopped run fails its row.
-- Every deck starts from initial conditions (`uic`), because the DC operating point of the unpowered pairs
-  (floating behind open headers) does not converge.
+- Every deck with idle pairs starts from initial conditions (`uic`), because the DC operating point of the
+  unpowered pairs (floating behind open headers) does not converge. The model's block decks have no idle pair
+  and start from an operating point.
 - BIT and TICK leave each pair through always-on gates that hold them low while EN is low, so idle pairs never
   drive mid-level inputs into the sequencer.
 - A pair whose lead is under the arbiter's resolution gives a BIT that toggles every cycle. With mismatch off
@@ -212,9 +213,10 @@ mV at the fast and slow crossings, and 17 mV at tt, 125 C and 1.08 V; its delay 
 `benches/blocks/budget.py` switches mismatch off (`mm_ok=0`) for every device outside one group and runs the
 pair bench for fixed seeds at 27 C and 1.2 V and at the four flips conditions. Sigma is the lead sigma of the
 group alone; weight is the slope of its leads at a condition against its leads at 27 C and 1.2 V, and the
-residual is what that slope leaves. The figures below come from a design run on the schematic core (seeds 1 to
-8, `trtol=0.3`) with comp_lo's load resistors at 16 kOhm. They were not repeated after the resistors went to
-10 kOhm, the drawn core came in, the coupler went to 9 um and comp_hi's loads to 2.4/0.6 um. Runs that stopped are left out, so the seed count is given.
+residual is what that slope leaves. The first table comes from an earlier design run on the schematic core
+(seeds 1 to 8, `trtol=0.3`) with comp_lo's load resistors at 16 kOhm, before the resistors went to 10 kOhm,
+the coupler to 9 um and comp_hi's loads to 2.4/0.6 um. Runs that stopped are left out, so the seed count is
+given.
 
 | group | condition | seeds | sigma (ps) | weight | residual (ps) |
 |---|---|---|---|---|---|
@@ -232,12 +234,12 @@ residual is what that slope leaves. The figures below come from a design run on 
 | comp_lo loads and gain stage | 27 C, 1.20 V | 7 | 679 | | |
 | comparator tails and output logic | 27 C, 1.20 V | 8 | 203 | | |
 
-With the first cut's 0.6/0.3 um loads the loads alone gave 1,875 ps against 793 ps for the input pairs. Now
-the input pairs hold about 55% of the summed group variance at 27 C, against the 85% of the plan, and the loads
-sit at 0.84 of their sigma against the third that the review asks for. At 125 C and 1.08 V the pair does not
-lock (leads of 5 to 9 ns at about 32 MHz), which dominates the flips there. Both stay listed in
-`signoff/pending`. In the run with the intermediate cells the other groups were small: charge mirrors 196 ps,
-discharge mirrors 170 ps, MIM 94 ps, latches and steering 113 ps, coupler, sampler, bias and ladder under 5 ps.
+With the first cut's 0.6/0.3 um loads the loads alone gave 1,875 ps against 793 ps for the input pairs. In
+that earlier run the input pairs held about 55% of the summed group variance at 27 C and the loads sat at 0.84
+of their sigma, and at 125 C and 1.08 V the pair did not lock (leads of 5 to 9 ns at about 32 MHz, with the
+comp_hi of that time). In the run with the intermediate cells the other groups were small: charge mirrors 196
+ps, discharge mirrors 170 ps, MIM 94 ps, latches and steering 113 ps, coupler, sampler, bias and ladder under
+5 ps.
 
 With the present cells (9 um coupler, comp_hi loads 2.4/0.6 um) the budget bench was run again at 27 C, 1.2 V
 and at 125 C, 1.08 V, where the flips are worst, for seeds 1 to 4 only (design run, schematic core, every run
@@ -299,25 +301,35 @@ estimates:
 
 - The turning points move by measured shares of a threshold step (0.80 at the top and 0.29 at the bottom at tt),
   and the model uses those shares. The shift of the bottom turning point is measured but not explained. Before
-  the shares were used the model gave 1.5 to 2.2 times the pair's lead per mV.
+  the shares were used the model gave 1.5 to 2.2 times the pair's lead per mV (design runs). The shares come
+  from the free-running pair and the comparison is with the locked pair, but both are threshold steps of the
+  same kind, so the agreement checks the coupling part of the model more than its threshold weights.
 - The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's. The tt lead sigma
   of 593 ps against 518.6 ps over the 32 seeds of the transistors (CI run of 7b8eaf4) supports it; without the
-  mirrored shares the model gave 832 ps.
+  mirrored shares the model gave 832 ps (design run).
 - Gain stages, tails and output logic, comp_lo's rppd resistors, latches and steering, the sampler, the coupler,
-  bias and ladder, and comparator delay mismatch are left out. comp_lo's loads are referred to its input as
-  gm/(1+gm R), an approximation.
+  bias and ladder, and comparator delay mismatch are left out, and so are the kit's width and length
+  mismatch terms (only the threshold and current-factor terms are drawn). comp_lo's loads are referred to its
+  input as gm/(1+gm R), an approximation. The systematic lead is simulated at the corner only and added at
+  every condition, although the sweep for the datasheet shows it moving from 2.6 to 19.8 ps with temperature
+  and supply.
+- The DC deck repeats the pair's local bias generator by hand, ties the comparators' and the core's EN to the
+  supply and drives the core's steering inputs from a source, and the oscillator decks feed VHA and VHB from two
+  dividers of their own. These stand-ins are listed in `signoff/pending` (model_benches).
 - The jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
   The comparators' input-referred noise from `.noise`, integrated from 100 kHz to 1/(4 delay), is divided by
   the ramp slope; both oscillators add, and the lock forgets errors over a memory taken from the phase model.
-  The seven samples are taken as independent. The rppd string and the bias mirrors appear in the noise
-  summary, and the bench fails if they do not. The core's own mirror noise is not in it, because the core is
-  extracted and its devices are renamed.
+  The seven samples are taken as independent. The rppd string and the bias mirrors appear in comp_hi's noise
+  summary, and the bench fails if they do not. The core's mirror noise does not reach the estimate, because
+  the DC deck holds both caps with sources and drives the comparators' inputs from sources through 1 kOhm,
+  whose noise the estimate then includes.
 - The model's flips come from the drift of the weights alone, without noise. It does not show the transistors'
   growth of the lead at 125 C and 1.08 V, where 8 of 32 pairs flipped.
 
 The planted fault `tests/faults/capb_wire_load.patch` types oscillator B's wire-load estimate as 10 fF for
 1 fF. The model then shows a systematic lead of 731 ps, 67% ones and 44.25% uniqueness at tt, out of the
-row's limit (`signoff sim` of the bench on a patched copy, design run).
+specification's limit (`signoff sim` of the bench on a patched copy, design run). The CI run of 25dc193 caught
+it.
 
 ## Pair core layout
 
@@ -354,7 +366,7 @@ Before a bench's figure gated anything it was compared once with a run that must
 | budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
 | bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
-| model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV |
+| model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV (design runs) |
 | the same figure | `benches/blocks/step.sp` at tt through `signoff sim` (A on the ladder's VH, B on its own divider, one edge, 4.8 mV step) | -80.2 against -71.1 ps/mV, 12.7% apart; the fixtures differ, and step.sp's even run already shows 43 ps of lead |
 | KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 25dc193 |
 | every figure but the macro's and the model's, CI run of 25dc193 | the CI run of 7b8eaf4, whose circuits are the same and whose benches differ in d_cosim's output delay, the macro's named largest step, the new model bench and the sequencer bench's new cases | equal in every value of `spec/values.csv` |
@@ -375,7 +387,7 @@ the times of each run folder's files):
 | coupling | 3 | 4.5 to 5.3 min | 15 | |
 | startup | 3 | about 5.5 min | 16 | |
 | current | 2 | about 8.9 min | 18 | |
-| model | 3 | about 1.8 min, 160 to 170 s of block-run CPU | 9 | |
+| model | 3 | about 1.8 min, three ngspice at once, 160 to 170 s of block-run CPU | 9 (CPU) | |
 
 The truncation error that C4 needs (`trtol=0.2`) sets the time points: a locked pair takes about 7,000 accepted
 time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time point costs
