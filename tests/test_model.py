@@ -144,6 +144,11 @@ def test_garbled_sweep_fails():
         model.sweep(CASES / "model_garbled_sweep.txt")
 
 
+def test_sweep_with_nan_fails():
+    with pytest.raises(MeasureError, match="columns of numbers"):
+        model.sweep(CASES / "model_nan_sweep.txt")
+
+
 def test_missing_run_output_fails(tmp_path):
     with pytest.raises(MeasureError):
         model.oscillator_figures(tmp_path / "oscillator.txt")
