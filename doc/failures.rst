@@ -281,3 +281,14 @@ Pair slow on the extracted core
 Shielding hid a wide-line gap
    KLayout's two-layer spacing check with shielding on hid the gap between two wide lines. The own rule script
    turns shielding off and removes duplicate pairs, and a test covers that case.
+
+Larger comp_hi loads did not stop the flips at 125 C and 1.08 V
+   The budget bench put the largest residual at 125 C and 1.08 V in the comparator loads and gain stage, so
+   comp_hi's loads and gain device went from 2.4/0.6 um to 4.8/1.2 um (same W/L, four times the area). On the
+   flips bench at 125 C and 1.08 V, 5 of 32 seeds flipped against 8, but the residual that a single weight
+   leaves was 592 ps against 631, at 0.50 of the scaled lead against 0.52, so most of the change is in which
+   seeds sit near zero. The lead sigma at 27 C fell from 519 to 443 ps, and the pair ran at 22.85 MHz at
+   ss_cold against 24.43, under the 23.5 MHz that the 1.1 us window needs (flips and bits benches, design runs
+   on a copy, extracted core). The change was not kept. comp_hi's loads are therefore not the source that turns;
+   comp_lo's rppd loads and the gain stages, which share that group, come next.
+
