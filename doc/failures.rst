@@ -289,6 +289,8 @@ Larger comp_hi loads did not stop the flips at 125 C and 1.08 V
    leaves was 592 ps against 631, at 0.50 of the scaled lead against 0.52, so most of the change is in which
    seeds sit near zero. The lead sigma at 27 C fell from 519 to 443 ps, and the pair ran at 22.85 MHz at
    ss_cold against 24.43, under the 23.5 MHz that the 1.1 us window needs (flips and bits benches, design runs
-   on a copy, extracted core). The change was not kept. comp_hi's loads are therefore not the source that turns;
-   comp_lo's rppd loads and the gain stages, which share that group, come next.
+   on a copy, extracted core). The change was not kept. comp_hi's loads are therefore not the source that turns.
+   comp_lo's gain device at 2/1 um for 1/0.5 um (four times the area) left 8 of 32 flipped with a 640 ps
+   residual, at 24.1 MHz at ss_cold (same benches, design runs), so it was not kept either. comp_lo's rppd-
+   degenerated loads, the tails and the latches, whose weights grew most in the budget, come next.
 
