@@ -99,7 +99,8 @@ asequencer
 + [d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 +  d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_valid d_fault] sequencer
 * delay stands for the sequencer's clock-to-output time. 1 ns is well inside the 16 ns that the flow's constraints allow
-* (4 ns output delay at 20 ns). It must be at least the largest time step (1 ns, from tran's 1 ns step): d_cosim
+* (4 ns output delay at 20 ns). It must be at least the largest time step, 1 ns, which is ngspice's default for the
+* 1 ns tran step and which macro.sp names, so it is no cap. d_cosim
 * sends an output straight on only if it falls within delay of the end of the step that carried the clock edge.
 * Otherwise it cuts that step back to the edge, and when ngspice then shortens the repeated step too, d_cosim
 * reports a time reversal, which voids the run. With 100 ps, the sine clock's longer steps did that in four of

@@ -294,3 +294,16 @@ Larger comp_hi loads did not stop the flips at 125 C and 1.08 V
    residual, at 24.1 MHz at ss_cold (same benches, design runs), so it was not kept either. comp_lo's rppd-
    degenerated loads, the tails and the latches, whose weights grew most in the budget, come next.
 
+Model overestimated the lead per millivolt
+   The first phase model moved the top turning point of the ramp by the whole threshold step and the bottom one
+   not at all, and gave 1.5 to 2.2 times the locked pair's lead per mV at the three corners (design runs). The
+   free-running pair with the coupler off shows that a step on VH moves the top turning point by 0.78 to 0.85
+   of the step and the bottom one by 0.26 to 0.33 of it. The model
+   now takes both shares from that run at each corner and agrees within 3.4 to 11.3% (CI run of 25dc193). The
+   shift of the bottom turning point is measured, not explained.
+
+Model's oscillator deck needs source stepping at ss_cold
+   With ss devices at -40 C the operating point of the model's free-running oscillator deck fails gmin stepping
+   and converges by source stepping, at both supplies (CI run of 25dc193). The bench accepts the gmin line,
+   because source stepping reports its own failure, and fails on any other error, failed or too-small line.
+
