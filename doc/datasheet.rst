@@ -3,7 +3,7 @@ Wetmark datasheet
 
 Wetmark is an 8-bit chip-identity macro for IHP SG13G2. It holds eight pairs of coupled relaxation oscillators,
 and each pair gives one bit of the word. Both oscillators of a pair charge and discharge a cap_cmim capacitor of
-0.33 pF with 10 uA between two thresholds taken from an rppd ladder (0.25 and 0.55 VDD). A triode nMOS between
+0.30 pF with 10 uA between two thresholds taken from an rppd ladder (0.25 and 0.55 VDD). A triode nMOS between
 the two capacitors locks them in phase, and the small lead that device mismatch leaves decides the bit. A
 SystemVerilog sequencer reads the pairs one after another, takes a majority of seven samples of each, and raises
 VALID with the word on KEY. There is no trim, so every figure below is untrimmed.
@@ -27,7 +27,7 @@ Block diagram
             └─► KEY[7:0], VALID, FAULT
 
    pair = supply header, release delay, BIT and TICK isolation
-          + core: 2 x 0.33 pF cap_cmim (common centroid), 10 uA charge and discharge mirrors,
+          + core: 2 x 0.30 pF cap_cmim (common centroid), 10 uA charge and discharge mirrors,
             coupler nMOS, clamps (drawn and extracted)
           + per oscillator: comp_lo, comp_hi, SR latch
           + sampler: symmetric NAND arbiter, BIT hold latch, TICK toggle

@@ -212,7 +212,11 @@ runs were repeated outside CI to find causes.
        takes its input pair out of triode. comp_hi's loads went from 1.6/0.6 to 2.4/0.6 um and its tail from 6
        to 5 um: its tail margin is now 17 to 180 mV over the three corners, both crossings and tt at 125 C
        and 1.08 V (3 mV at ss_cold and 33 mV inside triode at 125 C and 1.08 V before), and it no longer trips
-       early at the fast crossing (block bench, design runs).
+       early at the fast crossing (block bench, design runs). That left comp_hi's input pair in triode at tt,
+       125 C and 1.08 V (137 mV of Vds against 177 mV of Vdsat), where it flipped 8 of 32 bits. The input
+       pair is now 16/0.5 um and the loads and gain device 4.8/0.6 um: the tail margin is 61 to 243 mV over
+       the three corners, the four crossings and tt at 125 C and 1.08 V, where the input pair has 18 mV of
+       margin (block bench, design runs).
      - ``benches/blocks/comparators.sp``, operating points in the README.
    * - C10
      - The flips deck's ``reset`` re-reads the row's ``.temp``, so its "27 C" reference ran at the row's

@@ -294,6 +294,28 @@ Larger comp_hi loads did not stop the flips at 125 C and 1.08 V
    residual, at 24.1 MHz at ss_cold (same benches, design runs), so it was not kept either. comp_lo's rppd-
    degenerated loads, the tails and the latches, whose weights grew most in the budget, come next.
 
+comp_hi's input pair in triode flipped the bits at 125 C and 1.08 V
+   Finer groups of the budget bench (seeds 1 to 6, 27 C and 125 C at 1.08 V, design run) found the turning
+   sources. comp_hi's gain stage grew from 100 to 811 ps of lead (weight 8.0) and its tail from 8 to 228 ps
+   (weight 25), and together they left 600 ps of residual against 138 to 175 ps for each group of loads. At
+   1.08 V and 125 C the 2.4/0.6 um loads took 0.66 V, and the input pair sat at 137 mV of Vds against a Vdsat
+   of 177 mV, with the tail 17 mV from triode (comparator block bench). The first stage's gain fell there, so
+   the gain stage's offset and the share of the tail current that XMGN copies counted several times more at
+   that condition alone. comp_hi's input pair went from 8/0.5 to 16/0.5 um and its loads and gain device from
+   2.4/0.6 to 4.8/0.6 um. The input pair then has 179 mV of Vds against 161 mV and the tail 80 mV of margin,
+   and 2 of 32 seeds flipped at 125 C and 1.08 V against 8, with a residual of 0.28 of the scaled lead
+   against 0.52 (flips bench, design run on a copy). Its delay on the ramp grew by about 0.6 ns and the pair
+   ran at 22.85 MHz at ss_cold, so the MIM units went from 7.45 to 7.05 um (0.30 pF), which gave back 24.6,
+   25.1 and 25.4 MHz at ss_cold, tt and ff_hot (bits bench, design runs, extracted core). Making the tail and
+   the gain device four times larger at the same W/L was tried first and not kept: at 2 um length their
+   threshold is lower, the current at ss_cold rose by 27% and the tail went 15 mV into triode.
+
+Dummy MIM plates left floating by a smaller unit
+   With 7.05 um units the core failed DRC (TopMetal1 notch, TM1.b) and LVS (16 dummy top plates on nets of
+   their own). The MIM PCell draws its TopMetal1 plate 0.055 um outside a 7.45 um MIM but 0.375 um inside a
+   7.05 um one, so the tabs that tie the dummy plates to VSS, placed from the MIM edge, no longer reached them.
+   The tabs now start from the PCell's own TopMetal1 box.
+
 Model overestimated the lead per millivolt
    The first phase model moved the top turning point of the ramp by the whole threshold step and the bottom one
    not at all, and gave 1.5 to 2.2 times the locked pair's lead per mV at the three corners (design runs). The

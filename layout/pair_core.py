@@ -164,9 +164,9 @@ def mirrored(x, width):
 
 
 # CAPACITOR ARRAY
-# Four columns by six rows of 95 fF units at a 10 um pitch. The two inner columns hold the active
+# Four columns by six rows of 76 fF units at a 10 um pitch. The two inner columns hold the active
 # units, A B B A and B A A B from the top, and every outer unit is a dummy.
-UNIT = 7.45
+UNIT = 7.05
 columns = [-15.0, -5.0, 5.0, 15.0]
 rows = [55.0, 45.0, 35.0, 25.0, 15.0, 5.0]
 active = {(-5.0, 45.0): "A", (-5.0, 35.0): "B", (-5.0, 25.0): "B", (-5.0, 15.0): "A",
@@ -177,8 +177,9 @@ for x in columns:
         place(unit, x - UNIT / 2, y - UNIT / 2)
 rect("Metal5", -22.0, -2.0, 22.0, 62.0)
 
-# dummy top plates reach the VSS sheet through a tab and a TopVia1 outside the MIM
-plate = UNIT / 2 - 0.195
+# Dummy top plates reach the VSS sheet through a tab and a TopVia1 outside the MIM. The tab starts 0.25 um
+# inside the unit's TopMetal1 plate, because the PCell's margin of that plate to the MIM moves with the unit size.
+plate = unit.dbbox_per_layer(layer["TopMetal1"]).right - UNIT / 2 - 0.25
 for x in columns:
     for y in rows:
         if (x, y) in active:

@@ -46,6 +46,17 @@ def test_only_the_group_asked_for_keeps_its_mismatch():
     assert sum("_draw" in line for line in lines) == 2
 
 
+def test_subgroup_keeps_its_own_instances_in_its_own_file():
+    text = (CASES / "budget_cell.sp").read_text()
+    lines = budget.switched(text, "cells/comp_hi.sp", budget.keeper("comp_hi tail")).split("\n")
+    assert "XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=6u l=1u       ; tail" in lines
+    assert sum("mm_ok=0" in line for line in lines) == 3
+
+    # the same instance in the other comparator stays off
+    lines = budget.switched(text, "cells/comp_lo.sp", budget.keeper("comp_hi tail")).split("\n")
+    assert sum("mm_ok=0" in line for line in lines) == 4
+
+
 def test_every_source_leaves_the_cell_alone():
     text = (CASES / "budget_cell.sp").read_text()
     assert budget.switched(text, "cells/comp_hi.sp", budget.keeper(budget.EVERY)) == budget.joined(text)

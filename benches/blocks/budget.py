@@ -47,10 +47,13 @@ RULES = {
     "cells/ladder.sp": [(r"X", BIAS)],
     "benches/pair_fixture.inc": [(r"X", BIAS)],
 }
-# Finer groups that can be asked for by name, each a part of one group above.
-SUBGROUPS = {"comp_hi input pairs": ("cells/comp_hi.sp", INPUTS), "comp_lo input pairs": ("cells/comp_lo.sp", INPUTS),
-             "comp_hi loads and gain stage": ("cells/comp_hi.sp", LOADS),
-             "comp_lo loads and gain stage": ("cells/comp_lo.sp", LOADS)}
+# Finer groups that can be asked for by name, each a part of one group above, by file and instance name.
+SUBGROUPS = {"comp_hi input pairs": ("cells/comp_hi.sp", r"XMIN"), "comp_lo input pairs": ("cells/comp_lo.sp", r"XMIN"),
+             "comp_hi loads and gain stage": ("cells/comp_hi.sp", r"XML|XRL|XMG"),
+             "comp_lo loads and gain stage": ("cells/comp_lo.sp", r"XML|XRL|XMG"),
+             "comp_hi loads": ("cells/comp_hi.sp", r"XML|XRL"), "comp_lo loads": ("cells/comp_lo.sp", r"XML|XRL"),
+             "comp_hi gain stage": ("cells/comp_hi.sp", r"XMG"), "comp_lo gain stage": ("cells/comp_lo.sp", r"XMG"),
+             "comp_hi tail": ("cells/comp_hi.sp", r"XMT"), "comp_lo tail": ("cells/comp_lo.sp", r"XMT")}
 EVERY = "every source"
 
 # CONDITIONS
@@ -103,7 +106,7 @@ def switched(text, source, keep):
     lines = []
     for line in joined(text).split("\n"):
         found = device(line)
-        if found is None or keep(source, group_of(source, found[0])):
+        if found is None or keep(source, group_of(source, found[0]), found[0]):
             lines.append(line)
             continue
         name, nodes, kit, parameters = found
@@ -120,13 +123,14 @@ def joined(text):
 
 
 def keeper(group):
-    """Test of (file, device group) that keeps mismatch on for the group asked for."""
+    """Test of (file, device group, instance) that keeps mismatch on for the group asked for."""
     if group == EVERY:
-        return lambda source, found: True
+        return lambda source, found, name: True
     if group in SUBGROUPS:
-        return lambda source, found: (source, found) == SUBGROUPS[group]
+        file, pattern = SUBGROUPS[group]
+        return lambda source, found, name: source == file and re.match(pattern, name, re.I) is not None
     if group in GROUPS:
-        return lambda source, found: found == group
+        return lambda source, found, name: found == group
     raise BudgetError(f"unknown group {group!r}")
 
 
@@ -305,6 +309,8 @@ def main():
     parser.add_argument("--options", help="simulator options in place of the configuration's")
     arguments = parser.parse_args()
 
+    # ngspice runs in each seed's folder, so the decks need whole paths
+    arguments.out = arguments.out.resolve()
     groups = arguments.groups.split(",")
     conditions = arguments.conditions.split(",")
     if EVERY not in groups or REFERENCE not in conditions:

@@ -29,9 +29,9 @@ xlo vdd 0 en nb pbl vl vl out_lo comp_lo
 xhi vdd 0 en nb pbl vh vh out_hi comp_hi
 
 * COMPARATORS ON A RAMP
-* The ramps cross each threshold at 27 mV/ns, as the 10 uA charge on 0.33 pF and its wiring does, from a 1 kOhm
+* The ramps cross each threshold at 29 mV/ns, as the 10 uA charge on 0.30 pF and its wiring does, from a 1 kOhm
 * source.
-.param cmp_slope=27e6
+.param cmp_slope=29e6
 .param cmp_start=5n
 VRAMP ramp_src 0 PWL(0 0 {cmp_start} 0 {cmp_start+1.2/cmp_slope} 1.2)
 VFALL fall_src 0 PWL(0 1.2 {cmp_start} 1.2 {cmp_start+1.2/cmp_slope} 0)

@@ -17,7 +17,7 @@ so every figure is untrimmed.
           └─► KEY[7:0], VALID, FAULT
 
  pair = supply header (closed while EN is high), release delay, isolation of BIT and TICK
-        + core (2 x 0.33 pF cap_cmim in common centroid, 10 uA charge and discharge mirrors
+        + core (2 x 0.30 pF cap_cmim in common centroid, 10 uA charge and discharge mirrors
                 in interdigitated fingers, coupler nMOS, clamps), drawn and extracted
         + per oscillator: comp_lo, comp_hi, latch
         + sampler (symmetric NAND arbiter, BIT hold latch, TICK toggle)
@@ -68,8 +68,10 @@ signed off.
   local delay releases the clamps, latches and sampler of both oscillators on one edge, so both start their first
   ramp from VSS at the same instant. The lead
   then grows in the direction that mismatch sets and never passes through an unlocked state.
-- Threshold-dominated mismatch. The comparators' input pairs (4 um2, W/L 16) are meant to set the lead. comp_lo's
-  loads sit over 10 kOhm rppd source resistors, which cut their share of the input-referred offset. The 10 uA
+- Threshold-dominated mismatch. The comparators' input pairs (4 um2 at W/L 16 in comp_lo, 8 um2 at W/L 32 in
+  comp_hi) are meant to set the lead. comp_lo's loads sit over 10 kOhm rppd source resistors, which cut their
+  share of the input-referred offset, and comp_hi's wide input pair and loads keep its first stage out of triode
+  at 1.08 V and 125 C, where its gain stage and tail would otherwise take over the lead. The 10 uA
   mirrors are 30 um2 per side in four interdigitated fingers. The measured budget below shows that the input
   pairs do not dominate yet.
 - Symmetric arbiter. The sampler is a cross-coupled NAND mutex with a metastability filter and mirrored devices
@@ -78,7 +80,7 @@ signed off.
   been high and then both low: the release is never arbitrated, and the first contest is the first real one.
 - TICK toggles only on a completed arbitration, which needs both rising edges. A dead oscillator stops TICK, and
   the sequencer stores 0 and sets FAULT after 60 clocks without a TICK edge.
-- A drawn core. The two MIMs are four 7.45 um units each in an ABBA/BAAB array ringed by dummy units, the
+- A drawn core. The two MIMs are four 7.05 um units each in an ABBA/BAAB array ringed by dummy units, the
   mirrors are interdigitated with end dummies, the coupler sits on the axis of symmetry, and CAPA and CAPB run as
   mirror images on TopMetal2. Every bench simulates the extracted core.
 
@@ -197,16 +199,18 @@ threshold). Margin is |Vds| - |Vdsat|.
 
 | device | comp_lo Vgs | Vds | Vdsat | margin | comp_hi Vgs | Vds | Vdsat | margin |
 |---|---|---|---|---|---|---|---|---|
-| tail | 0.616 | 0.225 | 0.177 | 48 mV | 0.477 | 0.177 | 0.158 | 19 mV |
-| input pair | 0.587 | 0.252 | 0.134 | 118 mV | 0.414 | 0.223 | 0.105 | 118 mV |
-| loads | 0.490 | 0.490 | 0.129 | 361 mV | 0.680 | 0.680 | 0.215 | 465 mV |
+| tail | 0.616 | 0.225 | 0.177 | 48 mV | 0.477 | 0.220 | 0.158 | 61 mV |
+| input pair | 0.587 | 0.252 | 0.134 | 118 mV | 0.372 | 0.250 | 0.096 | 154 mV |
+| loads | 0.490 | 0.490 | 0.129 | 361 mV | 0.610 | 0.610 | 0.170 | 440 mV |
 
-comp_hi's loads are 2.4/0.6 um over a 5 um tail (27 uA). With the earlier 1.6/0.6 um loads and 6 um tail its
-tail was 3 mV out of triode at ss_cold, and at tt, 125 C and 1.08 V the load diode took 0.78 V, left the input
-pair at 62 mV of Vds and made comp_hi trip 2.0 ns before its threshold, which is where the pair ran at 32 to
-37 MHz and flipped most. comp_hi's tail margin is now 19, 104 and 180 mV at ss_cold, tt and ff_hot, 56 and 142
-mV at the fast and slow crossings, and 17 mV at tt, 125 C and 1.08 V; its delay on a 27 mV/ns ramp is 1.06 to
-1.87 ns over those six conditions, against 1.85 ns for comp_lo at ss_cold (block bench, design runs).
+comp_hi's input pair is 16/0.5 um and its loads and gain device 4.8/0.6 um, on a 5 um tail (27 uA). With
+8/0.5 um inputs and 2.4/0.6 um loads the input pair sat in triode at tt, 125 C and 1.08 V (137 mV of Vds
+against 177 mV of Vdsat) with the tail 17 mV from triode, and 8 of 32 bits flipped there. With the earlier
+1.6/0.6 um loads and 6 um tail it was worse: the load diode took 0.78 V, and comp_hi tripped 2.0 ns before
+its threshold, which is where the pair ran at 32 to 37 MHz. comp_hi's tail margin is now 61, 154 and 243 mV
+at ss_cold, tt and ff_hot, 80 mV at tt, 125 C and 1.08 V (input pair 18 mV), and 119 to 185 mV at the four
+crossings. Its delay on a 29 mV/ns ramp is 1.79 to 2.46 ns over those eight conditions, against 1.44 to 1.82
+ns for comp_lo (block bench, design runs).
 
 ### Mismatch budget
 
@@ -402,22 +406,18 @@ so the budget stays open in `signoff/pending`.
 passives at 1.32 V and -40 C (slow_high), ff devices with bcs passives at 1.08 V and 125 C (fast_low), and tt
 devices against wcs and bcs passives at 1.2 V and 27 C. The pair bench stands for the comparators, latch, core
 and bias, and the comparator block bench gives their operating points and delay. Figures from a design run of
-`make crossings` before the mutex was armed, with the sampler row run again after it (extracted core in the
-pair bench, schematic elsewhere):
+`make crossings` with the present cells (extracted core in the pair bench, schematic elsewhere):
 
 | bench | slow_high | fast_low | tt_wcs | tt_bcs |
 |---|---|---|---|---|
-| pair frequency (MHz) | 21.6 | 38.5 (miss) | 24.1 | 27.2 |
-| pair frequency after the comp_hi change (MHz) | 21.5 | 30.25 (miss) | | |
+| pair frequency (MHz) | 21.76 | 29.70 | 23.74 | 26.59 |
 | ladder VL, VH, Vres code 0 (share of VDD) | 0.249, 0.548, 0.897 | 0.249, 0.548, 0.896 | 0.249, 0.548, 0.896 | 0.249, 0.547, 0.896 |
 | ladder settling (ns) | 254 | 175 | 255 | 174 |
-| sampler BIT margin (ps), 16 ticks, dead side stops TICK (armed mutex, rerun) | 44 | 69 | 44 | 41 |
-| comp_lo, comp_hi tail margin (mV) | 198, 126 | 110, 6 | 145, 84 | 146, 84 |
-| comp_lo, comp_hi delay on a 27 mV/ns ramp (ns) | 1.80, 1.35 | 1.46, -1.69 (miss) | 1.73, 0.90 | 1.72, 0.88 |
-| comp_hi tail margin, delay after the comp_hi change (mV, ns) | 142, 1.87 | 56, 1.06 | | |
+| sampler BIT margin (ps), 16 ticks, dead side stops TICK | 44 | 69 | 44 | 41 |
+| comp_lo, comp_hi tail margin (mV) | 198, 185 | 110, 119 | 145, 154 | 146, 154 |
+| comp_lo, comp_hi delay on a 29 mV/ns ramp (ns) | 1.76, 2.46 | 1.46, 1.79 | 1.70, 2.16 | 1.70, 2.14 |
 
-- fast_low missed the frequency window at 38.5 MHz: comp_hi's tail sat 6 mV from triode there, and comp_hi
-  tripped 1.7 ns (about 45 mV) before its threshold, which shrank the swing. With comp_hi's new loads and tail
-  it trips 1.06 ns after its threshold and the pair runs at 30.25 MHz, still just over the 30 MHz limit (design
-  runs of the comparator and pair benches at that crossing; the other rows of the table were not repeated).
-- slow_high stays in the frequency window but under the 23.5 MHz that the 1.1 us pair window needs (C8).
+- fast_low is inside the frequency window at 29.70 MHz. With comp_hi's earlier cells it ran at 38.5 MHz and
+  then 30.25 MHz, because comp_hi tripped before its threshold there.
+- slow_high stays in the frequency window but runs at 21.76 MHz, under the 23.5 MHz that the 1.1 us pair
+  window needs (C8). tt_wcs is just above it at 23.74 MHz.
