@@ -8,7 +8,7 @@ XMINM D2 INM TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 meant to set the off
 * LOADS
 * The 10 kOhm source resistors cut the loads' gm to 0.38 of the input pair's, meant to make their threshold
 * mismatch count about a third. Not met: the budget bench measured both comparators' loads and gain stages at
-* 0.72 of the input pairs' sigma (present cells, 4 seeds, design run). A larger load area would slow the pole and cost
+* 1.02 of the input pairs' sigma (present cells, 4 seeds, design run). A larger load area would slow the pole and cost
 * the 23.5 MHz at ss_cold, and a larger resistor pushes the input pair into triode at ss_cold.
 XMLD1 D1 D1 S1 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
 XMLD2 D2 D1 S2 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2

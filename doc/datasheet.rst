@@ -155,7 +155,7 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the six macro runs of the CI run of 25dc193 (two mismatch draws at each
+schematic, with the times measured in the six macro runs of the CI run of f0f953c (two mismatch draws at each
 corner).
 
 #. PD falls. The bias and the ladder start, and the sequencer leaves reset two clocks later.
@@ -168,7 +168,7 @@ corner).
    stores the majority.
 #. EN falls, and after a gap of two clocks the next pair is enabled. One pair window, lock and vote included,
    lasted 1.00 to 1.06 us.
-#. After pair 7 all pairs are off, KEY is held and VALID rises, 9.15 to 9.65 us after PD fell.
+#. After pair 7 all pairs are off, KEY is held and VALID rises, 9.07 to 9.49 us after PD fell.
 
 If a pair gives no TICK edge for 60 clocks (1.2 us), its bit is stored as 0, FAULT is set and the sequence goes
 on. KEY does not change again until PD rises.
@@ -191,9 +191,9 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit 25dc193 on a clean clone, ``signoff run`` of the macro configuration. It ended SIGNOFF
-  OPEN, with every failed row on the pending list. Apart from the macro's and the model's, its figures equal
-  those of the CI run of 7b8eaf4, value for value.
+- CI, the CI run of commit f0f953c on a clean clone, ``signoff run`` of the macro configuration. It ended SIGNOFF
+  FAIL, because the model's block run at ss_cold was taken as failed on an operating-point message (see Open
+  items), so its model figures at ss_cold come from a design run after the fix (D).
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
 
@@ -215,27 +215,27 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - Run
    * - Frequency of a locked pair, mismatch off
      - three corners
-     - 24.43 (ss_cold)
-     - 24.99
-     - 25.52 (ff_hot)
+     - 24.61 (ss_cold)
+     - 25.09
+     - 25.41 (ff_hot)
      - 20 to 30
      - MHz
      - T
      - CI
    * - Frequency, 32 seeds
      - tt
-     - 24.45
-     - 24.94 (median)
-     - 25.44
+     - 24.64
+     - 24.99 (median)
+     - 25.63
      -
      - MHz
      - T
      - CI
    * - Frequency, mismatch off
      - tt devices, -40 to 125 C, 1.08 to 1.32 V
-     - 23.35 (1.32 V)
-     - 24.99
-     - 27.81 (125 C, 1.08 V)
+     - 23.50 (1.32 V)
+     - 25.09
+     - 27.38 (125 C, 1.08 V)
      - 20 to 30
      - MHz
      - T
@@ -243,8 +243,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Active current, one pair running
      - tt and ff_hot
      -
-     - 192.3
-     - 228.0 (ff_hot)
+     - 196.5
+     - 229.6 (ff_hot)
      - 300 at tt
      - uA
      - T
@@ -253,24 +253,24 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - tt and ff_hot
      -
      - 0.0040
-     - 1.176 (ff_hot)
+     - 1.178 (ff_hot)
      - 5 at ff_hot
      - uA
      - T
      - CI
    * - Bias settling to 1% after PD release
      - 6 macro runs
-     - 0.471 (ss_cold)
-     - 0.573
-     - 0.780 (ff_hot)
+     - 0.472 (ss_cold)
+     - 0.574
+     - 0.782 (ff_hot)
      - 1
      - us
      - T
      - CI
    * - Pair window, lock and vote included
      - 6 macro runs, longest of each
-     - 1.001 (ff_hot)
-     - 1.020 to 1.040
+     - 1.000 (ff_hot)
+     - 1.020
      - 1.060 (ss_cold)
      - 1.1
      - us
@@ -278,9 +278,9 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Wake-up, PD release to VALID
      - 6 macro runs
-     - 9.147 (ff_hot)
-     - 9.306 to 9.426
-     - 9.646 (ss_cold)
+     - 9.066 (ff_hot)
+     - 9.186 to 9.286
+     - 9.486 (ss_cold)
      - 10
      - us
      - T
@@ -289,15 +289,15 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 6 macro runs
      - 0
      - 0
-     - 0
-     - 0
+     - 1 (ss_cold, not judged)
+     - 0 at tt
      -
      - T
      - CI
    * - Lead sigma of A over B
      - tt, 32 seeds
      -
-     - 518.6
+     - 434.3
      -
      - no limit
      - ps
@@ -305,9 +305,9 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Systematic lead, mismatch off
      - three corners
-     - 5.50 (ff_hot)
+     - 5.16 (ff_hot)
      - 7.30
-     - 10.23 (ss_cold)
+     - 12.26 (ss_cold)
      - 1000 (stretch)
      - ps
      - T
@@ -316,16 +316,16 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - three corners
      -
      -
-     - 0.0197
+     - 0.0282
      - 0.15
      -
      - T
      - CI
    * - Systematic lead, mismatch off
      - tt devices, -40 to 125 C, 1.08 to 1.32 V
-     - 2.56
+     - 2.80
      - 7.30
-     - 19.83 (125 C, 1.08 V)
+     - 34.29 (90 C, 1.08 V)
      -
      - ps
      - T
@@ -333,7 +333,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Ones over 32 seeds
      - tt
      -
-     - 14
+     - 18
      -
      - 10 to 22
      - of 32
@@ -343,7 +343,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - tt devices, -40 and 125 C, 1.08 and 1.32 V
      - 0
      -
-     - 8 (125 C, 1.08 V), missed
+     - 2 (125 C, both supplies)
      - 2
      - of 32
      - T
@@ -352,75 +352,75 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - same
      - 0
      -
-     - 25%, missed
+     - 6.25%, missed
      - 3% (stretch)
      -
      - T
      - CI
    * - Flipped bits over temperature and supply, worst condition
      - 1,000 chips, three corners
-     - 4.64 (ss_cold)
-     - 5.07
-     - 6.43 (ff_hot), missed
+     - 8.91 (ff_hot)
+     - 9.39
+     - 9.58 (ss_cold), missed
      - 3 (stretch)
      - \%
      - M
-     - CI
+     - CI, D at ss_cold
    * - Uniqueness, mean pairwise Hamming distance
      - 1,000 chips of 16 macros
-     - 49.989 (ss_cold)
-     - 49.995
-     - 49.995 (tt)
+     - 49.995 (ss_cold)
+     - 50.004
+     - 50.004 (tt)
      - 45 to 55
      - \%
      - M
-     - CI
+     - CI, D at ss_cold
    * - Bit error rate after the vote of seven
      - 1,000 chips, with the jitter estimate
-     - 2.8e-3 (ss_cold)
+     - 2.7e-3 (ss_cold)
      - 4.2e-3
-     - 5.5e-3 (ff_hot), missed
+     - 5.4e-3 (ff_hot), missed
      - 1e-4 (stretch)
      -
      - M
-     - CI
+     - CI, D at ss_cold
    * - Weak pairs, lead under twice the jitter
      - 1,000 chips
-     - 3.1 (ss_cold)
+     - 2.9 (ss_cold)
      - 4.5
-     - 6.0 (ff_hot)
+     - 5.8 (ff_hot)
      -
      - \%
      - M
-     - CI
+     - CI, D at ss_cold
    * - Lead per unit threshold mismatch, model against transistors
      - three corners
-     - 3.38 (tt)
-     - 3.38
-     - 11.26 (ff_hot)
+     - 0.22 (ff_hot)
+     - 0.61
+     - 20.11 (ss_cold), missed
      - 20
      - \%
      - M, T
-     - CI
+     - CI, D at ss_cold
    * - Lead jitter per sample, estimate from .noise
      - three corners
-     - 15.9 (ss_cold)
-     - 16.7
-     - 21.0 (ff_hot)
+     - 13.9 (ss_cold)
+     - 15.8
+     - 18.1 (ff_hot)
      -
      - ps
      - M
-     - CI
+     - CI, D at ss_cold
    * - Mismatch budget, comparator input pairs' share of the summed group variance
      - 27 C, 1.2 V and 125 C, 1.08 V, 4 seeds
-     - 49 (125 C, 1.08 V)
-     - 62
+     - 39 (125 C, 1.08 V)
+     - 49
      -
      - 85 (plan), missed
      - \%
-     - T, schematic core
+     - T
      - D
-   * - Vres codes that lock a pair 38 mV apart (about 6 sigma) within 16 cycles
+   * - Vres codes that lock a pair 38 mV apart (about 6.3 sigma) within 16 cycles
      - -40 C, 1.08 V, each corner's devices
      - 4
      - 4
@@ -449,9 +449,9 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Ramp skew of CAPA and CAPB, mismatch and coupler off
      - three corners
-     - 2.59 (ss_cold)
-     - 3.33
-     - 5.27 (ff_hot)
+     - 2.68 (ss_cold)
+     - 3.41
+     - 5.35 (ff_hot)
      - 20
      - ps
      - L
@@ -460,13 +460,16 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
 Notes on the table:
 
 - The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
-  power-down row at ff_hot, so the active current at ff_hot (228.0 uA) and the power-down current at tt
+  power-down row at ff_hot, so the active current at ff_hot (229.6 uA) and the power-down current at tt
   (4.0 nA) are printed by the same runs but not judged.
-- The two mismatch draws of the macro runs gave KEY values of 85 and 62 at every corner.
+- The first mismatch draw of the macro runs gave KEY 79 at every corner. The second gave 110 at tt and ff_hot
+  and 46 at ss_cold, where its pair 6 has a lead under the arbiter's resolution: its BIT toggled every cycle,
+  the vote stored 0 and the last BIT read 1, which is the one word error at ss_cold. Row function_typ judges the
+  word at tt only.
 - The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
   the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
-- The mismatch budget comes from a design run of the budget bench on the schematic core with the present
-  cells, seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only. The 85% is the target of the design plan, not a
+- The mismatch budget comes from a design run of the budget bench on the extracted core with the present
+  cells, seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only, for five groups. The 85% is the target of the design plan, not a
   limit of the specification.
 - The model's figures are taken from block runs at each corner, and what it leaves out is listed in the
   project README, section Model. Its jitter is an estimate from ``.noise``, because ngspice has no periodic
@@ -489,24 +492,24 @@ within 16 cycles at all three corners.
      - ff devices (ns)
    * - 0
      - 0.90
-     - -3.42
-     - -4.84
-     - -2.57
+     - -3.12
+     - -4.33
+     - -2.37
    * - 1
      - 0.93
-     - -2.72
-     - -3.69
-     - -2.07
+     - -2.45
+     - -3.24
+     - -1.92
    * - 2
      - 0.96
-     - -2.19
-     - -2.90
-     - -1.71
+     - -2.00
+     - -2.57
+     - -1.58
    * - 3
      - 1.0
-     - -1.82
-     - -2.35
-     - -1.43
+     - -1.65
+     - -2.11
+     - -1.32
 
 Flipped bits
 ------------
@@ -527,42 +530,43 @@ and supply, and compares the two bits. The specification's limit is 2 of 32 at e
      -
      -
    * - -40 C, 1.32 V
-     - 3 of 32, missed
-     - 16, 21, 30
-     - -142, -103, 101
-   * - 125 C, 1.08 V
-     - 8 of 32, missed
-     - 8, 11, 12, 20, 24, 30, 31, 32
-     - -24, 500, -59, 141, 191, 101, 84, -366
-   * - 125 C, 1.32 V
      - 1 of 32
-     - 8
-     - -24
+     - 30
+     - 10
+   * - 125 C, 1.08 V
+     - 2 of 32
+     - 14, 20
+     - 59, 36
+   * - 125 C, 1.32 V
+     - 2 of 32
+     - 14, 20
+     - 59, 36
 
-Seven of the eight seeds with the smallest reference lead (under 150 ps) flip at one condition or more. At
--40 C and 1.32 V the leads of the flipped seeds shrink to 0.8 to 13 ps. Two of them change sign, and seed 16
-keeps its sign at -0.8 ps but reads the other bit, at a lead under the arbiter's offset sigma of 2.2 ps (sampler
-block bench, design run). At 125 C and 1.08 V the flipped seeds reverse to leads of 285 to 1,006 ps of the other
-sign. The weights of the mismatch groups move with temperature and supply, and pairs of small reference lead do
-not hold their sign.
+The flipped seeds are the three with the smallest reference lead, under 0.15 of the lead sigma. At -40 C and
+1.32 V seed 30 goes to -42 ps. At 125 C and 1.08 V seeds 14 and 20 go to -317 and -167 ps, and at 125 C and
+1.32 V to +4 and -4 ps, where seed 14 keeps its sign but reads the other bit, at a lead near the arbiter's
+offset sigma of 2.2 ps (sampler block bench, design run). Pairs of small lead do not hold their sign, because
+the weights of the mismatch groups still move with temperature and supply, but no pair of larger lead flips.
+Two conditions sit exactly at the limit, and 2 of 32 is a small sample: its 95% interval for the true share
+is 0.8 to 21%.
 
 .. image:: flips_leads.png
 
 Reference leads of the 32 seeds (bars) and the seeds flipped at each condition (crosses), drawn by
-``doc/plots.py`` from the flips runs of the CI run of 25dc193 (T), equal to those of 7b8eaf4.
+``doc/plots.py`` from the flips runs of the CI run of f0f953c (T), equal to the design runs made before it.
 
 Frequency over temperature and supply
 -------------------------------------
 
 .. image:: frequency_temperature.png
 
-Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of 25dc193
+Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of f0f953c
 at its three corners (T, squares).
 
 With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, but at 1.32 V
-it is 23.35 to 23.52 MHz from -40 to 125 C, at or under the 23.5 MHz that the pair window needs (Sweep). The macro
-was not run at tt with 1.32 V. Scaling the pair windows of the tt macro runs with frequency gives about 1.09 to
-1.11 us there and a wake-up of about 9.9 to 10.0 us, which is an estimate at the specification's limits, not a
+it is 23.50 to 23.57 MHz from -40 to 125 C, at the 23.5 MHz that the pair window needs from -40 to 27 C (Sweep).
+The macro was not run at tt with 1.32 V. Scaling the pair windows of the tt macro runs with frequency gives
+about 1.09 us there and a wake-up of about 9.9 us, which is an estimate near the specification's limits, not a
 measurement. It stands on the pending list under crossings.
 
 Mismatch budget
@@ -570,16 +574,16 @@ Mismatch budget
 
 .. image:: mismatch_budget.png
 
-Drawn by ``doc/plots.py`` from the output of the budget bench (``make budget``, D, schematic core, seeds 1 to 4,
-the present cells, every run finished).
+Drawn by ``doc/plots.py`` from the output of the budget bench (D, extracted core, seeds 1 to 4, the present
+cells, five groups, every run finished).
 
 The budget bench switches mismatch off for every device outside one group and runs the pair for fixed seeds.
 The plot gives each group's share of the summed lead variance at 27 C and 1.2 V and at 125 C and 1.08 V, where
-the flips are worst. The comparator input pairs hold 0.62 and 0.49 against the planned 0.85, and the comparator
-loads and gain stage 0.33 and 0.43. With four seeds each sigma is known to about 35%, so the plot shows the
-direction more than the shares. Between the two conditions the loads' lead grows 2.89 times and the input pairs'
-2.29 times, and the tails and output logic and the latches grow about ninefold. The groups therefore turn
-against each other, and pairs of small lead change sign.
+the flips were worst. The comparator input pairs hold 0.49 and 0.39 against the planned 0.85, and the comparator
+loads and gain stage 0.51 and 0.58. With four seeds each sigma is known to about 35%, so the plot shows the
+direction more than the shares. Between the two conditions the input pairs' lead grows 3.0 times and the
+loads' 3.6 times, and the tails and output logic and the latches grow eight to tenfold, but from leads of under
+30 ps. Pairs of small lead can therefore still change sign.
 
 Sequencer
 ---------
@@ -629,35 +633,36 @@ Pair core layout
      - 61 devices and 10 ports match
      - CI core
    * - Extracted wiring capacitance, all nets (capacitance only)
-     - 212.6 fF
+     - 204.9 fF
      - CI core
 
 Open items
 ----------
 
-The CI run of 25dc193 ended SIGNOFF OPEN, so no release exists. The items below stand in the pending list of the
-sign-off configuration.
+The CI run of f0f953c ended SIGNOFF FAIL, so no release exists. The failures and the items of the pending list
+of the sign-off configuration are:
 
-- Flipped bits (binding) missed: 0, 3, 8 and 1 of 32 at -40 C with 1.08 V, -40 C with 1.32 V, 125 C with 1.08 V
-  and 125 C with 1.32 V, against 2 of 32. The stretch rows of 3% (transistors and model) are missed as well.
+- The model's block run at ss_cold found its operating point only by ngspice's transient operating point, and
+  the model took the "source stepping failed" line before it for a failed run. That is fixed, and the model at
+  ss_cold then misses its agreement with the transistors, 20.11% against 20% (D). The next whole run is
+  expected to fail on that row.
+- Flipped bits are met at 0, 1, 2 and 2 of 32, two conditions at the limit. The stretch rows of 3%
+  (transistors and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
-  aimed at a goal. It is caught by the core's ramp-skew row instead (108 to 119 ps against 20 ps).
-- Flip budget. At the lower coupling bound, voted jitter alone is expected to flip about 6.5% of bits. The model
-  now gives 16.7 ps of jitter per sample against a lead sigma of 593 ps at tt, but the minimum ratio of the two
-  and the narrower coupler window that it sets are not chosen yet.
-- Mismatch budget. The comparator input pairs hold 62% of the summed group variance at 27 C and 49% at 125 C
-  and 1.08 V, against the planned 85%.
+  aimed at a goal. It is caught by the core's ramp-skew row instead.
+- Mismatch budget. The comparator input pairs hold less of the lead variance than the planned 85%.
 - Model benches. The model's DC deck repeats the pair's local bias generator, ties the comparators' and the
   core's enables to the supply and drives the core's steering inputs from a source, so a change to the pair's
   bias or release does not reach those block runs. The kit's width and length mismatch terms are not drawn.
-- Convergence. Every run of the CI run finished at ``trtol=0.2``, but a larger truncation error stops pair
-  transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``).
-- CI time. The CI run took 89 minutes on 8 cores and 693 CPU-minutes, against an aim of 45 minutes and 200
+- Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
+  pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``).
+- CI time. The CI run took 110 minutes on 8 cores and 850 CPU-minutes, against an aim of 45 minutes and 200
   CPU-minutes.
-- Crossings (design runs of the pair bench, outside CI). With ff devices, bcs passives, 1.08 V and 125 C the pair
-  runs at 30.25 MHz, over the 30 MHz limit. With ss devices, wcs passives, 1.32 V and -40 C it runs at 21.5 MHz,
-  and with tt devices at 1.32 V at 23.35 to 23.52 MHz, at or under the 23.5 MHz that the pair window needs. The
-  macro was not run at any crossing.
+- Crossings (design runs of the pair bench, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair
+  runs at 21.76 MHz, under the 23.5 MHz that the pair window needs, and with tt devices at 1.32 V at 23.50 to 23.57 MHz,
+  at that bound from -40 to 27 C.
+  With ff devices, bcs passives, 1.08 V and 125 C it runs at 29.70 MHz, inside the window. The macro was not run
+  at any crossing.
 
 Plots and how they were made
 ----------------------------
@@ -666,15 +671,14 @@ The plots other than the pair core are drawn by ``doc/plots.py`` (``make datashe
 build folder, the frequency sweep below and the budget bench's output (``make budget``). The pair core plot comes
 from the layout script.
 
-The sweep ran the bits bench at tt with mismatch off, at six temperatures and three supplies, on commit 346a24e,
-whose cells differ from 7b8eaf4 in comments only. Its extracted core netlist was identical to that of the CI run,
-and its point at 27 C and 1.2 V gave 24.9929 MHz and 7.30224 ps, equal to the CI run's tt figures. The 18 runs
-took about 5 minutes on two cores.
+The sweep ran the bits bench at tt with mismatch off, at six temperatures and three supplies, on the cells of
+commit f0f953c with the core's layout of its CI run. Its point at 27 C and 1.2 V gave 25.0876 MHz and 7.2984 ps,
+equal to the CI run's tt figures. The 18 runs took about 4 minutes on four cores.
 
 ::
 
    signoff sim signoff/wetmark.toml bits --corner tt --samples 0 \
        --at temp=-40,-10,27,60,90,125 --at vdd=1.08,1.2,1.32 -j 2 --out build/datasheet_sweep
-   python3 doc/plots.py build/signoff/wetmark build/datasheet_sweep
+   python3 doc/plots.py build/signoff/wetmark build/datasheet_sweep build/budget
 
 The script needs matplotlib.

@@ -95,10 +95,11 @@ Second review
      - At the lower coupling bound (60 kOhm at ff_hot) the lead sigma is about 104 ps against 40 to 50 ps of
        jitter, so the voted bit alone is wrong in about 6.5% of pairs, above the 6% main figure before any drift.
      - serious
-     - Not fixed yet. The minimum ratio of lead sigma to jitter must come from one flip budget that covers drift
-       and voted noise at every corner, which needs the model's jitter estimate. The coupler window will be
-       narrowed to match.
-     - Pending row flip_budget, until the model exists.
+     - A flip budget in the README gives the voted noise 1% of bits, which asks for a lead sigma of 15 times
+       the jitter per sample or more. With the model's jitter (13.9 to 18.1 ps) and lead sigma, and the coupling
+       bench's ratio of code 3 to code 0, the strongest code gives 15 to 27, so the window stays. With the
+       transistors' lead sigma at tt, code 3 gives 14.6, just under.
+     - Model bench (jitter, lead sigma, ber_voted), coupling bench (lead per code), README section Flip budget.
    * - 3
      - On the schematic both halves of the pair are equal, so the systematic lead is zero and row
        lead_systematic passes even if the drawn core loads one cap node with 5 fF more wiring.
@@ -136,10 +137,12 @@ runs were repeated outside CI to find causes.
        give 2,267 ps of lead sigma and the input pairs alone 831 ps.
      - serious
      - Input pairs of 8/0.5 um (4 um2, W/L 16). comp_lo's loads are 2/0.5 um over 10 kOhm rppd source
-       resistors, its gain device has none, and comp_hi's loads and gain device were 1.6/0.6 um (now 2.4/0.6 um, for
-       headroom, C9). The lead sigma fell from 2,117 to 1,066 ps (bits bench, tt, 8 seeds, with the 1.6/0.6 um
-       loads); the budget was not measured again after the comp_hi and coupler changes. The input pairs hold about 55% of the variance
-       at 27 C, not the 85% asked for, so the fix is incomplete and listed in ``signoff/pending``.
+       resistors and its gain device has none. The lead sigma fell from 2,117 to 1,066 ps (bits bench, tt, 8
+       seeds, with comp_hi's 1.6/0.6 um loads of that time). Finer groups of the budget bench then found comp_hi's
+       gain stage and tail turning at 125 C and 1.08 V, where its input pair sat in triode, and comp_hi's input
+       pair is now 16/0.5 um with 4.8/0.6 um loads and gain device: 2 of 32 bits flip there instead of 8 (CI run
+       of f0f953c). The input pairs still hold well under the 85% of the variance asked for, so the fix is
+       incomplete and listed in ``signoff/pending``.
      - Block bench ``benches/blocks/budget.py`` (mismatch budget by device group at 27 C and the four flips
        conditions), and row flips.
    * - C3
@@ -183,6 +186,7 @@ runs were repeated outside CI to find causes.
        20 fF, which took 14,680 time points over the first 2.5 us at tt against 21,612 (design run). d_cosim's
        output delay is 1 ns, no less than the largest step, so that the sine's longer steps no longer cause
        time reversals. CI of 25dc193: 89 minutes on 8 cores, 693 CPU-minutes, macro runs of 68 to 72 minutes.
+       CI of f0f953c, with the wider comp_hi: 110 minutes and 850 CPU-minutes, macro runs of 80 to 92 minutes.
        ``reltol=2e-3`` moved leads by 45 to 76 ps and a 2 ns largest step saved 1% (design runs), so neither
        was taken. Listed in ``signoff/pending``.
      - The README's record of each CI run.

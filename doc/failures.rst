@@ -329,3 +329,10 @@ Model's oscillator deck needs source stepping at ss_cold
    and converges by source stepping, at both supplies (CI run of 25dc193). The bench accepts the gmin line,
    because source stepping reports its own failure, and fails on any other error, failed or too-small line.
 
+
+Model took a recovered operating point for a failed run
+   With comp_hi's wider input pair the operating point of the model's locked-pair deck at ss_cold failed gmin
+   stepping and source stepping, and ngspice then found it by its transient operating point, which reported
+   success. The model voided every run with a "failed" line other than gmin stepping's, so uniqueness and
+   model_agreement had no value at ss_cold in the CI run of f0f953c, and the planted fault aimed at uniqueness
+   could not be judged. A failed stepping line now voids the run only when no later method reports success.

@@ -210,3 +210,27 @@ def test_geometry_from_a_netlist():
     assert model.geometry(netlist, "comp_hi", "XMINP") == pytest.approx((8e-6, 0.5e-6))
     with pytest.raises(model.ModelError):
         model.geometry(netlist, "comp_hi", "XMLD1")
+
+
+# BLOCK-RUN LOGS
+
+OP_START = "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\n"
+
+
+def test_operating_point_found_by_a_later_method_passes():
+    assert model.log_faults(OP_START + "Note: Source stepping completed\n") == []
+    assert model.log_faults(OP_START + "Warning: source stepping failed\nNote: Transient op started\n"
+                            "Note: Transient op finished successfully\n") == []
+
+
+def test_operating_point_not_found_fails():
+    assert model.log_faults(OP_START + "Warning: source stepping failed\n") == ["Warning: source stepping failed"]
+    faults = model.log_faults(OP_START + "Warning: source stepping failed\nNote: Transient op started\n"
+                              "Warning: Transient op failed\n")
+    assert faults == ["Warning: source stepping failed", "Warning: Transient op failed"]
+
+
+def test_later_success_does_not_hide_another_fault():
+    text = "Error: timestep too small\n" + OP_START + "Warning: source stepping failed\n" \
+           "Note: Transient op finished successfully\n"
+    assert model.log_faults(text) == ["Error: timestep too small"]

@@ -159,13 +159,31 @@ def simulate(run, work, header, netlist_path, models):
     (folder / "run.sp").write_text(deck_text(run, header_path, netlist_path))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    # A gmin step that fails is followed by source stepping, which either completes or fails on its own line.
-    faults = [line for line in text.split("\n") if re.search(r"\berror\b|failed|aborted|too small", line, re.IGNORECASE)
-              and not re.search(r"gmin stepping failed", line, re.IGNORECASE)]
+    faults = log_faults((folder / "run.log").read_text(errors="replace"))
     if result.returncode != 0 or faults:
         raise ModelError(f"block run {run.name} failed (exit {result.returncode}): {'; '.join(faults[:3])}")
     return folder
+
+
+def log_faults(text):
+    """Lines of an ngspice log that void the run.
+
+    A failed gmin step is followed by source stepping, and failed source stepping by ngspice's transient
+    operating point, so each of those is a fault only if nothing after it reports success.
+    """
+    lines = text.split("\n")
+    faults = []
+    for index, line in enumerate(lines):
+        if not re.search(r"\berror\b|failed|aborted|too small", line, re.IGNORECASE):
+            continue
+        rest = "\n".join(lines[index + 1:])
+        if re.search(r"gmin stepping failed", line, re.IGNORECASE):
+            continue
+        if re.search(r"source stepping failed", line, re.IGNORECASE) and \
+                re.search(r"transient op finished successfully", rest, re.IGNORECASE):
+            continue
+        faults.append(line)
+    return faults
 
 
 def simulate_all(runs, work, header, netlist_path, models):

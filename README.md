@@ -26,40 +26,54 @@ so every figure is untrimmed.
 ## Results
 
 The table below is copied from `spec/table.md`, which `signoff run signoff/wetmark.toml` wrote in the CI run of
-commit 25dc193 on a clean clone (89 minutes on 8 cores, 693 CPU-minutes). Every transistor figure comes from
+commit f0f953c on a clean clone (110 minutes on 8 cores, 850 CPU-minutes). Every transistor figure comes from
 the pair core extracted from its layout and every other block from its schematic with the kit's junction areas
 and estimated wire loads; signoff's status column says "schematic" because most blocks are. Rows marked
-(model) come from the Python model, which takes its parameters from block runs at the same corner. That run
-ended SIGNOFF OPEN: every failed row is in `signoff/pending`, which lists what is unmet. The drawn core's own
-configuration ended SIGNOFF PASS. Only a SIGNOFF PASS from `signoff run` is a sign-off, so the macro is not
-signed off.
+(model) come from the Python model, which takes its parameters from block runs at the same corner.
+
+That run ended SIGNOFF FAIL. At ss_cold the model's locked-pair deck found its operating point only by
+ngspice's transient operating point, after gmin and source stepping failed, and the model took the "source
+stepping failed" line for a failed run, so uniqueness, model_agreement and the model's stretch rows have no
+value there, and the planted fault aimed at uniqueness could not be judged. The model now accepts that line
+when the transient operating point reports success (`wetmark/model.py`, `log_faults`, with pytest cases). The
+model bench of the fixed code, run through `signoff sim` at each corner (design runs), gives the figures in the
+second table. Row model_agreement is missed there at ss_cold, 20.11% against 20%, so the next whole run is
+expected to end SIGNOFF FAIL on that row (section Model). The drawn core's own configuration ended SIGNOFF
+PASS. Only a SIGNOFF PASS from `signoff run` is a sign-off, so the macro is not signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| power-down release to valid, whole macro with sequencer (transistors) | at most 10 | 9.6461 | us | ss_cold sample 2 | 9.1466 | 9.6461 | met on the schematic |
-| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.25 | missed on the schematic |
-| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.4375 |  | tt, mean of 32 samples | 0.4375 | 0.4375 | met on the schematic |
-| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 518.57 | ps | tt, sigma of 32 samples | 518.57 | 518.57 | measured on the schematic (stretch) |
-| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 10.23 | ps | ss_cold | 5.4997 | 10.23 | met on the schematic (stretch) |
-| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1759 | uA | ff_hot | 1.1759 | 1.1759 | met on the schematic |
-| supply current with one pair running (transistors) | at most 300 | 192.28 | uA | tt | 192.28 | 192.28 | met on the schematic |
-| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 | 49.989 | % | ss_cold | 49.989 | 49.995 | met on the schematic |
-| lead per unit threshold mismatch, model against transistors | at most 20 | 11.258 | % | ff_hot | 3.3846 | 11.258 | met on the schematic |
+| power-down release to valid, whole macro with sequencer (transistors) | at most 10 | 9.486 | us | ss_cold sample 2 | 9.0661 | 9.486 | met on the schematic |
+| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.0625 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.0625 | met on the schematic |
+| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.5625 |  | tt, mean of 32 samples | 0.5625 | 0.5625 | met on the schematic |
+| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 434.26 | ps | tt, sigma of 32 samples | 434.26 | 434.26 | measured on the schematic (stretch) |
+| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 12.264 | ps | ss_cold | 5.155 | 12.264 | met on the schematic (stretch) |
+| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1775 | uA | ff_hot | 1.1775 | 1.1775 | met on the schematic |
+| supply current with one pair running (transistors) | at most 300 | 196.54 | uA | tt | 196.54 | 196.54 | met on the schematic |
+| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
+| lead per unit threshold mismatch, model against transistors | at most 20 |  | % |  |  |  | not measured |
 | bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.78025 | us | ff_hot sample 1 | 0.47116 | 0.78025 | met on the schematic |
-| longest pair enable window, lock and vote included (transistors) | at most 1.1 | 1.0602 | us | ss_cold sample 2 | 1.0005 | 1.0602 | met on the schematic |
-| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 24.427 | MHz | ss_cold | 24.427 | 25.52 | met on the schematic |
+| power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.7823 | us | ff_hot sample 1 | 0.47177 | 0.7823 | met on the schematic |
+| longest pair enable window, lock and vote included (transistors) | at most 1.1 | 1.0599 | us | ss_cold sample 2 | 1 | 1.0599 | met on the schematic |
+| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 25.412 | MHz | ff_hot | 24.608 | 25.412 | met on the schematic |
 | Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 4 |  | tt temp=-40 vdd=1.08 | 4 | 4 | met on the schematic |
 | initial states from which a pair fails to oscillate and lock (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met |
-| flipped share of 3% or less (transistors) | at most 0.03 | 0.25 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.25 | missed on the schematic (stretch) |
-| flipped bits over temperature and supply at every corner (model) | at most 3 | 6.4344 | % | ff_hot | 4.6391 | 6.4344 | missed on the schematic (stretch) |
-| bit error rate after the vote of seven samples (model) | at most 0.0001 | 0.005476 |  | ff_hot | 0.0027849 | 0.005476 | missed on the schematic (stretch) |
-| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.02593 | mV | ff_hot | 8.3501e-05 | 0.02593 | met on the schematic |
+| flipped share of 3% or less (transistors) | at most 0.03 | 0.0625 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.0625 | missed on the schematic (stretch) |
+| flipped bits over temperature and supply at every corner (model) | at most 3 |  | % |  |  |  | not measured (stretch) |
+| bit error rate after the vote of seven samples (model) | at most 0.0001 |  |  |  |  |  | not measured (stretch) |
+| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.026028 | mV | ff_hot | 8.3761e-05 | 0.026028 | met on the schematic |
+
+| Row (model, design runs after the log fix) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| uniqueness (%) | 45 to 55 | 50.004 | 49.995 | 50.004 |
+| model against transistors, lead per mV (%) | at most 20 | 0.61 | 20.11, missed | 0.22 |
+| flipped bits over temperature and supply, worst condition (%) | at most 3 (stretch) | 9.39 | 9.58 | 8.91 |
+| bit error rate after the vote of seven | at most 1e-4 (stretch) | 4.2e-3 | 2.7e-3 | 5.4e-3 |
 
 ## Technique
 
@@ -110,7 +124,7 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws, from PD release to VALID, and prints KEY and the
-wake-up time (about 70 minutes of CPU per draw, two draws run side by side). `make check` runs the project's own tests
+wake-up time (about 85 minutes of CPU per draw, two draws run side by side). `make check` runs the project's own tests
 (pytest for the measurement code and the rule script, the sequencer's Icarus tests), then `signoff run` on
 `signoff/wetmark.toml` and `signoff/pair_core.toml`, and prints `signoff/pending`. `.ci/run` installs what it
 needs, calls `make check` and prints its wall and CPU time.
@@ -143,7 +157,10 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   measured with the 12 um coupler and not repeated with the 9 um one, which took the lead sigma of seeds 1 to 8
   at tt from 1,067 to 644 ps (bits bench, design runs) and that of all 32 seeds to 518.6 ps (CI run of
   7b8eaf4). With the 9 um coupler a VHB step gives 80.2 ps per mV at tt (`benches/blocks/step.sp`, design
-  run), so the threshold-referred sigma is 6.5 mV and the 38 mV step is now about 6 sigma. The step stays.
+  run), so the threshold-referred sigma is 6.5 mV and the 38 mV step is now about 6 sigma. With the wider
+  comp_hi and the 0.30 pF MIM the lead sigma is 434 ps and the model's locked-pair deck gives 72.0 ps per mV
+  at tt (CI run of f0f953c), so the threshold-referred sigma is 6.0 mV and the step about 6.3 sigma. The step
+  stays.
 - The coupler is 0.5/9 um. At 12 um a 4 sigma pair settled at an 11.2 ns lead at code 0 at ss_cold, past a
   quarter period, so that code did not lock; at 9 um it settles at 4.8 ns (coupling bench, design run). The
   shorter coupler also moved the lead of seed 7 at tt from +233 to -275 ps while most leads only shrank
@@ -160,7 +177,8 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   four of six macro runs of the CI run of 7b8eaf4 printed a "time reversal" error, which voids a run
   (`doc/failures.rst`). With 1 ns all six macro runs of the CI run of 25dc193 finished without one. They gave
   the same words (85 and 62) as the waves of 7b8eaf4's runs, wake-up 0.7 to 1.3 ns later and pair windows
-  within 0.4 ns, and every figure of the other benches was equal.
+  within 0.4 ns, and every figure of the other benches was equal. The six macro runs of the CI run of f0f953c
+  printed no reversal either.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
   straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
   header, so the header drop cancels in the charge mirrors.
@@ -168,12 +186,14 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   in the bias and in each pair's local bias are drawn from the same fingers. Narrow fingers carry 17% less
   (nMOS) and 6% more (pMOS) current than one wide device of the same area, so single-device references would
   move the frequency by 10%.
-- The MIM is 0.33 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
+- The MIM is 0.30 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
   counts four times in the period, and the extracted cap nodes carry about 35 fF of wiring. The pair runs at
-  24.99, 24.43 and 25.52 MHz at tt, ss_cold and ff_hot on the extracted core (CI run of 7b8eaf4), above the
-  23.5 MHz that the 1.1 us pair window needs. The thresholds scale with VDD and the current does not, so the
-  frequency falls with the supply: at tt and 1.32 V it is 23.35 to 23.52 MHz from -40 to 125 C (`make
-  datasheet-plots` sweep, design run), at or under that 23.5 MHz (`signoff/pending`, crossings).
+  25.09, 24.61 and 25.41 MHz at tt, ss_cold and ff_hot on the extracted core (CI run of f0f953c), above the
+  23.5 MHz that the 1.1 us pair window needs. The units went from 7.45 to 7.05 um when comp_hi's wider input
+  pair and loads added about 0.6 ns to its delay (22.85 MHz at ss_cold with the old units, design run). The
+  thresholds scale with VDD and the current does not, so the frequency falls with the supply: at tt and 1.32 V it is 23.50 to 23.57 MHz from -40 to 125 C
+  (`make datasheet-plots` sweep, design run), at the 23.5 MHz bound from -40 to 27 C (`signoff/pending`,
+  crossings).
 - The pair benches release PD at 10 ns and raise EN 0.9 us later, as after the sequencer's 45-clock bias wait,
   and NB carries the gates that the seven idle pairs hang on it (mirrors, comp_hi tails and gain devices).
 - There is no step cap. At the release both latches raise QA and QB together, and the mutex used to meet that
@@ -190,7 +210,9 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
 - BIT and TICK leave each pair through always-on gates that hold them low while EN is low, so idle pairs never
   drive mid-level inputs into the sequencer.
 - A pair whose lead is under the arbiter's resolution gives a BIT that toggles every cycle. With mismatch off
-  every pair is such a pair, so the macro's nominal run cannot judge the word.
+  every pair is such a pair, so the macro's nominal run cannot judge the word. A mismatched pair can be one too:
+  at ss_cold the second draw's pair 6 toggled, and the vote stored 0 while its last BIT read 1 (CI run of
+  f0f953c). Masking such weak pairs is later work.
 
 ### Comparators at their thresholds, ss_cold
 
@@ -245,8 +267,9 @@ comp_hi of that time). In the run with the intermediate cells the other groups w
 ps, discharge mirrors 170 ps, MIM 94 ps, latches and steering 113 ps, coupler, sampler, bias and ladder under
 5 ps.
 
-With the present cells (9 um coupler, comp_hi loads 2.4/0.6 um) the budget bench was run again at 27 C, 1.2 V
-and at 125 C, 1.08 V, where the flips are worst, for seeds 1 to 4 only (design run, schematic core, every run
+With the cells before the last comp_hi change (9 um coupler, comp_hi input pair 8/0.5 um, loads 2.4/0.6 um,
+0.33 pF MIM) the budget bench was run again at 27 C, 1.2 V and at 125 C, 1.08 V, where the flips were worst,
+for seeds 1 to 4 only (design run, schematic core, every run
 finished). Share is the group's variance over that of every source at the condition. With four seeds the
 groups' variances add up to only 0.59 of every source's at 27 C, so against the summed group variance the
 input pairs' share is 0.62 at 27 C and 0.49 at 125 C, 1.08 V (`doc/mismatch_budget.png`).
@@ -269,6 +292,71 @@ tails and output logic and the latches grow about ninefold; comp_hi's tail is 17
 shares at 27 C remain far from the plan's 85%, and the loads at 0.72 of the input pairs' sigma remain above
 the third that the review asks for.
 
+The finer groups of the budget bench split the comparators by cell and device (same cells, seeds 1 to 6, 27 C
+and 125 C at 1.08 V, design run). The residual here is taken against every source's own weight through zero
+(2.40), since that is what moves a lead across zero.
+
+| group | sigma at 27 C (ps) | sigma at 125 C, 1.08 V (ps) | weight | residual (ps) |
+|---|---|---|---|---|
+| every source | 853 | 2233 | 2.60 | 479 |
+| comp_lo loads | 354 | 888 | 2.49 | 138 |
+| comp_lo gain stage | 77 | 324 | 4.13 | 137 |
+| comp_lo tail | 12 | 50 | 3.97 | 22 |
+| comp_hi loads | 110 | 357 | 2.81 | 175 |
+| comp_hi gain stage | 86 | 723 | 8.24 | 574 |
+| comp_hi tail | 8 | 244 | 25.0 | 212 |
+| output logic of both | under 1 | under 1 | | 2 |
+
+comp_hi's gain stage and tail turn: at that condition its input pair sat in triode, so the first stage's gain
+fell and the gain stage's offset and the share of the tail current that XMGN copies counted several times
+more. The input pair of 16/0.5 um and loads of 4.8/0.6 um now keep it out of triode (see the operating
+points above).
+
+With the present cells (comp_hi input pair 16/0.5 um, loads and gain device 4.8/0.6 um, 0.30 pF MIM) the budget
+bench ran for five groups at the same two conditions, seeds 1 to 4 (design run, extracted core from the CI run
+of f0f953c). Every source's weight through zero is 2.81, and the residual is taken against it.
+
+| group | sigma at 27 C (ps) | sigma at 125 C, 1.08 V (ps) | weight | residual (ps) |
+|---|---|---|---|---|
+| every source | 842 | 2525 | 2.99 | 388 |
+| comparator input pairs | 413 | 1240 | 3.00 | 77 |
+| comparator loads and gain stage | 421 | 1498 | 3.55 | 320 |
+| comparator tails and output logic | 29 | 290 | 9.55 | 190 |
+| latches and steering | 23 | 180 | 7.71 | 101 |
+
+Against the summed variance of these four groups the input pairs hold 0.49 at 27 C and 0.39 at 125 C, 1.08 V,
+below the 0.62 and 0.49 before, because comp_hi's input pair has twice the area, and the loads and gain stage
+sit at 1.02 of the input pairs' sigma. The residuals are smaller relative to the lead than before (388 ps
+against 2.81 times 842 ps, where the old cells left 479 against 2.40 times 853 ps), which is what the flips
+bench shows. The dominance that the review asks for is further away, so row mismatch_budget stays pending.
+
+### Flip budget
+
+A bit can differ from its own value at 27 C and 1.2 V in two ways. Its lead can drift through zero, because
+the groups' weights move with temperature and supply, which the flips bench measures without noise. Or noise
+can win the vote of seven samples, which the model estimates from its jitter. The specification's main figure
+is 6% over temperature and supply.
+
+For a Gaussian lead of sigma S and a jitter J per sample, the share of pairs whose majority of seven is wrong
+is about 0.146 J/S (the vote's error integrated over the lead, as the model's `voted_error` does). We give the
+voted noise 1% of the bits, which asks for S/J of 15 or more at every Vres code and corner, and leave the rest
+to the drift.
+
+| corner | jitter per sample (ps) | lead sigma at code 0 (ps) | S/J at code 0 | code 3 lead over code 0 | S/J at code 3 | voted errors at code 3 (%) |
+|---|---|---|---|---|---|---|
+| tt | 15.8 | 544 | 34 | 0.53 | 18 | 0.8 |
+| ss_cold | 13.9 | 770 | 55 | 0.49 | 27 | 0.5 |
+| ff_hot | 18.1 | 486 | 27 | 0.56 | 15 | 1.0 |
+
+Jitter and lead sigma come from the model (ss_cold from the design run after the log fix, the others from the
+CI run of f0f953c), and the ratio of codes from the coupling bench's lead at -40 C and 1.08 V with each
+corner's devices (same CI run). The strongest coupling, code 3 at ff_hot, sits at the bound, so the coupler
+window stays as it is. The lead scales with the coupler's resistance only roughly, and the coupling bench runs
+at -40 C, so the code-3 columns are estimates. With the transistors' lead sigma at tt (434 ps) instead of the
+model's, code 3 gives S/J of 14.6 there, just under the bound. The drift takes 0, 1, 2 and 2 of 32 at the four
+flips conditions (same CI run), so at 125 C drift and voted noise together come to about 7%, over the main
+figure, and the flips row sits at its limit there.
+
 ### Model
 
 `wetmark/model.py` runs as the command bench `model` at each corner and takes every parameter from block runs
@@ -289,28 +377,36 @@ units, and composes each pair's lead from those offsets, their weights and the c
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| uniqueness (%) | 49.995 | 49.989 | 49.991 | 45 to 55 |
-| model against pair, lead per mV (%) | 3.38 | 10.33 | 11.26 | 20 at most |
-| lead per mV, model and pair (ps) | -73.55, -71.14 | -119.08, -107.93 | -68.41, -61.49 | |
-| flipped bits over temperature and supply, worst condition (%) | 5.07 | 4.64 | 6.43 | 3 at most (stretch) |
-| bit errors after the vote of seven | 4.2e-3 | 2.8e-3 | 5.5e-3 | 1e-4 at most (stretch) |
-| weak pairs, lead under twice the jitter (%) | 4.5 | 3.1 | 6.0 | |
-| jitter of the lead per sample, estimate (ps) | 16.7 | 15.9 | 21.0 | |
-| lead sigma (ps) | 593 | 846 | 563 | |
-| CPU time of the block runs (s) | 166 | 160 | 170 | |
+| uniqueness (%) | 50.004 | 49.995 | 50.004 | 45 to 55 |
+| model against pair, lead per mV (%) | 0.61 | 20.11 (missed) | 0.22 | 20 at most |
+| lead per mV, model and pair (ps) | -72.41, -71.97 | -122.36, -101.88 | -58.50, -58.37 | |
+| flipped bits over temperature and supply, worst condition (%) | 9.39 | 9.58 | 8.91 | 3 at most (stretch) |
+| bit errors after the vote of seven | 4.2e-3 | 2.7e-3 | 5.4e-3 | 1e-4 at most (stretch) |
+| weak pairs, lead under twice the jitter (%) | 4.5 | 2.9 | 5.8 | |
+| jitter of the lead per sample, estimate (ps) | 15.8 | 13.9 | 18.1 | |
+| lead sigma (ps) | 544 | 770 | 486 | |
+| comp_hi and comp_lo delay in the free-running pair (ns) | 2.78, 1.97 | 3.26, 2.23 | 2.66, 1.81 | |
+| CPU time of the block runs (s) | 209 | 175 | 213 | |
 
-These come from the CI run of 25dc193 (extracted core, schematic elsewhere); design runs of the same code gave
-the same figures, with 179 to 207 s of block-run CPU on a busier machine. What the model leaves out or
-estimates:
+The tt and ff_hot columns come from the CI run of f0f953c (extracted core, schematic elsewhere). That run has
+no ss_cold figures (section Results), so that column comes from `signoff sim` of the model bench after the log
+fix, a design run on the same netlists, which repeated the tt and ff_hot figures exactly. The agreement at
+ss_cold was 10.3% before comp_hi's input pair and loads were widened (CI run of 25dc193) and is 20.11% now,
+over the limit, while tt and ff_hot went from 3.4 and 11.3% to 0.6 and 0.2%. comp_hi's delay in the
+model's free-running pair at ss_cold grew from 2.55 to 3.26 ns with that change. The model turns a threshold
+step into a lead through the measured shares of the turning points and the coupler's conductance along the
+ramp, and nothing in it follows the delay, so a longer delay is the likely cause; this was not tested. The
+row is not on the pending list, because it was met before, and the next whole run is expected to fail it.
+What the model leaves out or estimates:
 
-- The turning points move by measured shares of a threshold step (0.80 at the top and 0.29 at the bottom at tt),
+- The turning points move by measured shares of a threshold step (0.89 at the top and 0.33 at the bottom at tt),
   and the model uses those shares. The shift of the bottom turning point is measured but not explained. Before
   the shares were used the model gave 1.5 to 2.2 times the pair's lead per mV (design runs). The shares come
   from the free-running pair and the comparison is with the locked pair, but both are threshold steps of the
   same kind, so the agreement checks the coupling part of the model more than its threshold weights.
-- The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's. The tt lead sigma
-  of 593 ps against 518.6 ps over the 32 seeds of the transistors (CI run of 7b8eaf4) supports it; without the
-  mirrored shares the model gave 832 ps (design run).
+- The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's. The model's tt lead
+  sigma is 544 ps against 434 ps over the 32 seeds of the transistors (CI run of f0f953c); with the earlier
+  comp_hi it was 593 against 518.6 ps, and without the mirrored shares 832 ps (design run).
 - Gain stages, tails and output logic, comp_lo's rppd resistors, latches and steering, the sampler, the coupler,
   bias and ladder, and comparator delay mismatch are left out, and so are the kit's width and length
   mismatch terms (only the threshold and current-factor terms are drawn). comp_lo's loads are referred to its
@@ -327,13 +423,15 @@ estimates:
   summary, and the bench fails if they do not. The core's mirror noise does not reach the estimate, because
   the DC deck holds both caps with sources and drives the comparators' inputs from sources through 1 kOhm,
   whose noise the estimate then includes.
-- The model's flips come from the drift of the weights alone, without noise. It does not show the transistors'
-  growth of the lead at 125 C and 1.08 V, where 8 of 32 pairs flipped.
+- The model's flips come from the drift of the weights alone, without noise. Its 8.9 to 9.6% at the worst
+  condition is above the transistors' 2 of 32. The 95% interval of 2 of 32 reaches 21%, so the two do not
+  contradict each other, but the model leaves out the gain stages and tails whose weights turn most.
 
 The planted fault `tests/faults/capb_wire_load.patch` types oscillator B's wire-load estimate as 10 fF for
-1 fF. The model then shows a systematic lead of 731 ps, 67% ones and 44.25% uniqueness at tt, out of the
-specification's limit (`signoff sim` of the bench on a patched copy, design run). The CI run of 25dc193 caught
-it.
+1 fF. With the present cells the model then shows a systematic lead of 768 ps, 71% ones and 40.78% uniqueness
+at tt, out of the specification's limit (`signoff sim` of the bench on a patched copy with the log fix, design
+run). The CI run of 25dc193 caught it; that of f0f953c could not judge it, because uniqueness had no value at
+ss_cold without the fault either.
 
 ## Pair core layout
 
@@ -367,36 +465,43 @@ Before a bench's figure gated anything it was compared once with a run that must
 | flips reference leads (27 C, 1.2 V) | bits bench at tt, same seeds 1 and 2 | equal to the picosecond (-1829.65 and 1970.14 ps, first-cut pair; repeated on the pair with the new fixture) |
 | flips reference leads, armed mutex | bits bench at tt in the CI run of ab28004, seeds 1 to 3, flips runs at -40 C, 1.08 V and 125 C, 1.32 V | equal to the picosecond (2286.88, 372.94 and -1140.17 ps) |
 | flips reference leads, 9 um coupler and new comp_hi | bits bench at tt in the CI run of 7b8eaf4, seeds 1 to 3, flips runs at -40 C, 1.08 V and 125 C, 1.32 V | equal to the picosecond (1461.27, 299.317 and -605.75 ps) |
+| flips reference leads, wider comp_hi and 0.30 pF MIM | bits bench at tt in the CI run of f0f953c, seeds 1 to 3, flips runs at -40 C, 1.08 V and 125 C, 1.32 V | equal to the picosecond (1167.28, 277.578 and -504.986 ps) |
+| flips of the CI run of f0f953c | design runs of the flips bench on the same cells before it, all 128 runs | the same seeds flipped with the same leads |
 | budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
 | bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
 | model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV (design runs) |
 | the same figure | `benches/blocks/step.sp` at tt through `signoff sim` (A on the ladder's VH, B on its own divider, one edge, 4.8 mV step) | -80.2 against -71.1 ps/mV, 12.7% apart; the fixtures differ, and step.sp's even run already shows 43 ps of lead |
-| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ; 0 errors in all six macro runs of the CI run of 25dc193 |
+| KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ at tt; in the CI run of f0f953c 0 errors in five macro runs and 1 at ss_cold sample 2, whose pair 6 has a lead under the arbiter's resolution and a BIT that toggles every cycle |
 | every figure but the macro's and the model's, CI run of 25dc193 | the CI run of 7b8eaf4, whose circuits are the same and whose benches differ in d_cosim's output delay, the macro's named largest step, the new model bench and the sequencer bench's new cases | equal in every value of `spec/values.csv` |
 
 ## Run times
 
-The CI run of commit 25dc193 on a clean clone took 89 minutes on 8 cores and 693 CPU-minutes (printed by
-`.ci/run`); those of 7b8eaf4 and ab28004 took 96 and 112 minutes, and 747 and 866 CPU-minutes. All are far over
-the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not finish it within CI's 120
-minutes. Time of one run of each bench in the run of 25dc193, one thread each, eight runs side by side (from
+The CI run of commit f0f953c on a clean clone took 110 minutes on 8 cores and 850 CPU-minutes (printed by
+`.ci/run`); those of 25dc193, 7b8eaf4 and ab28004 took 89, 96 and 112 minutes, and 693, 747 and 866
+CPU-minutes. All are far over the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not
+finish it within CI's 120 minutes. The wider comp_hi of f0f953c made each pair transient about a quarter
+slower. Time of one run of each bench in the run of f0f953c, one thread each, eight runs side by side (from
 the times of each run folder's files):
 
 | bench | runs in CI | one run | minutes in all | target |
 |---|---|---|---|---|
-| macro | 6 | 68 to 72 min (96 to 105 with the pulse clock) | 415 | 10 min |
-| flips | 128 | 62 to 149 s, median 85 s | 188 | 40 s |
-| bits | 35 | 37 to 63 s, median 42 s | 25 | 20 s |
-| coupling | 3 | 4.5 to 5.3 min | 15 | |
-| startup | 3 | about 5.5 min | 16 | |
-| current | 2 | about 8.9 min | 18 | |
-| model | 3 | about 1.8 min, three ngspice at once, 160 to 170 s of block-run CPU | 9 (CPU) | |
+| macro | 6 | 80 to 92 min (68 to 72 in the run of 25dc193) | 514 | 10 min |
+| flips | 128 | 78 to 149 s, median 108 s | 229 | 40 s |
+| bits | 35 | 43 to 63 s, median 49 s | 29 | 20 s |
+| coupling | 3 | 5.7 to 6.4 min | 18 | |
+| startup | 3 | 6.1 to 6.4 min | 18 | |
+| current | 2 | about 10.2 min | 20 | |
+| model | 3 | about 2 min, three ngspice at once, 209 to 213 s of block-run CPU (ss_cold stopped early) | 11 (CPU) | |
 
 The truncation error that C4 needs (`trtol=0.2`) sets the time points: a locked pair takes about 7,000 accepted
 time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time point costs
 about 70 ms, 91% of it in device evaluation (PSP for the eight pairs' 1,600 MOS devices; `rusage` of a bits
-run). The sine clock took the macro from 98,000 to about 66,000 time points. A looser truncation error or
+run). A profile of a bits run at tt put 57% of the CPU in PSP 103's evaluation and 19% in the math library's
+power, logarithm and exponential, with 3.2 Newton iterations per time point tried and a quarter of the points
+tried rejected (`perf` and `rusage`, 1.2 us of the bits deck, design run). The flips deck runs its 27 C
+reference again for each of its four conditions, 96 of its 256 transients, because signoff runs each
+condition as a deck of its own. The sine clock took the macro from 98,000 to about 66,000 time points. A looser truncation error or
 `reltol`, a larger largest step and a higher integration order were tried and did not help (`doc/failures.rst`),
 so the budget stays open in `signoff/pending`.
 
