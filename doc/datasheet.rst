@@ -233,7 +233,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Frequency, mismatch off
      - tt devices, -40 to 125 C, 1.08 to 1.32 V
-     - 23.50 (1.32 V)
+     - 23.498 (1.32 V)
      - 25.09
      - 27.38 (125 C, 1.08 V)
      - 20 to 30
@@ -418,7 +418,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      -
      - 85 (plan), missed
      - \%
-     - T
+     - T, schematic core
      - D
    * - Vres codes that lock a pair 38 mV apart (about 6.3 sigma) within 16 cycles
      - -40 C, 1.08 V, each corner's devices
@@ -468,7 +468,7 @@ Notes on the table:
   word at tt only.
 - The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
   the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
-- The mismatch budget comes from a design run of the budget bench on the extracted core with the present
+- The mismatch budget comes from a design run of the budget bench on the schematic core with the present
   cells, seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only, for five groups. The 85% is the target of the design plan, not a
   limit of the specification.
 - The model's figures are taken from block runs at each corner, and what it leaves out is listed in the
@@ -542,7 +542,7 @@ and supply, and compares the two bits. The specification's limit is 2 of 32 at e
      - 14, 20
      - 59, 36
 
-The flipped seeds are the three with the smallest reference lead, under 0.15 of the lead sigma. At -40 C and
+The flipped seeds are the three with the smallest reference lead (10, 36 and 59 ps). At -40 C and
 1.32 V seed 30 goes to -42 ps. At 125 C and 1.08 V seeds 14 and 20 go to -317 and -167 ps, and at 125 C and
 1.32 V to +4 and -4 ps, where seed 14 keeps its sign but reads the other bit, at a lead near the arbiter's
 offset sigma of 2.2 ps (sampler block bench, design run). Pairs of small lead do not hold their sign, because
@@ -564,7 +564,8 @@ Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bit
 at its three corners (T, squares).
 
 With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, but at 1.32 V
-it is 23.50 to 23.57 MHz from -40 to 125 C, at the 23.5 MHz that the pair window needs from -40 to 27 C (Sweep).
+it is 23.50 to 23.57 MHz from -40 to 125 C, just under the 23.5 MHz that the pair window needs from -40 to 27 C
+(Sweep).
 The macro was not run at tt with 1.32 V. Scaling the pair windows of the tt macro runs with frequency gives
 about 1.09 us there and a wake-up of about 9.9 us, which is an estimate near the specification's limits, not a
 measurement. It stands on the pending list under crossings.
@@ -574,7 +575,7 @@ Mismatch budget
 
 .. image:: mismatch_budget.png
 
-Drawn by ``doc/plots.py`` from the output of the budget bench (D, extracted core, seeds 1 to 4, the present
+Drawn by ``doc/plots.py`` from the output of the budget bench (D, schematic core, seeds 1 to 4, the present
 cells, five groups, every run finished).
 
 The budget bench switches mismatch off for every device outside one group and runs the pair for fixed seeds.
@@ -660,7 +661,7 @@ of the sign-off configuration are:
   CPU-minutes.
 - Crossings (design runs of the pair bench, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair
   runs at 21.76 MHz, under the 23.5 MHz that the pair window needs, and with tt devices at 1.32 V at 23.50 to 23.57 MHz,
-  at that bound from -40 to 27 C.
+  just under that bound from -40 to 27 C.
   With ff devices, bcs passives, 1.08 V and 125 C it runs at 29.70 MHz, inside the window. The macro was not run
   at any crossing.
 
@@ -673,7 +674,8 @@ from the layout script.
 
 The sweep ran the bits bench at tt with mismatch off, at six temperatures and three supplies, on the cells of
 commit f0f953c with the core's layout of its CI run. Its point at 27 C and 1.2 V gave 25.0876 MHz and 7.2984 ps,
-equal to the CI run's tt figures. The 18 runs took about 4 minutes on four cores.
+equal to the CI run's tt figures. The 18 runs took about 3.5 minutes on four cores; ``make datasheet-plots``
+runs them on two.
 
 ::
 

@@ -136,7 +136,7 @@ runs were repeated outside CI to find causes.
      - The lead is set by comp_lo's 0.18 um2 loads, not by the input pairs: at tt over 8 seeds the loads alone
        give 2,267 ps of lead sigma and the input pairs alone 831 ps.
      - serious
-     - Input pairs of 8/0.5 um (4 um2, W/L 16). comp_lo's loads are 2/0.5 um over 10 kOhm rppd source
+     - comp_lo's input pair 8/0.5 um (4 um2, W/L 16). comp_lo's loads are 2/0.5 um over 10 kOhm rppd source
        resistors and its gain device has none. The lead sigma fell from 2,117 to 1,066 ps (bits bench, tt, 8
        seeds, with comp_hi's 1.6/0.6 um loads of that time). Finer groups of the budget bench then found comp_hi's
        gain stage and tail turning at 125 C and 1.08 V, where its input pair sat in triode, and comp_hi's input
@@ -214,7 +214,7 @@ runs were repeated outside CI to find causes.
      - moderate
      - Operating-point table at ss_cold in the README. comp_lo's load resistors went to 10 kOhm, which
        takes its input pair out of triode. comp_hi's loads went from 1.6/0.6 to 2.4/0.6 um and its tail from 6
-       to 5 um: its tail margin is now 17 to 180 mV over the three corners, both crossings and tt at 125 C
+       to 5 um: its tail margin was then 17 to 180 mV over the three corners, both crossings and tt at 125 C
        and 1.08 V (3 mV at ss_cold and 33 mV inside triode at 125 C and 1.08 V before), and it no longer trips
        early at the fast crossing (block bench, design runs). That left comp_hi's input pair in triode at tt,
        125 C and 1.08 V (137 mV of Vds against 177 mV of Vdsat), where it flipped 8 of 32 bits. The input

@@ -296,7 +296,7 @@ Larger comp_hi loads did not stop the flips at 125 C and 1.08 V
 
 comp_hi's input pair in triode flipped the bits at 125 C and 1.08 V
    Finer groups of the budget bench (seeds 1 to 6, 27 C and 125 C at 1.08 V, design run) found the turning
-   sources. comp_hi's gain stage grew from 100 to 811 ps of lead (weight 8.0) and its tail from 8 to 228 ps
+   sources. comp_hi's gain stage grew from 86 to 723 ps of lead sigma (weight 8.2) and its tail from 8 to 244 ps
    (weight 25), and together they left 600 ps of residual against 138 to 175 ps for each group of loads. At
    1.08 V and 125 C the 2.4/0.6 um loads took 0.66 V, and the input pair sat at 137 mV of Vds against a Vdsat
    of 177 mV, with the tail 17 mV from triode (comparator block bench). The first stage's gain fell there, so
@@ -320,14 +320,16 @@ Model overestimated the lead per millivolt
    The first phase model moved the top turning point of the ramp by the whole threshold step and the bottom one
    not at all, and gave 1.5 to 2.2 times the locked pair's lead per mV at the three corners (design runs). The
    free-running pair with the coupler off shows that a step on VH moves the top turning point by 0.78 to 0.85
-   of the step and the bottom one by 0.26 to 0.33 of it. The model
-   now takes both shares from that run at each corner and agrees within 3.4 to 11.3% (CI run of 25dc193). The
+   of the step and the bottom one by 0.26 to 0.33 of it (0.82 to 0.91 and 0.25 to 0.40 with the present cells). The model
+   now takes both shares from that run at each corner. It then agreed within 3.4 to 11.3% (CI run of 25dc193),
+   and with the wider comp_hi within 0.2 to 20.1%, over the limit at ss_cold (README, section Model). The
    shift of the bottom turning point is measured, not explained.
 
 Model's oscillator deck needs source stepping at ss_cold
    With ss devices at -40 C the operating point of the model's free-running oscillator deck fails gmin stepping
    and converges by source stepping, at both supplies (CI run of 25dc193). The bench accepts the gmin line,
-   because source stepping reports its own failure, and fails on any other error, failed or too-small line.
+   because source stepping reports its own failure, and fails on any other error, failed or too-small line,
+   apart from the case in the next note.
 
 
 Model took a recovered operating point for a failed run

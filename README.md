@@ -192,8 +192,8 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   23.5 MHz that the 1.1 us pair window needs. The units went from 7.45 to 7.05 um when comp_hi's wider input
   pair and loads added about 0.6 ns to its delay (22.85 MHz at ss_cold with the old units, design run). The
   thresholds scale with VDD and the current does not, so the frequency falls with the supply: at tt and 1.32 V it is 23.50 to 23.57 MHz from -40 to 125 C
-  (`make datasheet-plots` sweep, design run), at the 23.5 MHz bound from -40 to 27 C (`signoff/pending`,
-  crossings).
+  (`make datasheet-plots` sweep, design run), 23.498 to 23.500 MHz from -40 to 27 C, just under the 23.5 MHz
+  (`signoff/pending`, crossings).
 - The pair benches release PD at 10 ns and raise EN 0.9 us later, as after the sequencer's 45-clock bias wait,
   and NB carries the gates that the seven idle pairs hang on it (mirrors, comp_hi tails and gain devices).
 - There is no step cap. At the release both latches raise QA and QB together, and the mutex used to meet that
@@ -288,7 +288,7 @@ input pairs' share is 0.62 at 27 C and 0.49 at 125 C, 1.08 V (`doc/mismatch_budg
 
 Four seeds give each sigma to about ±35%, so the table shows direction more than share. At 125 C and 1.08 V
 the loads' weight grows faster than the input pairs', and their residual (407 ps) is the largest, while the
-tails and output logic and the latches grow about ninefold; comp_hi's tail is 17 mV out of triode there. The
+tails and output logic and the latches grow about ninefold; comp_hi's tail was 17 mV out of triode there. The
 shares at 27 C remain far from the plan's 85%, and the loads at 0.72 of the input pairs' sigma remain above
 the third that the review asks for.
 
@@ -313,8 +313,7 @@ more. The input pair of 16/0.5 um and loads of 4.8/0.6 um now keep it out of tri
 points above).
 
 With the present cells (comp_hi input pair 16/0.5 um, loads and gain device 4.8/0.6 um, 0.30 pF MIM) the budget
-bench ran for five groups at the same two conditions, seeds 1 to 4 (design run, extracted core from the CI run
-of f0f953c). Every source's weight through zero is 2.81, and the residual is taken against it.
+bench ran for five groups at the same two conditions, seeds 1 to 4 (design run, schematic core). Every source's weight through zero is 2.81, and the residual is taken against it.
 
 | group | sigma at 27 C (ps) | sigma at 125 C, 1.08 V (ps) | weight | residual (ps) |
 |---|---|---|---|---|
@@ -390,7 +389,8 @@ units, and composes each pair's lead from those offsets, their weights and the c
 
 The tt and ff_hot columns come from the CI run of f0f953c (extracted core, schematic elsewhere). That run has
 no ss_cold figures (section Results), so that column comes from `signoff sim` of the model bench after the log
-fix, a design run on the same netlists, which repeated the tt and ff_hot figures exactly. The agreement at
+fix, a design run on the same netlists, which repeated the tt and ff_hot figures exactly apart from the block
+runs' CPU time (177 and 186 s). The agreement at
 ss_cold was 10.3% before comp_hi's input pair and loads were widened (CI run of 25dc193) and is 20.11% now,
 over the limit, while tt and ff_hot went from 3.4 and 11.3% to 0.6 and 0.2%. comp_hi's delay in the
 model's free-running pair at ss_cold grew from 2.55 to 3.26 ns with that change. The model turns a threshold
