@@ -393,10 +393,13 @@ fix, a design run on the same netlists, which repeated the tt and ff_hot figures
 runs' CPU time (177 and 186 s). The agreement at
 ss_cold was 10.3% before comp_hi's input pair and loads were widened (CI run of 25dc193) and is 20.11% now,
 over the limit, while tt and ff_hot went from 3.4 and 11.3% to 0.6 and 0.2%. comp_hi's delay in the
-model's free-running pair at ss_cold grew from 2.55 to 3.26 ns with that change. The model turns a threshold
-step into a lead through the measured shares of the turning points and the coupler's conductance along the
-ramp, and nothing in it follows the delay, so a longer delay is the likely cause; this was not tested. The
-row is not on the pending list, because it was met before, and the next whole run is expected to fail it.
+model's free-running pair at ss_cold grew from 2.55 to 3.26 ns with that change, but the delay is not the
+cause: with both delays scaled by 0.6 the model's weight moved by under 0.2%, and with the shares set to 1 and
+0 it went to -215 ps/mV (phase model on the ss_cold block runs, design run). The weight follows the difference
+of the top and bottom shares, 0.57 in the free-running pair at ss_cold, and the locked pair acts as if it were
+about 0.48, so the coupling during the turning points, which the free-running pair does not have, is the
+likely cause; that was not tested further. The row is not on the pending list, because it was met before,
+and the next whole run is expected to fail it.
 What the model leaves out or estimates:
 
 - The turning points move by measured shares of a threshold step (0.89 at the top and 0.33 at the bottom at tt),
