@@ -338,3 +338,20 @@ Model took a recovered operating point for a failed run
    success. The model voided every run with a "failed" line other than gmin stepping's, so uniqueness and
    model_agreement had no value at ss_cold in the CI run of f0f953c, and the planted fault aimed at uniqueness
    could not be judged. A failed stepping line now voids the run only when no later method reports success.
+
+Wider comp_hi moved the model's agreement over its limit at ss_cold
+   With comp_hi's 16/0.5 um input pair and 4.8/0.6 um loads the model gives -122.4 ps per mV of threshold step
+   at ss_cold against -101.9 ps for the locked pair, 20.11% apart against the 20% limit (model bench after the
+   log fix, design run). It was 10.3% with the old comp_hi (CI run of 25dc193). The comparator delay is not the
+   cause: scaling the model's delays by 0.6 moved its figure by under 0.2%. The model's figure follows the
+   difference of the turning-point shares that the free-running pair measures (0.57), and the locked pair acts
+   as if it were about 0.48, so the coupling during the turning points is the likely cause. Not mended.
+
+Wider comp_hi made the pair transients slower
+   In the CI run of f0f953c a macro run took 80 to 92 minutes against 68 to 72, and the median flips run 108 s
+   against 85 s, with the same options and the same number of devices. The time points per cycle were not
+   counted, so the cause is not known, and nothing was changed for it.
+
+Budget bench could not run from a relative output folder
+   ngspice runs in each seed's folder, so the decks' includes under a relative ``--out`` (as ``make budget``
+   gives it) were not found and every lead came back missing. The bench now makes ``--out`` a whole path.
