@@ -340,12 +340,25 @@ Model took a recovered operating point for a failed run
    could not be judged. A failed stepping line now voids the run only when no later method reports success.
 
 Wider comp_hi moved the model's agreement over its limit at ss_cold
-   With comp_hi's 16/0.5 um input pair and 4.8/0.6 um loads the model gives -122.4 ps per mV of threshold step
+   With comp_hi's 16/0.5 um input pair and 4.8/0.6 um loads the model gave -122.4 ps per mV of threshold step
    at ss_cold against -101.9 ps for the locked pair, 20.11% apart against the 20% limit (model bench after the
-   log fix, design run). It was 10.3% with the old comp_hi (CI run of 25dc193). The comparator delay is not the
-   cause: scaling the model's delays by 0.6 moved its figure by under 0.2%. The model's figure follows the
-   difference of the turning-point shares that the free-running pair measures (0.57), and the locked pair acts
-   as if it were about 0.48, so the coupling during the turning points is the likely cause. Not mended.
+   log fix, design run). It was 10.3% with the old comp_hi (CI run of 25dc193). Scaling the model's delays by
+   0.6 moved its figure by under 0.2%, so the comparator delay was ruled out. The cause is in the next note.
+
+Model's weights were twice the lead and its shares came from beating oscillators
+   Two faults in the model nearly cancelled. The weight of each source divided the lead difference between a
+   step of +h and one of -h by h instead of 2h, so every weight and every chip's lead was twice the phase
+   model's own. And the free-running deck ran A and B at two thresholds, so the two oscillators beat through
+   the VL, PBL and supply that they share: at ss_cold the bottom turning point seemed to move 0.25 mV per mV of
+   upper threshold at 330 ns and 0.08 at 900 ns, and the period 61 and 99 ps per mV, where twins at one
+   threshold in two runs give 0.00 and 76 ps per mV (design runs on the ss_cold block runs, deck lengths
+   changed by hand). The beating cut the difference of the shares to about 0.57 of its true 0.92, which the
+   factor of 2 about made good. Fix: the weight is a central difference over 2h (``central_difference``, with
+   a pytest case that a slope over h fails), and the oscillator deck runs twice per condition with A and B at
+   one threshold (``threshold_response``; a run whose twins' thresholds differ by more than 3 mV, about half the step, fails). With both fixes
+   the model is 17.8, 3.1 and 4.4% from the locked pair at tt, ss_cold and ff_hot (design runs), and its lead
+   sigma at tt is 356 ps against the transistors' 434 ps. At ff_hot the phase model's free-running period moves
+   55.7 ps per mV where the twins move 39.6, so one part of the model is still off there; not mended.
 
 Wider comp_hi made the pair transients slower
    In the CI run of f0f953c a macro run took 80 to 92 minutes against 68 to 72, and the median flips run 108 s

@@ -177,6 +177,61 @@ def test_settled_unsettled_and_short_pair_runs(tmp_path):
         run(6)
 
 
+def twins(path, vha=0.66, vhb=0.66, top=0.70, bottom=0.26, period=38e-9, cycles=8):
+    """Free-running twins: triangles from bottom to top, QA and QB high while charging, thresholds held."""
+    time = np.arange(0, cycles * period, 20e-12)
+    phase = (time % period) / period
+    cap = np.where(phase < 0.5, bottom + (top - bottom) * 2 * phase, top - (top - bottom) * 2 * (phase - 0.5))
+    q = np.where(phase < 0.5, 1.2, 0.0)
+    columns = [time, np.full_like(time, 1.2), np.full_like(time, 0.3), np.full_like(time, vha),
+               np.full_like(time, vhb), cap, cap, q, q]
+    write(path, columns)
+    return model.oscillator_figures(path)
+
+
+def test_twins_known_figures(tmp_path):
+    figures = twins(tmp_path / "oscillator.txt")
+    assert figures["period"] == pytest.approx(38e-9, rel=1e-4)
+    assert figures["top"] == pytest.approx(0.70, abs=1e-3)
+    assert figures["bottom"] == pytest.approx(0.26, abs=1e-3)
+    # 0.44 V in 19 ns each way.
+    assert figures["slope_up"] == pytest.approx(0.44 / 19e-9, rel=1e-3)
+    assert figures["slope_down"] == pytest.approx(0.44 / 19e-9, rel=1e-3)
+
+
+def test_twins_at_two_thresholds_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        twins(tmp_path / "oscillator.txt", vhb=0.654)
+
+
+def test_threshold_response_known_answer_and_order(tmp_path):
+    nominal = twins(tmp_path / "a.txt", vha=0.66, vhb=0.66, top=0.70, bottom=0.26, period=38.0e-9)
+    stepped = twins(tmp_path / "b.txt", vha=0.654, vhb=0.654, top=0.6946, bottom=0.26, period=37.55e-9)
+    response = model.threshold_response(nominal, stepped)
+    assert response["top_share"] == pytest.approx(0.9, abs=0.02)
+    assert response["bottom_share"] == pytest.approx(0.0, abs=0.02)
+    assert response["period_per_volt"] * 1e-3 == pytest.approx(75e-12, rel=0.01)
+    assert model.threshold_response(stepped, nominal) == pytest.approx(response)
+    with pytest.raises(MeasureError):
+        model.threshold_response(nominal, nominal)
+
+
+def test_central_difference_of_a_line():
+    # A lead of -100 ps/mV, read at +1 mV and -1 mV: a slope taken over h instead of 2 h would be twice as large.
+    assert model.central_difference(-100e-12, 100e-12, 1e-3) == pytest.approx(-100e-9)
+    assert model.central_difference(100e-12, -100e-12, 1e-3) == pytest.approx(100e-9)
+
+
+def test_weight_is_the_lead_of_one_pair_per_volt():
+    block = {"level": np.linspace(0.0, 1.2, 13), "up": np.full(13, 10e-6), "down": np.full(13, 10e-6),
+             "conductance": np.full(13, 8e-6), "capacitance": 0.4e-12, "trip_high": 0.66, "trip_low": 0.3,
+             "delay_high": 1e-9, "delay_low": 1e-9, "top_share": 1.0, "bottom_share": 0.0}
+    weights, nominal, _ = model.lead_weights(block)
+    one_pair = model.settled_leads(model.pair_transient(triangle(high_a=0.66 + 1e-3, high_b=0.66, conductance=8e-6)))
+    assert nominal == pytest.approx(0.0, abs=1e-13)
+    assert weights["high"] == pytest.approx(one_pair[0] / 1e-3, rel=0.02)
+
+
 # KIT FILES
 
 def test_kit_coefficients_are_read(tmp_path):

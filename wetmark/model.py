@@ -37,6 +37,7 @@ PARALLEL = 3
 SHARE = 0.55
 SHARE_STEP = 0.005
 OSCILLATOR_CYCLES = 3
+TWIN_TOLERANCE = 3e-3  # about half the step between the two runs (0.005 of 1.08 V); kickback moves each mean by about 1 mV
 PAIR_CYCLES = 4
 
 # PHASE MODEL
@@ -229,31 +230,46 @@ def ramp_slopes(time, cap, low, high):
 
 
 def oscillator_figures(path):
-    """Periods, turning points and slopes of the free-running oscillators A and B."""
+    """Period, turning points, threshold and slopes of the free-running twins A and B, which run at one threshold.
+
+    A and B of one run share VL, PBL and the supply. At two thresholds they beat, and the slow walk of their phase
+    moves each one's turning points and period, so one run holds one threshold and the step is a second run.
+    """
     waves = read_wrdata(path, ["vdd", "vl", "vha", "vhb", "capa", "capb", "qa", "qb"])
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
-    result, windows = {}, {}
+    sides = {"period": [], "top": [], "bottom": [], "vh": []}
+    windows = {}
     for side in "ab":
         edges = crossings(time, waves["q" + side], 0.5 * vdd)
         if edges.size < OSCILLATOR_CYCLES + 2:
             raise MeasureError(f"oscillator {side.upper()} gave {edges.size} edges")
         window = windows[side] = time >= edges[-OSCILLATOR_CYCLES - 1]
         cap = waves["cap" + side]
-        result["period_" + side] = float(np.mean(np.diff(edges[-OSCILLATOR_CYCLES - 1:])))
-        result["top_" + side] = float(np.max(cap[window]))
-        result["bottom_" + side] = float(np.min(cap[window]))
-        result["vh_" + side] = float(np.mean(waves["vh" + side][window]))
+        sides["period"].append(float(np.mean(np.diff(edges[-OSCILLATOR_CYCLES - 1:]))))
+        sides["top"].append(float(np.max(cap[window])))
+        sides["bottom"].append(float(np.min(cap[window])))
+        sides["vh"].append(float(np.mean(waves["vh" + side][window])))
+    if abs(sides["vh"][0] - sides["vh"][1]) > TWIN_TOLERANCE:
+        raise MeasureError(f"the twins' upper thresholds differ by {abs(sides['vh'][0] - sides['vh'][1]) * 1e3:.2f} mV")
+    result = {name: float(np.mean(values)) for name, values in sides.items()}
     window = windows["a"]
     result["vl"] = float(np.mean(waves["vl"][window]))
-    span = result["top_a"] - result["bottom_a"]
-    low, high = result["bottom_a"] + 0.25 * span, result["bottom_a"] + 0.75 * span
+    span = sides["top"][0] - sides["bottom"][0]
+    low, high = sides["bottom"][0] + 0.25 * span, sides["bottom"][0] + 0.75 * span
     result["slope_up"], result["slope_down"] = ramp_slopes(time[window], waves["capa"][window], low, high)
     result["fit_level"] = 0.5 * (low + high)
-    if abs(result["vh_a"] - result["vh_b"]) < 1e-4:
-        raise MeasureError("the upper thresholds of A and B do not differ")
-    result["period_per_volt"] = (result["period_a"] - result["period_b"]) / (result["vh_a"] - result["vh_b"])
     return result
+
+
+def threshold_response(nominal, stepped):
+    """Turning points and period per volt of the upper threshold, from the twins' runs at two thresholds."""
+    step = nominal["vh"] - stepped["vh"]
+    if abs(step) < 1e-4:
+        raise MeasureError("the two oscillator runs have the same upper threshold")
+    return {"top_share": (nominal["top"] - stepped["top"]) / step,
+            "bottom_share": (nominal["bottom"] - stepped["bottom"]) / step,
+            "period_per_volt": (nominal["period"] - stepped["period"]) / step}
 
 
 def pair_figures(path):
@@ -431,9 +447,9 @@ SOURCES = ["high", "low", "up", "down", "cap"]
 
 
 def source_variants(block):
-    """Nominal, then each source stepped by +h/2 on A and -h/2 on B, then the reverse.
+    """Nominal, then each source stepped by +h/2 on A and -h/2 on B (a difference of h), then the reverse (-h).
 
-    An upper threshold step moves both turning points by the shares that the oscillator run measured. The pair
+    An upper threshold step moves both turning points by the shares that the oscillator runs measured. The pair
     shares one VL, so no lower threshold step is run, and a lower step is given the same shares mirrored.
     """
     steps = {"high": THRESHOLD_STEP, "low": THRESHOLD_STEP, "up": RELATIVE_STEP, "down": RELATIVE_STEP,
@@ -458,39 +474,42 @@ def source_variants(block):
                        delay_low=block["delay_low"], **arrays)
 
 
+def central_difference(plus, minus, step):
+    """Slope from the values at a difference of +step and of -step, which lie 2 step apart."""
+    return (plus - minus) / (2 * step)
+
+
 def lead_weights(block):
     """Lead of A over B per unit difference (A minus B) of each source: s/V for thresholds, s per unit otherwise."""
     edges = pair_transient(source_variants(block))
     values = settled_leads(edges)
     per_unit = {"high": THRESHOLD_STEP, "low": THRESHOLD_STEP, "up": RELATIVE_STEP, "down": RELATIVE_STEP,
                 "cap": RELATIVE_STEP}
-    weights = {source: (values[1 + 2 * index] - values[2 + 2 * index]) / per_unit[source]
+    weights = {source: central_difference(values[1 + 2 * index], values[2 + 2 * index], per_unit[source])
                for index, source in enumerate(SOURCES)}
     return weights, values[0], lock_memory(*edges[1])
 
 
-def phase_block(dc, oscillator):
-    """Phase model parameters of one condition from its DC and oscillator runs."""
+def phase_block(dc, oscillator, response):
+    """Phase model parameters of one condition from its DC run, its oscillator run and the threshold response."""
     current_up = float(np.interp(oscillator["fit_level"], dc["level"], dc["up"]))
     current_down = float(np.interp(oscillator["fit_level"], dc["level"], dc["down"]))
     capacitance = 0.5 * (current_up / oscillator["slope_up"] + current_down / oscillator["slope_down"])
     offset_high = dc["trip_hi"] - dc["vh"]
     offset_low = dc["trip_lo"] - dc["vl"]
-    trip_high = oscillator["vh_a"] + offset_high
+    trip_high = oscillator["vh"] + offset_high
     trip_low = oscillator["vl"] + offset_low
-    delay_high = (oscillator["top_a"] - trip_high) / oscillator["slope_up"]
-    delay_low = (trip_low - oscillator["bottom_a"]) / oscillator["slope_down"]
+    delay_high = (oscillator["top"] - trip_high) / oscillator["slope_up"]
+    delay_low = (trip_low - oscillator["bottom"]) / oscillator["slope_down"]
     if not (0 < delay_high < 10e-9 and 0 < delay_low < 10e-9 and 10e-15 < capacitance < 5e-12):
         raise ModelError(f"implausible block figures: delays {delay_high:.3g}, {delay_low:.3g} s, C {capacitance:.3g} F")
-    step = oscillator["vh_a"] - oscillator["vh_b"]
     return {
         "level": dc["level"], "up": dc["up"], "down": dc["down"], "conductance": dc["conductance"],
         "capacitance": capacitance, "trip_high": trip_high, "trip_low": trip_low,
         "delay_high": delay_high, "delay_low": delay_low,
-        "top_share": (oscillator["top_a"] - oscillator["top_b"]) / step,
-        "bottom_share": (oscillator["bottom_a"] - oscillator["bottom_b"]) / step,
+        "top_share": response["top_share"], "bottom_share": response["bottom_share"],
         "slope_up": oscillator["slope_up"], "slope_down": oscillator["slope_down"],
-        "period": oscillator["period_a"], "period_per_volt": oscillator["period_per_volt"],
+        "period": oscillator["period"], "period_per_volt": response["period_per_volt"],
     }
 
 
@@ -655,8 +674,9 @@ def block_runs(corner):
     runs = []
     for condition in conditions(corner):
         runs.append(Run("dc_" + label(condition), "blocks_dc.sp", *condition))
-        runs.append(Run("oscillator_" + label(condition), "oscillator.sp", *condition,
-                        shares=(SHARE, SHARE - SHARE_STEP)))
+        runs.append(Run("oscillator_" + label(condition), "oscillator.sp", *condition, shares=(SHARE, SHARE)))
+        runs.append(Run("oscillator_step_" + label(condition), "oscillator.sp", *condition,
+                        shares=(SHARE - SHARE_STEP, SHARE - SHARE_STEP)))
     runs.append(Run("pair_lower", "pair_step.sp", *corner, shares=(SHARE, SHARE - SHARE_STEP)))
     runs.append(Run("pair_higher", "pair_step.sp", *corner, shares=(SHARE, SHARE + SHARE_STEP)))
     return runs
@@ -693,7 +713,9 @@ def run_bench(work, header, netlist_path, netlist, corner):
     dc, blocks, weights = {}, {}, {}
     for condition in conditions(corner):
         dc[condition] = dc_figures(folders["dc_" + label(condition)])
-        blocks[condition] = phase_block(dc[condition], oscillator_figures(folders["oscillator_" + label(condition)] / "oscillator.txt"))
+        nominal = oscillator_figures(folders["oscillator_" + label(condition)] / "oscillator.txt")
+        stepped = oscillator_figures(folders["oscillator_step_" + label(condition)] / "oscillator.txt")
+        blocks[condition] = phase_block(dc[condition], nominal, threshold_response(nominal, stepped))
         weights[condition], _, memory = lead_weights(blocks[condition])
         if condition == corner:
             corner_memory = memory
