@@ -10,15 +10,8 @@ XMH1 VMID ENB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6   ; about 25 mV drop at 15
 XMH2 VDDS ENB VMID VDD sg13_lv_pmos w=30u l=0.13u ng=6  ; about 25 mV drop at 150 uA, ss_cold
 
 * LOCAL PMOS BIAS
-* The pMOS mirrors take their gate from a diode on the switched rail, so the header drop cancels.
-XMPG1 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
-XMPG2 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
-XMPG3 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
-XMPG4 PBL NB VSS VSS sg13_lv_nmos w=1.5u l=5u       ; one of four fingers, 10 uA, the discharge mirrors' finger
-XMPD1 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
-XMPD2 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
-XMPD3 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
-XMPD4 PBL PBL VDDS VDDS sg13_lv_pmos w=3u l=2.5u    ; one of four fingers, the charge mirrors' finger
+* Its own cell, so that the model's block runs and the comparator bench use the same one.
+xpbias VDDS VSS NB PBL pbias
 
 * RELEASE DELAY
 * The blocks are released about 30 ns after the header closes (32 ns at tt), once PBL has settled and the clamps have emptied both caps.

@@ -237,13 +237,33 @@ def test_weight_is_the_lead_of_one_pair_per_volt():
 def test_kit_coefficients_are_read(tmp_path):
     (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(
         ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_nmos_factuo_mm  = 0.005\n"
-        ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n.param sg13g2_lv_pmos_factuo_mm  = 0.0033\n")
+        ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n.param sg13g2_lv_pmos_factuo_mm  = 0.0033\n"
+        ".param sg13g2_lv_nmos_dw_mm      = 4e-9\n.param sg13g2_lv_nmos_dl_mm      = 2e-9\n"
+        ".param sg13g2_lv_pmos_dw_mm      = 5e-9\n.param sg13g2_lv_pmos_dl_mm      = 3e-9\n")
     (tmp_path / "capacitors_mod_mismatch.lib").write_text(
         ".subckt cap_cmim PLUS MINUS\n.param cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'\n.ends cap_cmim\n")
     kit = model.mismatch_coefficients(tmp_path)
     assert kit["nmos_vt"] == pytest.approx(3.9e-9)
     assert kit["pmos_beta"] == pytest.approx(3.3e-9)
+    assert kit["nmos_dl"] == pytest.approx(2e-9)
+    assert kit["pmos_dw"] == pytest.approx(5e-9)
     assert kit["mim"] == pytest.approx(1e-8)
+
+
+def test_width_and_length_terms_add_to_the_current_factor():
+    kit = {"nmos_vt": 3.9e-9, "nmos_beta": 5e-9, "nmos_dw": 4e-9, "nmos_dl": 2e-9,
+           "pmos_vt": 2.2e-9, "pmos_beta": 3.3e-9, "pmos_dw": 4e-9, "pmos_dl": 2e-9, "mim": 1e-8}
+    netlist = ("\n.subckt comp_hi A\nXMINP a b c d sg13_lv_nmos w=1u l=0.13u\nXMLD1 a b c d sg13_lv_pmos w=4u l=1u\n.ends\n"
+               ".subckt comp_lo A\nXMINP a b c d sg13_lv_pmos w=4u l=1u\nXMLD1 a b c d sg13_lv_nmos w=4u l=1u\n.ends\n")
+    core = (".subckt core A\nXMCPA1 a b c d sg13_lv_pmos w=3u l=2.5u\nXMCNA1 a b c d sg13_lv_nmos w=1.5u l=5u\n"
+            "XCA1 a b cap_cmim w=7u l=7u\n.ends\n")
+    sigmas = model.device_sigmas(netlist, core, kit)
+    vt, beta = sigmas["hi_input"]
+    # 1/0.13 um: area term 0.005/sqrt(0.13) = 1.387%, width 0.4%, length 1.538%.
+    assert vt == pytest.approx(3.9e-3 / math.sqrt(0.13), rel=1e-6)
+    assert beta == pytest.approx(math.sqrt(0.013868 ** 2 + 0.004 ** 2 + 0.015385 ** 2), rel=1e-3)
+    # 1.5/5 um: area term 0.1826%, width 0.2667%, length 0.04%; the width term alone would leave 0.27%.
+    assert sigmas["discharge"][1] == pytest.approx(math.sqrt(1.8257e-3 ** 2 + 2.6667e-3 ** 2 + 0.4e-3 ** 2), rel=1e-3)
 
 
 def test_kit_without_a_coefficient_fails(tmp_path):

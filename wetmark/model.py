@@ -71,7 +71,8 @@ def parameter(text, name):
 
 
 def mismatch_coefficients(folder):
-    """Pelgrom coefficients in SI units: V·m for thresholds, m for current factors and the MIM's area term."""
+    """Pelgrom coefficients in SI units: V·m for thresholds, m for current factors and the MIM's area term; the
+    width and length terms are sigmas of the drawn width and length in m, whatever the device's size."""
     mos = (folder / "sg13g2_moslv_mismatch.lib").read_text()
     mim = (folder / "capacitors_mod_mismatch.lib").read_text()
     block = re.search(r"^\.subckt\s+cap_cmim\b.*?^\.ends", mim, re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -84,6 +85,10 @@ def mismatch_coefficients(folder):
         "pmos_vt": parameter(mos, "sg13g2_lv_pmos_delvto_mm") * micron,
         "nmos_beta": parameter(mos, "sg13g2_lv_nmos_factuo_mm") * micron,
         "pmos_beta": parameter(mos, "sg13g2_lv_pmos_factuo_mm") * micron,
+        "nmos_dw": parameter(mos, "sg13g2_lv_nmos_dw_mm"),
+        "nmos_dl": parameter(mos, "sg13g2_lv_nmos_dl_mm"),
+        "pmos_dw": parameter(mos, "sg13g2_lv_pmos_dw_mm"),
+        "pmos_dl": parameter(mos, "sg13g2_lv_pmos_dl_mm"),
         "mim": float(area[0]) * micron,
     }
 
@@ -342,7 +347,7 @@ def dc_figures(folder):
              "@n.xlow.xminm.nsg13_lv_pmos[gm]", "@n.xlow.xminm.nsg13_lv_pmos[ids]",
              "@n.xlow.xmld1.nsg13_lv_nmos[gm]", "@n.xlow.xmld1.nsg13_lv_nmos[ids]", "v(xlow.s1)",
              "@n.xbias.xmref1.nsg13_lv_nmos[gm]", "@n.xbias.xmref1.nsg13_lv_nmos[ids]",
-             "@n.xpd1.nsg13_lv_pmos[gm]", "@n.xpd1.nsg13_lv_pmos[ids]"]
+             "@n.xpbias.xmpd1.nsg13_lv_pmos[gm]", "@n.xpbias.xmpd1.nsg13_lv_pmos[ids]"]
     (vl, vh, vres, trip_hi, trip_lo, gm_hi, id_hi, gm_hi_load, gm_lo, id_lo, gm_lo_load, id_lo_load, source_lo,
      gm_discharge, id_discharge, gm_charge, id_charge) = needed(values, names, folder / "run.log")
     charge = sweep(folder / "sweep_charge.txt")
@@ -516,19 +521,24 @@ def phase_block(dc, oscillator, response):
 # MISMATCH DRAWS
 
 def device_sigmas(netlist, core, kit):
-    """Sigma of each device's threshold and current factor; MIM sigma per unit."""
+    """Sigma of each device's threshold and current factor; MIM sigma per unit.
 
-    def pelgrom(w_l, vt, beta):
-        area = math.sqrt(w_l[0] * w_l[1])
-        return vt / area, beta / area
+    The current factor goes as W/L, so the kit's width and length terms add dW/W and dL/L to its area term.
+    """
+
+    def pelgrom(w_l, kind):
+        w, l = w_l
+        area = math.sqrt(w * l)
+        beta = math.sqrt((kit[kind + "_beta"] / area) ** 2 + (kit[kind + "_dw"] / w) ** 2 + (kit[kind + "_dl"] / l) ** 2)
+        return kit[kind + "_vt"] / area, beta
 
     result = {
-        "hi_input": pelgrom(geometry(netlist, "comp_hi", "XMINP"), kit["nmos_vt"], kit["nmos_beta"]),
-        "hi_load": pelgrom(geometry(netlist, "comp_hi", "XMLD1"), kit["pmos_vt"], kit["pmos_beta"]),
-        "lo_input": pelgrom(geometry(netlist, "comp_lo", "XMINP"), kit["pmos_vt"], kit["pmos_beta"]),
-        "lo_load": pelgrom(geometry(netlist, "comp_lo", "XMLD1"), kit["nmos_vt"], kit["nmos_beta"]),
-        "charge": pelgrom(geometry(core, "core", "XMCPA1"), kit["pmos_vt"], kit["pmos_beta"]),
-        "discharge": pelgrom(geometry(core, "core", "XMCNA1"), kit["nmos_vt"], kit["nmos_beta"]),
+        "hi_input": pelgrom(geometry(netlist, "comp_hi", "XMINP"), "nmos"),
+        "hi_load": pelgrom(geometry(netlist, "comp_hi", "XMLD1"), "pmos"),
+        "lo_input": pelgrom(geometry(netlist, "comp_lo", "XMINP"), "pmos"),
+        "lo_load": pelgrom(geometry(netlist, "comp_lo", "XMLD1"), "nmos"),
+        "charge": pelgrom(geometry(core, "core", "XMCPA1"), "pmos"),
+        "discharge": pelgrom(geometry(core, "core", "XMCNA1"), "nmos"),
     }
     w, l = geometry(core, "core", "XCA1")
     result["mim"] = kit["mim"] / math.sqrt(w * l)
@@ -655,7 +665,7 @@ def jitter_estimate(folder, block, memory):
 def noise_sources_present(folder):
     names = noise_summary_names(folder / "noise_hi_summary.txt")
     string = [value for name, value in names.items() if re.match(r"n\.xladder\.xr\d+\.", name)]
-    mirrors = [value for name, value in names.items() if re.match(r"n\.(xbias\.xmref|xpg|xpd)\d\.nsg13_lv_[np]mos$", name)]
+    mirrors = [value for name, value in names.items() if re.match(r"n\.(xbias\.xmref|xpbias\.xmpg|xpbias\.xmpd)\d\.nsg13_lv_[np]mos$", name)]
     if not string or not mirrors or max(string) <= 0 or max(mirrors) <= 0:
         raise ModelError("the noise summary lacks the rppd string or the mirrors")
 

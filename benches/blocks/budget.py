@@ -44,6 +44,7 @@ RULES = {
     "cells/sampler.sp": [(r"X", SAMPLER)],
     "cells/pair.sp": [(r"XMB[IO]|XMT[IO]", SAMPLER), (r"X", BIAS)],
     "cells/bias.sp": [(r"X", BIAS)],
+    "cells/pbias.sp": [(r"X", BIAS)],
     "cells/ladder.sp": [(r"X", BIAS)],
     "benches/pair_fixture.inc": [(r"X", BIAS)],
 }

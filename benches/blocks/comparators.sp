@@ -13,15 +13,8 @@ xbias vdd 0 pd nb bias
 xladder vdd 0 pd vsel vsel vl vh vres ladder
 
 * LOCAL PMOS BIAS
-* The same two devices as in the pair, on the supply without the header.
-xmpg1 pbl nb 0 0 sg13_lv_nmos w=1.5u l=5u
-xmpg2 pbl nb 0 0 sg13_lv_nmos w=1.5u l=5u
-xmpg3 pbl nb 0 0 sg13_lv_nmos w=1.5u l=5u
-xmpg4 pbl nb 0 0 sg13_lv_nmos w=1.5u l=5u
-xmpd1 pbl pbl vdd vdd sg13_lv_pmos w=3u l=2.5u
-xmpd2 pbl pbl vdd vdd sg13_lv_pmos w=3u l=2.5u
-xmpd3 pbl pbl vdd vdd sg13_lv_pmos w=3u l=2.5u
-xmpd4 pbl pbl vdd vdd sg13_lv_pmos w=3u l=2.5u
+* The pair's own cell, on the supply without the header.
+xpbias vdd 0 nb pbl pbias
 
 * COMPARATORS AT BALANCE
 * The cap input of each comparator is tied to its own threshold.

@@ -13,15 +13,13 @@ xladder vdd 0 0 0 0 vl vh vres ladder
 xwire_nb nb 0 cparasitic c=40f
 
 * LOCAL PMOS BIAS
-* The pair's own PBL generator, repeated here because the pair level has no cell of its own.
-xpg1 pb nb 0 0 sg13_lv_nmos w=1.5u l=5u     ; as XMPG in the pair, the discharge mirrors' finger
-xpg2 pb nb 0 0 sg13_lv_nmos w=1.5u l=5u     ; as XMPG in the pair
-xpg3 pb nb 0 0 sg13_lv_nmos w=1.5u l=5u     ; as XMPG in the pair
-xpg4 pb nb 0 0 sg13_lv_nmos w=1.5u l=5u     ; as XMPG in the pair
-xpd1 pb pb vdd vdd sg13_lv_pmos w=3u l=2.5u  ; as XMPD in the pair, the charge mirrors' finger
-xpd2 pb pb vdd vdd sg13_lv_pmos w=3u l=2.5u  ; as XMPD in the pair
-xpd3 pb pb vdd vdd sg13_lv_pmos w=3u l=2.5u  ; as XMPD in the pair
-xpd4 pb pb vdd vdd sg13_lv_pmos w=3u l=2.5u  ; as XMPD in the pair
+* The pair's own cell, on the supply without the header.
+xpbias vdd 0 nb pb pbias
+
+* ENABLE
+* The blocks' enable inputs come from the sequencer's output stage, as in the pair fixture, held on.
+VENB enb 0 0                    ; EN high throughout
+xden vdd 0 enb en model_inverter  ; sequencer output stage
 
 * COMPARATORS AT THEIR THRESHOLDS
 * Each cap-side input is driven through 1 kOhm. The inputs draw no DC current, so the trip points are the source's.
@@ -29,9 +27,9 @@ VINH inh_src 0 dc {0.55*vdd} ac 1  ; swept through comp_hi's trip point, then he
 RINH inh_src inh 1k             ; source impedance
 VINL inl_src 0 dc {0.25*vdd} ac 1  ; swept through comp_lo's trip point, then held there
 RINL inl_src inl 1k             ; source impedance
-xhigh vdd 0 vdd nb pb inh vh outh comp_hi
-xlow vdd 0 vdd nb pb vl inl outl comp_lo
-xlatch vdd 0 outl outh vdd q qb latch  ; the comparators' next stage
+xhigh vdd 0 en nb pb inh vh outh comp_hi
+xlow vdd 0 en nb pb vl inl outl comp_lo
+xlatch vdd 0 outl outh en q qb latch  ; the comparators' next stage
 
 * CORE WITH BOTH CAPS HELD
 * CAPB follows CAPA through VDIFF, so one sweep gives the mirror current and the coupler's conductance.
@@ -44,7 +42,7 @@ VCAPA fa 0 0.4                  ; swept over the ramp
 VDIFF fb fa 0                   ; CAPB minus CAPA, -20 and +20 mV
 RCAPA fa capa 100               ; source impedance, 1 mV at 10 uA
 RCAPB fb capb 100               ; source impedance, 1 mV at 10 uA
-xcore vdd 0 vdd nb pb vres upa upb capa capb core
+xcore vdd 0 en nb pb vres upa upb capa capb core
 
 .subckt model_inverter VDD VSS A Y
 xp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u  ; unit inverter of the cell library
@@ -88,7 +86,7 @@ print @n.xhigh.xmld1.nsg13_lv_pmos[gm] @n.xhigh.xmld1.nsg13_lv_pmos[ids]
 print @n.xlow.xminm.nsg13_lv_pmos[gm] @n.xlow.xminm.nsg13_lv_pmos[ids]
 print @n.xlow.xmld1.nsg13_lv_nmos[gm] @n.xlow.xmld1.nsg13_lv_nmos[ids] v(xlow.s1)
 print @n.xbias.xmref1.nsg13_lv_nmos[gm] @n.xbias.xmref1.nsg13_lv_nmos[ids]
-print @n.xpd1.nsg13_lv_pmos[gm] @n.xpd1.nsg13_lv_pmos[ids]
+print @n.xpbias.xmpd1.nsg13_lv_pmos[gm] @n.xpbias.xmpd1.nsg13_lv_pmos[ids]
 
 * COMPARATOR NOISE, INPUT-REFERRED AT THE TRIP POINTS
 noise v(xhigh.n2) vinh dec 10 100k 10g 1
