@@ -96,9 +96,11 @@ Second review
        jitter, so the voted bit alone is wrong in about 6.5% of pairs, above the 6% main figure before any drift.
      - serious
      - A flip budget in the README gives the voted noise 1% of bits, which asks for a lead sigma of 15 times
-       the jitter per sample or more. With the model's jitter (13.9 to 18.1 ps) and lead sigma, and the coupling
-       bench's ratio of code 3 to code 0, the strongest code gives 15 to 27, so the window stays. With the
-       transistors' lead sigma at tt, code 3 gives 14.6, just under.
+       the jitter per sample or more. With the model's jitter (13.9 to 18.1 ps) and lead sigma after its two
+       fixes (``doc/failures.rst``), and the coupling bench's ratio of code 3 to code 0, code 0 gives 20 to 38
+       and the strongest code 11 to 19, under the bound at tt and ff_hot; with the transistors' lead sigma at
+       tt, code 3 gives 15.8. The window was not changed, and the budget is pending (flip_budget). The earlier
+       figures of 15 to 27 came from the model's doubled leads.
      - Model bench (jitter, lead sigma, ber_voted), coupling bench (lead per code), README section Flip budget.
    * - 3
      - On the schematic both halves of the pair are equal, so the systematic lead is zero and row

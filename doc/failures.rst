@@ -368,3 +368,17 @@ Wider comp_hi made the pair transients slower
 Budget bench could not run from a relative output folder
    ngspice runs in each seed's folder, so the decks' includes under a relative ``--out`` (as ``make budget``
    gives it) were not found and every lead came back missing. The bench now makes ``--out`` a whole path.
+
+
+Model's locked-pair operating point failed with the planted capb fault
+   The model's pair decks started from the operating point of a pair behind its open header, whose switched
+   rail and the nodes behind it float on leakage. At ss_cold ngspice found it only by its transient operating
+   point, and with the capb_wire_load fault planted even that stopped ("timestep too small"), so the fault's
+   run gave no uniqueness at ss_cold and the fault was not judged (CI run of 55ea48e). Neither gmin 1e-10 nor
+   100 gmin and source steps found it (design runs). The decks now start from zero and raise EN 0.9 us later,
+   as the pair benches do; the nominal locked lead at ss_cold moved from -557.3 to -556.0 ps (design run).
+
+Planted bias fault did not apply after the local bias moved
+   The local PMOS bias moved from ``cells/pair.sp`` to its own cell, and the bias_finger_length patch still
+   named the old file, so the fault check stopped with a rejected hunk (CI run of 55ea48e). The patch now
+   changes ``cells/pbias.sp``.

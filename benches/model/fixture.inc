@@ -1,4 +1,4 @@
-* One pair with its bias and ladder, loaded as in the macro, enabled a few ns after a settled operating point.
+* One pair with its bias and ladder, loaded as in the macro, enabled on a settled bias.
 
 * SEQUENCER OUTPUT STAGE
 * Stands for the logic's output cells that drive EN and the pins, sized as a unit inverter of the cell library.
@@ -19,10 +19,12 @@ RREF vrefsup nb 10meg       ; source resistance
 CREF nb 0 0.2p              ; source capacitance
 
 * CONTROL INPUTS
-* The operating point holds PD released and EN low, so the bias is settled at time zero and EN rises at 5 ns
-* with a 200 ps edge through the output stage, which inverts. This stands for the sequencer's 45-clock bias wait.
+* The decks start from zero (uic), as the pair benches do. The operating point of a pair behind its open header
+* is ill-conditioned: at ss_cold only ngspice's transient operating point found it, and with the planted capb
+* fault that failed too. PD is released throughout, and EN rises 0.9 us after the start with a 200 ps edge
+* through the output stage, which inverts, as after the sequencer's 45-clock bias wait.
 VPDB pdb 0 {vdd}            ; PD low throughout
-VENB enb 0 PWL(0 {vdd} 5n {vdd} 5.2n 0)  ; EN rises at 5 ns
+VENB enb 0 PWL(0 {vdd} 900n {vdd} 900.2n 0)  ; EN rises at 0.9 us
 VSEL0 vsel0b 0 {vdd}        ; code 0
 VSEL1 vsel1b 0 {vdd}        ; code 0
 xdpd vlogic 0 pdb pd model_drive      ; sequencer output stage

@@ -14,7 +14,7 @@ xpair vdd 0 en nb vl vha vhb 0 bit tick pair
 .control
 set num_threads=1
 save v(vdd) v(vl) v(vha) v(vhb) v(xpair.capa) v(xpair.capb) v(xpair.qa) v(xpair.qb)
-tran 1n 330n
+tran 1n 1.23u uic
 wrdata oscillator.txt v(vdd) v(vl) v(vha) v(vhb) v(xpair.capa) v(xpair.capb) v(xpair.qa) v(xpair.qb)
 .endc
 .end

@@ -11,7 +11,7 @@ xpair vdd 0 en nb vl vha vhb vres bit tick pair
 .control
 set num_threads=1
 save v(vdd) v(vha) v(vhb) v(xpair.qa) v(xpair.qb)
-tran 1n 400n
+tran 1n 1.3u uic
 wrdata pair_step.txt v(vdd) v(vha) v(vhb) v(xpair.qa) v(xpair.qb)
 .endc
 .end

@@ -180,7 +180,7 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   within 0.4 ns, and every figure of the other benches was equal. The six macro runs of the CI run of f0f953c
   printed no reversal either.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
-  straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB behind its
+  straight into the diode. There is no PB branch: each pair makes its own pMOS mirror bias from NB (`cells/pbias.sp`) behind its
   header, so the header drop cancels in the charge mirrors.
 - The mirrors in the core are four fingers per side (nMOS 1.5/5 um, pMOS 3/2.5 um), and the reference diodes
   in the bias and in each pair's local bias are drawn from the same fingers. Narrow fingers carry 17% less
@@ -343,82 +343,96 @@ to the drift.
 
 | corner | jitter per sample (ps) | lead sigma at code 0 (ps) | S/J at code 0 | code 3 lead over code 0 | S/J at code 3 | voted errors at code 3 (%) |
 |---|---|---|---|---|---|---|
-| tt | 15.8 | 544 | 34 | 0.53 | 18 | 0.8 |
-| ss_cold | 13.9 | 770 | 55 | 0.49 | 27 | 0.5 |
-| ff_hot | 18.1 | 486 | 27 | 0.56 | 15 | 1.0 |
+| tt | 14.6 | 360 | 25 | 0.53 | 13 | 1.1 |
+| ss_cold | 13.9 | 535 | 38 | 0.49 | 19 | 0.8 |
+| ff_hot | 18.1 | 353 | 20 | 0.56 | 11 | 1.3 |
 
-Jitter and lead sigma come from the model (ss_cold from the design run after the log fix, the others from the
-CI run of f0f953c), and the ratio of codes from the coupling bench's lead at -40 C and 1.08 V with each
-corner's devices (same CI run). The strongest coupling, code 3 at ff_hot, sits at the bound, so the coupler
-window stays as it is. The lead scales with the coupler's resistance only roughly, and the coupling bench runs
-at -40 C, so the code-3 columns are estimates. With the transistors' lead sigma at tt (434 ps) instead of the
-model's, code 3 gives S/J of 14.6 there, just under the bound. The drift takes 0, 1, 2 and 2 of 32 at the four
-flips conditions (same CI run), so at 125 C drift and voted noise together come to about 7%, over the main
-figure, and the flips row sits at its limit there.
+Jitter and lead sigma come from the model with its two fixes (design runs, section Model), and the ratio of
+codes from the coupling bench's lead at -40 C and 1.08 V with each corner's devices (CI run of f0f953c). The
+lead scales with the coupler's resistance only roughly, and the coupling bench runs at -40 C, so the code-3
+columns are estimates. Code 0 meets the bound at every corner, and code 3 misses it at tt and ff_hot: voted
+noise there takes 1.1 to 1.3% of the bits against the 1% given to it. With the transistors' lead sigma at tt
+(434 ps, CI run of f0f953c) instead of the model's, code 3 gives S/J of 15.8 there. The previous version of
+this table, with the model's doubled leads, put code 3 at 15 to 27 and kept the coupler window; the window was
+not changed in this session: a weaker code 3 moves the Vres ladder's top taps and needs the coupling, lock_cold
+and flips runs again, so the budget is listed in `signoff/pending` (flip_budget). The drift takes 0, 1, 2 and 2
+of 32 at the four flips conditions (CI run of f0f953c), so at 125 C drift and voted noise together come to
+about 7.5% at code 3, over the main figure, and the flips row sits at its limit there.
 
 ### Model
 
 `wetmark/model.py` runs as the command bench `model` at each corner and takes every parameter from block runs
 that it makes there (`benches/model/`):
 
-- the pair with the coupler off (Vres at VSS) and VHB 0.5% of VDD below VHA, for the period, the ramp slopes,
-  the comparator delays and how far each turning point of the ramp moves with a threshold step;
+- the pair with the coupler off (Vres at VSS), run twice with VHA and VHB equal, at 0.55 and 0.545 of VDD, for
+  the period, the ramp slopes, the comparator delays and how far each turning point and the period move with
+  the upper threshold. A and B of one run are twins at one threshold: at two thresholds they beat through the
+  VL, PBL and supply that they share, and the slow walk of their phase moved the turning points and the period
+  (`doc/failures.rst`);
 - DC runs of the ladder taps, of both comparators at their trip points (gm and current of the input pairs,
   loads and mirror fingers), of the mirror current and coupler conductance along the ramp with both caps held,
-  and `.noise` of both comparators at their trip points;
+  and `.noise` of both comparators at their trip points, with the pair's own local bias cell (`cells/pbias.sp`)
+  and the enables driven by the sequencer's output stage;
 - the locked pair with VHB 0.5% of VDD below and above VHA, which is the transistor side of `model_agreement`
   and gives the systematic lead.
 
-The DC and free-running runs are repeated at the four flips conditions for the drift of each weight. The model
-then draws 1,000 chips of 16 macros (seed 1) from the kit's Pelgrom coefficients, read from the kit's model
-files, for the comparator input pairs and first-stage loads, the charge and discharge mirror fingers and the MIM
-units, and composes each pair's lead from those offsets, their weights and the coupler's conductance.
+The pair decks start from zero and raise EN 0.9 us later, as the pair benches do. They used to start from the
+operating point of a pair behind its open header, which at ss_cold only ngspice's transient operating point
+found, and which with the planted capb fault it did not find at all (`doc/failures.rst`).
+
+The DC and free-running runs are repeated at the four flips conditions for the drift of each weight. Each
+source's weight is the phase model's lead at a difference of +h between A and B minus its lead at -h, over 2h.
+The model then draws 1,000 chips of 16 macros (seed 1) from the kit's mismatch coefficients, read from the
+kit's model files: threshold and current factor by area, and the current factor's width and length terms
+(4 nm and 2 nm, which give 0.27% on the 1.5 um discharge fingers, more than their area term), for the
+comparator input pairs and first-stage loads, the charge and discharge mirror fingers and the MIM units. It
+composes each pair's lead from those offsets, their weights and the coupler's conductance.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| uniqueness (%) | 50.004 | 49.995 | 50.004 | 45 to 55 |
-| model against pair, lead per mV (%) | 0.61 | 20.11 (missed) | 0.22 | 20 at most |
-| lead per mV, model and pair (ps) | -72.41, -71.97 | -122.36, -101.88 | -58.50, -58.37 | |
-| flipped bits over temperature and supply, worst condition (%) | 9.39 | 9.58 | 8.91 | 3 at most (stretch) |
-| bit errors after the vote of seven | 4.2e-3 | 2.7e-3 | 5.4e-3 | 1e-4 at most (stretch) |
-| weak pairs, lead under twice the jitter (%) | 4.5 | 2.9 | 5.8 | |
-| jitter of the lead per sample, estimate (ps) | 15.8 | 13.9 | 18.1 | |
-| lead sigma (ps) | 544 | 770 | 486 | |
-| comp_hi and comp_lo delay in the free-running pair (ns) | 2.78, 1.97 | 3.26, 2.23 | 2.66, 1.81 | |
-| CPU time of the block runs (s) | 209 | 175 | 213 | |
+| uniqueness (%) | 49.992 | 49.976 | 49.993 | 45 to 55 |
+| model against pair, lead per mV (%) | 17.76 | 3.09 | 4.38 | 20 at most |
+| lead per mV, model and pair (ps) | -59.19, -71.97 | -98.73, -101.88 | -55.82, -58.37 | |
+| flipped bits over temperature and supply, worst condition (%) | 6.01 | 5.55 | 5.23 | 3 at most (stretch) |
+| bit errors after the vote of seven | 6.1e-3 | 3.9e-3 | 7.4e-3 | 1e-4 at most (stretch) |
+| weak pairs, lead under twice the jitter (%) | 6.5 | 4.2 | 8.1 | |
+| jitter of the lead per sample, estimate (ps) | 14.6 | 13.9 | 18.1 | |
+| lead sigma (ps) | 360 | 535 | 353 | |
+| turning points per volt of upper threshold, top and bottom | 0.829, -0.008 | 0.920, 0.001 | 0.842, -0.002 | |
+| free-running period per mV of upper threshold (ps) | 61.6 | 75.6 | 39.6 | |
+| comp_hi and comp_lo delay in the free-running pair (ns) | 2.73, 2.07 | 3.23, 2.30 | 2.61, 1.94 | |
+| CPU time of the block runs (s) | 187 | 191 | 199 | |
 
-The tt and ff_hot columns come from the CI run of f0f953c (extracted core, schematic elsewhere). That run has
-no ss_cold figures (section Results), so that column comes from `signoff sim` of the model bench after the log
-fix, a design run on the same netlists, which repeated the tt and ff_hot figures exactly apart from the block
-runs' CPU time (177 and 186 s). The agreement at
-ss_cold was 10.3% before comp_hi's input pair and loads were widened (CI run of 25dc193) and is 20.11% now,
-over the limit, while tt and ff_hot went from 3.4 and 11.3% to 0.6 and 0.2%. comp_hi's delay in the
-model's free-running pair at ss_cold grew from 2.55 to 3.26 ns with that change, but the delay is not the
-cause: with both delays scaled by 0.6 the model's weight moved by under 0.2%, and with the shares set to 1 and
-0 it went to -215 ps/mV (phase model on the ss_cold block runs, design run). The weight follows the difference
-of the top and bottom shares, 0.57 in the free-running pair at ss_cold, and the locked pair acts as if it were
-about 0.48, so the coupling during the turning points, which the free-running pair does not have, is the
-likely cause; that was not tested further. The row is not on the pending list, because it was met before,
-and the next whole run is expected to fail it.
+These figures come from the CI run named in section Results (extracted core, schematic elsewhere); `signoff
+sim` of the model bench at each corner on the same netlists before it (design runs) gave every figure the same
+apart from the block runs' CPU time (193, 193 and 204 s). Before the two fixes
+the model agreed within 0.6, 20.1 and 0.2% (tt, ss_cold, ff_hot): its weights were twice the phase model's
+lead per unit difference, and the beating oscillators gave it turning-point shares of 0.89 and 0.33 at tt,
+whose difference was about two thirds of the twins' (0.56 against 0.84). The two errors about cancelled at tt and ff_hot, and the wider
+comp_hi broke the balance at ss_cold (`doc/failures.rst`). With the fixes the model's lead sigma at tt is 360
+ps against the transistors' 434 ps over 32 seeds (CI run of f0f953c), and the model's lead per mV at tt is
+18% under the pair's, the same direction and about the same size.
+
 What the model leaves out or estimates:
 
-- The turning points move by measured shares of a threshold step (0.89 at the top and 0.33 at the bottom at tt),
-  and the model uses those shares. The shift of the bottom turning point is measured but not explained. Before
-  the shares were used the model gave 1.5 to 2.2 times the pair's lead per mV (design runs). The shares come
-  from the free-running pair and the comparison is with the locked pair, but both are threshold steps of the
-  same kind, so the agreement checks the coupling part of the model more than its threshold weights.
-- The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's. The model's tt lead
-  sigma is 544 ps against 434 ps over the 32 seeds of the transistors (CI run of f0f953c); with the earlier
-  comp_hi it was 593 against 518.6 ps, and without the mirrored shares 832 ps (design run).
+- The phase model turns each ramp a fixed delay after its crossing, so a comparator's delay does not depend on
+  the ramp's overdrive or on the supply that both oscillators share. At ff_hot its free-running period moves
+  55.7 ps per mV of upper threshold where the twins move 39.6 ps (design run), so one part of the oscillator is
+  not represented there; the locked pair still agrees within 4.4%. The twins' fitted ramp slopes there move by
+  0.2% (charge) and 0.3% (discharge) between the two thresholds, which the model's one capacitance and its DC
+  mirror currents do not give (their current moves by under 0.01% over the few millivolts that the fit window
+  shifts, and a DC sweep carried 100 mV further above VH changed the model's figure by under 0.2%; design runs).
+  The comparators' input capacitance on the cap node, which changes with the ramp's distance from the
+  threshold, is one candidate; it was not tested.
+- The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's.
 - Gain stages, tails and output logic, comp_lo's rppd resistors, latches and steering, the sampler, the coupler,
-  bias and ladder, and comparator delay mismatch are left out, and so are the kit's width and length
-  mismatch terms (only the threshold and current-factor terms are drawn). comp_lo's loads are referred to its
-  input as gm/(1+gm R), an approximation. The systematic lead is simulated at the corner only and added at
-  every condition, although the sweep for the datasheet shows it moving from 2.6 to 19.8 ps with temperature
-  and supply.
-- The DC deck repeats the pair's local bias generator by hand, ties the comparators' and the core's EN to the
-  supply and drives the core's steering inputs from a source, and the oscillator decks feed VHA and VHB from two
-  dividers of their own. These stand-ins are listed in `signoff/pending` (model_benches).
+  bias and ladder, and comparator delay mismatch are left out. comp_lo's loads are referred to its input as
+  gm/(1+gm R), an approximation. The systematic lead is simulated at the corner only and added at every
+  condition, although the sweep for the datasheet shows it moving from 2.6 to 19.8 ps with temperature and
+  supply.
+- The oscillator and locked-pair decks feed VHA and VHB from rppd dividers of about 6.4 kOhm each, where the
+  macro ties both comp_hi to the ladder's one VH tap of about 30 kOhm, so the kickback that they share there is
+  not in the block runs (`signoff/pending`, model_benches).
 - The jitter is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
   The comparators' input-referred noise from `.noise`, integrated from 100 kHz to 1/(4 delay), is divided by
   the ramp slope; both oscillators add, and the lock forgets errors over a memory taken from the phase model.
@@ -426,15 +440,16 @@ What the model leaves out or estimates:
   summary, and the bench fails if they do not. The core's mirror noise does not reach the estimate, because
   the DC deck holds both caps with sources and drives the comparators' inputs from sources through 1 kOhm,
   whose noise the estimate then includes.
-- The model's flips come from the drift of the weights alone, without noise. Its 8.9 to 9.6% at the worst
-  condition is above the transistors' 2 of 32. The 95% interval of 2 of 32 reaches 21%, so the two do not
-  contradict each other, but the model leaves out the gain stages and tails whose weights turn most.
+- The model's flips come from the drift of the weights alone, without noise. Its 5.2 to 6.0% at the worst
+  condition is above the transistors' 2 of 32 (6.25%) only by a little; the 95% interval of 2 of 32 reaches
+  21%, and the model leaves out the gain stages and tails whose weights turn most.
 
 The planted fault `tests/faults/capb_wire_load.patch` types oscillator B's wire-load estimate as 10 fF for
-1 fF. With the present cells the model then shows a systematic lead of 768 ps, 71% ones and 40.78% uniqueness
-at tt, out of the specification's limit (`signoff sim` of the bench on a patched copy with the log fix, design
-run). The CI run of 25dc193 caught it; that of f0f953c could not judge it, because uniqueness had no value at
-ss_cold without the fault either.
+1 fF. With the present cells and the fixed model it then shows a systematic lead of 768 ps, 98% ones and 3.77%
+uniqueness at tt, out of the specification's limit (`signoff sim` of the bench on a patched copy, design run
+before the width and length terms were added; the CI run repeats it with them).
+With the old model it gave 40.78%; the model's leads are half what they were, so the same systematic lead
+leans more of them.
 
 ## Pair core layout
 
@@ -476,6 +491,8 @@ Before a bench's figure gated anything it was compared once with a run that must
 | model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV (design runs) |
 | the same figure | `benches/blocks/step.sp` at tt through `signoff sim` (A on the ladder's VH, B on its own divider, one edge, 4.8 mV step) | -80.2 against -71.1 ps/mV, 12.7% apart; the fixtures differ, and step.sp's even run already shows 43 ps of lead |
 | KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ at tt; in the CI run of f0f953c 0 errors in five macro runs and 1 at ss_cold sample 2, whose pair 6 has a lead under the arbiter's resolution and a BIT that toggles every cycle |
+| model's turning points and period per volt of upper threshold, ss_cold (twins at 0.55 and 0.545 of VDD, 330 ns) | the same two decks run to 900 ns by hand | top 0.920 and 0.921, bottom 0.001 and -0.005, period 75.6 and 76.3 ps/mV; the old deck with A and B at two thresholds gave bottom 0.25 and 0.08 and period 61 and 99 ps/mV over the same two lengths (design runs) |
+| bits bench with the local PMOS bias as its own cell (`cells/pbias.sp`) | bits bench at tt in the CI run of f0f953c, seeds 1 to 3 | equal to the picosecond (1167.28, 277.578 and -504.986 ps, design run), so ngspice's mismatch draws kept their order |
 | every figure but the macro's and the model's, CI run of 25dc193 | the CI run of 7b8eaf4, whose circuits are the same and whose benches differ in d_cosim's output delay, the macro's named largest step, the new model bench and the sequencer bench's new cases | equal in every value of `spec/values.csv` |
 
 ## Run times
