@@ -359,58 +359,58 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Flipped bits over temperature and supply, worst condition
      - 1,000 chips, three corners
-     - 8.91 (ff_hot)
-     - 9.39
-     - 9.58 (ss_cold), missed
+     - 5.74 (ff_hot)
+     - 5.99
+     - 6.00 (ss_cold), missed
      - 3 (stretch)
      - \%
      - M
-     - CI, D at ss_cold
+     - CI
    * - Uniqueness, mean pairwise Hamming distance
      - 1,000 chips of 16 macros
-     - 49.995 (ss_cold)
-     - 50.004
-     - 50.004 (tt)
+     - 49.973 (ss_cold)
+     - 49.986
+     - 49.994 (ff_hot)
      - 45 to 55
      - \%
      - M
-     - CI, D at ss_cold
+     - CI
    * - Bit error rate after the vote of seven
      - 1,000 chips, with the jitter estimate
-     - 2.7e-3 (ss_cold)
-     - 4.2e-3
-     - 5.4e-3 (ff_hot), missed
+     - 3.8e-3 (ss_cold)
+     - 5.7e-3
+     - 6.5e-3 (ff_hot), missed
      - 1e-4 (stretch)
      -
      - M
-     - CI, D at ss_cold
+     - CI
    * - Weak pairs, lead under twice the jitter
      - 1,000 chips
-     - 2.9 (ss_cold)
-     - 4.5
-     - 5.8 (ff_hot)
+     - 4.1 (ss_cold)
+     - 6.2
+     - 7.2 (ff_hot)
      -
      - \%
      - M
-     - CI, D at ss_cold
+     - CI
    * - Lead per unit threshold mismatch, model against transistors
      - three corners
-     - 0.22 (ff_hot)
-     - 0.61
-     - 20.11 (ss_cold), missed
+     - 2.35 (ss_cold)
+     - 13.03
+     - 13.03 (tt)
      - 20
      - \%
      - M, T
-     - CI, D at ss_cold
+     - CI
    * - Lead jitter per sample, estimate from .noise
      - three corners
      - 13.9 (ss_cold)
-     - 15.8
+     - 14.6
      - 18.1 (ff_hot)
      -
      - ps
      - M
-     - CI, D at ss_cold
+     - CI
    * - Mismatch budget, comparator input pairs' share of the summed group variance
      - 27 C, 1.2 V and 125 C, 1.08 V, 4 seeds
      - 39 (125 C, 1.08 V)
@@ -643,20 +643,20 @@ Open items
 The CI run of f0f953c ended SIGNOFF FAIL, so no release exists. The failures and the items of the pending list
 of the sign-off configuration are:
 
-- The model's block run at ss_cold found its operating point only by ngspice's transient operating point, and
-  the model took the "source stepping failed" line before it for a failed run. That is fixed, and the model at
-  ss_cold then misses its agreement with the transistors, 20.11% against 20% (D). The next whole run is
-  expected to fail on that row.
+- Flip budget. The voted noise is given 1% of the bits. With the model's lead sigma and jitter, the strongest Vres
+  code gives a lead sigma of about 14 and 12 times the jitter at tt and ff_hot, under the 15 that this asks for,
+  so voted noise takes about 1.1 and 1.2% of the bits at code 3 (M, D).
 - Flipped bits are met at 0, 1, 2 and 2 of 32, two conditions at the limit. The stretch rows of 3%
   (transistors and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead.
 - Mismatch budget. The comparator input pairs hold less of the lead variance than the planned 85%.
-- Model benches. The model's DC deck repeats the pair's local bias generator, ties the comparators' and the
-  core's enables to the supply and drives the core's steering inputs from a source, so a change to the pair's
-  bias or release does not reach those block runs. The kit's width and length mismatch terms are not drawn.
+- Model benches. The model's oscillator and locked-pair decks feed VHA and VHB from dividers of about 6.4 kOhm
+  each, where the macro ties both upper comparators to the ladder's one VH tap of about 30 kOhm, so the
+  kickback that they share there is not in the model's block runs.
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
-  pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``).
+  pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
+  its open header is ill-conditioned, so every pair deck starts from zero.
 - CI time. The CI run took 110 minutes on 8 cores and 850 CPU-minutes, against an aim of 45 minutes and 200
   CPU-minutes.
 - Crossings (design runs of the pair bench, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair

@@ -97,8 +97,8 @@ Second review
      - serious
      - A flip budget in the README gives the voted noise 1% of bits, which asks for a lead sigma of 15 times
        the jitter per sample or more. With the model's jitter (13.9 to 18.1 ps) and lead sigma after its two
-       fixes (``doc/failures.rst``), and the coupling bench's ratio of code 3 to code 0, code 0 gives 20 to 38
-       and the strongest code 11 to 19, under the bound at tt and ff_hot; with the transistors' lead sigma at
+       fixes (README, section Model, design runs of the final commit), and the coupling bench's ratio of code 3 to code 0, code 0 gives 22 to 39
+       and the strongest code 12 to 19, under the bound at tt and ff_hot; with the transistors' lead sigma at
        tt, code 3 gives 15.8. The window was not changed, and the budget is pending (flip_budget). The earlier
        figures of 15 to 27 came from the model's doubled leads.
      - Model bench (jitter, lead sigma, ber_voted), coupling bench (lead per code), README section Flip budget.

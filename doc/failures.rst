@@ -355,10 +355,11 @@ Model's weights were twice the lead and its shares came from beating oscillators
    changed by hand). The beating cut the difference of the shares to about 0.57 of its true 0.92, which the
    factor of 2 about made good. Fix: the weight is a central difference over 2h (``central_difference``, with
    a pytest case that a slope over h fails), and the oscillator deck runs twice per condition with A and B at
-   one threshold (``threshold_response``; a run whose twins' thresholds differ by more than 3 mV, about half the step, fails). With both fixes
-   the model is 17.8, 3.1 and 4.4% from the locked pair at tt, ss_cold and ff_hot (design runs), and its lead
-   sigma at tt is 356 ps against the transistors' 434 ps. At ff_hot the phase model's free-running period moves
-   55.7 ps per mV where the twins move 39.6, so one part of the model is still off there; not mended.
+   one threshold (``threshold_response``; a run whose twins' thresholds differ by more than 3 mV, about half
+   the step, fails). With both fixes, and the decks still started from an operating point, the model was 17.8,
+   3.1 and 4.4% from the locked pair at tt, ss_cold and ff_hot (design run, and the CI run of 55ea48e).
+   Started from zero (see "Model's locked-pair operating point failed with the planted capb fault") it is
+   13.0, 2.3 and 11.5%, with a lead sigma at tt of 378 ps against the transistors' 434 ps (design runs).
 
 Wider comp_hi made the pair transients slower
    In the CI run of f0f953c a macro run took 80 to 92 minutes against 68 to 72, and the median flips run 108 s
@@ -376,9 +377,11 @@ Model's locked-pair operating point failed with the planted capb fault
    point, and with the capb_wire_load fault planted even that stopped ("timestep too small"), so the fault's
    run gave no uniqueness at ss_cold and the fault was not judged (CI run of 55ea48e). Neither gmin 1e-10 nor
    100 gmin and source steps found it (design runs). The decks now start from zero and raise EN 0.9 us later,
-   as the pair benches do; the nominal locked lead at ss_cold moved from -557.3 to -556.0 ps (design run).
+   as the pair benches do; the nominal locked lead at ss_cold moved from -557.3 to -556.8 ps (model bench,
+   design run).
 
 Planted bias fault did not apply after the local bias moved
    The local PMOS bias moved from ``cells/pair.sp`` to its own cell, and the bias_finger_length patch still
    named the old file, so the fault check stopped with a rejected hunk (CI run of 55ea48e). The patch now
-   changes ``cells/pbias.sp``.
+   changes ``cells/pbias.sp``; with it the bits bench at tt runs at 16.57 MHz, under the 20 MHz limit (design
+   run).

@@ -205,8 +205,8 @@ KLayout, the OpenROAD flow scripts with the ihp-sg13g2 platform, the IHP SG13G2 
   lead moved by 0.6 to 5% and the frequency by under 0.1%, and no bit changed (seeds 1 and 2 at tt). It is not
   proven robust: a stopped run fails its row.
 - Every deck with idle pairs starts from initial conditions (`uic`), because the DC operating point of the
-  unpowered pairs (floating behind open headers) does not converge. The model's block decks have no idle pair
-  and start from an operating point.
+  unpowered pairs (floating behind open headers) does not converge. The model's pair decks start from zero too
+  (section Model); its DC deck has no pair behind a header and starts from an operating point.
 - BIT and TICK leave each pair through always-on gates that hold them low while EN is low, so idle pairs never
   drive mid-level inputs into the sequencer.
 - A pair whose lead is under the arbiter's resolution gives a BIT that toggles every cycle. With mismatch off
@@ -343,21 +343,21 @@ to the drift.
 
 | corner | jitter per sample (ps) | lead sigma at code 0 (ps) | S/J at code 0 | code 3 lead over code 0 | S/J at code 3 | voted errors at code 3 (%) |
 |---|---|---|---|---|---|---|
-| tt | 14.6 | 360 | 25 | 0.53 | 13 | 1.1 |
-| ss_cold | 13.9 | 535 | 38 | 0.49 | 19 | 0.8 |
-| ff_hot | 18.1 | 353 | 20 | 0.56 | 11 | 1.3 |
+| tt | 14.6 | 378 | 26 | 0.53 | 14 | 1.1 |
+| ss_cold | 13.9 | 538 | 39 | 0.49 | 19 | 0.8 |
+| ff_hot | 18.1 | 401 | 22 | 0.56 | 12 | 1.2 |
 
 Jitter and lead sigma come from the model with its two fixes (design runs, section Model), and the ratio of
 codes from the coupling bench's lead at -40 C and 1.08 V with each corner's devices (CI run of f0f953c). The
 lead scales with the coupler's resistance only roughly, and the coupling bench runs at -40 C, so the code-3
 columns are estimates. Code 0 meets the bound at every corner, and code 3 misses it at tt and ff_hot: voted
-noise there takes 1.1 to 1.3% of the bits against the 1% given to it. With the transistors' lead sigma at tt
+noise there takes 1.1 and 1.2% of the bits against the 1% given to it. With the transistors' lead sigma at tt
 (434 ps, CI run of f0f953c) instead of the model's, code 3 gives S/J of 15.8 there. The previous version of
 this table, with the model's doubled leads, put code 3 at 15 to 27 and kept the coupler window; the window was
 not changed in this session: a weaker code 3 moves the Vres ladder's top taps and needs the coupling, lock_cold
 and flips runs again, so the budget is listed in `signoff/pending` (flip_budget). The drift takes 0, 1, 2 and 2
 of 32 at the four flips conditions (CI run of f0f953c), so at 125 C drift and voted noise together come to
-about 7.5% at code 3, over the main figure, and the flips row sits at its limit there.
+about 7.4% at code 3, over the main figure, and the flips row sits at its limit there.
 
 ### Model
 
@@ -390,40 +390,40 @@ composes each pair's lead from those offsets, their weights and the coupler's co
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| uniqueness (%) | 49.992 | 49.976 | 49.993 | 45 to 55 |
-| model against pair, lead per mV (%) | 17.76 | 3.09 | 4.38 | 20 at most |
-| lead per mV, model and pair (ps) | -59.19, -71.97 | -98.73, -101.88 | -55.82, -58.37 | |
-| flipped bits over temperature and supply, worst condition (%) | 6.01 | 5.55 | 5.23 | 3 at most (stretch) |
-| bit errors after the vote of seven | 6.1e-3 | 3.9e-3 | 7.4e-3 | 1e-4 at most (stretch) |
-| weak pairs, lead under twice the jitter (%) | 6.5 | 4.2 | 8.1 | |
+| uniqueness (%) | 49.986 | 49.973 | 49.994 | 45 to 55 |
+| model against pair, lead per mV (%) | 13.03 | 2.35 | 11.50 | 20 at most |
+| lead per mV, model and pair (ps) | -62.76, -72.16 | -99.54, -101.93 | -64.73, -58.05 | |
+| flipped bits over temperature and supply, worst condition (%) | 5.99 | 6.00 | 5.74 | 3 at most (stretch) |
+| bit errors after the vote of seven | 5.7e-3 | 3.8e-3 | 6.5e-3 | 1e-4 at most (stretch) |
+| weak pairs, lead under twice the jitter (%) | 6.2 | 4.1 | 7.2 | |
 | jitter of the lead per sample, estimate (ps) | 14.6 | 13.9 | 18.1 | |
-| lead sigma (ps) | 360 | 535 | 353 | |
-| turning points per volt of upper threshold, top and bottom | 0.829, -0.008 | 0.920, 0.001 | 0.842, -0.002 | |
-| free-running period per mV of upper threshold (ps) | 61.6 | 75.6 | 39.6 | |
-| comp_hi and comp_lo delay in the free-running pair (ns) | 2.73, 2.07 | 3.23, 2.30 | 2.61, 1.94 | |
-| CPU time of the block runs (s) | 187 | 191 | 199 | |
+| lead sigma (ps) | 378 | 538 | 401 | |
+| turning points per volt of upper threshold, top and bottom | 0.889, 0.001 | 0.925, -0.001 | 0.971, -0.004 | |
+| free-running period per mV of upper threshold, twins and phase model with the coupler off (ps) | 66.1, 65.2 | 76.2, 76.7 | 65.2, 64.6 | |
+| comp_hi and comp_lo delay in the free-running pair (ns) | 2.75, 2.06 | 3.23, 2.30 | 2.64, 1.93 | |
+| CPU time of the block runs (s) | 212 | 201 | 226 | |
 
-These figures come from the CI run named in section Results (extracted core, schematic elsewhere); `signoff
-sim` of the model bench at each corner on the same netlists before it (design runs) gave every figure the same
-apart from the block runs' CPU time (193, 193 and 204 s). Before the two fixes
-the model agreed within 0.6, 20.1 and 0.2% (tt, ss_cold, ff_hot): its weights were twice the phase model's
-lead per unit difference, and the beating oscillators gave it turning-point shares of 0.89 and 0.33 at tt,
-whose difference was about two thirds of the twins' (0.56 against 0.84). The two errors about cancelled at tt and ff_hot, and the wider
-comp_hi broke the balance at ss_cold (`doc/failures.rst`). With the fixes the model's lead sigma at tt is 360
-ps against the transistors' 434 ps over 32 seeds (CI run of f0f953c), and the model's lead per mV at tt is
-18% under the pair's, the same direction and about the same size.
+These figures come from `signoff sim` of the model bench at each corner on the netlists of the final commit
+(design runs, extracted core, schematic elsewhere); section Results says whether the CI run repeated them.
+Before the two fixes the model agreed within 0.6, 20.1 and 0.2% (tt, ss_cold, ff_hot): its weights were twice
+the phase model's lead per unit difference, and the beating oscillators gave it turning-point shares of 0.89
+and 0.33 at tt, whose difference was about two thirds of the twins'. The two errors about cancelled at tt and
+ff_hot, and the wider comp_hi broke the balance at ss_cold (`doc/failures.rst`). With the fixes the model's
+lead sigma at tt is 378 ps against the transistors' 434 ps over 32 seeds (CI run of f0f953c), and the model's
+lead per mV at tt is 13% under the pair's, the same direction and about the same size. The phase model with
+the coupler off, on the same block runs (`pair_transient` with the conductance set to zero, run by hand; the
+bench prints only the twins' figure), reproduces the twins' period per mV within 1.4% at every corner, so what
+is left of the disagreement lies in the lock. With the decks still started from an operating point (the CI run
+of 55ea48e, and a design run before it) the model gave 17.8, 3.1 and 4.4%, and at ff_hot a twins' period of
+39.6 ps per mV that the phase model put at 55.7 ps, with the twins' ramp slopes there moving by 0.2 and 0.3%
+between the two thresholds; started from zero, they move by under 0.07% at ff_hot and the two agree.
 
 What the model leaves out or estimates:
 
 - The phase model turns each ramp a fixed delay after its crossing, so a comparator's delay does not depend on
-  the ramp's overdrive or on the supply that both oscillators share. At ff_hot its free-running period moves
-  55.7 ps per mV of upper threshold where the twins move 39.6 ps (design run), so one part of the oscillator is
-  not represented there; the locked pair still agrees within 4.4%. The twins' fitted ramp slopes there move by
-  0.2% (charge) and 0.3% (discharge) between the two thresholds, which the model's one capacitance and its DC
-  mirror currents do not give (their current moves by under 0.01% over the few millivolts that the fit window
-  shifts, and a DC sweep carried 100 mV further above VH changed the model's figure by under 0.2%; design runs).
-  The comparators' input capacitance on the cap node, which changes with the ramp's distance from the
-  threshold, is one candidate; it was not tested.
+  the ramp's overdrive or on the supply that both oscillators share, and the coupler is a conductance that
+  follows the two caps' mean voltage. The lock is where the model still differs from the pair by 13% at tt and
+  11.5% at ff_hot; which of these leaves it there was not tested.
 - The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's.
 - Gain stages, tails and output logic, comp_lo's rppd resistors, latches and steering, the sampler, the coupler,
   bias and ladder, and comparator delay mismatch are left out. comp_lo's loads are referred to its input as
@@ -440,16 +440,17 @@ What the model leaves out or estimates:
   summary, and the bench fails if they do not. The core's mirror noise does not reach the estimate, because
   the DC deck holds both caps with sources and drives the comparators' inputs from sources through 1 kOhm,
   whose noise the estimate then includes.
-- The model's flips come from the drift of the weights alone, without noise. Its 5.2 to 6.0% at the worst
-  condition is above the transistors' 2 of 32 (6.25%) only by a little; the 95% interval of 2 of 32 reaches
-  21%, and the model leaves out the gain stages and tails whose weights turn most.
+- The model's flips come from the drift of the weights alone, without noise. Its 5.7 to 6.0% at the worst
+  condition is close to the transistors' 2 of 32 (6.25%) at 125 C, whose 95% interval reaches 21%; the model
+  leaves out the gain stages and tails whose weights turn most.
 
 The planted fault `tests/faults/capb_wire_load.patch` types oscillator B's wire-load estimate as 10 fF for
-1 fF. With the present cells and the fixed model it then shows a systematic lead of 768 ps, 98% ones and 3.77%
-uniqueness at tt, out of the specification's limit (`signoff sim` of the bench on a patched copy, design run
-before the width and length terms were added; the CI run repeats it with them).
-With the old model it gave 40.78%; the model's leads are half what they were, so the same systematic lead
-leans more of them.
+1 fF. With the present cells and the fixed model it then shows a systematic lead of 986 ps, 97% ones and 5.97%
+uniqueness at ss_cold, out of the specification's limit (`signoff sim` of the bench on a patched copy of the
+final commit, design run), and 768 ps, 98% ones and 3.77% at tt on an earlier patched copy whose decks started
+from an operating point.
+With the old model it gave 40.78% at tt (design run on a patched copy after the log fix); the model's leads
+are half what they were, so the same systematic lead tips more of them to one side.
 
 ## Pair core layout
 
@@ -488,10 +489,10 @@ Before a bench's figure gated anything it was compared once with a run that must
 | budget bench, every source on | bits bench at tt, same seeds 1 and 2 | equal to the picosecond |
 | bits bench without the step cap (`trtol=0.2`) | the same seeds with the 0.2 ns cap and `reltol=1e-4` | lead within 0.6 to 5.3%, frequency within 0.07%, same bits |
 | power-down current at ff_hot (current bench) | sum of the off-width ledgers of pair, bias and ladder (DC run) | 1.1746 uA, equal |
-| model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV (design runs) |
+| model's pair lead per mV (tt, mismatch off) | a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step | -71.158 against -71.141 ps/mV (design runs, decks started from an operating point; the bench now gives -72.16) |
 | the same figure | `benches/blocks/step.sp` at tt through `signoff sim` (A on the ladder's VH, B on its own divider, one edge, 4.8 mV step) | -80.2 against -71.1 ps/mV, 12.7% apart; the fixtures differ, and step.sp's even run already shows 43 ps of lead |
 | KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ at tt; in the CI run of f0f953c 0 errors in five macro runs and 1 at ss_cold sample 2, whose pair 6 has a lead under the arbiter's resolution and a BIT that toggles every cycle |
-| model's turning points and period per volt of upper threshold, ss_cold (twins at 0.55 and 0.545 of VDD, 330 ns) | the same two decks run to 900 ns by hand | top 0.920 and 0.921, bottom 0.001 and -0.005, period 75.6 and 76.3 ps/mV; the old deck with A and B at two thresholds gave bottom 0.25 and 0.08 and period 61 and 99 ps/mV over the same two lengths (design runs) |
+| model's turning points and period per volt of upper threshold, ss_cold (twins at 0.55 and 0.545 of VDD, 330 ns) | the same two decks run to 900 ns by hand | top 0.920 and 0.921, bottom 0.001 and -0.005, period 75.6 and 76.3 ps/mV; the old deck with A and B at two thresholds gave bottom 0.25 and 0.08 and period 61 and 99 ps/mV over the same two lengths (design runs; these decks still started from an operating point, and the final bench, started from zero, gives 0.925, -0.001 and 76.2 ps/mV) |
 | bits bench with the local PMOS bias as its own cell (`cells/pbias.sp`) | bits bench at tt in the CI run of f0f953c, seeds 1 to 3 | equal to the picosecond (1167.28, 277.578 and -504.986 ps, design run), so ngspice's mismatch draws kept their order |
 | every figure but the macro's and the model's, CI run of 25dc193 | the CI run of 7b8eaf4, whose circuits are the same and whose benches differ in d_cosim's output delay, the macro's named largest step, the new model bench and the sequencer bench's new cases | equal in every value of `spec/values.csv` |
 
