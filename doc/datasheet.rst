@@ -191,9 +191,9 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit f0f953c on a clean clone, ``signoff run`` of the macro configuration. It ended SIGNOFF
-  FAIL, because the model's block run at ss_cold was taken as failed on an operating-point message (see Open
-  items), so its model figures at ss_cold come from a design run after the fix (D).
+- CI, the CI run of commit adae971 on a clean clone, ``signoff run`` of the macro configuration. It ended
+  SIGNOFF PASS. Its transistor figures equal those of the CI run of f0f953c, whose circuits are the same, and
+  its model figures equal the design runs of the model bench on the same commit.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
 
@@ -553,14 +553,15 @@ is 0.8 to 21%.
 .. image:: flips_leads.png
 
 Reference leads of the 32 seeds (bars) and the seeds flipped at each condition (crosses), drawn by
-``doc/plots.py`` from the flips runs of the CI run of f0f953c (T), equal to the design runs made before it.
+``doc/plots.py`` from the flips runs of the CI run of adae971 (T), equal to those of the CI run of f0f953c and
+to the design runs made before it.
 
 Frequency over temperature and supply
 -------------------------------------
 
 .. image:: frequency_temperature.png
 
-Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of f0f953c
+Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of adae971
 at its three corners (T, squares).
 
 With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, but at 1.32 V
@@ -585,6 +586,18 @@ loads and gain stage 0.51 and 0.58. With four seeds each sigma is known to about
 direction more than the shares. Between the two conditions the input pairs' lead grows 3.0 times and the
 loads' 3.6 times, and the tails and output logic and the latches grow eight to tenfold, but from leads of under
 30 ps. Pairs of small lead can therefore still change sign.
+
+Hamming distances of the model's chips
+--------------------------------------
+
+.. image:: model_hamming.png
+
+Drawn by ``doc/plots.py`` from the ``hamming.json`` that the model bench writes at each corner (M, design runs
+of the model bench on the final commit through ``signoff sim``, whose figures equal those of the CI run of
+adae971; that CI run predates the file). Solid: the distance between every two of the 1,000 chips of 128 bits at
+27 C and 1.2 V, centred on 50%. Dashed: each chip at 27 C and 1.2 V against itself at the four flips conditions,
+4.1% of the bits on average at tt and 17 bits at most. Both come from the drift of the weights alone, without
+noise.
 
 Sequencer
 ---------
@@ -640,8 +653,8 @@ Pair core layout
 Open items
 ----------
 
-The CI run of f0f953c ended SIGNOFF FAIL, so no release exists. The failures and the items of the pending list
-of the sign-off configuration are:
+The CI run of adae971 ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
+of the pending list of the sign-off configuration are:
 
 - Flip budget. The voted noise is given 1% of the bits. With the model's lead sigma and jitter, the strongest Vres
   code gives a lead sigma of about 14 and 12 times the jitter at tt and ff_hot, under the 15 that this asks for,
@@ -681,6 +694,8 @@ runs them on two.
 
    signoff sim signoff/wetmark.toml bits --corner tt --samples 0 \
        --at temp=-40,-10,27,60,90,125 --at vdd=1.08,1.2,1.32 -j 2 --out build/datasheet_sweep
-   python3 doc/plots.py build/signoff/wetmark build/datasheet_sweep build/budget
+   python3 doc/plots.py build/signoff/wetmark build/datasheet_sweep build/budget [MODEL_BUILD]
 
-The script needs matplotlib.
+MODEL_BUILD is a sign-off build folder whose model runs wrote ``hamming.json``; it defaults to the first
+argument. The Hamming plot here used the three ``signoff sim`` runs of the model bench named above, put side by
+side in one folder. The script needs matplotlib.

@@ -364,7 +364,9 @@ Model's weights were twice the lead and its shares came from beating oscillators
 Wider comp_hi made the pair transients slower
    In the CI run of f0f953c a macro run took 80 to 92 minutes against 68 to 72, and the median flips run 108 s
    against 85 s, with the same options and the same number of devices. The time points per cycle were not
-   counted, so the cause is not known, and nothing was changed for it.
+   counted, so the cause is not known, and nothing was changed for it. The CI run of adae971, with the same
+   circuits, took 56 to 63 minutes a macro run and 75 s a flips run at the median, so the slowdown came from
+   the machine, not from the circuits.
 
 Budget bench could not run from a relative output folder
    ngspice runs in each seed's folder, so the decks' includes under a relative ``--out`` (as ``make budget``

@@ -203,14 +203,44 @@ def plot_budget(budget):
     save(figure, "mismatch_budget.png")
 
 
+# MODEL
+
+def plot_hamming(build):
+    """Share of chip pairs and of chips against Hamming distance, between chips and across temperature and supply."""
+    corners = ["tt", "ss_cold", "ff_hot"]
+    figure, axes = plt.subplots(figsize=(6.4, 3.2))
+    for corner, colour in zip(corners, ["C0", "C1", "C2"]):
+        path = build / "spec" / "model" / corner / "hamming.json"
+        if not path.is_file():
+            raise PlotError(f"{path} does not exist")
+        data = json.loads(path.read_text())
+        width = data["bits"]
+        for key, style, what in (("between", "-", "between chips"), ("within", "--", "across temperature and supply")):
+            counts = data[key]
+            if len(counts) != width + 1 or sum(counts) == 0:
+                raise PlotError(f"{path}: {key} holds {len(counts)} counts for {width} bits")
+            share = [100.0 * count / sum(counts) for count in counts]
+            axes.step([100.0 * bits / width for bits in range(width + 1)], share, where="mid", linestyle=style,
+                      color=colour, linewidth=0.8, label=f"{corner}, {what}")
+    axes.set_xlabel("Hamming distance (% of 128 bits)", fontsize=7)
+    axes.set_ylabel("share of pairs or chips (%)", fontsize=7)
+    axes.set_xlim(0, 70)
+    axes.legend(fontsize=5.5, loc="upper right")
+    axes.tick_params(labelsize=6)
+    figure.tight_layout()
+    save(figure, "model_hamming.png")
+
+
 def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else BUILD
     sweep = Path(argv[2]) if len(argv) > 2 else SWEEP
     budget = Path(argv[3]) if len(argv) > 3 else BUDGET
+    model = Path(argv[4]) if len(argv) > 4 else build
     try:
         plot_flips(build)
         plot_frequency(build, sweep)
         plot_budget(budget)
+        plot_hamming(model)
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

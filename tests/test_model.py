@@ -36,6 +36,26 @@ def test_one_chip_fails():
         model.uniqueness(np.zeros((1, 128)))
 
 
+def test_hamming_histograms_known_answer():
+    reference = np.array([[0, 0, 0, 0], [1, 1, 1, 1], [1, 1, 0, 0]])
+    other = np.array([[0, 0, 0, 1], [1, 1, 1, 1], [0, 0, 1, 1]])
+    between, within = model.hamming_histograms(reference, [other])
+    # Pairs: chips 1-2 differ in 4 bits, 1-3 and 2-3 in 2 each. Within: 1, 0 and 4 bits.
+    assert between.tolist() == [0, 0, 2, 0, 1]
+    assert within.tolist() == [1, 1, 0, 0, 1]
+    _, twice = model.hamming_histograms(reference, [other, reference])
+    assert twice.tolist() == [4, 1, 0, 0, 1]
+
+
+def test_hamming_histograms_fail_on_bad_input():
+    with pytest.raises(model.ModelError):
+        model.hamming_histograms(np.zeros((1, 4)), [np.zeros((1, 4))])
+    with pytest.raises(model.ModelError):
+        model.hamming_histograms(np.zeros((3, 4)), [np.zeros((3, 5))])
+    with pytest.raises(model.ModelError):
+        model.hamming_histograms(np.zeros((3, 4)), [])
+
+
 # AGREEMENT
 
 def test_step_sensitivity_known_answer():

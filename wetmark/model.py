@@ -3,6 +3,7 @@
 Run as `python3 -m wetmark.model` in the project root, under signoff's command bench.
 """
 
+import json
 import math
 import os
 import re
@@ -631,6 +632,24 @@ def uniqueness(bits):
     return float(np.sum(ones * (chips - ones)) / (chips * (chips - 1) / 2) / width)
 
 
+def hamming_histograms(reference, others):
+    """Counts of the Hamming distance, in bits, between every two chips at the reference and between each chip at
+    the reference and itself at each other condition; reference is (chips, bits), others a list of the same."""
+    reference = np.asarray(reference, dtype=int)
+    chips, width = reference.shape
+    if chips < 2 or not others:
+        raise ModelError("the histograms need two chips or more and one other condition or more")
+    distance = reference @ (1 - reference).T + (1 - reference) @ reference.T
+    between = np.bincount(distance[np.triu_indices(chips, 1)], minlength=width + 1)
+    within = np.zeros(width + 1, dtype=int)
+    for other in others:
+        other = np.asarray(other, dtype=int)
+        if other.shape != reference.shape:
+            raise ModelError("a condition's bits differ in shape from the reference's")
+        within += np.bincount(np.sum(reference != other, axis=1), minlength=width + 1)
+    return between, within
+
+
 def voted_error(lead, jitter, samples=SAMPLES):
     """Chance that the majority of independent samples, each the lead plus Gaussian jitter, has the wrong sign."""
     wrong = special.ndtr(-np.abs(lead) / jitter)
@@ -742,6 +761,11 @@ def run_bench(work, header, netlist_path, netlist, corner):
             for condition in conditions(corner)}
     bits = {condition: chip[condition] > 0 for condition in chip}
     flips = [np.mean(bits[condition] != bits[REFERENCE]) for condition in FLIP_CONDITIONS]
+    between, within = hamming_histograms(bits[REFERENCE], [bits[condition] for condition in FLIP_CONDITIONS])
+    (work / "hamming.json").write_text(json.dumps({
+        "corner": label(corner), "reference": label(REFERENCE), "bits": MACROS * PAIRS,
+        "conditions": [label(condition) for condition in FLIP_CONDITIONS],
+        "between": between.tolist(), "within": within.tolist()}) + "\n")
 
     # NOISE
     noise_sources_present(folders["dc_" + label(corner)])

@@ -26,20 +26,24 @@ so every figure is untrimmed.
 ## Results
 
 The table below is copied from `spec/table.md`, which `signoff run signoff/wetmark.toml` wrote in the CI run of
-commit f0f953c on a clean clone (110 minutes on 8 cores, 850 CPU-minutes). Every transistor figure comes from
+commit adae971 on a clean clone (80 minutes on 8 cores, 617 CPU-minutes). Every transistor figure comes from
 the pair core extracted from its layout and every other block from its schematic with the kit's junction areas
 and estimated wire loads; signoff's status column says "schematic" because most blocks are. Rows marked
 (model) come from the Python model, which takes its parameters from block runs at the same corner.
 
-That run ended SIGNOFF FAIL. At ss_cold the model's locked-pair deck found its operating point only by
-ngspice's transient operating point, after gmin and source stepping failed, and the model took the "source
-stepping failed" line for a failed run, so uniqueness, model_agreement and the model's stretch rows have no
-value there, and the planted fault aimed at uniqueness could not be judged. The model now accepts that line
-when the transient operating point reports success (`wetmark/model.py`, `log_faults`, with pytest cases). The
-model bench of the fixed code, run through `signoff sim` at each corner (design runs), gives the figures in the
-second table. Row model_agreement is missed there at ss_cold, 20.11% against 20%, so the next whole run is
-expected to end SIGNOFF FAIL on that row (section Model). The drawn core's own configuration ended SIGNOFF
-PASS. Only a SIGNOFF PASS from `signoff run` is a sign-off, so the macro is not signed off.
+That run ended SIGNOFF PASS for the macro's configuration, with its three planted faults caught, and SIGNOFF
+PASS for the drawn core's configuration; `.ci/run` exited 0. Only a SIGNOFF PASS from `signoff run` is a
+sign-off. Every transistor figure of its `spec/values.csv` equals that of the CI run of f0f953c, whose circuits
+are the same; the model's rows are new, because that run had no model figures at ss_cold. The model's figures
+equal the design runs in section Model. The CI run of 55ea48e before it ended SIGNOFF FAIL: the bias fault's
+patch still named the local bias in `cells/pair.sp`, and with the capb fault the model's locked-pair deck at
+ss_cold found no operating point, so that fault was not judged (`doc/failures.rst`). The stretch rows
+(flips_tight, flips_corners, ber_voted) print their figures and stay missed; `signoff/pending` lists what is
+unmet.
+
+After that CI run the final commits add the model's `hamming.json` output with its plot and pytest cases, and
+documents. The model bench with that output ran at the three corners through `signoff sim` (design runs) and
+gave every figure of the CI run again; no whole CI run was made of the final commit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,8 +54,8 @@ PASS. Only a SIGNOFF PASS from `signoff run` is a sign-off, so the macro is not 
 | magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 12.264 | ps | ss_cold | 5.155 | 12.264 | met on the schematic (stretch) |
 | supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1775 | uA | ff_hot | 1.1775 | 1.1775 | met on the schematic |
 | supply current with one pair running (transistors) | at most 300 | 196.54 | uA | tt | 196.54 | 196.54 | met on the schematic |
-| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
-| lead per unit threshold mismatch, model against transistors | at most 20 |  | % |  |  |  | not measured |
+| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 | 49.973 | % | ss_cold | 49.973 | 49.994 | met on the schematic |
+| lead per unit threshold mismatch, model against transistors | at most 20 | 13.034 | % | tt | 2.3471 | 13.034 | met on the schematic |
 | bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.7823 | us | ff_hot sample 1 | 0.47177 | 0.7823 | met on the schematic |
@@ -64,16 +68,9 @@ PASS. Only a SIGNOFF PASS from `signoff run` is a sign-off, so the macro is not 
 | DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met |
 | flipped share of 3% or less (transistors) | at most 0.03 | 0.0625 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.0625 | missed on the schematic (stretch) |
-| flipped bits over temperature and supply at every corner (model) | at most 3 |  | % |  |  |  | not measured (stretch) |
-| bit error rate after the vote of seven samples (model) | at most 0.0001 |  |  |  |  |  | not measured (stretch) |
+| flipped bits over temperature and supply at every corner (model) | at most 3 | 5.9977 | % | ss_cold | 5.7391 | 5.9977 | missed on the schematic (stretch) |
+| bit error rate after the vote of seven samples (model) | at most 0.0001 | 0.0064681 |  | ff_hot | 0.0038073 | 0.0064681 | missed on the schematic (stretch) |
 | highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.026028 | mV | ff_hot | 8.3761e-05 | 0.026028 | met on the schematic |
-
-| Row (model, design runs after the log fix) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| uniqueness (%) | 45 to 55 | 50.004 | 49.995 | 50.004 |
-| model against transistors, lead per mV (%) | at most 20 | 0.61 | 20.11, missed | 0.22 |
-| flipped bits over temperature and supply, worst condition (%) | at most 3 (stretch) | 9.39 | 9.58 | 8.91 |
-| bit error rate after the vote of seven | at most 1e-4 (stretch) | 4.2e-3 | 2.7e-3 | 5.4e-3 |
 
 ## Technique
 
@@ -403,8 +400,9 @@ composes each pair's lead from those offsets, their weights and the coupler's co
 | comp_hi and comp_lo delay in the free-running pair (ns) | 2.75, 2.06 | 3.23, 2.30 | 2.64, 1.93 | |
 | CPU time of the block runs (s) | 212 | 201 | 226 | |
 
-These figures come from `signoff sim` of the model bench at each corner on the netlists of the final commit
-(design runs, extracted core, schematic elsewhere); section Results says whether the CI run repeated them.
+These figures come from `signoff sim` of the model bench at each corner on the netlists of commit adae971
+(design runs, extracted core, schematic elsewhere); its CI run repeated every one of them apart from the block
+runs' CPU time (239, 223 and 249 s there).
 Before the two fixes the model agreed within 0.6, 20.1 and 0.2% (tt, ss_cold, ff_hot): its weights were twice
 the phase model's lead per unit difference, and the beating oscillators gave it turning-point shares of 0.89
 and 0.33 at tt, whose difference was about two thirds of the twins'. The two errors about cancelled at tt and
@@ -417,6 +415,11 @@ is left of the disagreement lies in the lock. With the decks still started from 
 of 55ea48e, and a design run before it) the model gave 17.8, 3.1 and 4.4%, and at ff_hot a twins' period of
 39.6 ps per mV that the phase model put at 55.7 ps, with the twins' ramp slopes there moving by 0.2 and 0.3%
 between the two thresholds; started from zero, they move by under 0.07% at ff_hot and the two agree.
+
+The bench also writes `hamming.json`, the counts of the Hamming distance between every two chips at 27 C and
+1.2 V and between each chip there and itself at the four flips conditions, which `doc/plots.py` draws as
+`doc/model_hamming.png` (datasheet; tt: 49.99% between chips, 4.1% across temperature and supply on average,
+17 of 128 bits at most, design run).
 
 What the model leaves out or estimates:
 
@@ -494,26 +497,29 @@ Before a bench's figure gated anything it was compared once with a run that must
 | KEY of the macro | each pair's BIT just before its EN falls, in the same run | counted by row function_typ at tt; in the CI run of f0f953c 0 errors in five macro runs and 1 at ss_cold sample 2, whose pair 6 has a lead under the arbiter's resolution and a BIT that toggles every cycle |
 | model's turning points and period per volt of upper threshold, ss_cold (twins at 0.55 and 0.545 of VDD, 330 ns) | the same two decks run to 900 ns by hand | top 0.920 and 0.921, bottom 0.001 and -0.005, period 75.6 and 76.3 ps/mV; the old deck with A and B at two thresholds gave bottom 0.25 and 0.08 and period 61 and 99 ps/mV over the same two lengths (design runs; these decks still started from an operating point, and the final bench, started from zero, gives 0.925, -0.001 and 76.2 ps/mV) |
 | bits bench with the local PMOS bias as its own cell (`cells/pbias.sp`) | bits bench at tt in the CI run of f0f953c, seeds 1 to 3 | equal to the picosecond (1167.28, 277.578 and -504.986 ps, design run), so ngspice's mismatch draws kept their order |
+| model's mean distance between chips in `hamming.json` (tt) | row uniqueness of the same run, computed by `uniqueness` | 49.9857% both (design run) |
 | every figure but the macro's and the model's, CI run of 25dc193 | the CI run of 7b8eaf4, whose circuits are the same and whose benches differ in d_cosim's output delay, the macro's named largest step, the new model bench and the sequencer bench's new cases | equal in every value of `spec/values.csv` |
 
 ## Run times
 
-The CI run of commit f0f953c on a clean clone took 110 minutes on 8 cores and 850 CPU-minutes (printed by
-`.ci/run`); those of 25dc193, 7b8eaf4 and ab28004 took 89, 96 and 112 minutes, and 693, 747 and 866
-CPU-minutes. All are far over the aim of 45 minutes and 200 CPU-minutes, and a machine with 2 cores could not
-finish it within CI's 120 minutes. The wider comp_hi of f0f953c made each pair transient about a quarter
-slower. Time of one run of each bench in the run of f0f953c, one thread each, eight runs side by side (from
-the times of each run folder's files):
+The CI run of commit adae971 on a clean clone took 80 minutes on 8 cores and 617 CPU-minutes (printed by
+`.ci/run`); those of 55ea48e, f0f953c, 25dc193, 7b8eaf4 and ab28004 took 75, 110, 89, 96 and 112 minutes, and
+573, 850, 693, 747 and 866 CPU-minutes (55ea48e stopped in the fault check). All are far over the aim of 45
+minutes and 200 CPU-minutes, and a machine with 2 cores could not finish it within CI's 120 minutes. The
+circuits of adae971 and f0f953c are the same, and the macro runs took 56 to 63 minutes against 80 to 92, so
+the slowdown of the run of f0f953c came from the machine, not from the wider comp_hi; what else ran on the
+machine then was not recorded. Time of one run of each bench
+in the run of adae971, one thread each, eight runs side by side (from the times of each run folder's files):
 
 | bench | runs in CI | one run | minutes in all | target |
 |---|---|---|---|---|
-| macro | 6 | 80 to 92 min (68 to 72 in the run of 25dc193) | 514 | 10 min |
-| flips | 128 | 78 to 149 s, median 108 s | 229 | 40 s |
-| bits | 35 | 43 to 63 s, median 49 s | 29 | 20 s |
-| coupling | 3 | 5.7 to 6.4 min | 18 | |
-| startup | 3 | 6.1 to 6.4 min | 18 | |
-| current | 2 | about 10.2 min | 20 | |
-| model | 3 | about 2 min, three ngspice at once, 209 to 213 s of block-run CPU (ss_cold stopped early) | 11 (CPU) | |
+| macro | 6 | 56 to 63 min (80 to 92 in the run of f0f953c) | 358 | 10 min |
+| flips | 128 | 65 to 95 s, median 75 s | 162 | 40 s |
+| bits | 35 | 34 to 51 s, median 40 s | 23 | 20 s |
+| coupling | 3 | 5.0 to 5.7 min | 16 | |
+| startup | 3 | 4.9 to 5.1 min | 15 | |
+| current | 2 | about 8.6 min | 17 | |
+| model | 3 | about 3 min, three ngspice at once, 223 to 249 s of block-run CPU | 12 (CPU) | |
 
 The truncation error that C4 needs (`trtol=0.2`) sets the time points: a locked pair takes about 7,000 accepted
 time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time point costs
