@@ -387,3 +387,12 @@ Planted bias fault did not apply after the local bias moved
    named the old file, so the fault check stopped with a rejected hunk (CI run of 55ea48e). The patch now
    changes ``cells/pbias.sp``; with it the bits bench at tt runs at 16.57 MHz, under the 20 MHz limit (design
    run).
+
+
+Switched-rail pull-down moved every mismatch sample
+   A 0.5/0.13 um nMOS that holds each pair's switched rail at VSS while EN is low let the operating point of the
+   model's locked-pair deck converge by gmin stepping at ss_cold (model bench, design run). But ngspice draws
+   the kit's mismatch in netlist order, so the one new device moved the draw of every device after it: the bits
+   leads of seeds 1 to 3 at tt went from 1167, 278 and -505 ps to 76, -1351 and 10 ps (design run). Every
+   seeded row would have needed a whole new run, so the device was not kept, and the model's decks start from
+   zero instead. Listed under convergence in ``signoff/pending``.

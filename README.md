@@ -428,6 +428,13 @@ What the model leaves out or estimates:
   follows the two caps' mean voltage. The lock is where the model still differs from the pair by 13% at tt and
   11.5% at ff_hot; which of these leaves it there was not tested.
 - The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's.
+- The model's shares of the lead variance at tt are 38.7% for the comparator input pairs, 42.0% for their
+  loads, 17.4% for the discharge mirrors, 1.4% for the charge mirrors and 0.5% for the MIM (design run of the
+  final commit). The budget bench on transistors gave the discharge mirrors 118 ps of 1011 ps, about 1.4% of
+  the variance, with the cells before the last comp_hi change, and it has not run the mirror groups with the
+  present cells. So the model's discharge share (14.6% in an intermediate design run without the width and length
+  terms) is not confirmed by a transistor run, and the core's sizing comment that 30 um2 keeps the mirrors' share
+  small rests on the budget bench.
 - Gain stages, tails and output logic, comp_lo's rppd resistors, latches and steering, the sampler, the coupler,
   bias and ladder, and comparator delay mismatch are left out. comp_lo's loads are referred to its input as
   gm/(1+gm R), an approximation. The systematic lead is simulated at the corner only and added at every
