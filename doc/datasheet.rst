@@ -173,6 +173,11 @@ corner).
 If a pair gives no TICK edge for 60 clocks (1.2 us), its bit is stored as 0, FAULT is set and the sequence goes
 on. KEY does not change again until PD rises.
 
+With IREF cut while PD is low, no oscillator runs. In the whole macro at tt (T, D: ``make fault-run``, a design
+run of a376cc0's circuits with the fault bench that saves the enables, about 14 minutes on one thread) each pair
+stalled for 1.1996 to 1.2003 us, the 60 clocks, every bit was stored as 0, FAULT rose, and VALID rose 10.766 us
+after PD fell with KEY 00000000. This run is outside CI.
+
 The pair window is set by the oscillator frequency, about 24 cycles plus 80 ns of synchroniser delay and gap, so
 it needs 23.5 MHz or more to stay within the specification's 1.1 us. The frequency falls with the supply (see
 the frequency plot below).
@@ -187,7 +192,7 @@ Sources are given as:
   because most blocks are.
 - L, the extracted pair core alone, in its own sign-off configuration.
 - M, the Python model.
-- D, a design run outside CI, as recorded in the README.
+- D, a design run outside CI, as recorded in the design notes.
 
 Runs are given as:
 
@@ -358,36 +363,45 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - T
      - CI
    * - Flipped bits over temperature and supply, worst condition
-     - 1,000 chips, three corners
-     - 5.74 (ff_hot)
-     - 5.99
-     - 6.00 (ss_cold), missed
+     - 1,000 chips, three corners, code 0
+     - 5.31 (ss_cold)
+     - 5.68
+     - 8.28 (ff_hot), missed
      - 3 (stretch)
+     - \%
+     - M
+     - CI
+   * - Flip budget, drift and voted errors, worst Vres code
+     - 1,000 chips, three corners, codes 0 to 3
+     - 6.22 (ss_cold)
+     - 6.73
+     - 8.95 (ff_hot), missed
+     - 6 (stretch)
      - \%
      - M
      - CI
    * - Uniqueness, mean pairwise Hamming distance
      - 1,000 chips of 16 macros
-     - 49.973 (ss_cold)
-     - 49.986
-     - 49.994 (ff_hot)
+     - 49.974 (ss_cold)
+     - 49.988
+     - 49.996 (ff_hot)
      - 45 to 55
      - \%
      - M
      - CI
    * - Bit error rate after the vote of seven
      - 1,000 chips, with the jitter estimate
-     - 3.8e-3 (ss_cold)
-     - 5.7e-3
-     - 6.5e-3 (ff_hot), missed
+     - 3.6e-3 (ss_cold)
+     - 4.8e-3
+     - 6.6e-3 (ff_hot), missed
      - 1e-4 (stretch)
      -
      - M
      - CI
    * - Weak pairs, lead under twice the jitter
      - 1,000 chips
-     - 4.1 (ss_cold)
-     - 6.2
+     - 3.9 (ss_cold)
+     - 5.2
      - 7.2 (ff_hot)
      -
      - \%
@@ -395,9 +409,9 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Lead per unit threshold mismatch, model against transistors
      - three corners
-     - 2.35 (ss_cold)
-     - 13.03
-     - 13.03 (tt)
+     - 5.66 (tt)
+     - 5.66
+     - 12.38 (ff_hot)
      - 20
      - \%
      - M, T
@@ -405,8 +419,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Lead jitter per sample, estimate from .noise
      - three corners
      - 13.9 (ss_cold)
-     - 14.6
-     - 18.1 (ff_hot)
+     - 14.3
+     - 18.0 (ff_hot)
      -
      - ps
      - M
@@ -472,7 +486,7 @@ Notes on the table:
   cells, seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only, for five groups. The 85% is the target of the design plan, not a
   limit of the specification.
 - The model's figures are taken from block runs at each corner, and what it leaves out is listed in the
-  project README, section Model. Its jitter is an estimate from ``.noise``, because ngspice has no periodic
+  design notes, section Model. Its jitter is an estimate from ``.noise``, because ngspice has no periodic
   noise analysis and its devices are silent in transient. Its flips come from the drift of the weights alone.
 
 Coupling codes
@@ -656,22 +670,22 @@ Open items
 The CI run of adae971 ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
 of the pending list of the sign-off configuration are:
 
-- Flip budget. The voted noise is given 1% of the bits. With the model's lead sigma and jitter, the strongest Vres
-  code gives a lead sigma of about 14 and 12 times the jitter at tt and ff_hot, under the 15 that this asks for,
-  so voted noise takes about 1.1 and 1.2% of the bits at code 3 (M, D).
+- Flip budget. Drift and voted errors together, for each Vres code, come to 6.16 to 6.73% at tt, 5.67 to 6.22%
+  at ss_cold and 8.92 to 8.95% at ff_hot, against the main figure of 6%. Voted noise takes only 0.36 to 0.78%;
+  the drift of the leads through zero is the larger part (M, design runs, design notes section Flip budget).
+- Wide seed record and headroom inside the pair. A draw of 32 seeds meets the flips row only on the CI seeds:
+  13 of 128 flipped at 125 C and 1.08 V over the CI draw and three unseen draws, and the comparators' operating
+  points inside the pair, behind its header, have no bench yet (Design review, D1 and D2).
 - Flipped bits are met at 0, 1, 2 and 2 of 32, two conditions at the limit. The stretch rows of 3%
   (transistors and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead.
 - Mismatch budget. The comparator input pairs hold less of the lead variance than the planned 85%.
-- Model benches. The model's oscillator and locked-pair decks feed VHA and VHB from dividers of about 6.4 kOhm
-  each, where the macro ties both upper comparators to the ladder's one VH tap of about 30 kOhm, so the
-  kickback that they share there is not in the model's block runs.
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero.
-- CI time. The CI run took 110 minutes on 8 cores and 850 CPU-minutes, against an aim of 45 minutes and 200
-  CPU-minutes.
+- CI time. The CI run took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes, against the specification's aim of
+  30 minutes and the first cut's review's 45 minutes and 200 CPU-minutes.
 - Crossings (design runs of the pair bench, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair
   runs at 21.76 MHz, under the 23.5 MHz that the pair window needs, and with tt devices at 1.32 V at 23.50 to 23.57 MHz,
   just under that bound from -40 to 27 C.

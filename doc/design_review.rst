@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, each time by readers who had only the specification and the
 plan. They worked concrete cases by hand and ran no simulation. Each finding is kept below with its failing case,
 its severity, what the design does about it, and the test or run that covers it. "Pending" means that the test or
-run exists only as a row of ``signoff/pending``.
+run exists only as a row of ``signoff/pending``, and "open" that the fix is not built.
 
 First review
 ------------
@@ -71,7 +71,7 @@ First review
      - moderate
      - The CI time is stated, the macro's device count and time points are the first lever, and long sweeps
        are make targets.
-     - Wall time of each CI run, recorded in the README.
+     - Wall time of each CI run, recorded in the README (section Run times).
 
 Second review
 -------------
@@ -95,13 +95,13 @@ Second review
      - At the lower coupling bound (60 kOhm at ff_hot) the lead sigma is about 104 ps against 40 to 50 ps of
        jitter, so the voted bit alone is wrong in about 6.5% of pairs, above the 6% main figure before any drift.
      - serious
-     - A flip budget in the README gives the voted noise 1% of bits, which asks for a lead sigma of 15 times
-       the jitter per sample or more. With the model's jitter (13.9 to 18.1 ps) and lead sigma after its two
-       fixes (README, section Model, design runs of the final commit), and the coupling bench's ratio of code 3 to code 0, code 0 gives 22 to 39
-       and the strongest code 12 to 19, under the bound at tt and ff_hot; with the transistors' lead sigma at
-       tt, code 3 gives 15.8. The window was not changed, and the budget is pending (flip_budget). The earlier
-       figures of 15 to 27 came from the model's doubled leads.
-     - Model bench (jitter, lead sigma, ber_voted), coupling bench (lead per code), README section Flip budget.
+     - The model prints, for each Vres code at each corner, the drift flips over the four flips conditions and
+       the voted errors at the corner, and their sum (project row flip_budget, stretch). With the model's own
+       code sweeps (design runs of the work after a376cc0) the voted errors are 0.36 to 0.78% at every code and
+       corner, so the lead sigma stays 18 to 40 times the jitter, but the sums are 5.67 to 6.22% at ss_cold,
+       6.16 to 6.73% at tt and 8.92 to 8.95% at ff_hot, over the 6% main figure through the drift. The coupler
+       window was not changed; the row stays pending (flip_budget) with D1 and D2, whose fix it needs.
+     - Model bench, row flip_budget (per code drift and voted errors), Design notes, section Flip budget.
    * - 3
      - On the schematic both halves of the pair are equal, so the systematic lead is zero and row
        lead_systematic passes even if the drawn core loads one cap node with 5 fF more wiring.
@@ -181,7 +181,7 @@ runs were repeated outside CI to find causes.
      - CI takes 86 minutes on 8 cores, and a macro run that reaches VALID takes 63 minutes.
      - serious
      - Step cap lifted and ``reltol=1e-3``. The tighter truncation error that C4 needs costs more than the cap
-       saved, so CI is still far over 45 minutes and 200 CPU-minutes (see the README's run times). A clock in
+       saved, so CI is still far over 45 minutes and 200 CPU-minutes (README, section Run times). A clock in
        the event domain removed about 30% of the macro's iterations over its first 2 us but made d_cosim fail
        the run with time reversals, so it was taken out. The pulse clock's four corners per cycle cost about
        35 time points each, a third of a macro run; the clock is now a 50 MHz sine through the same 1 kOhm and
@@ -191,7 +191,7 @@ runs were repeated outside CI to find causes.
        CI of f0f953c, with the wider comp_hi: 110 minutes and 850 CPU-minutes, macro runs of 80 to 92 minutes.
        ``reltol=2e-3`` moved leads by 45 to 76 ps and a 2 ns largest step saved 1% (design runs), so neither
        was taken. Listed in ``signoff/pending``.
-     - The README's record of each CI run.
+     - The README's record of the last CI run (section Run times).
    * - C6
      - The pair fixture enables the pair 200 ns after PD, on a rising bias, and leaves out the gate load that
        the idle pairs hang on NB.
@@ -210,11 +210,11 @@ runs were repeated outside CI to find causes.
      - The frequency window and the pair time cannot both hold at the crossings of C against supply.
      - moderate
      - None that keeps the architecture. The crossings are run outside CI and listed with their figures.
-     - ``make crossings``, recorded in the README.
+     - ``make crossings``, recorded in the design notes (section Crossings).
    * - C9
      - comp_hi's tail may leave saturation at ss_cold.
      - moderate
-     - Operating-point table at ss_cold in the README. comp_lo's load resistors went to 10 kOhm, which
+     - Operating-point table at ss_cold in the design notes. comp_lo's load resistors went to 10 kOhm, which
        takes its input pair out of triode. comp_hi's loads went from 1.6/0.6 to 2.4/0.6 um and its tail from 6
        to 5 um: its tail margin was then 17 to 180 mV over the three corners, both crossings and tt at 125 C
        and 1.08 V (3 mV at ss_cold and 33 mV inside triode at 125 C and 1.08 V before), and it no longer trips
@@ -223,7 +223,8 @@ runs were repeated outside CI to find causes.
        pair is now 16/0.5 um and the loads and gain device 4.8/0.6 um: the tail margin is 61 to 243 mV over
        the three corners, the four crossings and tt at 125 C and 1.08 V, where the input pair has 18 mV of
        margin (block bench, design runs).
-     - ``benches/blocks/comparators.sp``, operating points in the README.
+     - ``benches/blocks/comparators.sp``, operating points in the design notes (section Comparators at their
+       thresholds, ss_cold).
    * - C10
      - The flips deck's ``reset`` re-reads the row's ``.temp``, so its "27 C" reference ran at the row's
        temperature.
@@ -231,3 +232,160 @@ runs were repeated outside CI to find causes.
      - The temperature is set after the reset. For seeds 1 and 2 the reference leads of a flips run at 125 C
        and 1.32 V (-1829.65 and 1970.14 ps) equal those of the bits bench at tt to the picosecond.
      - Row flips; the comparison is repeated whenever the deck changes.
+
+Review of the corners, the drawn core and the model
+---------------------------------------------------
+
+The design was reviewed again after the CI run of adae971. Every cell, the pair and macro benches, the layout
+script, the sequencer, the pending list, the sign-off configurations and the results of that run were read.
+Outside CI the review ran draws of 32 flips seeds that CI never ran at the four conditions, the bits deck at tt
+and at tt, 125 C and 1.08 V with internal nodes and PSP's operating-point variables saved, the whole macro with
+IREF cut (``make fault-run``), and the whole macro with PD raised during pair 1. Two further reviews read the
+plan alone and worked by hand, E on restoring the 0.5 pF capacitor and F on the enrollment plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - D1
+     - On a draw of 32 seeds that CI never ran, 6 of 32 flipped at 125 C and 1.08 V. With two more such draws and
+       the CI's own, 13 of 128 seeds (10.2%) flipped there and 6 of 96 at -40 C and 1.32 V, against the main
+       figure of 6%. At 125 C and 1.08 V the leads are 2.93 times their 27 C leads with a residual of 0.21 of
+       sigma, and seeds with 27 C leads of 76 to 194 ps flipped, so the weights turn.
+     - serious
+     - Open. The flips row is met on its 32 CI seeds. A wide record of three further draws of 32 seeds at the four
+       conditions, and leads with the same make-up at every condition, are not built yet. Listed in
+       ``signoff/pending`` as flips_wide.
+     - Row flips on the CI seeds. The wide record, once built (pending, flips_wide).
+   * - D2
+     - In the pair at tt, 125 C and 1.08 V (bits deck, seed 1) the header takes 35 mV, and comp_hi's input pair
+       sits 36 mV inside triode at its trip in the locked oscillation (65 mV at the first trip), where comp_lo's
+       tail has 39 mV. The operating-point table of the design notes was taken on the bare supply and shows that
+       input pair 18 mV clear. With the header shorted the unseen draw still flipped 6 of its first 26 seeds, and
+       with both comp_hi on their own 1.32 V rail 3 of 26, with the residual still at 0.21 of sigma. comp_hi's
+       headroom is part of the cause, and other groups turn as well.
+     - serious
+     - Open. No bench gives the comparators' operating points inside the pair, behind its header, at each trip
+       yet. The aim is every input pair and tail at least 50 mV clear (PSP's vds against vdss) at ss_cold, ff_hot
+       and the four flips conditions. Listed in ``signoff/pending`` as headroom_in_pair.
+     - A project row on that bench, once built (pending, headroom_in_pair).
+   * - D3
+     - The specification asks for about 0.5 pF, and the MIM is 0.30 pF per oscillator.
+     - moderate
+     - No fix, the 0.30 pF capacitor stays. At 10 uA the ramp is 25.5 mV/ns on 0.40 pF effective, and the
+       comparator delays overshoot VH by 76 mV and VL by 46 mV, a quarter of the 39.0 ns period at tt. A narrower
+       swing, the only way to keep 25 MHz at 0.5 pF and 10 uA, costs the comparator tails about 100 mV of headroom
+       at ss_cold wherever the thresholds sit, breaks the pair window at ss_cold, leaves no room at the fast
+       crossing (29.70 MHz), and doubles the lead per mV unless the coupler is scaled (E1 to E5). The deviation is
+       kept in the design notes (section Pair).
+     - Rows frequency, pair_time and lock_cold.
+   * - D4
+     - A tilt test at 27 C cannot mask the pairs whose leads turn. A held-out seed with 175 ps at 27 C went to -33
+       ps at -40 C and 1.32 V (weight 0.57, residual 89 ps), which any tilt inside the plan's 0.2 to 0.35 sigma
+       keeps. With the model's residual a 0.25 sigma tilt leaves 0.65 to 0.79% of kept bits flipping and a
+       kept-bit voted error of about 1.4e-3 at ff_hot.
+     - serious, for the enrollment plan
+     - No fix now. Enrollment waits until the residual falls (D1, D2). The plan is corrected in the Wetmark
+       architecture, section Enrollment and masking (F1 to F5).
+     - The model's kept-bit figures, once enrollment is built.
+   * - D5
+     - At tt, seed 1, the bits deck stops near 1.0 us with ``trtol=1`` or the default, with or without gmin,
+       cshunt, rshunt, maxord 2 or reltol 1e-4, because the kit's PSP 103 has no limiting. One macro run takes 56
+       to 63 minutes on one thread and sets the critical path, so CI cannot reach 45 minutes.
+     - moderate
+     - The 45-minute and 200 CPU-minute budget stays listed as out of reach (``signoff/pending``, ci_time). A
+       clean clone of a376cc0 took 94 minutes and 720 CPU-minutes in this review, and CI may not grow beyond 720
+       CPU-minutes. Long records (wide seeds, crossings) are make targets.
+     - The README's record of the last CI run (section Run times).
+   * - D6
+     - ``make fault-run`` at tt reached VALID with FAULT high and KEY 0 at 10.77 us (this review's run), but
+       neither the README nor the datasheet gave the run or its figures.
+     - moderate
+     - Fixed. The fault bench now saves the eight enables and prints each pair's stall. ``make fault-run`` on
+       a376cc0's circuits gave VALID at 10.766 us, FAULT high, KEY 0 and stalls of 1.1996 to 1.2003 us (design
+       run at tt), recorded in the README and the datasheet.
+     - ``make fault-run`` and its record.
+   * - D7
+     - The README had grown to 45.5 kB of per-commit comparisons and run histories, next to failure notes of 29
+       kB, a design review of 15 kB and a datasheet of 22 kB.
+     - moderate
+     - Fixed. The README is under 15,000 characters and gives what the IP is, the block diagram, the results with
+       their margins, the technique, ports, use, the pair core's layout and the last CI run's times. The design
+       notes are a document of their own, and the run history stays in the repository's history.
+     - Reading, and the README's length (``wc -c``).
+   * - E1
+     - Cutting the swing from 0.3 to 0.2 VDD takes 108 mV from the summed tail room of comp_lo and comp_hi at ss,
+       -40 C and 1.08 V, 99 mV short of two 50 mV margins wherever the thresholds sit.
+     - serious
+     - No fix, the capacitor stays (D3).
+     - Rows frequency, pair_time and lock_cold (D3).
+   * - E2
+     - The comparators' operating points were taken on the bare supply, not behind the pair's header.
+     - serious
+     - No fix under this review, the capacitor stays. The same fault in the present circuit is D2, which is open.
+     - As D2 (pending, headroom_in_pair).
+   * - E3
+     - Slower ramps lengthen each comparator delay by 1.23 to 1.5 times and the first ramp by 13 ns, so the pair
+       window at ss_cold reaches 1.12 to 1.13 us. Faster comparators would need about 50 uA more.
+     - serious
+     - No fix, the capacitor stays.
+     - Row pair_time.
+   * - E4
+     - The fast crossing runs at 29.70 MHz, 1% under 30 MHz, so any faster pair or a smaller MIM breaks it.
+     - serious
+     - No fix, the capacitor stays. The fast crossing stays a listed row with its figure of 29.70 MHz.
+     - ``make crossings``, recorded in the design notes (section Crossings), and ``signoff/pending`` (crossings).
+   * - E5
+     - At 0.6 pF effective and 0.2 VDD the lead per mV doubles, and a 4 sigma pair at ss_cold and code 0 leads by
+       5.9 ns against a T/8 of 5.1 to 5.4 ns.
+     - serious
+     - No fix. Scaling the coupler with Ceff over the swing is not needed while the MIM stays.
+     - Row lock_cold.
+   * - F1
+     - A tilt read at 27 C cannot meet the kept-bit targets while the residual rotation is 0.18 to 0.3 of sigma
+       (D4).
+     - serious
+     - Enrollment is not built. Correction to the plan, applied when it is built: the residual falls first, then a
+       tilt of about 0.3 sigma or a second tilt read at -40 C and 1.32 V.
+     - The model's kept-bit figures, once built.
+   * - F2
+     - A top-plate nMOS switch at ss_cold has 0.49 V of gate drive at VH and leaves inversion near 0.40 V, so the
+       tilt's share spreads 2.3 to 1 over the corners.
+     - serious
+     - Enrollment is not built. Correction to the plan, applied when it is built: the tilt cap's bottom plate is
+       switched to VSS.
+     - Transistor tilt runs at ss_cold and ff_hot, once built.
+   * - F3
+     - A pair that stalls in enrollment keeps MA = MB = 0 and MASK = 0, so a dead pair is kept.
+     - serious
+     - Enrollment is not built. Correction to the plan, applied when it is built: MASK is set for any stalled
+       read.
+     - A sequencer bench case with a stalled pair in enrollment, once built.
+   * - F4
+     - The five-bit cycle counter wraps before the tilt phases end (32 and 41 cycles), so EN stays high and VALID
+       never rises.
+     - serious
+     - Enrollment is not built. Correction to the plan, applied when it is built: a six-bit counter or one per
+       phase.
+     - A sequencer bench case that VALID rises in enrollment, once built.
+   * - F5
+     - Sixteen macros keep 90 to 109 bits at a masked share of 15 to 30%, so no chip keeps 128.
+     - serious
+     - Enrollment is not built. Correction to the plan, applied when it is built: the model gives the macro count
+       for a 128-bit key (about 23 to 29) or the key length that sixteen give.
+     - The model's macro count, once built.
+
+Still open from this review:
+
+- D1 and D2 are open and stand in ``signoff/pending`` as flips_wide and headroom_in_pair. The flips row passes
+  on its CI seeds only, and the comparators' headroom inside the pair is not measured.
+- D4 waits for D1 and D2, and F1 to F5 apply to an enrollment mode that is not built, so nothing covers them
+  yet.
+- D5 leaves CI over the 45 minutes and 200 CPU-minutes of the first cut's review and over the specification's
+  30 minutes. The budget is out of reach and stays listed (ci_time).
+- D3 and E1 to E5 need no change while the capacitor stays at 0.30 pF.

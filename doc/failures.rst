@@ -322,8 +322,8 @@ Model overestimated the lead per millivolt
    free-running pair with the coupler off shows that a step on VH moves the top turning point by 0.78 to 0.85
    of the step and the bottom one by 0.26 to 0.33 of it (0.82 to 0.91 and 0.25 to 0.40 with the present cells). The model
    now takes both shares from that run at each corner. It then agreed within 3.4 to 11.3% (CI run of 25dc193),
-   and with the wider comp_hi within 0.2 to 20.1%, over the limit at ss_cold (README, section Model). The
-   shift of the bottom turning point is measured, not explained.
+   and with the wider comp_hi within 0.2 to 20.1%, over the limit at ss_cold (the note on the wider comp_hi
+   below). The shift of the bottom turning point is measured, not explained.
 
 Model's oscillator deck needs source stepping at ss_cold
    With ss devices at -40 C the operating point of the model's free-running oscillator deck fails gmin stepping
@@ -396,3 +396,17 @@ Switched-rail pull-down moved every mismatch sample
    leads of seeds 1 to 3 at tt went from 1167, 278 and -505 ps to 76, -1351 and 10 ps (design run). Every
    seeded row would have needed a whole new run, so the device was not kept, and the model's decks start from
    zero instead. Listed under convergence in ``signoff/pending``.
+
+Model's own threshold dividers cut its lead per mV
+   The model's oscillator and locked-pair decks fed VHA and VHB from rppd dividers of their own, about 6.4 kOhm
+   each with 40 fF, where the macro ties both comp_hi to the ladder's one VH tap, about 30 kOhm behind 1 pF of
+   MIM decoupling. The kickback that comp_hi's input pair gives at each trip then settled on a stiffer node
+   than in the macro, and a change to the ladder did not reach the model. The model's lead per mV at tt was 13%
+   under the locked pair's and its lead sigma 378 ps against the transistors' 434 ps (CI run of adae971). Each
+   divider is now half of the ladder's VH tap, with its widths, lengths and decoupling read from the ladder's
+   netlist by the model, so that two of them in parallel are the tap. At tt the model is then 5.7% from the
+   pair with a lead sigma of 434.9 ps (model bench, design run of the work that followed a376cc0).
+
+Per-code Vres values split in the DC deck's log
+   The DC deck printed each code's Vres to standard output, where ngspice's notes on standard error cut some
+   values apart, so the model could not read them back. Each value now goes to a file of its own.

@@ -71,24 +71,38 @@ def test_pair_never_enabled_fails(tmp_path):
         post.macro(tmp_path)
 
 
-def fault_waves(valid_at, fault_at, stop=12e-6, step=5e-9):
+def fault_waves(valid_at, fault_at, stalls, stop=12e-6, step=5e-9):
+    """Columns in the order of post.FAULT_WAVES: each pair held enabled for its stall, 40 ns apart."""
     time = np.arange(0, stop, step)
     pd = np.where(time < 100e-9, VDD, 0.0)
     valid = np.where(time >= valid_at, VDD, 0.0)
     fault = np.where(time >= fault_at, VDD, 0.0)
     keys = [np.zeros_like(time) for _ in range(8)]
-    return [time, np.full_like(time, VDD), pd, valid, fault] + keys
+    enables = [np.where((time >= rise) & (time < fall), VDD, 0.0) for rise, fall in windows(stalls)]
+    return [time, np.full_like(time, VDD), pd, valid, fault] + keys + enables
+
+
+STALLS = [1.2e-6] * 7 + [0.6e-6]
 
 
 def test_fault_run_known_answer(tmp_path):
-    write(tmp_path / "waves.txt", fault_waves(valid_at=10.6e-6, fault_at=2.1e-6))
+    write(tmp_path / "waves.txt", fault_waves(valid_at=10.6e-6, fault_at=2.1e-6, stalls=STALLS))
     figures = post.fault(tmp_path)
-    assert figures == {"valid": 1, "fault": 1, "key": 0, "wake_us": pytest.approx(10.5, abs=0.01)}
+    stalls = {f"stall{i}_us": pytest.approx(s * 1e6, abs=0.01) for i, s in enumerate(STALLS)}
+    assert figures == {"valid": 1, "fault": 1, "key": 0, "wake_us": pytest.approx(10.5, abs=0.01)} | stalls
 
 
 def test_fault_run_that_hangs(tmp_path):
-    write(tmp_path / "waves.txt", fault_waves(valid_at=20e-6, fault_at=2.1e-6))
+    write(tmp_path / "waves.txt", fault_waves(valid_at=20e-6, fault_at=2.1e-6, stalls=STALLS))
     assert post.fault(tmp_path)["valid"] == 0
+
+
+def test_fault_run_with_a_pair_never_enabled_fails(tmp_path):
+    columns = fault_waves(valid_at=10.6e-6, fault_at=2.1e-6, stalls=STALLS)
+    columns[-1] = np.zeros_like(columns[0])
+    write(tmp_path / "waves.txt", columns)
+    with pytest.raises(MeasureError):
+        post.fault(tmp_path)
 
 
 def test_enable_glitch_before_release_is_ignored(tmp_path):

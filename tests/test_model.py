@@ -329,3 +329,132 @@ def test_later_success_does_not_hide_another_fault():
     text = "Error: timestep too small\n" + OP_START + "Warning: source stepping failed\n" \
            "Note: Transient op finished successfully\n"
     assert model.log_faults(text) == ["Error: timestep too small"]
+
+
+# VRES CODES
+
+def write_sweep(path, conductance, level=np.linspace(0.25, 0.7, 46)):
+    mirror = 10e-6 - 2e-6 * (level - 0.25)
+    rows = []
+    for difference in (-0.02, 0.02):
+        into_a = -mirror - conductance * difference
+        current_diff = mirror - conductance * difference
+        rows.append(np.column_stack([level, level, level, level + difference, level, -(into_a - current_diff),
+                                     level, current_diff]))
+    np.savetxt(path, np.vstack(rows))
+
+
+DC_LOG = {"v(vl)": 0.3, "v(vh)": 0.66, "v(vres)": 1.08, "v(inh)": 0.655, "v(inl)": 0.305,
+          "@n.xhigh.xminp.nsg13_lv_nmos[gm]": 1e-4, "@n.xhigh.xminp.nsg13_lv_nmos[ids]": 5e-6,
+          "@n.xhigh.xmld1.nsg13_lv_pmos[gm]": 3e-5, "@n.xlow.xminm.nsg13_lv_pmos[gm]": 1e-4,
+          "@n.xlow.xminm.nsg13_lv_pmos[ids]": 5e-6, "@n.xlow.xmld1.nsg13_lv_nmos[gm]": 3e-5,
+          "@n.xlow.xmld1.nsg13_lv_nmos[ids]": 5e-6, "v(xlow.s1)": 0.05,
+          "@n.xbias.xmref1.nsg13_lv_nmos[gm]": 1e-4, "@n.xbias.xmref1.nsg13_lv_nmos[ids]": 1e-5,
+          "@n.xpbias.xmpd1.nsg13_lv_pmos[gm]": 1e-4, "@n.xpbias.xmpd1.nsg13_lv_pmos[ids]": 1e-5}
+
+
+def dc_folder(folder, codes=(6e-6, 7e-6, 8e-6, 9e-6)):
+    (folder / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in DC_LOG.items()))
+    for code, conductance in enumerate(codes):
+        suffix = f"_code{code}" if code else ""
+        for kind in ("charge", "discharge"):
+            write_sweep(folder / f"sweep_{kind}{suffix}.txt", conductance)
+        if code:
+            (folder / f"vres_code{code}.txt").write_text(f"vres_code{code} = {1.08 + 0.04 * code:.6e}\n")
+
+
+def test_coupler_of_every_code_is_read(tmp_path):
+    dc_folder(tmp_path)
+    figures = model.dc_figures(tmp_path)
+    assert [float(np.mean(value)) for value in figures["conductance_codes"]] == pytest.approx([6e-6, 7e-6, 8e-6, 9e-6])
+    assert figures["vres_codes"] == pytest.approx([1.08, 1.12, 1.16, 1.20])
+    assert figures["conductance"] is figures["conductance_codes"][0]
+
+
+def test_missing_code_output_fails(tmp_path):
+    dc_folder(tmp_path)
+    (tmp_path / "vres_code2.txt").unlink()
+    with pytest.raises(model.ModelError):
+        model.dc_figures(tmp_path)
+    dc_folder(tmp_path)
+    (tmp_path / "sweep_discharge_code3.txt").unlink()
+    with pytest.raises((MeasureError, OSError)):
+        model.dc_figures(tmp_path)
+
+
+def test_code_swept_over_other_levels_fails(tmp_path):
+    dc_folder(tmp_path)
+    write_sweep(tmp_path / "sweep_charge_code1.txt", 7e-6, level=np.linspace(0.3, 0.75, 46))
+    with pytest.raises(MeasureError, match="other levels"):
+        model.dc_figures(tmp_path)
+
+
+def leads_at(reference, **others):
+    conditions = {model.REFERENCE: np.asarray(reference, dtype=float)}
+    for condition in model.FLIP_CONDITIONS:
+        conditions[condition] = np.asarray(others.get(model.label(condition), reference), dtype=float)
+    return conditions
+
+
+def test_drift_picks_the_worst_condition_in_either_order():
+    reference = np.full(100, 100e-12)
+    three, five = reference.copy(), reference.copy()
+    three[:3] = -100e-12
+    five[:5] = -100e-12
+    first = leads_at(reference, **{"m40C_1.08V": three, "125C_1.08V": five})
+    second = leads_at(reference, **{"m40C_1.08V": five, "125C_1.08V": three})
+    for leads in (first, second):
+        drift, _ = model.drift_and_vote(leads, model.FLIP_CONDITIONS[0], 10e-12)
+        assert drift == pytest.approx(0.05)
+
+
+def test_vote_of_the_corner_known_answer():
+    # Leads at zero lose half the votes, and read as zeros against a reference of ones; leads at ten times the
+    # jitter lose none.
+    leads = leads_at(np.full(10, 100e-12), **{"125C_1.32V": np.concatenate([np.zeros(4), np.full(6, 100e-12)])})
+    drift, voted = model.drift_and_vote(leads, (125.0, 1.32), 10e-12)
+    assert drift == pytest.approx(0.4)
+    assert voted == pytest.approx(0.2, rel=1e-6)
+    _, voted = model.drift_and_vote(leads, model.REFERENCE, 10e-12)
+    assert voted < 1e-15
+
+
+def test_drift_without_a_condition_fails():
+    leads = leads_at(np.full(10, 100e-12))
+    del leads[(125.0, 1.08)]
+    with pytest.raises(model.ModelError):
+        model.drift_and_vote(leads, model.REFERENCE, 10e-12)
+
+
+# LADDER TAP OF THE THRESHOLD DIVIDERS
+
+SMALL_LADDER = """.subckt ladder VDD VSS PD VSEL0 VSEL1 VL VH VRES
+XR1 n1 VSS VSS rppd w=0.5u l=2u
+XR2 VH n1 VSS rppd w=0.5u l=2u
+XR3 top VH VSS rppd w=0.5u l=4u
+XDEC_VH VH VSS cap_cmim w=10u l=20u
+.ends ladder
+"""
+
+
+def test_ladder_tap_known_answer():
+    tap = model.ladder_tap(SMALL_LADDER)
+    assert tap == pytest.approx({"width": 0.5, "length": 8.0, "share": 0.5, "decoupling": 200.0})
+    project = model.ladder_tap((Path(__file__).parents[1] / "cells" / "ladder.sp").read_text())
+    assert project["share"] == pytest.approx(33 / 60)
+    assert project["length"] == pytest.approx(216.0)
+
+
+def test_broken_or_uneven_ladder_fails():
+    for broken in (SMALL_LADDER.replace("XR2 VH n1", "XR2 VH n9"), SMALL_LADDER.replace("w=0.5u l=4u", "w=1u l=4u"),
+                   SMALL_LADDER.replace("XDEC_VH", "XDEC_VL"), SMALL_LADDER.replace("XR3 top VH", "XR3 top n2")):
+        with pytest.raises(model.ModelError):
+            model.ladder_tap(broken)
+
+
+def test_decks_get_half_the_tap(tmp_path):
+    tap = model.ladder_tap(SMALL_LADDER)
+    run = model.Run("pair_lower", "pair_step.sp", 27.0, 1.2, shares=(0.5, 0.495))
+    text = model.deck_text(run, tmp_path / "header.spice", tmp_path / "cells.spice", tap)
+    assert ".param model_tap_width=0.5000u model_tap_length=16.0000u model_tap_side=10.0000u" in text
+    assert ".param model_share_b=0.495000" in text

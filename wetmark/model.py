@@ -33,13 +33,40 @@ PAIRS = 8
 CHIP_SEED = 1
 SAMPLES = 7
 
+def ladder_tap(netlist):
+    """The ladder's rppd unit width, string length and VH share, and its VH decoupling area, all in um.
+
+    The string is followed unit by unit from VSS to the header's node.
+    """
+    block = re.search(r"^\.subckt\s+ladder\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise ModelError("subcircuit ladder not found")
+    units = {bottom.lower(): (top.lower(), float(width), float(length)) for top, bottom, width, length in re.findall(
+        r"^XR\w*\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u", block.group(0), re.MULTILINE | re.IGNORECASE)}
+    node, widths, length, below_vh = "vss", set(), 0.0, None
+    while node in units:
+        node, width, unit_length = units.pop(node)
+        widths.add(width)
+        length += unit_length
+        if node == "vh":
+            below_vh = length
+    if units or node != "top" or below_vh is None or len(widths) != 1:
+        raise ModelError("the ladder's rppd string is not one chain of equal widths from VSS through VH to its top")
+    decoupling = re.search(r"^XDEC_VH\s+VH\s+VSS\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", block.group(0),
+                           re.MULTILINE | re.IGNORECASE)
+    if not decoupling:
+        raise ModelError("the ladder's VH decoupling capacitor not found")
+    return {"width": widths.pop(), "length": length, "share": below_vh / length,
+            "decoupling": float(decoupling.group(1)) * float(decoupling.group(2))}
+
+
 # BLOCK RUNS
 PARALLEL = 3
-SHARE = 0.55
 SHARE_STEP = 0.005
 OSCILLATOR_CYCLES = 3
 TWIN_TOLERANCE = 3e-3  # about half the step between the two runs (0.005 of 1.08 V); kickback moves each mean by about 1 mV
 PAIR_CYCLES = 4
+CODES = 4
 
 # PHASE MODEL
 TIME_STEP = 20e-12
@@ -125,7 +152,7 @@ class Run:
     deck: str
     temp: float
     vdd: float
-    shares: tuple = (SHARE, SHARE)
+    shares: tuple
 
 
 def condition_header(header, temp, vdd):
@@ -137,15 +164,18 @@ def condition_header(header, temp, vdd):
     return text
 
 
-def deck_text(run, header_path, netlist_path):
+def deck_text(run, header_path, netlist_path, tap):
+    """The deck with the header, the netlist, its shares and the ladder's VH tap halved for each of A and B."""
     lines = (DECKS / run.deck).read_text().split("\n")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    halves = (f".param model_tap_width={tap['width']:.4f}u model_tap_length={2 * tap['length']:.4f}u "
+              f"model_tap_side={math.sqrt(tap['decoupling'] / 2):.4f}u")
     for side, share in zip("ab", run.shares):
         body, found = re.subn(rf"^\.param model_share_{side}=\S+$", f".param model_share_{side}={share:.6f}",
                               body, flags=re.MULTILINE)
         if found > 1:
             raise ModelError(f"{run.deck} sets model_share_{side} more than once")
-    return f"{lines[0]}\n.include {header_path}\n.include {netlist_path}\n{body}"
+    return f"{lines[0]}\n.include {header_path}\n.include {netlist_path}\n{halves}\n{body}"
 
 
 def spiceinit(folder):
@@ -157,13 +187,13 @@ def spiceinit(folder):
     return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
 
 
-def simulate(run, work, header, netlist_path, models):
+def simulate(run, work, header, netlist_path, models, tap):
     folder = work / run.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(models))
     header_path = folder / "header.spice"
     header_path.write_text(condition_header(header, run.temp, run.vdd))
-    (folder / "run.sp").write_text(deck_text(run, header_path, netlist_path))
+    (folder / "run.sp").write_text(deck_text(run, header_path, netlist_path, tap))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     faults = log_faults((folder / "run.log").read_text(errors="replace"))
@@ -193,9 +223,9 @@ def log_faults(text):
     return faults
 
 
-def simulate_all(runs, work, header, netlist_path, models):
+def simulate_all(runs, work, header, netlist_path, models, tap):
     with ThreadPoolExecutor(PARALLEL) as pool:
-        folders = list(pool.map(lambda run: simulate(run, work, header, netlist_path, models), runs))
+        folders = list(pool.map(lambda run: simulate(run, work, header, netlist_path, models, tap), runs))
     return dict(zip((run.name for run in runs), folders))
 
 
@@ -354,6 +384,21 @@ def dc_figures(folder):
     charge = sweep(folder / "sweep_charge.txt")
     discharge = sweep(folder / "sweep_discharge.txt")
     degeneration = source_lo / abs(id_lo_load)
+
+    # COUPLER AT EVERY VRES CODE
+    conductance_codes = [0.5 * (charge[2] + discharge[2])]
+    for code in range(1, CODES):
+        charge_code = sweep(folder / f"sweep_charge_code{code}.txt")
+        discharge_code = sweep(folder / f"sweep_discharge_code{code}.txt")
+        if charge_code[0].shape != charge[0].shape or not np.allclose(charge_code[0], charge[0], atol=1e-3):
+            raise MeasureError(f"{folder}: the coupler sweep of code {code} runs over other levels than code 0's")
+        conductance_codes.append(0.5 * (charge_code[2] + discharge_code[2]))
+    vres_codes = [vres]
+    for code in range(1, CODES):
+        path = folder / f"vres_code{code}.txt"
+        if not path.exists():
+            raise ModelError(f"{path} is missing")
+        vres_codes += needed(printed(path.read_text(errors="replace")), [f"vres_code{code}"], path)
     return {
         "vl": vl, "vh": vh, "vres": vres, "trip_hi": trip_hi, "trip_lo": trip_lo,
         "hi_load_ratio": abs(gm_hi_load / gm_hi), "hi_beta_volts": abs(id_hi / gm_hi),
@@ -361,7 +406,7 @@ def dc_figures(folder):
         "lo_beta_volts": abs(id_lo / gm_lo) / (1 + abs(gm_lo_load) * degeneration),
         "charge_gm_per_amp": abs(gm_charge / id_charge), "discharge_gm_per_amp": abs(gm_discharge / id_discharge),
         "level": charge[0], "up": charge[1], "down": -discharge[1],
-        "conductance": 0.5 * (charge[2] + discharge[2]),
+        "conductance": conductance_codes[0], "conductance_codes": conductance_codes, "vres_codes": vres_codes,
     }
 
 
@@ -650,6 +695,17 @@ def hamming_histograms(reference, others):
     return between, within
 
 
+def drift_and_vote(leads_by_condition, corner, jitter):
+    """Largest share of bits that differ from their reference sign over the flips conditions, and the mean chance
+    that noise wins the vote at the corner; leads_by_condition maps each condition to the same chips' leads."""
+    missing = [condition for condition in [REFERENCE, corner] + FLIP_CONDITIONS if condition not in leads_by_condition]
+    if missing:
+        raise ModelError(f"no leads at {', '.join(label(condition) for condition in missing)}")
+    reference = leads_by_condition[REFERENCE] > 0
+    drift = max(float(np.mean((leads_by_condition[condition] > 0) != reference)) for condition in FLIP_CONDITIONS)
+    return drift, float(np.mean(voted_error(leads_by_condition[corner], jitter)))
+
+
 def voted_error(lead, jitter, samples=SAMPLES):
     """Chance that the majority of independent samples, each the lead plus Gaussian jitter, has the wrong sign."""
     wrong = special.ndtr(-np.abs(lead) / jitter)
@@ -699,15 +755,15 @@ def label(condition):
     return f"{condition[0]:g}C_{condition[1]:g}V".replace("-", "m")
 
 
-def block_runs(corner):
+def block_runs(corner, share):
     runs = []
     for condition in conditions(corner):
-        runs.append(Run("dc_" + label(condition), "blocks_dc.sp", *condition))
-        runs.append(Run("oscillator_" + label(condition), "oscillator.sp", *condition, shares=(SHARE, SHARE)))
+        runs.append(Run("dc_" + label(condition), "blocks_dc.sp", *condition, shares=(share, share)))
+        runs.append(Run("oscillator_" + label(condition), "oscillator.sp", *condition, shares=(share, share)))
         runs.append(Run("oscillator_step_" + label(condition), "oscillator.sp", *condition,
-                        shares=(SHARE - SHARE_STEP, SHARE - SHARE_STEP)))
-    runs.append(Run("pair_lower", "pair_step.sp", *corner, shares=(SHARE, SHARE - SHARE_STEP)))
-    runs.append(Run("pair_higher", "pair_step.sp", *corner, shares=(SHARE, SHARE + SHARE_STEP)))
+                        shares=(share - SHARE_STEP, share - SHARE_STEP)))
+    runs.append(Run("pair_lower", "pair_step.sp", *corner, shares=(share, share - SHARE_STEP)))
+    runs.append(Run("pair_higher", "pair_step.sp", *corner, shares=(share, share + SHARE_STEP)))
     return runs
 
 
@@ -735,7 +791,8 @@ def run_bench(work, header, netlist_path, netlist, corner):
     models = kit_models(header)
     kit = mismatch_coefficients(models)
     sigmas = device_sigmas(netlist, (ROOT / "cells" / "core.sp").read_text(), kit)
-    folders = simulate_all(block_runs(corner), work, header, netlist_path, models)
+    tap = ladder_tap(netlist)
+    folders = simulate_all(block_runs(corner, tap["share"]), work, header, netlist_path, models, tap)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # BLOCKS AT EACH CONDITION
@@ -772,6 +829,30 @@ def run_bench(work, header, netlist_path, netlist, corner):
     jitter, crossing = jitter_estimate(folders["dc_" + label(corner)], blocks[corner], corner_memory)
     lead = chip[corner]
 
+    # FLIP BUDGET OF EACH VRES CODE
+    # The systematic lead was measured at code 0 and is scaled with the upper threshold's weight.
+    budget = {}
+    for code in range(CODES):
+        code_weights = {}
+        for condition in conditions(corner):
+            coupled = blocks[condition] | {"conductance": dc[condition]["conductance_codes"][code]}
+            code_weights[condition], _, memory = lead_weights(coupled)
+            if condition == corner:
+                code_memory = memory
+        scale = code_weights[corner]["high"] / weights[corner]["high"]
+        code_chip = {condition: chip_leads(pair_sources(draws, dc[condition]), code_weights[condition], systematic * scale)
+                     for condition in conditions(corner)}
+        code_jitter, _ = jitter_estimate(folders["dc_" + label(corner)], blocks[corner], code_memory)
+        code_drift, code_voted = drift_and_vote(code_chip, corner, code_jitter)
+        budget |= {f"vres_code{code}_v": dc[corner]["vres_codes"][code],
+                   f"lead_per_mv_code{code}_ps": code_weights[corner]["high"] * 1e-3 * 1e12,
+                   f"lead_sigma_code{code}_ps": float(np.std(code_chip[corner])) * 1e12,
+                   f"jitter_code{code}_estimate_ps": code_jitter * 1e12,
+                   f"drift_code{code}_pct": 100 * code_drift,
+                   f"voted_code{code}_pct": 100 * code_voted,
+                   f"flip_budget_code{code}_pct": 100 * (code_drift + code_voted)}
+    budget["flip_budget_pct"] = max(budget[f"flip_budget_code{code}_pct"] for code in range(CODES))
+
     block = blocks[corner]
     shares = variance_shares(draws, dc[corner], weights[corner])
     drift = {f"drift_{source}_{label(condition).lower().replace('.', '')}": weights[condition][source] / weights[REFERENCE][source]
@@ -800,7 +881,7 @@ def run_bench(work, header, netlist_path, netlist, corner):
         "delay_low_ns": block["delay_low"] * 1e9,
         "top_share": block["top_share"],
         "bottom_share": block["bottom_share"],
-    } | {f"share_{group}_pct": 100 * value for group, value in shares.items()} | drift
+    } | {f"share_{group}_pct": 100 * value for group, value in shares.items()} | drift | budget
 
 
 if __name__ == "__main__":

@@ -180,7 +180,7 @@ def macro(folder):
     return result
 
 
-FAULT_WAVES = ["vdd", "pd", "valid", "fault"] + [f"key{i}" for i in range(8)]
+FAULT_WAVES = ["vdd", "pd", "valid", "fault"] + [f"key{i}" for i in range(8)] + [f"en{i}" for i in range(8)]
 
 
 def fault(folder):
@@ -188,12 +188,13 @@ def fault(folder):
     waves, time, vdd, release = macro_run(folder / "waves.txt", FAULT_WAVES)
     valid_rise = crossings(time, waves["valid"], 0.5 * vdd)
     key = sum(logic_level(waves[f"key{i}"][-1], vdd) << i for i in range(8))
+    windows = enable_windows(time, [waves[f"en{i}"] for i in range(8)], vdd, release)
     return {
         "valid": int(len(valid_rise) == 1),
         "fault": logic_level(waves["fault"][-1], vdd),
         "key": key,
         "wake_us": ((valid_rise[0] if len(valid_rise) else time[-1]) - release) * 1e6,
-    }
+    } | {f"stall{index}_us": (fall - rise) * 1e6 for index, (rise, fall) in enumerate(windows)}
 
 
 BENCHES = {"macro": macro, "fault": fault, "bits": bits, "flips": flips, "coupling": coupling, "startup": startup}

@@ -9,7 +9,9 @@ RHALF2 half 0 100k              ; equal pair
 
 * BIAS AND LADDER
 xbias vdd 0 0 nb bias
-xladder vdd 0 0 0 0 vl vh vres ladder
+xladder vdd 0 0 vsel0 vsel1 vl vh vres ladder
+VSEL0 vsel0 0 0                 ; code 0, then the others for the coupler
+VSEL1 vsel1 0 0                 ; code 0, then the others for the coupler
 xwire_nb nb 0 cparasitic c=40f
 
 * LOCAL PMOS BIAS
@@ -67,6 +69,8 @@ let range = v(vl) - 0.05
 set cap_start = "$&range"
 let range = v(vh) + 0.05
 set cap_stop = "$&range"
+let range = v(vdd)
+set select_high = "$&range"
 
 * TRIP POINTS
 dc vinh $hi_start $hi_stop 0.25m
@@ -106,5 +110,40 @@ wrdata sweep_charge.txt v(capa) v(capb) i(vcapa) i(vdiff)
 alter vup dc = 0
 dc vcapa $cap_start $cap_stop 10m vdiff -20m 20m 40m
 wrdata sweep_discharge.txt v(capa) v(capb) i(vcapa) i(vdiff)
+
+* COUPLER AT CODES 1 TO 3
+alter vsel0 dc = $select_high
+op
+let vres_code1 = v(vres)
+print vres_code1 > vres_code1.txt
+alter vup dc = $select_high
+dc vcapa $cap_start $cap_stop 10m vdiff -20m 20m 40m
+wrdata sweep_charge_code1.txt v(capa) v(capb) i(vcapa) i(vdiff)
+alter vup dc = 0
+dc vcapa $cap_start $cap_stop 10m vdiff -20m 20m 40m
+wrdata sweep_discharge_code1.txt v(capa) v(capb) i(vcapa) i(vdiff)
+
+alter vsel0 dc = 0
+alter vsel1 dc = $select_high
+op
+let vres_code2 = v(vres)
+print vres_code2 > vres_code2.txt
+alter vup dc = $select_high
+dc vcapa $cap_start $cap_stop 10m vdiff -20m 20m 40m
+wrdata sweep_charge_code2.txt v(capa) v(capb) i(vcapa) i(vdiff)
+alter vup dc = 0
+dc vcapa $cap_start $cap_stop 10m vdiff -20m 20m 40m
+wrdata sweep_discharge_code2.txt v(capa) v(capb) i(vcapa) i(vdiff)
+
+alter vsel0 dc = $select_high
+op
+let vres_code3 = v(vres)
+print vres_code3 > vres_code3.txt
+alter vup dc = $select_high
+dc vcapa $cap_start $cap_stop 10m vdiff -20m 20m 40m
+wrdata sweep_charge_code3.txt v(capa) v(capb) i(vcapa) i(vdiff)
+alter vup dc = 0
+dc vcapa $cap_start $cap_stop 10m vdiff -20m 20m 40m
+wrdata sweep_discharge_code3.txt v(capa) v(capb) i(vcapa) i(vdiff)
 .endc
 .end

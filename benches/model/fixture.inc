@@ -51,11 +51,15 @@ cbit bit 0 2f               ; the sequencer's synchroniser input
 ctick tick 0 2f             ; the sequencer's synchroniser input
 
 * THRESHOLDS OF A AND B
-* Each upper threshold comes from its own rppd divider of equal impedance, so a step between them holds only
-* the step. The deck sets the shares model_share_a and model_share_b.
-xrtop_a vdd vha 0 rppd w=1u l={100u*(1-model_share_a)}  ; 100 um string of about 26 kOhm, about 6.4 kOhm seen from the tap
-xrbot_a vha 0 0 rppd w=1u l={100u*model_share_a}        ; 100 um string of about 26 kOhm, about 6.4 kOhm seen from the tap
-xwire_vha vha 0 cparasitic c=40f
-xrtop_b vdd vhb 0 rppd w=1u l={100u*(1-model_share_b)}  ; equal string for B
-xrbot_b vhb 0 0 rppd w=1u l={100u*model_share_b}        ; equal string for B
-xwire_vhb vhb 0 cparasitic c=40f
+* Each upper threshold comes from its own rppd divider, so a step between them holds only the step. In the macro
+* A and B share the ladder's VH tap and kick it together once locked, so each divider is half of that tap: twice
+* its string length and half its decoupling, taken from the ladder's netlist as model_tap_width, model_tap_length
+* and model_tap_side. The deck sets the shares model_share_a and model_share_b.
+xrtop_a vdd vha 0 rppd w={model_tap_width} l={model_tap_length*(1-model_share_a)}  ; about 60 kOhm at the tap
+xrbot_a vha 0 0 rppd w={model_tap_width} l={model_tap_length*model_share_a}
+xdec_a vha 0 cap_cmim w={model_tap_side} l={model_tap_side}  ; half the ladder's VH decoupling
+xwire_vha vha 0 cparasitic c=20f                              ; half the VH route
+xrtop_b vdd vhb 0 rppd w={model_tap_width} l={model_tap_length*(1-model_share_b)}
+xrbot_b vhb 0 0 rppd w={model_tap_width} l={model_tap_length*model_share_b}
+xdec_b vhb 0 cap_cmim w={model_tap_side} l={model_tap_side}
+xwire_vhb vhb 0 cparasitic c=20f
