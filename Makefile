@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetmark.toml
 
-.PHONY: all setup macro check test pending clean fault-run crossings datasheet-plots budget
+.PHONY: all setup macro check test pending clean fault-run crossings datasheet-plots budget flips-wide
 
 all: cosim
 
@@ -33,6 +33,21 @@ crossings: layout
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench-$$corner || { echo "crossing run failed: $$bench $$corner"; status=1; }; \
 	done; done; exit $$status
+
+# WIDE SEED RECORD
+# The flips bench on three draws of 32 seeds that CI never runs, at its four conditions: 384 runs of about 75 s
+# on one thread each. The summary gives the flipped count per condition over the 96 samples, the flipped
+# samples' leads at 27 C, and the turning of the leads against their 27 C leads.
+FLIPS_SEEDS := 101 202 303
+JOBS ?= 8
+
+flips-wide: layout
+	status=0; for seed in $(FLIPS_SEEDS); do \
+	  $(SIGNOFF) sim $(CONFIG) flips --seed $$seed -j $(JOBS) --out build/flips_wide/seed$$seed \
+	    || { echo "flips draw failed: seed $$seed"; status=1; }; \
+	done; \
+	$(PYTHON) -m wetmark.wide $(addprefix build/flips_wide/seed,$(FLIPS_SEEDS)) > build/flips_wide/record.txt \
+	  || status=1; cat build/flips_wide/record.txt; exit $$status
 
 # MISMATCH BUDGET
 # Each device group alone, at 27 C and where the flips are worst; about 66 CPU-minutes in a design run.

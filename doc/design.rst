@@ -105,6 +105,90 @@ of the bits deck at tt, 125 C and 1.08 V found comp_hi's input pair in triode at
 (Design review, D2). An operating-point bench of both comparators inside the pair does not exist yet, so their
 headroom in the pair is not verified (``signoff/pending``, headroom_in_pair).
 
+Comparators inside the pair
+---------------------------
+
+The bits and flips benches save, for both comparators of both oscillators, the first stage's outputs D1 and D2
+and PSP's vds and vdss of the input pair and the tail, behind the pair's header. ``wetmark.post`` reads them at
+each of the last eight trips, where D2 rises through D1 and both input devices share one Vds, and prints the
+least vds - vdss of each group over both oscillators (PSP prints both as positive numbers for either type). It
+fails unless the devices' vds add up to the node voltages at the trips, which caught PSP's vectors after the
+flips deck's ``reset`` (Design failures). The trip lies later than the crossing of the inputs by the first
+stage's delay, so the input has overshot its threshold and the tail has followed it: at tt, 125 C and 1.08 V
+comp_hi's input pair reads -58 mV at its trip and about -30 mV where its inputs cross.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - comp_hi pair (mV)
+     - comp_hi tail (mV)
+     - comp_lo pair (mV)
+     - comp_lo tail (mV)
+     - header drop, mean (mV)
+     - header dip (mV)
+   * - tt, 27 C, 1.2 V
+     - 52.8
+     - 186.1
+     - 147.2
+     - 142.1
+     - 31.4
+     - 67.9
+   * - ss_cold
+     - 63.7
+     - 88.4
+     - 120.8
+     - 44.8
+     - 29.9
+     - 56.2
+   * - ff_hot
+     - 38.6
+     - 279.6
+     - 149.1
+     - 243.5
+     - 32.0
+     - 76.2
+   * - tt, -40 C, 1.08 V
+     - 58.9
+     - 129.6
+     - 136.6
+     - 85.8
+     - 28.0
+     - 56.7
+   * - tt, -40 C, 1.32 V
+     - 157.1
+     - 263.4
+     - 207.0
+     - 238.0
+     - 27.7
+     - 71.4
+   * - tt, 125 C, 1.08 V
+     - -58.4
+     - 98.8
+     - 61.6
+     - 49.4
+     - 37.4
+     - 67.1
+   * - tt, 125 C, 1.32 V
+     - 33.4
+     - 236.7
+     - 134.7
+     - 199.7
+     - 36.1
+     - 80.3
+
+Bits bench through ``signoff sim``, mismatch off, schematic with the extracted core, design runs on the cells
+of a376cc0; its leads and frequencies equal those of the CI run of adae971 (7.2984 ps and 25.088 MHz at tt).
+Two seeds of the flips bench at tt, 125 C and 1.08 V read comp_hi's input pair at -56.1 and -60.3 mV against
+-58.4 mV without mismatch.
+
+Five of these 28 figures are under 50 mV out of triode: comp_hi's input pair at 125 C with either supply and at
+ff_hot, and comp_lo's tail at ss_cold and at 125 C and 1.08 V. comp_hi's input pair loses 117 mV from -40 C to
+125 C at 1.08 V. To first order its distance from triode is VDDS - Vsg(load) - VH + Vth(input) minus a few
+thermal voltages, whatever the input pair's width: a wider pair lowers its Vgs and its vdss together. The
+nMOS threshold falls with temperature faster than the load's Vsg, so the margin falls at hot, and the header
+takes 28 to 37 mV more.
+
 Mismatch budget
 ---------------
 

@@ -410,3 +410,16 @@ Model's own threshold dividers cut its lead per mV
 Per-code Vres values split in the DC deck's log
    The DC deck printed each code's Vres to standard output, where ngspice's notes on standard error cut some
    values apart, so the model could not read them back. Each value now goes to a file of its own.
+
+PSP's operating-point vectors read other values after ``reset``
+----------------------------------------------------------------
+
+The flips deck runs its condition, then ``reset`` and the reference at 27 C and 1.2 V. Saved vectors of PSP's
+instance variables (``@n.xpair.xhigha.xminp.nsg13_lv_nmos[vds]`` and the like) kept their names after the
+reset, but in the reference run comp_hi's input devices read a vds of 0.343 and 0.016 V where the node voltages
+gave 0.297 and 0.284 V (tt, 125 C and 1.08 V row, seed 1, design run). The node voltages and the leads of the
+reference run are unaffected: its leads equal the bits bench's. Cause: not found; the vectors after a reset do
+not belong to the devices that they name. Fix: the flips deck writes the comparators' operating points only for
+its first run, the row's condition, and the 27 C point comes from the bits bench. The measurement checks that
+the devices' vds add up to the node voltages at every trip and fails otherwise, which it does on the reference
+run's vectors.

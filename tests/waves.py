@@ -37,3 +37,31 @@ def write(path, columns):
     time = columns[0]
     table = np.column_stack([part for value in columns[1:] for part in (time, value)])
     np.savetxt(path, table)
+
+
+
+def comparator(kind, pair_margin, tail_margin, period=40e-9, cycles=12, vdd=1.08, drop=0.035, dip=0.054,
+               step=0.1e-9):
+    """Columns of one comparator's headroom file with known distances from triode at its trips.
+
+    kind "hi" has an nMOS input pair with its tail on VSS, "lo" a pMOS pair with its tail on VDDS; the device
+    voltages add up to D1 and D2 as in the circuit. D2 rises through D1 at whole periods. There the input
+    devices sit pair_margin and the tail tail_margin out of triode; half a period later, where D2 falls back,
+    each sits 0.2 V further out. VDDS sits drop under VDD and dips to dip once.
+    """
+    time = np.arange(0, cycles * period, step)
+    phase = 2 * np.pi * time / period
+    away = 0.1 * (1 - np.cos(phase))
+    vdss = np.full_like(time, 0.165)
+    inp = vdss + pair_margin + away
+    swing = 0.2 * np.sin(phase)
+    tail = vdss + 0.1 + tail_margin + away
+    vdds = np.full_like(time, vdd - drop)
+    vdds[len(time) * 3 // 4] = vdd - dip
+    if kind == "hi":
+        inm = inp + swing
+        d1, d2 = inp + tail, inm + tail
+    else:
+        inm = inp - swing
+        d1, d2 = vdds - inp - tail, vdds - inm - tail
+    return [time, np.full_like(time, vdd), vdds, d1, d2, inp, vdss, inm, vdss, tail, vdss + 0.1]

@@ -36,6 +36,56 @@ def pair_figures(path):
     }
 
 
+# COMPARATORS AT THEIR TRIPS
+
+HEADROOM_WAVES = ["vdd", "vdds", "d1", "d2", "inp_vds", "inp_vdss", "inm_vds", "inm_vdss", "tail_vds", "tail_vdss"]
+COMPARATORS = {"hi": ("a", "b"), "lo": ("a", "b")}
+TRIPS = 8
+VDS_TOLERANCE = 5e-3
+
+
+def comparator_trips(path, kind):
+    """The last trips of one comparator, with each device's distance from triode there and the supply behind the header.
+
+    A trip is where the first stage's outputs cross, D2 rising through D1: both input devices then share one Vds.
+    PSP prints vds and vdss as positive numbers for either device type, so vds - vdss is the distance from triode.
+    The devices' vds must add up to the node voltages (tail and input device to D1 and D2, from VSS for the nMOS
+    pair of "hi" and from VDDS for the pMOS pair of "lo"), or the vectors are not the devices' and nothing is judged.
+    """
+    waves = read_wrdata(path, HEADROOM_WAVES)
+    time = waves["time"]
+    trips = crossings(time, waves["d2"] - waves["d1"], 0.0)
+    if len(trips) < TRIPS:
+        raise MeasureError(f"{path}: {len(trips)} trips, {TRIPS} needed")
+    trips = trips[-TRIPS:]
+    at = {name: np.interp(trips, time, value) for name, value in waves.items() if name != "time"}
+    for device, node in (("inp", "d1"), ("inm", "d2")):
+        span = at[f"{device}_vds"] + at["tail_vds"]
+        expected = at[node] if kind == "hi" else at["vdds"] - at[node]
+        if np.max(np.abs(span - expected)) > VDS_TOLERANCE:
+            raise MeasureError(f"{path}: {device} and tail vds do not add up to {node} at the trips")
+    margin = {device: at[f"{device}_vds"] - at[f"{device}_vdss"] for device in ("inp", "inm", "tail")}
+    window = time >= trips[0]
+    drop = waves["vdd"][window] - waves["vdds"][window]
+    return {"pair": float(min(margin["inp"].min(), margin["inm"].min())), "tail": float(margin["tail"].min()),
+            "drop_mean": float(drop.mean()), "drop_max": float(drop.max())}
+
+
+def headroom(folder, suffix=""):
+    """Least distance from triode of the input pairs and tails of both comparators of both oscillators, in mV."""
+    result, drops = {}, []
+    for comparator, oscillators in COMPARATORS.items():
+        trips = [comparator_trips(folder / f"headroom_{comparator}_{side}{suffix}.txt", comparator)
+                 for side in oscillators]
+        for device in ("pair", "tail"):
+            result[f"{comparator}_{device}_mv"] = 1e3 * min(trip[device] for trip in trips)
+        drops += trips
+    result["headroom_mv"] = min(result.values())
+    result["header_drop_mv"] = 1e3 * max(trip["drop_mean"] for trip in drops)
+    result["header_dip_mv"] = 1e3 * max(trip["drop_max"] for trip in drops)
+    return result
+
+
 # BENCHES
 
 def bits(folder):
@@ -47,7 +97,7 @@ def bits(folder):
         "lead_ps": figures["lead"] * 1e12,
         "lead_abs_ps": abs(figures["lead"]) * 1e12,
         "freq_mhz": figures["freq"] * 1e-6,
-    }
+    } | headroom(folder)
 
 
 def flips(folder):
@@ -60,7 +110,7 @@ def flips(folder):
         "flipped": int(reference["bit"] != row["bit"]),
         "lead_ref_ps": reference["lead"] * 1e12,
         "lead_row_ps": row["lead"] * 1e12,
-    }
+    } | headroom(folder, "_row")
 
 
 def coupling(folder):

@@ -1,0 +1,113 @@
+"""Wide seed record of the flips bench: flipped bits and the turning of the leads, per condition over all draws.
+
+Run as `python3 -m wetmark.wide FOLDER...`, one folder per draw as `signoff sim ... flips --seed N --out FOLDER`
+wrote it. For each of the bench's conditions it prints the flipped count over every sample of every draw, each
+flipped sample with its lead at 27 C and 1.2 V, and how far the leads there have turned against their 27 C leads:
+the leads at the condition are fitted as a + b * (lead at 27 C), and the residual's rms over the sigma of the
+leads at the condition is the share that no single scale explains.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wetmark.measure import MeasureError
+
+RUN_NAME = re.compile(r"^tt_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)_sample_(?P<sample>\d+)$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NEEDED = ("flipped", "lead_ref_ps", "lead_row_ps")
+SAMPLES = 32
+
+
+def read_run(path):
+    """The figures that one flips run printed in its post.log."""
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}: unread line {line!r}")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}: {match.group(1)} is not a number") from None
+    missing = [name for name in NEEDED if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def read_draw(folder, samples=SAMPLES):
+    """{(temp, vdd): {sample: figures}} of one draw; every condition must hold every sample."""
+    root = Path(folder) / "spec" / "flips"
+    if not root.is_dir():
+        raise MeasureError(f"{root} does not exist")
+    draw = {}
+    for run in sorted(root.iterdir()):
+        match = RUN_NAME.match(run.name)
+        if not match:
+            raise MeasureError(f"{run}: not a flips run folder of the typical corner")
+        log = run / "post.log"
+        if not log.is_file():
+            raise MeasureError(f"{run}: no post.log, the run did not finish")
+        condition = (float(match.group("temp")), float(match.group("vdd")))
+        draw.setdefault(condition, {})[int(match.group("sample"))] = read_run(log)
+    if not draw:
+        raise MeasureError(f"no flips runs under {root}")
+    for condition, runs in draw.items():
+        if sorted(runs) != list(range(1, samples + 1)):
+            raise MeasureError(f"{folder}: {len(runs)} samples at {condition}, {samples} expected")
+    return draw
+
+
+def turning(reference, row):
+    """Scale b of the fit row = a + b * reference, and the residual's rms over the sigma of row."""
+    reference, row = np.asarray(reference, dtype=float), np.asarray(row, dtype=float)
+    if reference.size < 3 or reference.size != row.size:
+        raise MeasureError("a fit needs three or more pairs of leads")
+    slope, offset = np.polyfit(reference, row, 1)
+    residual = row - (offset + slope * reference)
+    return float(slope), float(np.sqrt(np.mean(residual ** 2)) / np.std(row))
+
+
+def record(folders, samples=SAMPLES):
+    """Per condition: flipped count, samples run, flipped (draw, sample, lead at 27 C) and the turning of the leads."""
+    draws = {str(folder): read_draw(folder, samples) for folder in folders}
+    conditions = sorted(set().union(*draws.values()))
+    result = {}
+    for condition in conditions:
+        flipped, reference, row = [], [], []
+        for name, draw in draws.items():
+            if condition not in draw:
+                raise MeasureError(f"{name}: no runs at {condition}")
+            for sample, figures in sorted(draw[condition].items()):
+                reference.append(figures["lead_ref_ps"])
+                row.append(figures["lead_row_ps"])
+                if figures["flipped"]:
+                    flipped.append((name, sample, figures["lead_ref_ps"]))
+        slope, share = turning(reference, row)
+        result[condition] = {"flipped": len(flipped), "runs": len(row), "which": flipped,
+                             "scale": slope, "residual_share": share}
+    return result
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: python3 -m wetmark.wide DRAW_FOLDER...", file=sys.stderr)
+        return 2
+    try:
+        result = record(argv[1:])
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for (temp, vdd), figures in result.items():
+        print(f"{temp:g} C, {vdd:g} V: {figures['flipped']} of {figures['runs']} flipped, leads {figures['scale']:.3f} "
+              f"times their 27 C leads, residual {figures['residual_share']:.3f} of sigma")
+        for name, sample, lead in figures["which"]:
+            print(f"    {name} sample {sample}: {lead:.1f} ps at 27 C")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
