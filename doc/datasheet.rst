@@ -196,9 +196,9 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit adae971 on a clean clone, ``signoff run`` of the macro configuration. It ended
-  SIGNOFF PASS. Its transistor figures equal those of the CI run of f0f953c, whose circuits are the same, and
-  its model figures equal the design runs of the model bench on the same commit.
+- CI, the CI run of commit a198ff8 on a clean clone, ``signoff run`` of the macro configuration. It ended
+  SIGNOFF PASS. Its transistor figures equal those of the CI runs of adae971 and f0f953c, whose circuits are
+  the same, and its model figures equal the design runs of the model bench on the same work.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
 
@@ -607,10 +607,10 @@ Hamming distances of the model's chips
 .. image:: model_hamming.png
 
 Drawn by ``doc/plots.py`` from the ``hamming.json`` that the model bench writes at each corner (M, design runs
-of the model bench on the final commit through ``signoff sim``, whose figures equal those of the CI run of
-adae971; that CI run predates the file). Solid: the distance between every two of the 1,000 chips of 128 bits at
-27 C and 1.2 V, centred on 50%. Dashed: each chip at 27 C and 1.2 V against itself at the four flips conditions,
-4.1% of the bits on average at tt and 17 bits at most. Both come from the drift of the weights alone, without
+of the model bench on the work of a198ff8 through ``signoff sim``, whose figures equal those of the CI run of
+a198ff8). Solid: the distance between every two of the 1,000 chips of 128 bits at 27 C and 1.2 V, centred on
+50%. Dashed: each chip at 27 C and 1.2 V against itself at the four flips conditions, 3.9% of the bits on
+average at tt and 18 bits at most, 5.2% and 22 bits at ff_hot. Both come from the drift of the weights alone, without
 noise.
 
 Sequencer
@@ -667,7 +667,7 @@ Pair core layout
 Open items
 ----------
 
-The CI run of adae971 ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
+The CI run of a198ff8 ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
 of the pending list of the sign-off configuration are:
 
 - Flip budget. Drift and voted errors together, for each Vres code, come to 6.16 to 6.73% at tt, 5.67 to 6.22%
@@ -684,8 +684,9 @@ of the pending list of the sign-off configuration are:
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero.
-- CI time. The CI run took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes, against the specification's aim of
-  30 minutes and the first cut's review's 45 minutes and 200 CPU-minutes.
+- CI time. The CI run took 93 minutes on 8 cores (with design runs beside it for part of the time) and 621
+  CPU-minutes, against the specification's aim of 30 minutes and the first cut's review's 45 minutes and 200
+  CPU-minutes.
 - Crossings (design runs of the pair bench, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair
   runs at 21.76 MHz, under the 23.5 MHz that the pair window needs, and with tt devices at 1.32 V at 23.50 to 23.57 MHz,
   just under that bound from -40 to 27 C.

@@ -818,8 +818,8 @@ Benches and convergence
 Simulation time
 ---------------
 
-The table gives the time of one run of each bench in the CI run of commit adae971, whose totals are in the
-README (section Run times). Each run had one thread, eight ran side by side, and the times were taken from the
+The table gives the time of one run of each bench in the CI run of commit adae971 (80 minutes on 8 cores and
+617 CPU-minutes, run alone; the README gives the last CI run's totals). Each run had one thread, eight ran side by side, and the times were taken from the
 times of each run folder's files. The targets are those of the first cut's review (Design review, C5).
 
 .. list-table::

@@ -25,17 +25,18 @@ so every figure is untrimmed.
 
 ## Results
 
-The table is `spec/table.md` as `signoff run signoff/wetmark.toml` wrote it in the CI run of commit adae971 on
-a clean clone (80 minutes on 8 cores, 617 CPU-minutes), with a margin column added. That run ended SIGNOFF PASS
+The table is `spec/table.md` as `signoff run signoff/wetmark.toml` wrote it in the CI run of commit a198ff8 on
+a clean clone (93 minutes on 8 cores, 621 CPU-minutes), with a margin column added. That run ended SIGNOFF PASS
 for the macro's configuration, with its three planted faults caught, and SIGNOFF PASS for the pair core's
 configuration. Transistor figures use the pair core extracted from its layout and every other block as its
 schematic with the kit's junction areas and estimated wire loads. The status column says "schematic" because
 most blocks are. Rows marked (model) come from the Python model, which takes its parameters from block runs at
 the same corner. Stretch rows gate nothing.
 
-The later commits add the model's Hamming-distance output with its plot and tests, and documents. The model
-bench with that output was run at the three corners through `signoff sim` (design runs) and gave the same
-figures. The table has not been taken again from a whole run of a later commit.
+The later commit 0fbe688 adds the comparators' operating points to the bits and flips decks (saves and
+their reading, no change to the circuit or the simulation) and `make flips-wide`; its bits runs at the three
+corners and its flips runs at tt, 125 C and 1.08 V gave the same leads and frequencies (design runs). The table
+has not been taken again from a whole run of a later commit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -46,8 +47,8 @@ figures. The table has not been taken again from a whole run of a later commit.
 | magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 12.264 | ps | ss_cold | 5.155 | 12.264 | met on the schematic (stretch) | 988 ps under |
 | supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1775 | uA | ff_hot | 1.1775 | 1.1775 | met on the schematic | 3.82 uA under |
 | supply current with one pair running (transistors) | at most 300 | 196.54 | uA | tt | 196.54 | 196.54 | met on the schematic | 103 uA under |
-| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 | 49.973 | % | ss_cold | 49.973 | 49.994 | met on the schematic | 4.97 points over the lower limit |
-| lead per unit threshold mismatch, model against transistors | at most 20 | 13.034 | % | tt | 2.3471 | 13.034 | met on the schematic | 6.97 points under |
+| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 | 49.974 | % | ss_cold | 49.974 | 49.996 | met on the schematic | 4.97 points over the lower limit |
+| lead per unit threshold mismatch, model against transistors | at most 20 | 12.382 | % | ff_hot | 5.6561 | 12.382 | met on the schematic | 7.62 points under |
 | bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | met, zero required |
 | valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | met, one required |
 | power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.7823 | us | ff_hot sample 1 | 0.47177 | 0.7823 | met on the schematic | 0.22 us under |
@@ -60,9 +61,10 @@ figures. The table has not been taken again from a whole run of a later commit.
 | DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | met, zero required |
 | worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met | 0.0956 ns over |
 | flipped share of 3% or less (transistors) | at most 0.03 | 0.0625 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.0625 | missed on the schematic (stretch) | missed by 0.0325 (2 of 32 where 0 would meet it) |
-| flipped bits over temperature and supply at every corner (model) | at most 3 | 5.9977 | % | ss_cold | 5.7391 | 5.9977 | missed on the schematic (stretch) | missed by 3.00 points |
-| bit error rate after the vote of seven samples (model) | at most 0.0001 | 0.0064681 |  | ff_hot | 0.0038073 | 0.0064681 | missed on the schematic (stretch) | missed, 65 times the limit |
+| flipped bits over temperature and supply at every corner (model) | at most 3 | 8.2758 | % | ff_hot | 5.3063 | 8.2758 | missed on the schematic (stretch) | missed by 5.28 points |
+| bit error rate after the vote of seven samples (model) | at most 0.0001 | 0.0065506 |  | ff_hot | 0.0035974 | 0.0065506 | missed on the schematic (stretch) | missed, 66 times the limit |
 | highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.026028 | mV | ff_hot | 8.3761e-05 | 0.026028 | met on the schematic | 59.97 mV under |
+| flips over temperature and supply plus errors after the vote, at the worst Vres code, against the main figure (model) | at most 6 | 8.9531 | % | ff_hot | 6.2205 | 8.9531 | missed on the schematic (stretch) | missed by 2.95 points |
 
 ### Reference input cut
 
@@ -157,8 +159,10 @@ simulates the extracted core. `layout/rules.py` checks LU.b and the wide-metal s
 
 ## Run times
 
-The CI run of adae971 on a clean clone took 80 minutes on 8 cores and 617 CPU-minutes, as printed by `.ci/run`.
-One macro run takes 56 to 63 minutes on one thread and sets the critical path. These aims stay unmet:
+The CI run of a198ff8 on a clean clone took 93 minutes on 8 cores and 621 CPU-minutes, as printed by `.ci/run`.
+For about 40 of those minutes design runs of this project used two to six further threads beside it, so its
+wall time is high; the CPU-minutes are the CI's own. Its six macro runs took 64 to 74 minutes each and set the
+critical path (56 to 63 minutes in the CI run of adae971, which ran alone). These aims stay unmet:
 
 - The specification aims at 30 minutes.
 - The first cut's review set 45 minutes and 200 CPU-minutes. With `trtol=0.2`, which the pair needs because
