@@ -1,17 +1,19 @@
 .subckt comp_hi VDD VSS EN NB PB INP INM OUT
 
 * INPUT STAGE
-* At 1.08 V and 125 C, 2.4/0.6 um loads left the input pair and the tail 0.42 V between them, so the input pair
-* sat in triode, the first stage's gain fell and the gain stage's and tail's mismatch took over the lead there
-* alone, which flipped bits. The wider input pair and loads leave them 0.53 V, at the cost of 0.6 ns of delay.
+* At its trip inside the pair the input pair's distance from triode is about VDDS - Vsg(load) - VH + Vth(input),
+* less a few thermal voltages, and the nMOS threshold falls at hot faster than the load's Vsg. With 16/0.5 um
+* inputs and 4.8/0.6 um loads the pair sat 58 mV inside triode at 125 C and 1.08 V, so the first stage's gain
+* fell there and the later stages' offsets counted more (Design review, D2). Loads of W/L 24 and a narrower pair
+* leave it 73 mV out of triode there and the tail 75 mV at ss_cold (bits bench, design runs).
 XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=5u l=1u       ; about 27 uA, five sixths of the 6 um tail's 32 uA; less current for headroom, sets the delay
-XMINP D1 INP TAIL VSS sg13_lv_nmos w=16u l=0.5u     ; W/L 32, out of triode at 1.08 V and 125 C, 8 um2
-XMINM D2 INM TAIL VSS sg13_lv_nmos w=16u l=0.5u     ; W/L 32, out of triode at 1.08 V and 125 C, 8 um2
-XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=4.8u l=0.6u      ; W/L 8, a lower Vsg leaves the input pair its Vds
-XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=4.8u l=0.6u      ; W/L 8, a lower Vsg leaves the input pair its Vds
+XMINP D1 INP TAIL VSS sg13_lv_nmos w=12u l=0.5u     ; W/L 24, 6 um2; in weak inversion at hot a narrower pair raises Vgs and lowers TAIL
+XMINM D2 INM TAIL VSS sg13_lv_nmos w=12u l=0.5u     ; W/L 24, 6 um2; in weak inversion at hot a narrower pair raises Vgs and lowers TAIL
+XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=7.2u l=0.3u      ; W/L 24, about 0.1 V less Vsg than W/L 8 at hot; short, to keep D1 and D2 light
+XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=7.2u l=0.3u      ; W/L 24, about 0.1 V less Vsg than W/L 8 at hot; short, to keep D1 and D2 light
 
 * GAIN STAGE
-XMGP N2 D2 VDD VDD sg13_lv_pmos w=4.8u l=0.6u       ; same as the load
+XMGP N2 D2 VDD VDD sg13_lv_pmos w=7.2u l=0.3u       ; same as the load, so XMGN stays 16% over its current at the balance
 XMGN N2 NB VSS VSS sg13_lv_nmos w=2.9u l=1u         ; 16% over the load current, tracks the tail through the same length
 
 * OUTPUT

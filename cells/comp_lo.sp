@@ -2,18 +2,19 @@
 
 * INPUT STAGE
 XMTAIL TAIL PB VDD VDD sg13_lv_pmos w=12u l=1u      ; about 24 uA tail from PB, sets the delay
-XMINP D1 INP TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
-XMINM D2 INM TAIL VDD sg13_lv_pmos w=8u l=0.5u      ; 4 um2 meant to set the offset, W/L 16 leaves the tail 48 mV out of triode at ss_cold
+XMINP D1 INP TAIL VDD sg13_lv_pmos w=10u l=0.5u     ; 5 um2 meant to set the offset; W/L 20 lowers Vsg, leaving the tail 67 mV out of triode at ss_cold in the pair
+XMINM D2 INM TAIL VDD sg13_lv_pmos w=10u l=0.5u     ; 5 um2 meant to set the offset; W/L 20 lowers Vsg, leaving the tail 67 mV out of triode at ss_cold in the pair
 
 * LOADS
-* The 10 kOhm source resistors cut the loads' gm to 0.38 of the input pair's, meant to make their threshold
+* The source resistors cut the loads' gm (to 0.38 of the input pair's with 10 kOhm), meant to make their threshold
 * mismatch count about a third. Not met: the budget bench measured both comparators' loads and gain stages at
-* 1.02 of the input pairs' sigma (present cells, 4 seeds, design run). A larger load area would slow the pole and cost
-* the 23.5 MHz at ss_cold, and a larger resistor pushes the input pair into triode at ss_cold.
+* 1.02 of the input pairs' sigma (cells of a376cc0, 4 seeds, design run). A larger load area would slow the pole
+* and cost the 23.5 MHz at ss_cold. With 10 kOhm the input pair sat 57 mV from triode at its trip at 125 C and
+* 1.08 V, and under 50 mV on some seeds; 8 kOhm leaves it 81 mV there (bits bench, design run).
 XMLD1 D1 D1 S1 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
 XMLD2 D2 D1 S2 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
-XRLD1 S1 VSS VSS rppd w=1u l=38u                    ; 10 kOhm, 0.11 V at 11 uA
-XRLD2 S2 VSS VSS rppd w=1u l=38u                    ; 10 kOhm, 0.11 V at 11 uA
+XRLD1 S1 VSS VSS rppd w=1u l=30.4u                  ; 8 kOhm, 88 mV at 11 uA
+XRLD2 S2 VSS VSS rppd w=1u l=30.4u                  ; 8 kOhm, 88 mV at 11 uA
 
 * GAIN STAGE
 * XMGN has no source resistor, so it already sinks more than XMGP at the balance and N2 falls ahead of it.

@@ -5,9 +5,10 @@ XMBP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u       ; drives the header gates
 XMBN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; off in power-down, 0.5 um in the ledger
 
 * SUPPLY HEADER
-* Two devices in series leak about a third of one device of the same width.
-XMH1 VMID ENB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6   ; about 25 mV drop at 150 uA, ss_cold
-XMH2 VDDS ENB VMID VDD sg13_lv_pmos w=30u l=0.13u ng=6  ; about 25 mV drop at 150 uA, ss_cold
+* Two devices in series leak about a third of one device of the same width. At 30 um each the header took 28 to
+* 37 mV in the locked pair, which the comparators' tails and input pairs could not spare at hot and at ss_cold.
+XMH1 VMID ENB VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12  ; 14 to 19 mV drop in the locked pair over the corners and flips conditions
+XMH2 VDDS ENB VMID VDD sg13_lv_pmos w=60u l=0.13u ng=12 ; 14 to 19 mV drop in the locked pair over the corners and flips conditions
 
 * LOCAL PMOS BIAS
 * Its own cell, so that the model's block runs and the comparator bench use the same one.
@@ -91,8 +92,9 @@ XWL_TICKO1 TICKO1 VSS cparasitic c=1f
 * OFF-WIDTH LEDGER, EN LOW
 * Devices that hold VDD while the pair is idle, in operation and in power-down. Everything else sits on VDDS, which
 * collapses. Leaks are from a DC run at ff_hot with VDDS at VSS.
-*   XMH1, XMH2   header, 30 um pMOS, two in series    111 nA (one device alone 376 nA)
+*   XMH1, XMH2   header, 60 um pMOS, two in series    about 220 nA (111 nA at 30 um; the current bench gave
+*                                                     2.05 uA for the macro at ff_hot against 1.18 uA)
 *   XMBN         0.5 um nMOS                          3.3 nA
 *   XMBOP1       1 um pMOS, in series with XMBOP2     13 nA
 *   XMTOP1       1 um pMOS, in series with XMTOP2     13 nA
-* About 140 nA a pair, 1.12 uA for eight.
+* About 250 nA a pair, 2.0 uA for eight.

@@ -189,6 +189,85 @@ thermal voltages, whatever the input pair's width: a wider pair lowers its Vgs a
 nMOS threshold falls with temperature faster than the load's Vsg, so the margin falls at hot, and the header
 takes 28 to 37 mV more.
 
+Candidates for headroom, each on a copy of the cells of a376cc0 (bits bench through ``signoff sim`` at the seven
+conditions of the table above, mismatch off, design runs). The least distance from triode is over both
+comparators' input pairs and tails at all seven conditions; the pair window of 1.1 us needs 23.5 MHz or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - change
+     - least distance from triode (mV)
+     - ss_cold (MHz)
+     - least at 1.32 V, tt (MHz)
+   * - C1
+     - header 2 x 60 um (was 2 x 30 um)
+     - -45.6 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 24.68
+     - 23.52
+   * - C2
+     - C1, comp_hi loads and XMGP 9.6/0.6 um
+     - 13.5 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 23.60
+     - 22.46
+   * - C3
+     - C1, comp_hi loads and XMGP 4.8/0.3 um
+     - 19.6 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 25.18
+     - 23.96
+   * - C4
+     - C1, comp_hi loads and XMGP 7.2/0.3 um
+     - 51.9 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 24.77
+     - 23.55
+   * - C5
+     - C3, comp_hi input pair 12/0.5 um
+     - 40.6 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 25.68
+     - 24.44
+   * - C6
+     - C4, comp_hi input pair 12/0.5 um
+     - 54.0 (comp_lo tail at ss_cold)
+     - 25.22
+     - 23.98
+   * - C7
+     - C1, comp_hi loads and XMGP 9.6/0.4 um, input pair 12/0.5 um, comp_lo input pair 10/0.5 um
+     - 57.0 (comp_lo pair at tt, 125 C, 1.08 V)
+     - 24.15
+     - 22.97
+   * - C8
+     - C6, comp_lo input pair 10/0.5 um
+     - 57.1 (comp_lo pair at tt, 125 C, 1.08 V)
+     - 24.88
+     - 23.65
+   * - C9
+     - C8, comp_lo's load resistors 8 kOhm (were 10 kOhm)
+     - 67.0 (comp_lo tail at ss_cold)
+     - 24.89
+     - 23.63
+
+- Halving the header's drop gives 12 mV at hot and closes comp_lo's tail (C1), but comp_hi's input pair stays
+  46 mV inside triode at 125 C and 1.08 V.
+- Loads of a lower Vsg are the lever. At L = 0.6 um (C2) their area loads D1 and D2, and the pair falls to
+  23.60 MHz at ss_cold and 22.5 MHz at 1.32 V. Short loads (C3, C4) are lighter than the present ones and the
+  pair runs faster.
+- A narrower comp_hi input pair gains about 20 mV at hot, where it works in weak inversion, and takes about
+  20 mV from its tail at ss_cold (C4 to C6).
+- A wider comp_lo input pair lowers its Vsg and gives its tail 13 mV at ss_cold, for 6 mV of its own margin at
+  125 C and 1.08 V (C6 to C8).
+- Smaller source resistors under comp_lo's loads lower D1 and give comp_lo's input pair 24 mV at 125 C and
+  1.08 V, at no cost in frequency (C8 to C9).
+
+C8 kept every input pair and tail 57 mV or more out of triode at all seven conditions without mismatch, ran at
+24.88 MHz at ss_cold and 23.65 MHz or more at 1.32 V (23.50 MHz before), and on the same copy kept the
+power-down current at 2.05 uA at ff_hot, the active current at 196.6 uA, all four codes locked at -40 C and
+1.08 V at every corner and no stuck start-up state (current, coupling and startup benches, design runs). With
+mismatch, a draw of 32 seeds (``--seed 101``) at 125 C and 1.08 V put comp_lo's input pair at 48.7 to 59.3 mV
+over its first nine seeds, because mismatch moves its trip, so 57 mV without mismatch was too little. The
+source resistors of comp_lo's loads at 8 kOhm lower D1 by 22 mV and give that input pair 81 mV (C9). The cells
+carry C9.
+
 Mismatch budget
 ---------------
 

@@ -270,10 +270,15 @@ plan alone and worked by hand, E on restoring the 0.5 pF capacitor and F on the 
        with both comp_hi on their own 1.32 V rail 3 of 26, with the residual still at 0.21 of sigma. comp_hi's
        headroom is part of the cause, and other groups turn as well.
      - serious
-     - Open. No bench gives the comparators' operating points inside the pair, behind its header, at each trip
-       yet. The aim is every input pair and tail at least 50 mV clear (PSP's vds against vdss) at ss_cold, ff_hot
-       and the four flips conditions. Listed in ``signoff/pending`` as headroom_in_pair.
-     - A project row on that bench, once built (pending, headroom_in_pair).
+     - Fixed for the headroom. The bits and flips decks read both comparators' operating points at each trip,
+       behind the header; with the present cells of a376cc0 comp_hi's input pair read -58 mV at 125 C and 1.08 V
+       and comp_lo's tail 45 mV at ss_cold. A header of twice the width, comp_hi's loads and gain device at
+       7.2/0.3 um with a 12/0.5 um input pair, comp_lo's input pair at 10/0.5 um and its load resistors at 8 kOhm
+       keep every input pair and tail 67 mV or more out of triode at the three corners and the four flips
+       conditions without mismatch (design runs, nine candidates in the design notes, section Comparators inside
+       the pair). Whether the weights now hold is D1.
+     - Rows headroom_corners (bits bench, three corners) and headroom_in_pair (flips runs, 32 seeds, four
+       conditions).
    * - D3
      - The specification asks for about 0.5 pF, and the MIM is 0.30 pF per oscillator.
      - moderate
@@ -382,8 +387,7 @@ plan alone and worked by hand, E on restoring the 0.5 pF capacitor and F on the 
 
 Still open from this review:
 
-- D1 and D2 are open and stand in ``signoff/pending`` as flips_wide and headroom_in_pair. The flips row passes
-  on its CI seeds only, and the comparators' headroom inside the pair is not measured.
+- D1 is open and stands in ``signoff/pending`` as flips_wide. D2's headroom is met by rows of its own.
 - D4 waits for D1 and D2, and F1 to F5 apply to an enrollment mode that is not built, so nothing covers them
   yet.
 - D5 leaves CI over the 45 minutes and 200 CPU-minutes of the first cut's review and over the specification's

@@ -423,3 +423,19 @@ not belong to the devices that they name. Fix: the flips deck writes the compara
 its first run, the row's condition, and the 27 C point comes from the bits bench. The measurement checks that
 the devices' vds add up to the node voltages at every trip and fails otherwise, which it does on the reference
 run's vectors.
+
+comp_hi's input pair in triode inside the pair at hot
+-----------------------------------------------------
+
+The comparators' operating points had been taken on the bare supply, where comp_hi's input pair kept 18 mV at
+tt, 125 C and 1.08 V. Inside the pair, read at its trip behind the header, it sat 58 mV inside triode there and
+only 33 and 39 mV out at 125 C and 1.32 V and at ff_hot, and comp_lo's tail had 45 mV at ss_cold (bits bench
+with the comparators' operating points, design runs on the cells of a376cc0). Cause: to first order the input
+pair's distance from triode is VDDS - Vsg(load) - VH + Vth(input), whatever its width, and the nMOS threshold
+falls at hot faster than the loads' Vsg; the 30 um header took another 28 to 37 mV. Fix: the header at twice
+the width (14 to 19 mV), comp_hi's loads and gain device at W/L 24 on 0.3 um, comp_hi's input pair at 12/0.5 um,
+comp_lo's at 10/0.5 um and comp_lo's load resistors at 8 kOhm, which keep every input pair and tail 67 mV or
+more out of triode at the three corners and the four flips conditions without mismatch and make the pair
+faster at ss_cold (design notes, section Comparators inside the pair). Loads of the same W/L on 0.6 um took the
+pair to 22.5 MHz at 1.32 V. Without the smaller resistors comp_lo's input pair kept 57 mV without mismatch but
+48.7 mV on one of nine seeds at 125 C and 1.08 V: a margin judged without mismatch was too thin.

@@ -9,13 +9,15 @@ REFERENCE = np.linspace(-1000.0, 1000.0, 32)
 PATTERN = np.tile([1.0, -1.0, -1.0, 1.0], 8)
 
 
-def write_draw(folder, conditions, samples=32, skip=None, extra=""):
-    """A flips draw whose leads at each condition are scale * reference + residual * PATTERN."""
+def write_draw(folder, conditions, samples=32, skip=None, extra="", first=1):
+    """A flips draw whose leads at each condition are scale * reference + residual * PATTERN.
+
+    Samples are numbered from first, as signoff numbers them from a seed (1010001 for --seed 101)."""
     for (temp, vdd), (scale, residual) in conditions.items():
         for sample in range(1, samples + 1):
             if skip == (temp, vdd, sample):
                 continue
-            run = folder / "spec" / "flips" / f"tt_temp_{temp:.1f}_vdd_{vdd}_sample_{sample}"
+            run = folder / "spec" / "flips" / f"tt_temp_{temp:g}_vdd_{vdd}_sample_{first + sample - 1}"
             run.mkdir(parents=True)
             reference = REFERENCE[sample - 1]
             row = scale * reference + residual * PATTERN[sample - 1]
@@ -38,8 +40,8 @@ def test_scale_and_residual_known_answer(tmp_path):
 def test_flipped_samples_are_counted_over_draws(tmp_path):
     # A residual of 60 ps turns the two samples nearest zero (+-32 ps at 27 C) at scale 1.
     conditions = {(125.0, 1.08): (1.0, 60.0), (-40.0, 1.08): (1.0, 0.0)}
-    write_draw(tmp_path / "a", conditions)
-    write_draw(tmp_path / "b", conditions)
+    write_draw(tmp_path / "a", conditions, first=1010001)
+    write_draw(tmp_path / "b", conditions, first=2020001)
     result = wide.record([tmp_path / "a", tmp_path / "b"])
     assert result[(125.0, 1.08)]["runs"] == 64
     assert result[(125.0, 1.08)]["flipped"] == 2 * int(np.sum((REFERENCE > 0) != (REFERENCE + 60 * PATTERN > 0)))
@@ -57,7 +59,7 @@ def test_missing_sample_fails(tmp_path):
 
 def test_run_without_post_log_fails(tmp_path):
     write_draw(tmp_path, {(125.0, 1.08): (1.0, 0.0)})
-    (tmp_path / "spec" / "flips" / "tt_temp_125.0_vdd_1.08_sample_3" / "post.log").unlink()
+    (tmp_path / "spec" / "flips" / "tt_temp_125_vdd_1.08_sample_3" / "post.log").unlink()
     with pytest.raises(MeasureError):
         wide.record([tmp_path])
 
@@ -78,3 +80,10 @@ def test_draw_missing_a_condition_fails(tmp_path):
     write_draw(tmp_path / "b", {(125.0, 1.08): (1.0, 0.0)})
     with pytest.raises(MeasureError):
         wide.record([tmp_path / "a", tmp_path / "b"])
+
+
+def test_conditions_with_other_samples_fail(tmp_path):
+    write_draw(tmp_path, {(125.0, 1.08): (1.0, 0.0)}, first=1)
+    write_draw(tmp_path, {(-40.0, 1.08): (1.0, 0.0)}, first=2)
+    with pytest.raises(MeasureError):
+        wide.record([tmp_path])

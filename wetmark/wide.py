@@ -39,7 +39,7 @@ def read_run(path):
 
 
 def read_draw(folder, samples=SAMPLES):
-    """{(temp, vdd): {sample: figures}} of one draw; every condition must hold every sample."""
+    """{(temp, vdd): {sample: figures}} of one draw; every condition must hold the same samples, as many as asked."""
     root = Path(folder) / "spec" / "flips"
     if not root.is_dir():
         raise MeasureError(f"{root} does not exist")
@@ -55,9 +55,10 @@ def read_draw(folder, samples=SAMPLES):
         draw.setdefault(condition, {})[int(match.group("sample"))] = read_run(log)
     if not draw:
         raise MeasureError(f"no flips runs under {root}")
+    names = set(next(iter(draw.values())))
     for condition, runs in draw.items():
-        if sorted(runs) != list(range(1, samples + 1)):
-            raise MeasureError(f"{folder}: {len(runs)} samples at {condition}, {samples} expected")
+        if len(runs) != samples or set(runs) != names:
+            raise MeasureError(f"{folder}: {len(runs)} samples at {condition}, the same {samples} expected at each")
     return draw
 
 

@@ -85,10 +85,14 @@ and KEY 00000000. The pairs stalled (EN window from rise to fall) after 1.1996 t
   releases the clamps, latches and sampler of both oscillators on one edge. Both oscillators start their first
   ramp from VSS together, and the lead grows in the direction that mismatch sets without passing through an
   unlocked state.
-- Threshold-dominated mismatch, as the aim. The comparators' input pairs (4 um2 at W/L 16 in comp_lo, 8 um2 at
-  W/L 32 in comp_hi) are meant to set the lead. comp_lo's loads sit over 10 kOhm rppd source resistors, which
+- Threshold-dominated mismatch, as the aim. The comparators' input pairs (5 um2 at W/L 20 in comp_lo, 6 um2 at
+  W/L 24 in comp_hi) are meant to set the lead. comp_lo's loads sit over 10 kOhm rppd source resistors, which
   cut their share of the offset, and the 10 uA mirrors are 30 um2 per side in four interdigitated fingers. The
   measured budget shows that the input pairs do not dominate yet (Design notes, section Mismatch budget).
+- Headroom inside the pair. Every comparator input pair and tail stays 50 mV or more out of triode at its trip,
+  behind the pair's header, at the three corners and the four flips conditions (rows headroom_corners and
+  headroom_in_pair). comp_hi's loads of W/L 24 and a header of twice the width give its input pair the Vds that
+  it lacked at 125 C (Design notes, section Comparators inside the pair).
 - Symmetric arbiter. The sampler is a cross-coupled NAND mutex with a metastability filter and mirrored
   devices. It is armed only after both requests have been high and then both low, so the release, which raises
   both together, is never arbitrated.
