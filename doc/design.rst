@@ -268,6 +268,17 @@ over its first nine seeds, because mismatch moves its trip, so 57 mV without mis
 source resistors of comp_lo's loads at 8 kOhm lower D1 by 22 mV and give that input pair 81 mV (C9). The cells
 carry C9.
 
+The flips bench on C8 with a draw of 32 seeds that CI never runs (``signoff sim ... flips --seed 101``, design
+run, summary by ``python3 -m wetmark.wide``) flipped 0, 1, 0 and 0 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V),
+(125 C, 1.08 V) and (125 C, 1.32 V). The leads there were 1.066, 0.567, 2.659 and 1.182 times their 27 C leads
+with residuals of 0.083, 0.196, 0.185 and 0.136 of each condition's sigma. The review measured 0.21 at 125 C and
+1.08 V on the cells of a376cc0 and another draw, so the weights still turn: headroom was part of the cause, as
+the review found, and the residual stays over the 0.08 that D1 asks for.
+
+C9 on the same draw flipped 0, 1, 0 and 0 of 32, with leads 1.058, 0.566, 2.630 and 1.182 times their 27 C
+leads and residuals of 0.081, 0.192, 0.168 and 0.127 of sigma (design run). Its least distance from triode over
+the 128 runs was 64.9 mV, at 125 C and 1.08 V. Draws 202 and 303 of ``make flips-wide`` were not run.
+
 Mismatch budget
 ---------------
 
