@@ -167,8 +167,8 @@ corner).
    edges through a two-flop synchroniser, lets 16 cycles pass for lock, samples BIT on the next seven edges and
    stores the majority.
 #. EN falls, and after a gap of two clocks the next pair is enabled. One pair window, lock and vote included,
-   lasted 1.00 to 1.06 us.
-#. After pair 7 all pairs are off, KEY is held and VALID rises, 9.07 to 9.49 us after PD fell.
+   lasted 1.00 to 1.04 us.
+#. After pair 7 all pairs are off, KEY is held and VALID rises, 9.09 to 9.45 us after PD fell.
 
 If a pair gives no TICK edge for 60 clocks (1.2 us), its bit is stored as 0, FAULT is set and the sequence goes
 on. KEY does not change again until PD rises.
@@ -176,7 +176,8 @@ on. KEY does not change again until PD rises.
 With IREF cut while PD is low, no oscillator runs. In the whole macro at tt (T, D: ``make fault-run``, a design
 run of a376cc0's circuits with the fault bench that saves the enables, about 14 minutes on one thread) each pair
 stalled for 1.1996 to 1.2003 us, the 60 clocks, every bit was stored as 0, FAULT rose, and VALID rose 10.766 us
-after PD fell with KEY 00000000. This run is outside CI.
+after PD fell with KEY 00000000. This run is outside CI and was not run again with the headroom sizes of
+8e79072.
 
 The pair window is set by the oscillator frequency, about 24 cycles plus 80 ns of synchroniser delay and gap, so
 it needs 23.5 MHz or more to stay within the specification's 1.1 us. The frequency falls with the supply (see
@@ -196,9 +197,8 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit a198ff8 on a clean clone, ``signoff run`` of the macro configuration. It ended
-  SIGNOFF PASS. Its transistor figures equal those of the CI runs of adae971 and f0f953c, whose circuits are
-  the same, and its model figures equal the design runs of the model bench on the same work.
+- CI, the CI run of commit 801720b on a clean clone, ``signoff run`` of the macro configuration, with the
+  comparators' headroom sizes. It ended SIGNOFF PASS.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
 
@@ -220,27 +220,27 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - Run
    * - Frequency of a locked pair, mismatch off
      - three corners
-     - 24.61 (ss_cold)
-     - 25.09
-     - 25.41 (ff_hot)
+     - 24.89 (ss_cold)
+     - 25.27
+     - 25.50 (ff_hot)
      - 20 to 30
      - MHz
      - T
      - CI
    * - Frequency, 32 seeds
      - tt
-     - 24.64
-     - 24.99 (median)
-     - 25.63
+     - 24.85
+     - 25.18 (median)
+     - 25.83
      -
      - MHz
      - T
      - CI
    * - Frequency, mismatch off
      - tt devices, -40 to 125 C, 1.08 to 1.32 V
-     - 23.498 (1.32 V)
-     - 25.09
-     - 27.38 (125 C, 1.08 V)
+     - 23.63 (125 C, 1.32 V)
+     - 25.27
+     - 27.10 (125 C, 1.08 V)
      - 20 to 30
      - MHz
      - T
@@ -248,8 +248,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Active current, one pair running
      - tt and ff_hot
      -
-     - 196.5
-     - 229.6 (ff_hot)
+     - 196.6
+     - 231.2 (ff_hot)
      - 300 at tt
      - uA
      - T
@@ -257,8 +257,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Power-down current, IREF cut
      - tt and ff_hot
      -
-     - 0.0040
-     - 1.178 (ff_hot)
+     - 0.0071
+     - 2.050 (ff_hot)
      - 5 at ff_hot
      - uA
      - T
@@ -266,7 +266,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Bias settling to 1% after PD release
      - 6 macro runs
      - 0.472 (ss_cold)
-     - 0.574
+     - 0.575
      - 0.782 (ff_hot)
      - 1
      - us
@@ -275,17 +275,17 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Pair window, lock and vote included
      - 6 macro runs, longest of each
      - 1.000 (ff_hot)
-     - 1.020
-     - 1.060 (ss_cold)
+     - 1.010
+     - 1.040 (ss_cold)
      - 1.1
      - us
      - T
      - CI
    * - Wake-up, PD release to VALID
      - 6 macro runs
-     - 9.066 (ff_hot)
-     - 9.186 to 9.286
-     - 9.486 (ss_cold)
+     - 9.086 (ff_hot)
+     - 9.166 to 9.286
+     - 9.446 (ss_cold)
      - 10
      - us
      - T
@@ -294,7 +294,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 6 macro runs
      - 0
      - 0
-     - 1 (ss_cold, not judged)
+     - 0
      - 0 at tt
      -
      - T
@@ -302,7 +302,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Lead sigma of A over B
      - tt, 32 seeds
      -
-     - 434.3
+     - 471.4
      -
      - no limit
      - ps
@@ -310,9 +310,9 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Systematic lead, mismatch off
      - three corners
-     - 5.16 (ff_hot)
-     - 7.30
-     - 12.26 (ss_cold)
+     - 0.59 (ff_hot)
+     - 3.86
+     - 3.86 (tt)
      - 1000 (stretch)
      - ps
      - T
@@ -321,16 +321,16 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - three corners
      -
      -
-     - 0.0282
+     - 0.0082
      - 0.15
      -
      - T
      - CI
    * - Systematic lead, mismatch off
      - tt devices, -40 to 125 C, 1.08 to 1.32 V
-     - 2.80
-     - 7.30
-     - 34.29 (90 C, 1.08 V)
+     - 0.90
+     - 3.86
+     - 5.12 (125 C, 1.08 V)
      -
      - ps
      - T
@@ -338,17 +338,26 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Ones over 32 seeds
      - tt
      -
-     - 18
+     - 16
      -
      - 10 to 22
      - of 32
+     - T
+     - CI
+   * - Least distance from triode of the comparators' input pairs and tails at their trips, in the pair
+     - three corners, mismatch off; tt with 32 seeds at -40 and 125 C, 1.08 and 1.32 V
+     - 61.4 (125 C, 1.08 V, seed 2)
+     - 166.8
+     -
+     - 50
+     - mV
      - T
      - CI
    * - Flipped bits against 27 C and 1.2 V, 32 seeds
      - tt devices, -40 and 125 C, 1.08 and 1.32 V
      - 0
      -
-     - 2 (125 C, both supplies)
+     - 1 (125 C, both supplies)
      - 2
      - of 32
      - T
@@ -357,70 +366,70 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - same
      - 0
      -
-     - 6.25%, missed
+     - 3.125%, missed
      - 3% (stretch)
      -
      - T
      - CI
    * - Flipped bits over temperature and supply, worst condition
      - 1,000 chips, three corners, code 0
-     - 5.31 (ss_cold)
-     - 5.68
-     - 8.28 (ff_hot), missed
+     - 5.22 (tt)
+     - 5.22
+     - 8.48 (ff_hot), missed
      - 3 (stretch)
      - \%
      - M
      - CI
    * - Flip budget, drift and voted errors, worst Vres code
      - 1,000 chips, three corners, codes 0 to 3
-     - 6.22 (ss_cold)
-     - 6.73
-     - 8.95 (ff_hot), missed
+     - 7.08 (tt)
+     - 7.08
+     - 9.61 (ff_hot), missed
      - 6 (stretch)
      - \%
      - M
      - CI
    * - Uniqueness, mean pairwise Hamming distance
      - 1,000 chips of 16 macros
-     - 49.974 (ss_cold)
-     - 49.988
-     - 49.996 (ff_hot)
+     - 49.986 (ss_cold)
+     - 49.995
+     - 49.995 (tt)
      - 45 to 55
      - \%
      - M
      - CI
    * - Bit error rate after the vote of seven
      - 1,000 chips, with the jitter estimate
-     - 3.6e-3 (ss_cold)
-     - 4.8e-3
-     - 6.6e-3 (ff_hot), missed
+     - 3.2e-3 (ss_cold)
+     - 5.0e-3
+     - 6.1e-3 (ff_hot), missed
      - 1e-4 (stretch)
      -
      - M
      - CI
    * - Weak pairs, lead under twice the jitter
      - 1,000 chips
-     - 3.9 (ss_cold)
-     - 5.2
-     - 7.2 (ff_hot)
+     - 3.5 (ss_cold)
+     - 5.5
+     - 6.6 (ff_hot)
      -
      - \%
      - M
      - CI
    * - Lead per unit threshold mismatch, model against transistors
      - three corners
-     - 5.66 (tt)
-     - 5.66
-     - 12.38 (ff_hot)
+     - 0.96 (ss_cold)
+     - 2.86
+     - 12.28 (ff_hot)
      - 20
      - \%
      - M, T
      - CI
    * - Lead jitter per sample, estimate from .noise
      - three corners
-     - 13.9 (ss_cold)
-     - 14.3
-     - 18.0 (ff_hot)
+     - 13.8 (ss_cold)
+     - 14.6
+     - 17.9 (ff_hot)
      -
      - ps
      - M
@@ -482,8 +491,8 @@ Notes on the table:
   word at tt only.
 - The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
   the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
-- The mismatch budget comes from a design run of the budget bench on the schematic core with the present
-  cells, seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only, for five groups. The 85% is the target of the design plan, not a
+- The mismatch budget comes from a design run of the budget bench on the schematic core with the
+  cells of a376cc0 (before the headroom sizes), seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only, for five groups. The 85% is the target of the design plan, not a
   limit of the specification.
 - The model's figures are taken from block runs at each corner, and what it leaves out is listed in the
   design notes, section Model. Its jitter is an estimate from ``.noise``, because ngspice has no periodic
@@ -506,24 +515,24 @@ within 16 cycles at all three corners.
      - ff devices (ns)
    * - 0
      - 0.90
-     - -3.12
-     - -4.33
-     - -2.37
+     - -3.09
+     - -4.28
+     - -2.34
    * - 1
      - 0.93
      - -2.45
-     - -3.24
-     - -1.92
+     - -3.25
+     - -1.90
    * - 2
      - 0.96
-     - -2.00
-     - -2.57
-     - -1.58
+     - -1.98
+     - -2.58
+     - -1.56
    * - 3
      - 1.0
-     - -1.65
-     - -2.11
-     - -1.32
+     - -1.63
+     - -2.09
+     - -1.30
 
 Flipped bits
 ------------
@@ -544,54 +553,50 @@ and supply, and compares the two bits. The specification's limit is 2 of 32 at e
      -
      -
    * - -40 C, 1.32 V
-     - 1 of 32
-     - 30
-     - 10
+     - 0 of 32
+     -
+     -
    * - 125 C, 1.08 V
-     - 2 of 32
-     - 14, 20
-     - 59, 36
+     - 1 of 32
+     - 14
+     - 28
    * - 125 C, 1.32 V
-     - 2 of 32
-     - 14, 20
-     - 59, 36
+     - 1 of 32
+     - 14
+     - 28
 
-The flipped seeds are the three with the smallest reference lead (10, 36 and 59 ps). At -40 C and
-1.32 V seed 30 goes to -42 ps. At 125 C and 1.08 V seeds 14 and 20 go to -317 and -167 ps, and at 125 C and
-1.32 V to +4 and -4 ps, where seed 14 keeps its sign but reads the other bit, at a lead near the arbiter's
-offset sigma of 2.2 ps (sampler block bench, design run). Pairs of small lead do not hold their sign, because
-the weights of the mismatch groups still move with temperature and supply, but no pair of larger lead flips.
-Two conditions sit exactly at the limit, and 2 of 32 is a small sample: its 95% interval for the true share
-is 0.8 to 21%.
+Only seed 14 flipped, the CI draw's seed of the smallest reference lead (27.7 ps). At 125 C and 1.08 V it goes
+to -264 ps and at 125 C and 1.32 V to -20 ps. The leads at 125 C and 1.08 V still differ from a scaled copy of
+the 27 C leads, so the weights of the mismatch groups still move with temperature and supply (design notes,
+section Comparators inside the pair). On draw 101 of ``make flips-wide`` (D), 0, 1, 0 and 0 of 32 flipped at the
+four conditions; draws 202 and 303 were not run. 1 of 32 is a small sample: its 95% interval for the true share
+is 0.1 to 16%.
 
 .. image:: flips_leads.png
 
 Reference leads of the 32 seeds (bars) and the seeds flipped at each condition (crosses), drawn by
-``doc/plots.py`` from the flips runs of the CI run of adae971 (T), equal to those of the CI run of f0f953c and
-to the design runs made before it.
+``doc/plots.py`` from the flips runs of the CI run of 801720b (T).
 
 Frequency over temperature and supply
 -------------------------------------
 
 .. image:: frequency_temperature.png
 
-Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of adae971
+Drawn by ``doc/plots.py`` from the Sweep (T, tt devices, lines) and from the bits runs of the CI run of 801720b
 at its three corners (T, squares).
 
-With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, but at 1.32 V
-it is 23.50 to 23.57 MHz from -40 to 125 C, just under the 23.5 MHz that the pair window needs from -40 to 27 C
-(Sweep).
-The macro was not run at tt with 1.32 V. Scaling the pair windows of the tt macro runs with frequency gives
-about 1.09 us there and a wake-up of about 9.9 us, which is an estimate near the specification's limits, not a
-measurement. It stands on the pending list under crossings.
+With tt devices the frequency stays inside the specification's 20 to 30 MHz over the whole range, and at 1.32 V
+it is 23.63 to 23.84 MHz from -40 to 125 C, just over the 23.5 MHz that the pair window needs (Sweep; 23.50 to
+23.57 MHz with the cells of a376cc0). The macro was not run at tt with 1.32 V.
 
 Mismatch budget
 ---------------
 
 .. image:: mismatch_budget.png
 
-Drawn by ``doc/plots.py`` from the output of the budget bench (D, schematic core, seeds 1 to 4, the present
-cells, five groups, every run finished).
+Drawn by ``doc/plots.py`` from the output of the budget bench (D, schematic core, seeds 1 to 4, the cells of
+a376cc0 before the headroom sizes, five groups, every run finished). It was not run again with the present
+cells.
 
 The budget bench switches mismatch off for every device outside one group and runs the pair for fixed seeds.
 The plot gives each group's share of the summed lead variance at 27 C and 1.2 V and at 125 C and 1.08 V, where
@@ -607,10 +612,9 @@ Hamming distances of the model's chips
 .. image:: model_hamming.png
 
 Drawn by ``doc/plots.py`` from the ``hamming.json`` that the model bench writes at each corner (M, design runs
-of the model bench on the work of a198ff8 through ``signoff sim``, whose figures equal those of the CI run of
-a198ff8). Solid: the distance between every two of the 1,000 chips of 128 bits at 27 C and 1.2 V, centred on
-50%. Dashed: each chip at 27 C and 1.2 V against itself at the four flips conditions, 3.9% of the bits on
-average at tt and 18 bits at most, 5.2% and 22 bits at ff_hot. Both come from the drift of the weights alone, without
+of the CI run of 801720b). Solid: the distance between every two of the 1,000 chips of 128 bits at 27 C and
+1.2 V, centred on 50%. Dashed: each chip at 27 C and 1.2 V against itself at the four flips conditions, 3.9% of
+the bits on average at tt and 15 bits at most, 4.7% and 22 bits at ff_hot. Both come from the drift of the weights alone, without
 noise.
 
 Sequencer
@@ -667,31 +671,28 @@ Pair core layout
 Open items
 ----------
 
-The CI run of a198ff8 ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
+The CI run of 801720b ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
 of the pending list of the sign-off configuration are:
 
-- Flip budget. Drift and voted errors together, for each Vres code, come to 6.16 to 6.73% at tt, 5.67 to 6.22%
-  at ss_cold and 8.92 to 8.95% at ff_hot, against the main figure of 6%. Voted noise takes only 0.36 to 0.78%;
-  the drift of the leads through zero is the larger part (M, design runs, design notes section Flip budget).
-- Wide seed record and headroom inside the pair. A draw of 32 seeds meets the flips row only on the CI seeds:
-  13 of 128 flipped at 125 C and 1.08 V over the CI draw and three unseen draws, and the comparators' operating
-  points inside the pair, behind its header, have no bench yet (Design review, D1 and D2).
-- Flipped bits are met at 0, 1, 2 and 2 of 32, two conditions at the limit. The stretch rows of 3%
-  (transistors and model) are missed.
+- Flip budget. Drift and voted errors together, for each Vres code, come to 5.71 to 7.08% at tt, 6.42 to 7.21%
+  at ss_cold and 9.10 to 9.61% at ff_hot, against the main figure of 6%. Voted noise takes only 0.32 to 0.75%;
+  the drift of the leads through zero is the larger part (M, CI, design notes section Flip budget).
+- Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
+  unseen draws (Design review, D1). With the headroom sizes, draw 101 of ``make flips-wide`` flipped 0, 1, 0 and
+  0 of 32, but the leads still turn by 0.08 to 0.19 of sigma against 0.08, and draws 202 and 303 were not run.
+- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds.
+- The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead.
 - Mismatch budget. The comparator input pairs hold less of the lead variance than the planned 85%.
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero.
-- CI time. The CI run took 93 minutes on 8 cores (with design runs beside it for part of the time) and 621
-  CPU-minutes, against the specification's aim of 30 minutes and the first cut's review's 45 minutes and 200
+- CI time. The CI run took 80 minutes on 8 cores and 609 CPU-minutes, against the specification's aim of 30 minutes and the first cut's review's 45 minutes and 200
   CPU-minutes.
 - Crossings (design runs of the pair bench, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair
-  runs at 21.76 MHz, under the 23.5 MHz that the pair window needs, and with tt devices at 1.32 V at 23.50 to 23.57 MHz,
-  just under that bound from -40 to 27 C.
-  With ff devices, bcs passives, 1.08 V and 125 C it runs at 29.70 MHz, inside the window. The macro was not run
-  at any crossing.
+  runs at 22.06 MHz, under the 23.5 MHz that the pair window needs. With ff devices, bcs passives, 1.08 V and
+  125 C it runs at 29.40 MHz, inside the window. The macro was not run at any crossing.
 
 Plots and how they were made
 ----------------------------
@@ -701,9 +702,9 @@ build folder, the frequency sweep below and the budget bench's output (``make bu
 from the layout script.
 
 The sweep ran the bits bench at tt with mismatch off, at six temperatures and three supplies, on the cells of
-commit f0f953c with the core's layout of its CI run. Its point at 27 C and 1.2 V gave 25.0876 MHz and 7.2984 ps,
-equal to the CI run's tt figures. The 18 runs took about 3.5 minutes on four cores; ``make datasheet-plots``
-runs them on two.
+commit 801720b with the core's layout. Its point at 27 C and 1.2 V gave 25.271 MHz and 3.8641 ps, equal to
+the CI run's tt figures. The 18 runs took about 2 minutes on eight cores; ``make datasheet-plots`` runs them on
+two.
 
 ::
 

@@ -279,6 +279,11 @@ C9 on the same draw flipped 0, 1, 0 and 0 of 32, with leads 1.058, 0.566, 2.630 
 leads and residuals of 0.081, 0.192, 0.168 and 0.127 of sigma (design run). Its least distance from triode over
 the 128 runs was 64.9 mV, at 125 C and 1.08 V. Draws 202 and 303 of ``make flips-wide`` were not run.
 
+In the CI run of 801720b, with C9's cells, row headroom_corners gave 67.0 mV at its worst (comp_lo's tail at
+ss_cold) and row headroom_in_pair 61.4 mV (comp_hi's input pair at 125 C and 1.08 V, CI seed 2), and the flips
+row 0, 0, 1 and 1 of 32. The fast crossing (ff devices, bcs passives, 1.08 V, 125 C) runs at 29.40 MHz
+(29.70 MHz before, bits bench through ``make crossings``' configuration, design run).
+
 Mismatch budget
 ---------------
 
@@ -508,112 +513,113 @@ corner's own condition. Their sum is the code's budget, and the row takes the wo
    * - tt
      - 0
      - 1.075
-     - 435
-     - 14.3
-     - 5.68
-     - 0.48
-     - 6.16
+     - 421
+     - 14.6
+     - 5.22
+     - 0.50
+     - 5.71
    * - tt
      - 1
      - 1.115
-     - 391
-     - 14.2
-     - 5.79
-     - 0.53
-     - 6.32
+     - 377
+     - 14.5
+     - 5.64
+     - 0.55
+     - 6.19
    * - tt
      - 2
      - 1.155
-     - 357
-     - 14.2
-     - 5.95
-     - 0.58
-     - 6.53
+     - 342
+     - 14.5
+     - 6.04
+     - 0.60
+     - 6.64
    * - tt
      - 3
      - 1.195
-     - 329
-     - 14.2
-     - 6.10
-     - 0.62
-     - 6.73
+     - 315
+     - 14.5
+     - 6.41
+     - 0.67
+     - 7.08
    * - ss_cold
      - 0
      - 0.967
-     - 559
-     - 13.9
-     - 5.31
-     - 0.36
-     - 5.67
+     - 613
+     - 13.8
+     - 6.10
+     - 0.32
+     - 6.42
    * - ss_cold
      - 1
      - 1.003
-     - 475
-     - 13.5
-     - 5.39
-     - 0.40
-     - 5.79
+     - 519
+     - 13.4
+     - 6.29
+     - 0.36
+     - 6.65
    * - ss_cold
      - 2
      - 1.039
-     - 412
+     - 449
      - 13.2
-     - 5.55
-     - 0.45
-     - 6.01
+     - 6.51
+     - 0.42
+     - 6.93
    * - ss_cold
      - 3
      - 1.075
-     - 365
+     - 395
      - 13.2
-     - 5.69
-     - 0.53
-     - 6.22
+     - 6.72
+     - 0.49
+     - 7.21
    * - ff_hot
      - 0
      - 1.184
-     - 398
-     - 18.0
-     - 8.28
-     - 0.66
-     - 8.93
+     - 428
+     - 17.9
+     - 8.48
+     - 0.61
+     - 9.10
    * - ff_hot
      - 1
      - 1.227
-     - 368
-     - 17.8
-     - 8.25
-     - 0.69
-     - 8.94
+     - 395
+     - 17.7
+     - 8.70
+     - 0.66
+     - 9.36
    * - ff_hot
      - 2
      - 1.271
-     - 344
-     - 17.8
-     - 8.22
-     - 0.74
-     - 8.95
+     - 367
+     - 17.7
+     - 8.78
+     - 0.71
+     - 9.49
    * - ff_hot
      - 3
      - 1.315
-     - 323
-     - 17.8
-     - 8.14
-     - 0.78
-     - 8.92
+     - 345
+     - 17.7
+     - 8.86
+     - 0.75
+     - 9.61
 
-Model bench through ``signoff sim`` at each corner, design runs on the work that became the commit after a376cc0
-(schematic with the extracted core; no figure is typed in). The drift rows of code 0 are the model's
-flips_corners figures.
+Model bench in the CI run of 801720b, with the comparators' headroom sizes (schematic with the extracted core;
+no figure is typed in). The drift rows of code 0 are the model's flips_corners figures.
 
-- Voted noise takes 0.36 to 0.78% of the bits at every code and corner, inside the 1% that the earlier budget
-  gave it. A weaker code lowers the lead sigma (329 ps at code 3 against 435 ps at code 0 at tt) but barely the
-  jitter, so the voted share grows from code 0 to code 3 by a fifth to a half.
-- The drift is the larger part: 5.3 to 6.1% at tt and ss_cold and 8.1 to 8.3% at ff_hot. With the voted errors
-  the sum is 5.67 to 6.22% at ss_cold, 6.16 to 6.73% at tt and 8.92 to 8.95% at ff_hot, over the main figure
-  at every corner apart from ss_cold's codes 0 and 1.
-- The transistors' flips bench gives 0, 1, 2 and 2 of 32 on its CI seeds (CI run of adae971), and 13 of 128 at
-  125 C and 1.08 V over the CI draw and three unseen draws (Design review, D1). The model's drift leaves out the
+- Voted noise takes 0.32 to 0.75% of the bits at every code and corner, inside the 1% that the earlier budget
+  gave it. A weaker code lowers the lead sigma but barely the jitter, so the voted share grows from code 0 to
+  code 3 by a fifth to a half.
+- The drift is the larger part: 5.2 to 6.7% at tt and ss_cold and 8.5 to 8.9% at ff_hot. With the voted errors
+  the sum is 5.71 to 7.08% at tt, 6.42 to 7.21% at ss_cold and 9.10 to 9.61% at ff_hot, over the main figure
+  at every corner apart from tt's code 0. With the cells of a376cc0 the sums were 6.16 to 6.73%, 5.67 to 6.22%
+  and 8.92 to 8.95% (design runs, repeated by the CI run of a198ff8): the model's drift did not fall with the
+  headroom sizes.
+- The transistors' flips bench gives 0, 0, 1 and 1 of 32 on its CI seeds (CI run of 801720b), and gave 13 of 128
+  at 125 C and 1.08 V over the CI draw and three unseen draws with the cells of a376cc0 (Design review, D1). The model's drift leaves out the
   gain stages and tails, whose weights turn most (section Mismatch budget), so the transistors' drift is larger
   than the model's.
 
@@ -658,79 +664,80 @@ composes each pair's lead from those offsets, their weights and the coupler's co
      - ff_hot
      - limit
    * - uniqueness (%)
-     - 49.988
-     - 49.974
-     - 49.996
+     - 49.995
+     - 49.986
+     - 49.993
      - 45 to 55
    * - model against pair, lead per mV (%)
-     - 5.66
-     - 6.39
-     - 12.38
+     - 2.86
+     - 0.96
+     - 12.28
      - 20 at most
    * - lead per mV, model and pair (ps)
-     - -73.89, -69.94
-     - -104.19, -111.30
-     - -63.62, -56.61
+     - -65.33, -67.25
+     - -105.87, -104.87
+     - -63.61, -56.66
      -
    * - flipped bits over temperature and supply, worst condition, code 0 (%)
-     - 5.68
-     - 5.31
-     - 8.28
+     - 5.22
+     - 6.10
+     - 8.48
      - 3 at most (stretch)
    * - flip budget, drift and voted errors, worst code (%)
-     - 6.73
-     - 6.22
-     - 8.95
+     - 7.08
+     - 7.21
+     - 9.61
      - 6 at most (stretch)
    * - bit errors after the vote of seven
-     - 4.8e-03
-     - 3.6e-03
-     - 6.6e-03
+     - 5.0e-03
+     - 3.2e-03
+     - 6.1e-03
      - 1e-4 at most (stretch)
    * - weak pairs, lead under twice the jitter (%)
-     - 5.2
-     - 3.9
-     - 7.2
+     - 5.5
+     - 3.5
+     - 6.6
      -
    * - jitter of the lead per sample, estimate (ps)
-     - 14.3
-     - 13.9
-     - 18.0
+     - 14.6
+     - 13.8
+     - 17.9
      -
    * - lead sigma (ps)
-     - 435
-     - 559
-     - 398
+     - 421
+     - 613
+     - 428
      -
    * - systematic lead, mismatch off (ps)
-     - 6.22
-     - 12.26
-     - -0.37
+     - -0.17
+     - 6.04
+     - -5.12
      -
    * - turning points per volt of upper threshold, top and bottom
-     - 1.054, 0.003
-     - 0.972, 0.001
-     - 0.968, -0.001
+     - 0.936, -0.001
+     - 1.003, 0.002
+     - 0.977, -0.003
      -
    * - free-running period per mV of upper threshold (ps)
-     - 78.1
-     - 80.7
+     - 69.3
+     - 82.3
      - 64.6
      -
    * - comp_hi and comp_lo delay in the free-running pair (ns)
-     - 3.15, 2.06
-     - 3.48, 2.29
-     - 3.10, 1.92
+     - 3.04, 2.01
+     - 3.33, 2.23
+     - 3.08, 1.87
      -
    * - CPU time of the block runs (s)
-     - 244
-     - 226
-     - 251
+     - 241
+     - 223
+     - 249
      -
 
-These figures come from ``signoff sim`` of the model bench at each corner on the work that became the commit
-after a376cc0 (design runs, extracted core, schematic elsewhere, ``/tmp`` run folders not kept). The CI run
-recorded in the README repeats them.
+These figures come from the model bench in the CI run of 801720b, with the comparators' headroom sizes
+(extracted core, schematic elsewhere). With the cells of a376cc0 the model gave 5.66, 6.39 and 12.38% against
+the pair, a lead sigma of 434.9 ps and flip budgets of 6.73, 6.22 and 8.95% (design runs, repeated by the CI
+run of a198ff8).
 
 Against the decks of a376cc0 the pair decks now feed VHA and VHB as halves of the ladder's VH tap: each is an
 rppd divider of the ladder's own tap resistance (read from the ladder's netlist) behind its 1 pF MIM, with 20 fF
@@ -740,8 +747,9 @@ source impedance as in the macro, and the gap between the model's lead per mV an
 279.7 for the decks of a376cc0: the code sweeps add 2.6 s to each DC run, and the pair and oscillator decks
 run 2 to 9 s faster, so the change adds no CPU time to CI.
 
-The model's lead sigma at tt is 434.9 ps against the transistors' 434.26 ps over 32 seeds (CI run of adae971),
-0.15% apart. At code 3 a one-step pair deck by hand (tt, Vres of code 3, VHB 0.5% of VDD under VHA) gave
+With the cells of a376cc0 the model's lead sigma at tt was 434.9 ps against the transistors' 434.26 ps over 32
+seeds (CI run of adae971), 0.15% apart; with the headroom sizes it is 420.6 ps against 471.45 ps (CI run of
+801720b), 11% under, which 32 seeds know to about 13%. At code 3 a one-step pair deck by hand (tt, Vres of code 3, VHB 0.5% of VDD under VHA) gave
 -49.87 ps/mV against the model's -50.23 ps/mV at that code, 0.7% apart (design run). The phase model with the
 coupler off reproduces the twins' period per mV within 1.4% at every corner (``pair_transient`` with the
 conductance set to zero, run outside the bench on the block runs of adae971), so what is left of the
@@ -749,19 +757,18 @@ disagreement lies in the lock.
 
 The bench also writes ``hamming.json``, the counts of the Hamming distance between every two chips at 27 C and
 1.2 V and between each chip there and itself at the four flips conditions. ``doc/plots.py`` draws them as
-``model_hamming.png`` for the datasheet (tt: 49.99% between chips, 3.9% across temperature and supply on
-average, 18 of 128 bits at most; ff_hot 5.2% and 22 bits; design runs above).
+``model_hamming.png`` for the datasheet (tt: 50.00% between chips, 3.9% across temperature and supply on
+average, 15 of 128 bits at most; ff_hot 4.7% and 22 bits; CI run of 801720b).
 
 What the model leaves out or estimates:
 
 - The phase model turns each ramp a fixed delay after its crossing, so a comparator's delay does not depend on
   the ramp's overdrive or on the supply that both oscillators share, and the coupler is a conductance that
-  follows the two caps' mean voltage. The lock is where the model still differs from the pair by 5.7% at tt,
-  6.4% at ss_cold and 12.4% at ff_hot. Which of these leaves it there was not tested.
+  follows the two caps' mean voltage. The lock is where the model still differs from the pair by 2.9% at tt,
+  1.0% at ss_cold and 12.3% at ff_hot. Which of these leaves it there was not tested.
 - The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's.
-- The model's shares of the lead variance at tt are 40.7% for the comparator input pairs, 44.3% for their
-  loads, 13.7% for the discharge mirrors, 1.0% for the charge mirrors and 0.4% for the MIM (model bench, design
-  run above). The budget bench on transistors gave the discharge mirrors 118 ps of 1011 ps, about 1.4% of the
+- The model's shares of the lead variance at tt are 37.2% for the comparator input pairs, 47.0% for their
+  loads, 14.4% for the discharge mirrors, 1.1% for the charge mirrors and 0.4% for the MIM (CI run of 801720b). The budget bench on transistors gave the discharge mirrors 118 ps of 1011 ps, about 1.4% of the
   variance, with the cells before the last comp_hi change, and it has not run the mirror groups with the
   present cells. So the model's discharge share is not confirmed by a transistor run, and the core's sizing
   comment that 30 um2 keeps the mirrors' share small rests on the budget bench.

@@ -25,46 +25,43 @@ so every figure is untrimmed.
 
 ## Results
 
-The table is `spec/table.md` as `signoff run signoff/wetmark.toml` wrote it in the CI run of commit a198ff8 on
-a clean clone (93 minutes on 8 cores, 621 CPU-minutes), with a margin column added. That run ended SIGNOFF PASS
+The table is `spec/table.md` as `signoff run signoff/wetmark.toml` wrote it in the CI run of commit 801720b on
+a clean clone (80 minutes on 8 cores, 609 CPU-minutes), with a margin column added. That run ended SIGNOFF PASS
 for the macro's configuration, with its three planted faults caught, and SIGNOFF PASS for the pair core's
 configuration. Transistor figures use the pair core extracted from its layout and every other block as its
 schematic with the kit's junction areas and estimated wire loads. The status column says "schematic" because
 most blocks are. Rows marked (model) come from the Python model, which takes its parameters from block runs at
 the same corner. Stretch rows gate nothing.
 
-The later commit 0fbe688 adds the comparators' operating points to the bits and flips decks (saves and
-their reading, no change to the circuit or the simulation) and `make flips-wide`; its bits runs at the three
-corners and its flips runs at tt, 125 C and 1.08 V gave the same leads and frequencies (design runs). The table
-has not been taken again from a whole run of a later commit.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin |
 |---|---|---|---|---|---|---|---|---|
-| power-down release to valid, whole macro with sequencer (transistors) | at most 10 | 9.486 | us | ss_cold sample 2 | 9.0661 | 9.486 | met on the schematic | 0.51 us under |
-| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.0625 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.0625 | met on the schematic | met at its limit (2 of 32) |
-| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.5625 |  | tt, mean of 32 samples | 0.5625 | 0.5625 | met on the schematic | 0.125 (4 of 32) under the upper limit |
-| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 434.26 | ps | tt, sigma of 32 samples | 434.26 | 434.26 | measured on the schematic (stretch) | no limit |
-| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 12.264 | ps | ss_cold | 5.155 | 12.264 | met on the schematic (stretch) | 988 ps under |
-| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 1.1775 | uA | ff_hot | 1.1775 | 1.1775 | met on the schematic | 3.82 uA under |
-| supply current with one pair running (transistors) | at most 300 | 196.54 | uA | tt | 196.54 | 196.54 | met on the schematic | 103 uA under |
-| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 | 49.974 | % | ss_cold | 49.974 | 49.996 | met on the schematic | 4.97 points over the lower limit |
-| lead per unit threshold mismatch, model against transistors | at most 20 | 12.382 | % | ff_hot | 5.6561 | 12.382 | met on the schematic | 7.62 points under |
+| power-down release to valid, whole macro with sequencer (transistors) | at most 10 | 9.4465 | us | ss_cold sample 2 | 9.086 | 9.4465 | met on the schematic | 0.55 us under |
+| share of 32 seeded pairs whose bit differs from its own value at 27 C and 1.2 V, 2 of 32 at most (transistors) | at most 0.0625 | 0.03125 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.03125 | met on the schematic | 1 of 32 under the limit |
+| share of ones over the same 32 seeded pairs at typical, 10 to 22 of 32 (transistors) | at least 0.3125, at most 0.6875 | 0.5 |  | tt, mean of 32 samples | 0.5 | 0.5 | met on the schematic | 0.19 (6 of 32) inside either limit |
+| sigma of the lead of oscillator A over B at typical, the scale of the goal lead_systematic_ratio (transistors) | no limit | 471.45 | ps | tt, sigma of 32 samples | 471.45 | 471.45 | measured on the schematic (stretch) | no limit |
+| magnitude of the lead with mismatch off; binding through the goal lead_systematic_ratio (extracted layout) | at most 1000 | 3.8641 | ps | tt | 0.58656 | 3.8641 | met on the schematic (stretch) | 996 ps under |
+| supply current in power-down with the reference input cut, taken from a transient (transistors) | at most 5 | 2.0495 | uA | ff_hot | 2.0495 | 2.0495 | met on the schematic | 2.95 uA under |
+| supply current with one pair running (transistors) | at most 300 | 196.63 | uA | tt | 196.63 | 196.63 | met on the schematic | 103 uA under |
+| mean pairwise Hamming distance over 1,000 chips of 16 macros (model) | at least 45, at most 55 | 49.986 | % | ss_cold | 49.986 | 49.995 | met on the schematic | 4.99 points over the lower limit |
+| lead per unit threshold mismatch, model against transistors | at most 20 | 12.279 | % | ff_hot | 0.95803 | 12.279 | met on the schematic | 7.72 points under |
 | bits of the sequencer's word that differ from the pair samplers' own decisions (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | met, zero required |
 | valid raised with all eight pairs read and the word held stable afterwards (transistors) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | met, one required |
-| power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.7823 | us | ff_hot sample 1 | 0.47177 | 0.7823 | met on the schematic | 0.22 us under |
-| longest pair enable window, lock and vote included (transistors) | at most 1.1 | 1.0599 | us | ss_cold sample 2 | 1 | 1.0599 | met on the schematic | 0.040 us under |
-| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 25.412 | MHz | ff_hot | 24.608 | 25.412 | met on the schematic | 4.59 MHz under the upper limit |
+| power-down release to bias within 1% of its final value (transistors) | at most 1 | 0.78208 | us | ff_hot sample 1 | 0.47199 | 0.78208 | met on the schematic | 0.22 us under |
+| longest pair enable window, lock and vote included (transistors) | at most 1.1 | 1.0401 | us | ss_cold sample 2 | 0.99995 | 1.0401 | met on the schematic | 0.060 us under |
+| oscillation frequency of a locked pair (transistors) | at least 20, at most 30 | 25.497 | MHz | ff_hot | 24.887 | 25.497 | met on the schematic | 4.50 MHz under the upper limit |
 | Vres codes of four that lock a mismatched pair within 16 cycles (transistors) | at least 4 | 4 |  | tt temp=-40 vdd=1.08 | 4 | 4 | met on the schematic | met at its limit (all 4 codes) |
 | initial states from which a pair fails to oscillate and lock (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | met, zero required |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | met, zero required |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | met, zero required |
 | DRC, routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | met, zero required |
 | worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0956 | ns | tt | 0.0956 | 0.0956 | met | 0.0956 ns over |
-| flipped share of 3% or less (transistors) | at most 0.03 | 0.0625 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.0625 | missed on the schematic (stretch) | missed by 0.0325 (2 of 32 where 0 would meet it) |
-| flipped bits over temperature and supply at every corner (model) | at most 3 | 8.2758 | % | ff_hot | 5.3063 | 8.2758 | missed on the schematic (stretch) | missed by 5.28 points |
-| bit error rate after the vote of seven samples (model) | at most 0.0001 | 0.0065506 |  | ff_hot | 0.0035974 | 0.0065506 | missed on the schematic (stretch) | missed, 66 times the limit |
-| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.026028 | mV | ff_hot | 8.3761e-05 | 0.026028 | met on the schematic | 59.97 mV under |
-| flips over temperature and supply plus errors after the vote, at the worst Vres code, against the main figure (model) | at most 6 | 8.9531 | % | ff_hot | 6.2205 | 8.9531 | missed on the schematic (stretch) | missed by 2.95 points |
+| flipped share of 3% or less (transistors) | at most 0.03 | 0.03125 |  | tt temp=125 vdd=1.08, mean of 32 samples | 0 | 0.03125 | missed on the schematic (stretch) | missed by 0.00125 (1 of 32 where 0 would meet it) |
+| flipped bits over temperature and supply at every corner (model) | at most 3 | 8.4812 | % | ff_hot | 5.2188 | 8.4812 | missed on the schematic (stretch) | missed by 5.48 points |
+| bit error rate after the vote of seven samples (model) | at most 0.0001 | 0.006139 |  | ff_hot | 0.0031927 | 0.006139 | missed on the schematic (stretch) | missed, 61 times the limit |
+| highest BIT or TICK level of a pair whose EN is low, in operation and in power-down (transistors) | at most 60 | 0.025972 | mV | ff_hot | 8.5894e-05 | 0.025972 | met on the schematic | 59.97 mV under |
+| least distance from triode of both comparators' input pairs and tails at their trips inside the pair, behind its header, 32 seeded pairs (transistors) | at least 50 | 61.443 | mV | tt temp=125 vdd=1.08 sample 2 | 61.443 | 231.16 | met on the schematic | 11.4 mV over |
+| least distance from triode of both comparators' input pairs and tails at their trips inside the pair, mismatch off (transistors) | at least 50 | 66.983 | mV | ss_cold | 66.983 | 167.82 | met on the schematic | 17.0 mV over |
+| flips over temperature and supply plus errors after the vote, at the worst Vres code, against the main figure (model) | at most 6 | 9.6102 | % | ff_hot | 7.0806 | 9.6102 | missed on the schematic (stretch) | missed by 3.61 points |
 
 ### Reference input cut
 
@@ -76,7 +73,8 @@ Record of `make fault-run`, a design run of a376cc0's circuits with the fault be
 pairs' enables (commit after a376cc0), at tt, schematic with the extracted core, about 14 minutes on one thread: VALID rose 10.766 us after PD release with FAULT high
 and KEY 00000000. The pairs stalled (EN window from rise to fall) after 1.1996 to 1.2003 us each: 1.1999,
 1.1998, 1.1999, 1.2003, 1.1996, 1.1999, 1.2000 and 1.2003 us for pairs 0 to 7, which is the 60 clocks at
-50 MHz that the sequencer waits for a TICK edge. This run is not part of CI and gates nothing.
+50 MHz that the sequencer waits for a TICK edge. This run is not part of CI, gates nothing, and was not run again
+with the headroom sizes of 8e79072.
 
 ## Technique
 
@@ -163,25 +161,22 @@ simulates the extracted core. `layout/rules.py` checks LU.b and the wide-metal s
 
 ## Run times
 
-The CI run of a198ff8 on a clean clone took 93 minutes on 8 cores and 621 CPU-minutes, as printed by `.ci/run`.
-For about 40 of those minutes design runs of this project used two to six further threads beside it, so its
-wall time is high; the CPU-minutes are the CI's own. Its six macro runs took 64 to 74 minutes each and set the
-critical path (56 to 63 minutes in the CI run of adae971, which ran alone). These aims stay unmet:
+The CI run of 801720b on a clean clone took 80 minutes on 8 cores and 609 CPU-minutes, as printed by `.ci/run`,
+alone on the machine; its six macro runs took 54 to 61 minutes each and set the critical path. The CI run of
+a198ff8 took 93 minutes and 621 CPU-minutes with design runs beside it. These aims stay unmet:
 
-- The specification aims at 30 minutes.
-- The first cut's review set 45 minutes and 200 CPU-minutes. With `trtol=0.2`, which the pair needs because
-  PSP 103 has no limiting function, that budget is out of reach and stays listed in `signoff/pending`
-  (ci_time).
-- A clean clone of a376cc0 took 94 minutes and 720 CPU-minutes in the review of the corners and the model
-  (Design review, D5). CI may not grow beyond 720 CPU-minutes, so a change that adds CPU-minutes must save as
-  many elsewhere.
+- The specification aims at 30 minutes, the first cut's review at 45 minutes and 200 CPU-minutes; with
+  `trtol=0.2`, which the pair needs because PSP 103 has no limiting, both are out of reach (ci_time).
+- A clean clone of a376cc0 took 94 minutes and 720 CPU-minutes (Design review, D5). CI may not grow beyond 720
+  CPU-minutes.
 
 Each bench's time and what sets it are in the design notes (section Simulation time).
 
 ## Open
 
 CI prints `signoff/pending`, which lists every open item with its reason. The stretch rows flips_tight,
-flips_corners and ber_voted are missed. The flips row is met on its 32 CI seeds, but no wide record of further
-seed draws exists (flips_wide), and the comparators' headroom inside the pair has no bench yet
-(headroom_in_pair). The items mismatch_budget, flip_budget, convergence, ci_time, crossings and fault_layout_goal stay
-open as well. The design review gives each finding with its state.
+flips_corners, ber_voted and flip_budget are missed. The flips row is met on its 32 CI seeds, and draw 101 of
+`make flips-wide` flipped 0, 1, 0 and 0 of 32, but the leads still turn against their 27 C leads by 0.08 to 0.19
+of sigma against the 0.08 asked for, and draws 202 and 303 have not run (flips_wide). The items
+mismatch_budget, convergence, ci_time, crossings and fault_layout_goal stay open as well. The design review
+gives each finding with its state.
