@@ -568,8 +568,8 @@ and supply, and compares the two bits. The specification's limit is 2 of 32 at e
 Only seed 14 flipped, the CI draw's seed of the smallest reference lead (27.7 ps). At 125 C and 1.08 V it goes
 to -264 ps and at 125 C and 1.32 V to -20 ps. The leads at 125 C and 1.08 V still differ from a scaled copy of
 the 27 C leads, so the weights of the mismatch groups still move with temperature and supply (design notes,
-section Comparators inside the pair). On draw 101 of ``make flips-wide`` (D), 0, 1, 0 and 0 of 32 flipped at the
-four conditions; draws 202 and 303 were not run. 1 of 32 is a small sample: its 95% interval for the true share
+section Comparators inside the pair). On draws 101 and 202 of ``make flips-wide`` (D), 1, 2, 2 and 0 of 64 flipped at
+the four conditions; draw 303 was not run. 1 of 32 is a small sample: its 95% interval for the true share
 is 0.1 to 16%.
 
 .. image:: flips_leads.png
@@ -678,8 +678,8 @@ of the pending list of the sign-off configuration are:
   at ss_cold and 9.10 to 9.61% at ff_hot, against the main figure of 6%. Voted noise takes only 0.32 to 0.75%;
   the drift of the leads through zero is the larger part (M, CI, design notes section Flip budget).
 - Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
-  unseen draws (Design review, D1). With the headroom sizes, draw 101 of ``make flips-wide`` flipped 0, 1, 0 and
-  0 of 32, but the leads still turn by 0.08 to 0.19 of sigma against 0.08, and draws 202 and 303 were not run.
+  unseen draws (Design review, D1). With the headroom sizes, draws 101 and 202 of ``make flips-wide`` flipped 1, 2, 2
+  and 0 of 64, but the leads still turn by 0.07 to 0.18 of sigma against 0.08, and draw 303 was not run.
 - Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds.
 - The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault

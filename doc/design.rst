@@ -277,7 +277,10 @@ the review found, and the residual stays over the 0.08 that D1 asks for.
 
 C9 on the same draw flipped 0, 1, 0 and 0 of 32, with leads 1.058, 0.566, 2.630 and 1.182 times their 27 C
 leads and residuals of 0.081, 0.192, 0.168 and 0.127 of sigma (design run). Its least distance from triode over
-the 128 runs was 64.9 mV, at 125 C and 1.08 V. Draws 202 and 303 of ``make flips-wide`` were not run.
+the 128 runs was 64.9 mV, at 125 C and 1.08 V. Draw 202, run on commit ef3d083 with the same cells, flipped 1,
+1, 2 and 0 of 32 with residuals of 0.058, 0.168, 0.155 and 0.112 of sigma and a least distance from triode of
+62.8 mV (design run). Over both draws that is 1, 2, 2 and 0 of 64; the two seeds flipped at 125 C and 1.08 V had
+27 C leads of 116 and 154 ps, so they are not weak pairs: the weights still turn. Draw 303 was not run.
 
 In the CI run of 801720b, with C9's cells, row headroom_corners gave 67.0 mV at its worst (comp_lo's tail at
 ss_cold) and row headroom_in_pair 61.4 mV (comp_hi's input pair at 125 C and 1.08 V, CI seed 2), and the flips

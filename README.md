@@ -175,8 +175,8 @@ Each bench's time and what sets it are in the design notes (section Simulation t
 ## Open
 
 CI prints `signoff/pending`, which lists every open item with its reason. The stretch rows flips_tight,
-flips_corners, ber_voted and flip_budget are missed. The flips row is met on its 32 CI seeds, and draw 101 of
-`make flips-wide` flipped 0, 1, 0 and 0 of 32, but the leads still turn against their 27 C leads by 0.08 to 0.19
-of sigma against the 0.08 asked for, and draws 202 and 303 have not run (flips_wide). The items
+flips_corners, ber_voted and flip_budget are missed. The flips row is met on its 32 CI seeds, and draws 101 and 202 of
+`make flips-wide` flipped 1, 2, 2 and 0 of 64, but the leads still turn against their 27 C leads by 0.07 to 0.18
+of sigma against the 0.08 asked for, and draw 303 has not run (flips_wide). The items
 mismatch_budget, convergence, ci_time, crossings and fault_layout_goal stay open as well. The design review
 gives each finding with its state.
