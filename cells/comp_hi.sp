@@ -5,12 +5,15 @@
 * less a few thermal voltages, and the nMOS threshold falls at hot faster than the load's Vsg. With 16/0.5 um
 * inputs and 4.8/0.6 um loads the pair sat 58 mV inside triode at 125 C and 1.08 V, so the first stage's gain
 * fell there and the later stages' offsets counted more (Design review, D2). Loads of W/L 24 and a narrower pair
-* leave it 73 mV out of triode there and the tail 75 mV at ss_cold (bits bench, design runs).
+* leave it 73 mV out of triode there and the tail 75 mV at ss_cold (bits bench, design runs). The shorter loads
+* have less area and more gm, so their offsets count more: the model puts the comparators' loads at 47.0% of the
+* lead variance at tt against 44.3% before (CI runs of 801720b and a198ff8). The budget bench has not run with
+* these sizes.
 XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=5u l=1u       ; about 27 uA, five sixths of the 6 um tail's 32 uA; less current for headroom, sets the delay
 XMINP D1 INP TAIL VSS sg13_lv_nmos w=12u l=0.5u     ; W/L 24, 6 um2; in weak inversion at hot a narrower pair raises Vgs and lowers TAIL
 XMINM D2 INM TAIL VSS sg13_lv_nmos w=12u l=0.5u     ; W/L 24, 6 um2; in weak inversion at hot a narrower pair raises Vgs and lowers TAIL
-XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=7.2u l=0.3u      ; W/L 24, about 0.1 V less Vsg than W/L 8 at hot; short, to keep D1 and D2 light
-XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=7.2u l=0.3u      ; W/L 24, about 0.1 V less Vsg than W/L 8 at hot; short, to keep D1 and D2 light
+XMLD1 D1 D1 VDD VDD sg13_lv_pmos w=7.2u l=0.3u      ; W/L 24, gave the input pair 97 mV more at 125 C, 1.08 V than W/L 8 (C1 to C4); short, to keep D1 and D2 light
+XMLD2 D2 D1 VDD VDD sg13_lv_pmos w=7.2u l=0.3u      ; W/L 24, gave the input pair 97 mV more at 125 C, 1.08 V than W/L 8 (C1 to C4); short, to keep D1 and D2 light
 
 * GAIN STAGE
 XMGP N2 D2 VDD VDD sg13_lv_pmos w=7.2u l=0.3u       ; same as the load, so XMGN stays 16% over its current at the balance

@@ -91,7 +91,8 @@ XWL_TICKO1 TICKO1 VSS cparasitic c=1f
 
 * OFF-WIDTH LEDGER, EN LOW
 * Devices that hold VDD while the pair is idle, in operation and in power-down. Everything else sits on VDDS, which
-* collapses. Leaks are from a DC run at ff_hot with VDDS at VSS.
+* collapses. Leaks are from a DC run at ff_hot with VDDS at VSS, except the header's at 60 um, which is inferred
+* from the current bench (not from that DC run).
 *   XMH1, XMH2   header, 60 um pMOS, two in series    about 220 nA (111 nA at 30 um; the current bench gave
 *                                                     2.05 uA for the macro at ff_hot against 1.18 uA)
 *   XMBN         0.5 um nMOS                          3.3 nA
