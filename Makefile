@@ -50,9 +50,10 @@ flips-wide: layout
 	  || status=1; cat build/flips_wide/record.txt; exit $$status
 
 # MISMATCH BUDGET
-# Each device group alone, at 27 C and where the flips are worst; about 66 CPU-minutes in a design run.
+# Each device group alone, at 27 C and 1.2 V and at the four flips conditions: 440 runs of about 75 s on one
+# thread each.
 budget:
-	$(PYTHON) benches/blocks/budget.py --out build/budget --seeds 4 --conditions 27C_1.20V,125C_1.08V --jobs 2
+	$(PYTHON) benches/blocks/budget.py --out build/budget --seeds 8 --jobs $(JOBS)
 
 # DATASHEET PLOTS
 # Reads the flips runs of the last whole sign-off run in build/signoff/wetmark and the budget in build/budget,

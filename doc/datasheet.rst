@@ -173,11 +173,10 @@ corner).
 If a pair gives no TICK edge for 60 clocks (1.2 us), its bit is stored as 0, FAULT is set and the sequence goes
 on. KEY does not change again until PD rises.
 
-With IREF cut while PD is low, no oscillator runs. In the whole macro at tt (T, D: ``make fault-run``, a design
-run of a376cc0's circuits with the fault bench that saves the enables, about 14 minutes on one thread) each pair
-stalled for 1.1996 to 1.2003 us, the 60 clocks, every bit was stored as 0, FAULT rose, and VALID rose 10.766 us
-after PD fell with KEY 00000000. This run is outside CI and was not run again with the headroom sizes of
-8e79072.
+With IREF cut while PD is low, no oscillator runs. In the whole macro at tt (T, D: ``make fault-run`` on
+616f3a2, the headroom sizes, about 12 minutes on one thread) each pair stalled for 1.1997 to 1.2004 us, the 60
+clocks, every bit was stored as 0, FAULT rose, and VALID rose 10.767 us after PD fell with KEY 00000000. This
+run is outside CI.
 
 The pair window is set by the oscillator frequency, about 24 cycles plus 80 ns of synchroniser delay and gap, so
 it needs 23.5 MHz or more to stay within the specification's 1.1 us. The frequency falls with the supply (see
@@ -434,11 +433,11 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - ps
      - M
      - CI
-   * - Mismatch budget, comparator input pairs' share of the summed group variance
-     - 27 C, 1.2 V and 125 C, 1.08 V, 4 seeds
-     - 39 (125 C, 1.08 V)
-     - 49
-     -
+   * - Mismatch budget, comparator input pairs' share of every source's lead variance
+     - 27 C, 1.2 V and the four flips conditions, 8 seeds
+     - 43 (125 C, 1.32 V)
+     - 47 (27 C, 1.2 V)
+     - 51 (-40 C, 1.32 V)
      - 85 (plan), missed
      - \%
      - T, schematic core
@@ -491,9 +490,9 @@ Notes on the table:
   word at tt only.
 - The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
   the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
-- The mismatch budget comes from a design run of the budget bench on the schematic core with the
-  cells of a376cc0 (before the headroom sizes), seeds 1 to 4, at 27 C, 1.2 V and 125 C, 1.08 V only, for five groups. The 85% is the target of the design plan, not a
-  limit of the specification.
+- The mismatch budget comes from design runs of the budget bench on the schematic core with the headroom
+  sizes, seeds 1 to 8, at 27 C, 1.2 V and the four flips conditions, for seven groups (sampler, coupler, bias
+  and ladder not run). The 85% is the target of the design plan, not a limit of the specification.
 - The model's figures are taken from block runs at each corner, and what it leaves out is listed in the
   design notes, section Model. Its jitter is an estimate from ``.noise``, because ngspice has no periodic
   noise analysis and its devices are silent in transient. Its flips come from the drift of the weights alone.
@@ -568,8 +567,9 @@ and supply, and compares the two bits. The specification's limit is 2 of 32 at e
 Only seed 14 flipped, the CI draw's seed of the smallest reference lead (27.7 ps). At 125 C and 1.08 V it goes
 to -264 ps and at 125 C and 1.32 V to -20 ps. The leads at 125 C and 1.08 V still differ from a scaled copy of
 the 27 C leads, so the weights of the mismatch groups still move with temperature and supply (design notes,
-section Comparators inside the pair). On draws 101 and 202 of ``make flips-wide`` (D), 1, 2, 2 and 0 of 64 flipped at
-the four conditions; draw 303 was not run. 1 of 32 is a small sample: its 95% interval for the true share
+section Comparators inside the pair). On draws 101, 202 and 303 of ``make flips-wide`` (D), 1, 3, 4 and 0 of 96 flipped
+at the four conditions, within the 6 of 96 of the main figure, with residuals of the leads against their 27 C
+leads of 0.072, 0.185, 0.170 and 0.127 of sigma. 1 of 32 is a small sample: its 95% interval for the true share
 is 0.1 to 16%.
 
 .. image:: flips_leads.png
@@ -594,17 +594,17 @@ Mismatch budget
 
 .. image:: mismatch_budget.png
 
-Drawn by ``doc/plots.py`` from the output of the budget bench (D, schematic core, seeds 1 to 4, the cells of
-a376cc0 before the headroom sizes, five groups, every run finished). It was not run again with the present
-cells.
+Drawn by ``doc/plots.py`` from the output of the budget bench (D, schematic core, seeds 1 to 8, the headroom
+sizes, seven groups, every run finished, on commit 616f3a2). The sampler, coupler, bias and ladder were not run
+with these cells; they were 4 ps or less at 27 C before.
 
 The budget bench switches mismatch off for every device outside one group and runs the pair for fixed seeds.
-The plot gives each group's share of the summed lead variance at 27 C and 1.2 V and at 125 C and 1.08 V, where
-the flips were worst. The comparator input pairs hold 0.49 and 0.39 against the planned 0.85, and the comparator
-loads and gain stage 0.51 and 0.58. With four seeds each sigma is known to about 35%, so the plot shows the
-direction more than the shares. Between the two conditions the input pairs' lead grows 3.0 times and the
-loads' 3.6 times, and the tails and output logic and the latches grow eight to tenfold, but from leads of under
-30 ps. Pairs of small lead can therefore still change sign.
+The plot gives each group's share of the summed lead variance at 27 C and 1.2 V and at the four flips
+conditions. The comparator input pairs hold about half against the planned 0.85, and the comparator loads and
+gain stage nearly as much (0.91 of the input pairs' sigma at 27 C). With eight seeds each sigma is known to
+about 25%. From 27 C and 1.2 V to 125 C and 1.08 V every source's lead grows 2.84 times, comp_hi's input pair's
+3.28 times, comp_hi's loads' 3.64 times and the discharge mirrors' only 1.66 times, so pairs of small lead can
+still change sign there (design notes, section Mismatch budget).
 
 Hamming distances of the model's chips
 --------------------------------------
@@ -678,8 +678,8 @@ of the pending list of the sign-off configuration are:
   at ss_cold and 9.10 to 9.61% at ff_hot, against the main figure of 6%. Voted noise takes only 0.32 to 0.75%;
   the drift of the leads through zero is the larger part (M, CI, design notes section Flip budget).
 - Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
-  unseen draws (Design review, D1). With the headroom sizes, draws 101 and 202 of ``make flips-wide`` flipped 1, 2, 2
-  and 0 of 64, but the leads still turn by 0.07 to 0.18 of sigma against 0.08, and draw 303 was not run.
+  unseen draws (Design review, D1). With the headroom sizes, draws 101, 202 and 303 of ``make flips-wide`` flipped 1, 3,
+  4 and 0 of 96 (D), within 6 of 96, but the leads still turn by 0.07 to 0.19 of sigma against 0.08.
 - Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds.
 - The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault

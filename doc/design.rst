@@ -280,7 +280,44 @@ leads and residuals of 0.081, 0.192, 0.168 and 0.127 of sigma (design run). Its 
 the 128 runs was 64.9 mV, at 125 C and 1.08 V. Draw 202, run on commit ef3d083 with the same cells, flipped 1,
 1, 2 and 0 of 32 with residuals of 0.058, 0.168, 0.155 and 0.112 of sigma and a least distance from triode of
 62.8 mV (design run). Over both draws that is 1, 2, 2 and 0 of 64; the two seeds flipped at 125 C and 1.08 V had
-27 C leads of 116 and 154 ps, so they are not weak pairs: the weights still turn. Draw 303 was not run.
+27 C leads of 116 and 154 ps, so they are not weak pairs: the weights still turn. Draw 303, run on commit
+616f3a2 with the same cells, flipped 0, 1, 2 and 0 of 32 with a least distance from triode of 61.6 mV (design
+run). The whole wide record of C9 is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - flipped of 96
+     - leads over their 27 C leads
+     - residual (of sigma)
+     - 27 C leads of the flipped seeds (ps)
+   * - -40 C, 1.08 V
+     - 1
+     - 1.076
+     - 0.072
+     - 45.2
+   * - -40 C, 1.32 V
+     - 3
+     - 0.554
+     - 0.185
+     - -38.5, 45.2, -43.4
+   * - 125 C, 1.08 V
+     - 4
+     - 2.664
+     - 0.170
+     - 116.3, 154.1, -62.5, -94.1
+   * - 125 C, 1.32 V
+     - 0
+     - 1.195
+     - 0.127
+     -
+
+Every condition is within the 6 of 96 of the main figure, and all but 125 C and 1.08 V within the aim of 3 of
+96. The residual is over the 0.08 that D1 asks for at three of the four conditions. A cubic fit of the leads on
+their 27 C leads leaves nearly the same residual (0.158 and 0.156 of sigma at -40 C, 1.32 V and at 125 C,
+1.08 V over draws 101 and 202), so the lock's own bend at large leads is not the cause; the groups' weights are
+(section Mismatch budget).
 
 In the CI run of 801720b, with C9's cells, row headroom_corners gave 67.0 mV at its worst (comp_lo's tail at
 ss_cold) and row headroom_in_pair 61.4 mV (comp_hi's input pair at 125 C and 1.08 V, CI seed 2), and the flips
@@ -295,7 +332,147 @@ the pair bench for fixed seeds at 27 C and 1.2 V and at the four flips condition
 the group alone. Weight is the slope of its leads at a condition against its leads at 27 C and 1.2 V, and the
 residual is what that slope leaves. Runs that stopped are left out.
 
-With the present cells (comp_hi input pair 16/0.5 um, loads and gain device 4.8/0.6 um, 0.30 pF MIM) the
+With the headroom sizes of C9 (section Comparators inside the pair) the budget bench ran for seeds 1 to 8 at 27 C
+and 1.2 V and at the four flips conditions (design runs on commit 616f3a2, schematic core, every run finished).
+The finer groups ran at 27 C, at -40 C and 1.32 V and at 125 C and 1.08 V only. Each cell gives the group's
+weight and its part of the turning in ps, which is its own residual and its weight's distance from every
+source's weight times its sigma at 27 C, added in quadrature. A group whose weight equals every source's and
+whose leads scale exactly has no part. The groups not listed (sampler, coupler, bias and ladder) were 4 ps or
+less at 27 C in the runs before and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - sigma at 27 C (ps)
+     - -40 C, 1.08 V
+     - -40 C, 1.32 V
+     - 125 C, 1.08 V
+     - 125 C, 1.32 V
+   * - every source
+     - 711
+     - 1.04 / 20
+     - 0.45 / 29
+     - 2.84 / 256
+     - 1.30 / 27
+   * - comparator input pairs
+     - 485
+     - 1.06 / 23
+     - 0.47 / 22
+     - 2.96 / 78
+     - 1.26 / 36
+   * - comparator loads and gain stage
+     - 443
+     - 0.97 / 40
+     - 0.51 / 31
+     - 3.34 / 246
+     - 1.35 / 46
+   * - comparator tails and output logic
+     - 39
+     - 1.17 / 7
+     - 0.50 / 5
+     - 3.63 / 67
+     - 1.11 / 20
+   * - charge mirrors
+     - 80
+     - 1.13 / 9
+     - 0.46 / 2
+     - 2.87 / 23
+     - 1.18 / 12
+   * - discharge mirrors
+     - 96
+     - 1.14 / 17
+     - 0.71 / 27
+     - 1.66 / 126
+     - 1.01 / 35
+   * - MIM
+     - 37
+     - 0.93 / 4
+     - 0.51 / 3
+     - 3.15 / 15
+     - 1.43 / 5
+   * - latches and steering
+     - 22
+     - 1.69 / 23
+     - 0.36 / 2
+     - 5.42 / 64
+     - 1.06 / 9
+   * - comp_hi input pairs
+     - 402
+     - not run
+     - 0.45 / 7
+     - 3.28 / 229
+     - not run
+   * - comp_lo input pairs
+     - 171
+     - not run
+     - 0.58 / 23
+     - 3.07 / 61
+     - not run
+   * - comp_hi loads
+     - 166
+     - not run
+     - 0.45 / 5
+     - 3.64 / 151
+     - not run
+   * - comp_lo loads
+     - 297
+     - not run
+     - 0.58 / 39
+     - 3.26 / 194
+     - not run
+   * - comp_hi gain stage
+     - 81
+     - not run
+     - 0.52 / 7
+     - 2.66 / 42
+     - not run
+   * - comp_lo gain stage
+     - 70
+     - not run
+     - 0.48 / 3
+     - 3.98 / 89
+     - not run
+
+Eight seeds give each sigma to about ±25%, and the parts do not add up to every source's residual, because the
+groups' deviations partly cancel. The turning at 125 C and 1.08 V comes from both comparators and from the
+discharge mirrors. comp_hi's input pair counts 16% more there than every source, with a residual of its own of
+142 ps, comp_hi's loads 28% more, and comp_lo's loads and gain stage 15% and 40% more. The discharge mirrors
+count 42% less. At 125 C and 1.08 V PSP's vdss of a discharge finger is 0.286 V, and the mirror sits 73 mV
+inside triode at the foot of each discharge ramp (0.223 V on the cap), against 15 mV clear at 27 C and 84 mV at
+-40 C and 1.32 V (bits deck, seed 1, design runs), so its mismatch reaches the current less there. At -40 C and
+1.32 V only comp_lo turns (its input pair and loads count 30% more than every source) and the discharge
+mirrors 60% more. Against every source's variance the input pairs hold 0.47 at 27 C and 0.50 at 125 C and
+1.08 V, and the loads and gain stage 0.39 and 0.53, at 0.91 of the input pairs' sigma.
+
+Two candidates were tried against this budget on copies of the cells (budget bench, every source, seeds 1 to
+8, five conditions, design runs):
+
+- C10: discharge mirrors of four 3/2.5 um fingers on a diode of their own in the pair, fed from PBL, so that
+  the fingers' vdss falls to 0.194 V at 125 C and 1.08 V and the mirror stays 11 mV out of triode at the foot
+  of the ramp. Every source's residual there rose from 256 to 652 ps (0.47 of sigma) and a seed flipped,
+  because the lower overdrive doubles the current mismatch of each finger. The added devices change the seeds'
+  draws, so this comparison is not seed for seed. Not kept.
+- C11: comp_hi's loads and gain device at 14.4/0.6 um (four times the area, same W/L). The same seeds' residual
+  at 125 C and 1.08 V fell from 256 to 112 ps (0.126 to 0.064 of sigma), and at the other three conditions it
+  went from 20, 29 and 27 ps to 39, 28 and 43 ps. The larger gates slow comp_hi, so the pair ran 2.3 to 2.7 MHz
+  slower (23.11 MHz at -40 C and 1.32 V and 22.93 MHz at 125 C and 1.32 V at tt, under the 23.5 MHz that the
+  pair window needs), and the longer loads' higher Vsg left comp_hi's input pair 43.6 mV out of triode at
+  125 C and 1.08 V, under row headroom_in_pair. Not kept.
+- C12: comp_hi's loads and gain device at 10.2/0.42 um (twice the area). Residual at 125 C and 1.08 V 163 ps
+  (0.085 of sigma), 28, 28 and 29 ps at the other three, 1.0 MHz slower, input pair 60.1 mV out of triode at
+  125 C and 1.08 V. Not kept.
+- C13: comp_hi's loads alone at 14.4/0.6 um, with the gain device left at 7.2/0.3 um, so D2 keeps its load.
+  Residual at 125 C and 1.08 V 199 ps (0.106 of sigma), 20, 27 and 32 ps at the other three, 0.3 MHz slower,
+  and the input pair 76.8 mV out of triode at 125 C and 1.08 V, 15 mV more than C9, because the shorter gain
+  device conducts more at a given D2, so comp_hi trips later in its first stage. Not judged on a wide draw and
+  not run at the corners yet, so not kept in this change.
+
+The three comp_hi candidates show that comp_hi's load area is the lever at 125 C and 1.08 V. Gate area on D2
+(the gain device) costs frequency and headroom, while both loads' gates sit on D1 and cost little, so the next
+step is C13, with comp_lo's loads and the discharge mirrors taken in turn, judged on the wide record.
+
+With the cells of a376cc0 (comp_hi input pair 16/0.5 um, loads and gain device 4.8/0.6 um, 0.30 pF MIM) the
 budget bench ran for five groups at 27 C, 1.2 V and at 125 C, 1.08 V, seeds 1 to 4 (design run, schematic
 core). Every source's weight through zero is 2.81, and the residual is taken against it.
 
@@ -335,7 +512,7 @@ core). Every source's weight through zero is 2.81, and the residual is taken aga
 
 .. image:: mismatch_budget.png
 
-Against the summed variance of these four groups the input pairs hold 0.49 at 27 C and 0.39 at 125 C,
+Against the summed variance of these four groups the input pairs held 0.49 at 27 C and 0.39 at 125 C,
 1.08 V, below the 0.62 and 0.49 of the cells before (next table), because comp_hi's input pair has twice the
 area. The loads and gain stage sit at 1.02 of the input pairs' sigma. The residuals are smaller relative to the
 lead than with the cells before (388 ps against 2.81 times 842 ps, where those cells left 479 against 2.40
@@ -846,7 +1023,8 @@ Crossings
 passives at 1.32 V and -40 C (slow_high), ff devices with bcs passives at 1.08 V and 125 C (fast_low), and tt
 devices against wcs and bcs passives at 1.2 V and 27 C. The pair bench stands for the comparators, latch, core
 and bias, and the comparator block bench gives their operating points and delay. Figures from a design run of
-``make crossings`` with the present cells (extracted core in the pair bench, schematic elsewhere):
+``make crossings`` on commit 616f3a2 with the headroom sizes (extracted core in the pair bench, schematic
+elsewhere, mismatch off):
 
 .. list-table::
    :header-rows: 1
@@ -857,10 +1035,15 @@ and bias, and the comparator block bench gives their operating points and delay.
      - tt_wcs
      - tt_bcs
    * - pair frequency (MHz)
-     - 21.76
-     - 29.70
-     - 23.74
-     - 26.59
+     - 22.06
+     - 29.40
+     - 23.90
+     - 26.81
+   * - least distance from triode in the pair (mV)
+     - 206
+     - 78
+     - 159
+     - 167
    * - ladder VL, VH, Vres code 0 (share of VDD)
      - 0.249, 0.548, 0.897
      - 0.249, 0.548, 0.896
@@ -876,20 +1059,21 @@ and bias, and the comparator block bench gives their operating points and delay.
      - 69
      - 44
      - 41
-   * - comp_lo, comp_hi tail margin (mV)
-     - 198, 185
-     - 110, 119
-     - 145, 154
-     - 146, 154
+   * - comp_lo, comp_hi tail margin on the bare supply (mV)
+     - 211, 171
+     - 127, 103
+     - 160, 139
+     - 160, 139
    * - comp_lo, comp_hi delay on a 29 mV/ns ramp (ns)
-     - 1.76, 2.46
-     - 1.46, 1.79
-     - 1.70, 2.16
-     - 1.70, 2.14
+     - 1.82, 2.35
+     - 1.56, 2.01
+     - 1.78, 2.15
+     - 1.76, 2.14
 
-- fast_low is inside the frequency window at 29.70 MHz (Design review, E4).
-- slow_high stays in the frequency window but runs at 21.76 MHz, under the 23.5 MHz that the 1.1 us pair window
-  needs (Design review, C8). tt_wcs is just above it at 23.74 MHz.
+- fast_low is inside the frequency window at 29.40 MHz (Design review, E4).
+- slow_high stays in the frequency window but runs at 22.06 MHz, under the 23.5 MHz that the 1.1 us pair window
+  needs (Design review, C8). tt_wcs is just above it at 23.90 MHz.
+- With the cells of a376cc0 the same run gave 21.76, 29.70, 23.74 and 26.59 MHz.
 - The macro was not run at a crossing.
 
 Benches and convergence

@@ -258,10 +258,12 @@ plan alone and worked by hand, E on restoring the 0.5 pF capacitor and F on the 
        figure of 6%. At 125 C and 1.08 V the leads are 2.93 times their 27 C leads with a residual of 0.21 of
        sigma, and seeds with 27 C leads of 76 to 194 ps flipped, so the weights turn.
      - serious
-     - Open. The flips row is met on its 32 CI seeds. A wide record of three further draws of 32 seeds at the four
-       conditions, and leads with the same make-up at every condition, are not built yet. Listed in
-       ``signoff/pending`` as flips_wide.
-     - Row flips on the CI seeds. The wide record, once built (pending, flips_wide).
+     - Partly met. The headroom sizes keep the flips row met on its 32 CI seeds, and ``make flips-wide`` (draws
+       101, 202 and 303, outside CI) flipped 1, 3, 4 and 0 of 96, within 6 of 96. The residual of the leads
+       against their 27 C leads is still 0.072 to 0.185 of sigma against 0.08, from comp_hi's input pair and
+       loads, comp_lo's loads and the discharge mirrors (budget bench at the four conditions). Three attempts are
+       recorded (C8, C9 landed, C10, and C11 as a pointer). Listed in ``signoff/pending`` as flips_wide.
+     - Row flips on the CI seeds. ``make flips-wide`` and the budget bench (design runs, design notes).
    * - D2
      - In the pair at tt, 125 C and 1.08 V (bits deck, seed 1) the header takes 35 mV, and comp_hi's input pair
        sits 36 mV inside triode at its trip in the locked oscillation (65 mV at the first trip), where comp_lo's
@@ -313,7 +315,8 @@ plan alone and worked by hand, E on restoring the 0.5 pF capacitor and F on the 
      - moderate
      - Fixed. The fault bench now saves the eight enables and prints each pair's stall. ``make fault-run`` on
        a376cc0's circuits gave VALID at 10.766 us, FAULT high, KEY 0 and stalls of 1.1996 to 1.2003 us (design
-       run at tt), recorded in the README and the datasheet.
+       run at tt), and on the headroom sizes (616f3a2) VALID at 10.767 us, FAULT high, KEY 0 and stalls of
+       1.1997 to 1.2004 us, recorded in the README and the datasheet.
      - ``make fault-run`` and its record.
    * - D7
      - The README had grown to 45.5 kB of per-commit comparisons and run histories, next to failure notes of 29
@@ -387,7 +390,8 @@ plan alone and worked by hand, E on restoring the 0.5 pF capacitor and F on the 
 
 Still open from this review:
 
-- D1 is open and stands in ``signoff/pending`` as flips_wide. D2's headroom is met by rows of its own.
+- D1 is open for its residual and stands in ``signoff/pending`` as flips_wide; its counts are within 6 of 96.
+  D2's headroom is met by rows of its own.
 - D4 waits for D1 and D2, and F1 to F5 apply to an enrollment mode that is not built, so nothing covers them
   yet.
 - D5 leaves CI over the 45 minutes and 200 CPU-minutes of the first cut's review and over the specification's

@@ -439,3 +439,15 @@ more out of triode at the three corners and the four flips conditions without mi
 faster at ss_cold (design notes, section Comparators inside the pair). Loads of the same W/L on 0.6 um took the
 pair to 22.5 MHz at 1.32 V. Without the smaller resistors comp_lo's input pair kept 57 mV without mismatch but
 48.7 mV on one of nine seeds at 125 C and 1.08 V: a margin judged without mismatch was too thin.
+
+Discharge mirrors in triode at the foot of the ramp
+---------------------------------------------------
+
+At tt, 125 C and 1.08 V each discharge finger (1.5/5 um on NB) has a vdss of 0.286 V, while the cap falls to
+0.223 V at the end of each discharge, past VL by the comparator's and latch's delay. The mirror sits 73 mV
+inside triode there (15 mV clear at 27 C and 1.2 V; bits deck, seed 1, design runs), so the lead takes its
+mismatch at 0.58 of every source's weight, and its part of the turning at that condition is 126 ps (budget bench,
+seeds 1 to 8). Cause: VL is a quarter of the supply and the mirror was sized for its area, with an overdrive that
+only the 27 C condition leaves room for. Tried: fingers of 3/2.5 um on a diode of their own (C10), which keep
+the mirror 11 mV clear but double each finger's current mismatch and left every source's residual worse (design
+notes, section Mismatch budget). Not mended; it stays in the flips_wide item of the pending list.

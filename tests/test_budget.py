@@ -57,6 +57,20 @@ def test_subgroup_keeps_its_own_instances_in_its_own_file():
     assert sum("mm_ok=0" in line for line in lines) == 4
 
 
+def test_output_subgroup_keeps_only_the_output_logic():
+    text = ("XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=5u l=1u\n"
+            "XMGN N2 NB VSS VSS sg13_lv_nmos w=2.9u l=1u\n"
+            "XMOP1 OUT N2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u\n"
+            "XMON1 OUT N2 NS VSS sg13_lv_nmos w=0.6u l=0.13u\n")
+    lines = budget.switched(text, "cells/comp_lo.sp", budget.keeper("comp_lo output")).split("\n")
+    assert [line.split()[0] for line in lines if "mm_ok=0" in line] == ["XMTAIL", "XMGN"]
+    assert "XMOP1 OUT N2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u" in lines
+
+    # comp_hi's output subgroup leaves comp_lo's output off
+    lines = budget.switched(text, "cells/comp_lo.sp", budget.keeper("comp_hi output")).split("\n")
+    assert sum("mm_ok=0" in line for line in lines) == 4
+
+
 def test_every_source_leaves_the_cell_alone():
     text = (CASES / "budget_cell.sp").read_text()
     assert budget.switched(text, "cells/comp_hi.sp", budget.keeper(budget.EVERY)) == budget.joined(text)

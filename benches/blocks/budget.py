@@ -54,7 +54,8 @@ SUBGROUPS = {"comp_hi input pairs": ("cells/comp_hi.sp", r"XMIN"), "comp_lo inpu
              "comp_lo loads and gain stage": ("cells/comp_lo.sp", r"XML|XRL|XMG"),
              "comp_hi loads": ("cells/comp_hi.sp", r"XML|XRL"), "comp_lo loads": ("cells/comp_lo.sp", r"XML|XRL"),
              "comp_hi gain stage": ("cells/comp_hi.sp", r"XMG"), "comp_lo gain stage": ("cells/comp_lo.sp", r"XMG"),
-             "comp_hi tail": ("cells/comp_hi.sp", r"XMT"), "comp_lo tail": ("cells/comp_lo.sp", r"XMT")}
+             "comp_hi tail": ("cells/comp_hi.sp", r"XMT"), "comp_lo tail": ("cells/comp_lo.sp", r"XMT"),
+             "comp_hi output": ("cells/comp_hi.sp", r"XMO"), "comp_lo output": ("cells/comp_lo.sp", r"XMO")}
 EVERY = "every source"
 
 # CONDITIONS

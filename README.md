@@ -63,18 +63,24 @@ the same corner. Stretch rows gate nothing.
 | least distance from triode of both comparators' input pairs and tails at their trips inside the pair, mismatch off (transistors) | at least 50 | 66.983 | mV | ss_cold | 66.983 | 167.82 | met on the schematic | 17.0 mV over |
 | flips over temperature and supply plus errors after the vote, at the worst Vres code, against the main figure (model) | at most 6 | 9.6102 | % | ff_hot | 7.0806 | 9.6102 | missed on the schematic (stretch) | missed by 3.61 points |
 
+### Wide seed record
+
+`make flips-wide` runs the flips bench on draws 101, 202 and 303 of 32 seeds that CI never runs (outside CI,
+design runs of C9's cells, draw 303 on 616f3a2). Flipped of 96 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
+1.08 V) and (125 C, 1.32 V): 1, 3, 4 and 0, within the specification's 6 of 96 and over the aim of 3 at 125 C and
+1.08 V. The residual of the leads against their 27 C leads is 0.072, 0.185, 0.170 and 0.127 of sigma, against
+0.08 (flips_wide).
+
 ### Reference input cut
 
 `make fault-run` runs the whole macro at tt with IREF cut while PD is low (bench fault of
 `benches/longer.toml`, outside CI). No oscillator can run, so each pair must stall, have its bit stored as 0
 after 60 clocks without a TICK edge, and set FAULT, and VALID must still rise.
 
-Record of `make fault-run`, a design run of a376cc0's circuits with the fault bench that saves the
-pairs' enables (commit after a376cc0), at tt, schematic with the extracted core, about 14 minutes on one thread: VALID rose 10.766 us after PD release with FAULT high
-and KEY 00000000. The pairs stalled (EN window from rise to fall) after 1.1996 to 1.2003 us each: 1.1999,
-1.1998, 1.1999, 1.2003, 1.1996, 1.1999, 1.2000 and 1.2003 us for pairs 0 to 7, which is the 60 clocks at
-50 MHz that the sequencer waits for a TICK edge. This run is not part of CI, gates nothing, and was not run again
-with the headroom sizes of 8e79072.
+Record of `make fault-run` on 616f3a2 (headroom sizes), a design run at tt, schematic with the extracted core,
+about 12 minutes on one thread: VALID rose 10.767 us after PD release with FAULT high and KEY 00000000. Each
+pair stalled 1.1997 to 1.2004 us (EN window), the 60 clocks at 50 MHz that the sequencer waits for a TICK edge.
+The run is not part of CI and gates nothing.
 
 ## Technique
 
@@ -84,7 +90,7 @@ with the headroom sizes of 8e79072.
   ramp from VSS together, and the lead grows in the direction that mismatch sets without passing through an
   unlocked state.
 - Threshold-dominated mismatch, as the aim. The comparators' input pairs (5 um2 at W/L 20 in comp_lo, 6 um2 at
-  W/L 24 in comp_hi) are meant to set the lead. comp_lo's loads sit over 10 kOhm rppd source resistors, which
+  W/L 24 in comp_hi) are meant to set the lead. comp_lo's loads sit over 8 kOhm rppd source resistors, which
   cut their share of the offset, and the 10 uA mirrors are 30 um2 per side in four interdigitated fingers. The
   measured budget shows that the input pairs do not dominate yet (Design notes, section Mismatch budget).
 - Headroom inside the pair. Every comparator input pair and tail stays 50 mV or more out of triode at its trip,
@@ -175,8 +181,7 @@ Each bench's time and what sets it are in the design notes (section Simulation t
 ## Open
 
 CI prints `signoff/pending`, which lists every open item with its reason. The stretch rows flips_tight,
-flips_corners, ber_voted and flip_budget are missed. The flips row is met on its 32 CI seeds, and draws 101 and 202 of
-`make flips-wide` flipped 1, 2, 2 and 0 of 64, but the leads still turn against their 27 C leads by 0.07 to 0.18
-of sigma against the 0.08 asked for, and draw 303 has not run (flips_wide). The items
+flips_corners, ber_voted and flip_budget are missed. The flips row is met on its 32 CI seeds and the
+wide record within 6 of 96, but its leads still turn (flips_wide). The items
 mismatch_budget, convergence, ci_time, crossings and fault_layout_goal stay open as well. The design review
 gives each finding with its state.
