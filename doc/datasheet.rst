@@ -196,8 +196,9 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit 801720b on a clean clone, ``signoff run`` of the macro configuration, with the
-  comparators' headroom sizes. It ended SIGNOFF PASS.
+- CI, the CI run of commit 0df76bd on a clean clone, ``signoff run`` of the macro configuration, with the
+  comparators' headroom sizes. It ended SIGNOFF PASS. No netlist, bench or setting changed after the CI run of
+  801720b, and every row's figure of the two runs is the same.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
 
@@ -671,7 +672,7 @@ Pair core layout
 Open items
 ----------
 
-The CI run of 801720b ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
+The CI run of 0df76bd ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
 of the pending list of the sign-off configuration are:
 
 - Flip budget. Drift and voted errors together, for each Vres code, come to 5.71 to 7.08% at tt, 6.42 to 7.21%

@@ -25,8 +25,8 @@ so every figure is untrimmed.
 
 ## Results
 
-The table is `spec/table.md` as `signoff run signoff/wetmark.toml` wrote it in the CI run of commit 801720b on
-a clean clone (80 minutes on 8 cores, 609 CPU-minutes), with a margin column added. That run ended SIGNOFF PASS
+The table is `spec/table.md` as `signoff run signoff/wetmark.toml` wrote it in the CI run of commit 0df76bd on
+a clean clone (81 minutes on 8 cores, 621 CPU-minutes), with a margin column added. That run ended SIGNOFF PASS
 for the macro's configuration, with its three planted faults caught, and SIGNOFF PASS for the pair core's
 configuration. Transistor figures use the pair core extracted from its layout and every other block as its
 schematic with the kit's junction areas and estimated wire loads. The status column says "schematic" because
@@ -167,9 +167,9 @@ simulates the extracted core. `layout/rules.py` checks LU.b and the wide-metal s
 
 ## Run times
 
-The CI run of 801720b on a clean clone took 80 minutes on 8 cores and 609 CPU-minutes, as printed by `.ci/run`,
-alone on the machine; its six macro runs took 54 to 61 minutes each and set the critical path. The CI run of
-a198ff8 took 93 minutes and 621 CPU-minutes with design runs beside it. These aims stay unmet:
+The CI run of 0df76bd on a clean clone took 81 minutes on 8 cores and 621 CPU-minutes, as printed by `.ci/run`,
+alone on the machine; its six macro runs took 55 to 63 minutes each and set the critical path. The CI run of
+801720b took 80 minutes and 609 CPU-minutes. These aims stay unmet:
 
 - The specification aims at 30 minutes, the first cut's review at 45 minutes and 200 CPU-minutes; with
   `trtol=0.2`, which the pair needs because PSP 103 has no limiting, both are out of reach (ci_time).
