@@ -440,18 +440,20 @@ discharge mirrors. comp_hi's input pair counts 16% more there than every source,
 142 ps, comp_hi's loads 28% more, and comp_lo's loads and gain stage 15% and 40% more. The discharge mirrors
 count 42% less. At 125 C and 1.08 V PSP's vdss of a discharge finger is 0.286 V, and the mirror sits 73 mV
 inside triode at the foot of each discharge ramp (0.223 V on the cap), against 15 mV clear at 27 C and 84 mV at
--40 C and 1.32 V (bits deck, seed 1, design runs), so its mismatch reaches the current less there. At -40 C and
+-40 C and 1.32 V (bits deck, seed 1, design runs). In triode a finger's current depends less on its threshold,
+which fits its low weight there. At -40 C and
 1.32 V only comp_lo turns (its input pair and loads count 30% more than every source) and the discharge
 mirrors 60% more. Against every source's variance the input pairs hold 0.47 at 27 C and 0.50 at 125 C and
 1.08 V, and the loads and gain stage 0.39 and 0.53, at 0.91 of the input pairs' sigma.
 
-Two candidates were tried against this budget on copies of the cells (budget bench, every source, seeds 1 to
+Four candidates were tried against this budget on copies of the cells (budget bench, every source, seeds 1 to
 8, five conditions, design runs):
 
 - C10: discharge mirrors of four 3/2.5 um fingers on a diode of their own in the pair, fed from PBL, so that
   the fingers' vdss falls to 0.194 V at 125 C and 1.08 V and the mirror stays 11 mV out of triode at the foot
-  of the ramp. Every source's residual there rose from 256 to 652 ps (0.47 of sigma) and a seed flipped,
-  because the lower overdrive doubles the current mismatch of each finger. The added devices change the seeds'
+  of the ramp. Every source's residual there rose from 256 to 652 ps (0.47 of sigma) and a seed flipped. At
+  half the overdrive each finger's threshold mismatch moves its current about twice as much (inferred from the
+  overdrive, the group was not run alone). The added devices change the seeds'
   draws, so this comparison is not seed for seed. Not kept.
 - C11: comp_hi's loads and gain device at 14.4/0.6 um (four times the area, same W/L). The same seeds' residual
   at 125 C and 1.08 V fell from 256 to 112 ps (0.126 to 0.064 of sigma), and at the other three conditions it
@@ -464,9 +466,9 @@ Two candidates were tried against this budget on copies of the cells (budget ben
   125 C and 1.08 V. Not kept.
 - C13: comp_hi's loads alone at 14.4/0.6 um, with the gain device left at 7.2/0.3 um, so D2 keeps its load.
   Residual at 125 C and 1.08 V 199 ps (0.106 of sigma), 20, 27 and 32 ps at the other three, 0.3 MHz slower,
-  and the input pair 76.8 mV out of triode at 125 C and 1.08 V, 15 mV more than C9, because the shorter gain
-  device conducts more at a given D2, so comp_hi trips later in its first stage. Not judged on a wide draw and
-  not run at the corners yet, so not kept in this change.
+  and the input pair 76.8 mV out of triode at 125 C and 1.08 V, 15 mV more than C9. The gain device, now
+  shorter than the loads, probably conducts more at a given D2 and moves the trip (inferred, not measured). Not
+  run at the corners, so not kept in this change.
 
 The three comp_hi candidates show that comp_hi's load area is the lever at 125 C and 1.08 V. Gate area on D2
 (the gain device) costs frequency and headroom, while both loads' gates sit on D1 and cost little, so the next

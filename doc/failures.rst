@@ -445,9 +445,9 @@ Discharge mirrors in triode at the foot of the ramp
 
 At tt, 125 C and 1.08 V each discharge finger (1.5/5 um on NB) has a vdss of 0.286 V, while the cap falls to
 0.223 V at the end of each discharge, past VL by the comparator's and latch's delay. The mirror sits 73 mV
-inside triode there (15 mV clear at 27 C and 1.2 V; bits deck, seed 1, design runs), so the lead takes its
-mismatch at 0.58 of every source's weight, and its part of the turning at that condition is 126 ps (budget bench,
-seeds 1 to 8). Cause: VL is a quarter of the supply and the mirror was sized for its area, with an overdrive that
+inside triode there (15 mV clear at 27 C and 1.2 V; bits deck, seed 1, design runs). The lead takes the
+mirrors' mismatch there at 0.58 of every source's weight, and their part of the turning at that condition is
+126 ps (budget bench, seeds 1 to 8). Cause: VL is a quarter of the supply and the mirror was sized for its area, with an overdrive that
 only the 27 C condition leaves room for. Tried: fingers of 3/2.5 um on a diode of their own (C10), which keep
-the mirror 11 mV clear but double each finger's current mismatch and left every source's residual worse (design
-notes, section Mismatch budget). Not mended; it stays in the flips_wide item of the pending list.
+the mirror 11 mV clear but halve the overdrive, so each finger's threshold mismatch counts about twice in its
+current, and left every source's residual worse (design notes, section Mismatch budget). Not mended; it stays in the flips_wide item of the pending list.
