@@ -467,12 +467,15 @@ Four candidates were tried against this budget on copies of the cells (budget be
 - C13: comp_hi's loads alone at 14.4/0.6 um, with the gain device left at 7.2/0.3 um, so D2 keeps its load.
   Residual at 125 C and 1.08 V 199 ps (0.106 of sigma), 20, 27 and 32 ps at the other three, 0.3 MHz slower,
   and the input pair 76.8 mV out of triode at 125 C and 1.08 V, 15 mV more than C9. The gain device, now
-  shorter than the loads, probably conducts more at a given D2 and moves the trip (inferred, not measured). Not
-  run at the corners, so not kept in this change.
+  shorter than the loads, probably conducts more at a given D2 and moves the trip (inferred, not measured). On
+  draw 101 of the flips bench (design run on 8910adf's cells with this change) it flipped 3, 2, 1 and 0 of 32
+  against C9's 0, 1, 0 and 0, with residuals of 0.080, 0.169, 0.159 and 0.125 of sigma against 0.081, 0.192,
+  0.168 and 0.127, and its least distance from triode was 70.6 mV. The seeds that flipped had 27 C leads of
+  -5.6, -17.5 and 33.9 ps, so the smaller residual did not buy fewer flips on this draw. Not kept.
 
 The three comp_hi candidates show that comp_hi's load area is the lever at 125 C and 1.08 V. Gate area on D2
 (the gain device) costs frequency and headroom, while both loads' gates sit on D1 and cost little, so the next
-step is C13, with comp_lo's loads and the discharge mirrors taken in turn, judged on the wide record.
+step is to take comp_lo's loads and the discharge mirrors in turn, with C13, and judge them on the wide record.
 
 With the cells of a376cc0 (comp_hi input pair 16/0.5 um, loads and gain device 4.8/0.6 um, 0.30 pF MIM) the
 budget bench ran for five groups at 27 C, 1.2 V and at 125 C, 1.08 V, seeds 1 to 4 (design run, schematic
