@@ -468,7 +468,7 @@ Four candidates were tried against this budget on copies of the cells (budget be
   Residual at 125 C and 1.08 V 199 ps (0.106 of sigma), 20, 27 and 32 ps at the other three, 0.3 MHz slower,
   and the input pair 76.8 mV out of triode at 125 C and 1.08 V, 15 mV more than C9. The gain device, now
   shorter than the loads, probably conducts more at a given D2 and moves the trip (inferred, not measured). On
-  draw 101 of the flips bench (design run on 8910adf's cells with this change) it flipped 3, 2, 1 and 0 of 32
+  draw 101 of the flips bench (design run, C9's cells with this change) it flipped 3, 2, 1 and 0 of 32
   against C9's 0, 1, 0 and 0, with residuals of 0.080, 0.169, 0.159 and 0.125 of sigma against 0.081, 0.192,
   0.168 and 0.127, and its least distance from triode was 70.6 mV. The seeds that flipped had 27 C leads of
   -5.6, -17.5 and 33.9 ps, so the smaller residual did not buy fewer flips on this draw. Not kept.
