@@ -6,9 +6,10 @@
 * inputs and 4.8/0.6 um loads the pair sat 58 mV inside triode at 125 C and 1.08 V, so the first stage's gain
 * fell there and the later stages' offsets counted more (Design review, D2). Loads of W/L 24 and a narrower pair
 * leave it 73 mV out of triode there and the tail 75 mV at ss_cold (bits bench, design runs). The shorter loads
-* have less area and more gm, so their offsets count more: the model puts the comparators' loads at 47.0% of the
-* lead variance at tt against 44.3% before (CI runs of 801720b and a198ff8). The budget bench has not run with
-* these sizes.
+* have less area and more gm, so their offsets count more. The budget bench gives these loads 166 ps of lead
+* sigma against 402 ps for the input pair at 27 C, and counts them 28% more than every source at 125 C and
+* 1.08 V (seeds 1 to 8, design run). Loads of four times the area halved that turning but cost 2.5 MHz and
+* 18 mV of the input pair's margin (C11 in the design notes).
 XMTAIL TAIL NB VSS VSS sg13_lv_nmos w=5u l=1u       ; about 27 uA, five sixths of the 6 um tail's 32 uA; less current for headroom, sets the delay
 XMINP D1 INP TAIL VSS sg13_lv_nmos w=12u l=0.5u     ; W/L 24, 6 um2; in weak inversion at hot a narrower pair raises Vgs and lowers TAIL
 XMINM D2 INM TAIL VSS sg13_lv_nmos w=12u l=0.5u     ; W/L 24, 6 um2; in weak inversion at hot a narrower pair raises Vgs and lowers TAIL

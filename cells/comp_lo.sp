@@ -7,9 +7,9 @@ XMINM D2 INM TAIL VDD sg13_lv_pmos w=10u l=0.5u     ; 5 um2 meant to set the off
 
 * LOADS
 * The source resistors cut the loads' gm (to 0.38 of the input pair's with 10 kOhm), meant to make their threshold
-* mismatch count about a third. Not met: the budget bench measured both comparators' loads and gain stages at
-* 1.02 of the input pairs' sigma (cells of a376cc0, 4 seeds, design run). A larger load area would slow the pole
-* and cost the 23.5 MHz at ss_cold. With 10 kOhm the input pair sat 57 mV from triode at its trip at 125 C and
+* mismatch count about a third. Not met: with 8 kOhm the budget bench gives the loads and their resistors 297 ps
+* of lead sigma against 171 ps for the input pair at 27 C (seeds 1 to 8, design run). A larger load area would
+* slow the pole and cost the 23.5 MHz at ss_cold. With 10 kOhm the input pair sat 57 mV from triode at its trip at 125 C and
 * 1.08 V, and under 50 mV on some seeds; 8 kOhm leaves it 81 mV there (bits bench, design run).
 XMLD1 D1 D1 S1 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2
 XMLD2 D2 D1 S2 VSS sg13_lv_nmos w=2u l=0.5u         ; 1 um2

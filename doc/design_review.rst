@@ -261,8 +261,9 @@ plan alone and worked by hand, E on restoring the 0.5 pF capacitor and F on the 
      - Partly met. The headroom sizes keep the flips row met on its 32 CI seeds, and ``make flips-wide`` (draws
        101, 202 and 303, outside CI) flipped 1, 3, 4 and 0 of 96, within 6 of 96. The residual of the leads
        against their 27 C leads is still 0.072 to 0.185 of sigma against 0.08, from comp_hi's input pair and
-       loads, comp_lo's loads and the discharge mirrors (budget bench at the four conditions). Three attempts are
-       recorded (C8, C9 landed, C10, and C11 as a pointer). Listed in ``signoff/pending`` as flips_wide.
+       loads, comp_lo's loads and the discharge mirrors (budget bench at the four conditions). Attempts C8, C9
+       (landed) and C10 to C13 are recorded; C13 was judged on draw 101 and flipped more. Listed in
+       ``signoff/pending`` as flips_wide.
      - Row flips on the CI seeds. ``make flips-wide`` and the budget bench (design runs, design notes).
    * - D2
      - In the pair at tt, 125 C and 1.08 V (bits deck, seed 1) the header takes 35 mV, and comp_hi's input pair

@@ -90,9 +90,10 @@ The run is not part of CI and gates nothing.
   ramp from VSS together, and the lead grows in the direction that mismatch sets without passing through an
   unlocked state.
 - Threshold-dominated mismatch, as the aim. The comparators' input pairs (5 um2 at W/L 20 in comp_lo, 6 um2 at
-  W/L 24 in comp_hi) are meant to set the lead. comp_lo's loads sit over 8 kOhm rppd source resistors, which
-  cut their share of the offset, and the 10 uA mirrors are 30 um2 per side in four interdigitated fingers. The
-  measured budget shows that the input pairs do not dominate yet (Design notes, section Mismatch budget).
+  W/L 24 in comp_hi) are meant to set the lead. comp_lo's loads sit over 8 kOhm rppd source resistors, meant
+  to cut their share of the offset, and the 10 uA mirrors are 30 um2 per side in four interdigitated fingers. The
+  measured budget shows that the input pairs do not dominate yet: comp_lo's loads give 297 ps of lead sigma
+  against 171 ps for its input pair (Design notes, section Mismatch budget).
 - Headroom inside the pair. Every comparator input pair and tail stays 50 mV or more out of triode at its trip,
   behind the pair's header, at the three corners and the four flips conditions (rows headroom_corners and
   headroom_in_pair). comp_hi's loads of W/L 24 and a header of twice the width give its input pair the Vds that
