@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetmark.toml
 
-.PHONY: all setup macro check test pending clean fault-run crossings datasheet-plots budget flips-wide
+.PHONY: all setup macro check test pending clean fault-run crossings crossings-macro datasheet-plots budget flips-wide coupling-steps
 
 all: cosim
 
@@ -34,20 +34,49 @@ crossings: layout
 	    --out build/crossings/$$bench-$$corner || { echo "crossing run failed: $$bench $$corner"; status=1; }; \
 	done; done; exit $$status
 
+# The whole macro at the four crossings, mismatch off, one thread each: 73 to 91 minutes a run side by side.
+# Its deck stops at 11 us, which reaches VALID at the slow crossing.
+crossings-macro: cosim layout
+	mkdir -p build/crossings
+	$(SIGNOFF) sim benches/crossings.toml macro --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 4 \
+	  --out build/crossings/macro > build/crossings/macro.txt; status=$$?; cat build/crossings/macro.txt; exit $$status
+
 # WIDE SEED RECORD
 # The flips bench on three draws of 32 seeds that CI never runs, at its four conditions: 384 runs of about 75 s
 # on one thread each. The summary gives the flipped count per condition over the 96 samples, the flipped
 # samples' leads at 27 C, and the turning of the leads against their 27 C leads.
 FLIPS_SEEDS := 101 202 303
+FLIPS_AT ?=
 JOBS ?= 8
+comma := ,
+space := $(empty) $(empty)
 
 flips-wide: layout
 	status=0; for seed in $(FLIPS_SEEDS); do \
-	  $(SIGNOFF) sim $(CONFIG) flips --seed $$seed -j $(JOBS) --out build/flips_wide/seed$$seed \
+	  $(SIGNOFF) sim $(CONFIG) flips --seed $$seed $(FLIPS_AT) -j $(JOBS) --out build/flips_wide/seed$$seed \
 	    || { echo "flips draw failed: seed $$seed"; status=1; }; \
 	done; \
 	$(PYTHON) -m wetmark.wide $(addprefix build/flips_wide/seed,$(FLIPS_SEEDS)) > build/flips_wide/record.txt \
 	  || status=1; cat build/flips_wide/record.txt; exit $$status
+
+# COUPLING PER CYCLE
+# Threshold steps of the pair at the three corners and the four flips conditions, Vres codes 0 and 3, mismatch
+# off: 7 free runs of three transients and 14 locked runs of four, about 80 CPU-minutes. The locked bench reads
+# the coupler's operating point by its schematic name, so both benches run on the schematic core.
+COUPLING_OUT := build/coupling_steps
+COUPLING_FLIPS := --corner tt --at temp=-40,125 --at vdd=1.08,1.32
+
+coupling-steps:
+	rm -rf $(COUPLING_OUT)
+	status=0; for where in corners flips; do \
+	  if [ $$where = corners ]; then at="--corner tt,ss_cold,ff_hot"; else at="$(COUPLING_FLIPS)"; fi; \
+	  $(SIGNOFF) sim benches/coupling.toml coupling_free coupling_steps --schematic --samples 0 $$at -j $(JOBS) \
+	    --out $(COUPLING_OUT)/code0-$$where || status=1; \
+	  $(SIGNOFF) sim benches/coupling.toml coupling_steps --schematic --samples 0 $$at --at sel0=1 --at sel1=1 \
+	    -j $(JOBS) --out $(COUPLING_OUT)/code3-$$where || status=1; \
+	done; \
+	$(PYTHON) -m wetmark.coupling table $(COUPLING_OUT) > $(COUPLING_OUT)/table.md || status=1; \
+	cat $(COUPLING_OUT)/table.md; exit $$status
 
 # MISMATCH BUDGET
 # Each device group alone, at 27 C and 1.2 V and at the four flips conditions: 440 runs of about 75 s on one

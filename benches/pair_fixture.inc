@@ -38,6 +38,7 @@ xladder vdd 0 pd vsel0 vsel1 vl vh vres ladder
 * ROUTES AND IDLE PAIRS
 * The routes of the macro, and every gate that the seven idle pairs hang on NB. Behind an open header their
 * drains and sources sit near VSS, so each gate is loaded as a device with all other terminals at VSS.
+* Their gates on VH, VL and VRES are in idle_pairs.inc, which every deck includes after its pair.
 xwire_nb nb 0 cparasitic c=40f
 xwire_vl vl 0 cparasitic c=40f
 xwire_vh vh 0 cparasitic c=40f

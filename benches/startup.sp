@@ -2,7 +2,8 @@ Wetmark pair start-up from stuck-prone states
 .include $ROOT/cells/pair.sp
 .include $ROOT/benches/pair_fixture.inc
 
-xpair vdd 0 en nb vl vh vh vres bit tick pair
+xpair vdd 0 en nb vl vl vh vh vres bit tick pair
+.include $ROOT/benches/idle_pairs.inc
 
 * INITIAL STATE
 * Bias, ladder and enable are up at time zero, and the pair's caps and latches start where the parameters put them.

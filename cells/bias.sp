@@ -5,17 +5,15 @@ XMPDP PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; minimum, always on
 XMPDN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; minimum, always on
 
 * REFERENCE DIODE
-* NB is the IREF pin itself, so the reference current enters at the diode.
-* The cut switch sits inside the diode loop, so its drop never reaches NB. In series with the pin it
-* had only 0.6 V of gate drive at ss_cold and starved the reference.
+* NB is the IREF pin itself, so the reference current enters at the diode. The cut switch sits inside the
+* diode loop, so its drop never reaches NB.
 XMCUT NB PDB NREF VSS sg13_lv_nmos w=2u l=0.13u     ; opens the reference in power-down
-XMREF1 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; one of four fingers, the discharge mirrors' finger, so narrow-width effects cancel
-XMREF2 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; one of four fingers, the discharge mirrors' finger, so narrow-width effects cancel
-XMREF3 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; one of four fingers, the discharge mirrors' finger, so narrow-width effects cancel
-XMREF4 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; one of four fingers, the discharge mirrors' finger, so narrow-width effects cancel
+XMREF1 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; the discharge mirrors' finger, so narrow-width effects cancel
+XMREF2 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; the discharge mirrors' finger, so narrow-width effects cancel
+XMREF3 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; the discharge mirrors' finger, so narrow-width effects cancel
+XMREF4 NREF NB VSS VSS sg13_lv_nmos w=1.5u l=5u     ; the discharge mirrors' finger, so narrow-width effects cancel
 XMNCL NB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; pulls NB to VSS in power-down
-* The cut switch makes the diode a cascoded loop, which stalled the transient without a cap on its gate.
-XCREF NB VSS cap_cmim w=18u l=18u                   ; 0.5 pF
+XCREF NB VSS cap_cmim w=18u l=18u                   ; 0.5 pF, without it the cascoded diode loop stalls the transient
 
 * WIRE LOADS
 * Short local routes, about 1 fF each, on every inner node.

@@ -1,4 +1,4 @@
-.subckt pair VDD VSS EN NB VL VHA VHB VRES BIT TICK
+.subckt pair VDD VSS EN NB VLA VLB VHA VHB VRES BIT TICK
 
 * ENABLE BUFFER, ALWAYS ON
 XMBP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u       ; drives the header gates
@@ -32,10 +32,10 @@ XMD2N ENI DLYB VSS VSS sg13_lv_nmos w=0.3u l=1u       ; weak like the pMOS; the 
 * their outputs settle during the release delay, and the ENI edge moves only the latches, the core and the
 * sampler. With every block on one edge the release was the point where the transient stopped (doc/failures.rst).
 xcore VDDS VSS ENI NB PBL VRES QA QB CAPA CAPB core
-xlowa VDDS VSS EN NB PBL VL CAPA SA comp_lo
+xlowa VDDS VSS EN NB PBL VLA CAPA SA comp_lo
 xhigha VDDS VSS EN NB PBL CAPA VHA RA comp_hi
 xlatcha VDDS VSS SA RA ENI QA QBA latch
-xlowb VDDS VSS EN NB PBL VL CAPB SB comp_lo
+xlowb VDDS VSS EN NB PBL VLB CAPB SB comp_lo
 xhighb VDDS VSS EN NB PBL CAPB VHB RB comp_hi
 xlatchb VDDS VSS SB RB ENI QB QBB latch
 
@@ -58,7 +58,8 @@ XMTON1 TICK ENB VSS VSS sg13_lv_nmos w=0.4u l=0.13u      ; holds TICK low
 XMTON2 TICK TICKN VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; logic
 
 * ROUTES
-XWL VL VSS cparasitic c=5f
+XWLA VLA VSS cparasitic c=2.5f    ; VL route to comp_lo of A
+XWLB VLB VSS cparasitic c=2.5f    ; VL route to comp_lo of B
 XWHA VHA VSS cparasitic c=5f
 XWHB VHB VSS cparasitic c=5f
 XWR VRES VSS cparasitic c=5f

@@ -16,12 +16,12 @@ xwire_vh VH VSS cparasitic c=40f
 xwire_vres VRES VSS cparasitic c=40f
 
 * PAIRS
-xpair0 VDD VSS EN0 IREF VL VH VH VRES BIT0 TICK0 pair
-xpair1 VDD VSS EN1 IREF VL VH VH VRES BIT1 TICK1 pair
-xpair2 VDD VSS EN2 IREF VL VH VH VRES BIT2 TICK2 pair
-xpair3 VDD VSS EN3 IREF VL VH VH VRES BIT3 TICK3 pair
-xpair4 VDD VSS EN4 IREF VL VH VH VRES BIT4 TICK4 pair
-xpair5 VDD VSS EN5 IREF VL VH VH VRES BIT5 TICK5 pair
-xpair6 VDD VSS EN6 IREF VL VH VH VRES BIT6 TICK6 pair
-xpair7 VDD VSS EN7 IREF VL VH VH VRES BIT7 TICK7 pair
+xpair0 VDD VSS EN0 IREF VL VL VH VH VRES BIT0 TICK0 pair
+xpair1 VDD VSS EN1 IREF VL VL VH VH VRES BIT1 TICK1 pair
+xpair2 VDD VSS EN2 IREF VL VL VH VH VRES BIT2 TICK2 pair
+xpair3 VDD VSS EN3 IREF VL VL VH VH VRES BIT3 TICK3 pair
+xpair4 VDD VSS EN4 IREF VL VL VH VH VRES BIT4 TICK4 pair
+xpair5 VDD VSS EN5 IREF VL VL VH VH VRES BIT5 TICK5 pair
+xpair6 VDD VSS EN6 IREF VL VL VH VH VRES BIT6 TICK6 pair
+xpair7 VDD VSS EN7 IREF VL VL VH VH VRES BIT7 TICK7 pair
 .ends wetmark

@@ -155,11 +155,11 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the six macro runs of the CI run of f0f953c (two mismatch draws at each
+schematic, with the times measured in the six macro runs of the CI run of 0df76bd (two mismatch draws at each
 corner).
 
 #. PD falls. The bias and the ladder start, and the sequencer leaves reset two clocks later.
-#. The bias settles within 1% of its final value in 0.47 to 0.78 us.
+#. The bias settles within 1% of its final value in 0.47 to 0.78 us, ahead of the first EN at 0.9 us.
 #. 45 clocks (0.9 us) after PD falls, EN of pair 0 rises. Its header closes and its comparator outputs are
    released. About 30 ns later a local delay releases the clamps, latches and sampler of both oscillators on one
    edge.
@@ -200,7 +200,10 @@ Runs are given as:
   comparators' headroom sizes. It ended SIGNOFF PASS. No netlist, bench or setting changed after the CI run of
   801720b, and every row's figure of the two runs is the same.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
-- Sweep, the frequency sweep made for this datasheet (section Plots and how they were made).
+- Sweep, the frequency sweep made for this datasheet on the cells of 801720b (section Plots and how they were
+  made).
+- Crossings, a design run of ``make crossings`` on 616f3a2, and for the macro at slow_high a design run of the
+  macro deck on 3a89352 with mismatch off (design notes, section Crossings).
 
 Min, typ and max are over the three corners, with typ at tt, unless the condition says otherwise. A limit marked
 (stretch) gates nothing.
@@ -223,7 +226,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 24.89 (ss_cold)
      - 25.27
      - 25.50 (ff_hot)
-     - 20 to 30
+     - 20 to 30, 23.5 binds
      - MHz
      - T
      - CI
@@ -241,10 +244,28 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 23.63 (125 C, 1.32 V)
      - 25.27
      - 27.10 (125 C, 1.08 V)
-     - 20 to 30
+     - 20 to 30, 23.5 binds
      - MHz
      - T
      - Sweep
+   * - Frequency at the crossings, mismatch off
+     - ss, wcs, 1.32 V, -40 C; ff, bcs, 1.08 V, 125 C; tt with wcs and bcs, 1.2 V, 27 C
+     - 22.06 (ss, 1.32 V, -40 C), under 23.5
+     - 23.90 (tt, wcs), 26.81 (tt, bcs)
+     - 29.40 (ff, 1.08 V, 125 C)
+     - 20 to 30, 23.5 binds
+     - MHz
+     - T
+     - Crossings
+   * - Pair window and wake-up at the slow crossing, mismatch off
+     - ss, wcs, 1.32 V, -40 C
+     -
+     - 1.140 and about 10.29, both over
+     -
+     - 1.1 and 10
+     - us
+     - T
+     - Crossings
    * - Active current, one pair running
      - tt and ff_hot
      -
@@ -268,7 +289,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 0.472 (ss_cold)
      - 0.575
      - 0.782 (ff_hot)
-     - 1
+     - 1, and 0.9 for the first EN
      - us
      - T
      - CI
@@ -291,14 +312,14 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - T
      - CI
    * - Word errors (KEY against each pair's own decision), VALID raised with the word held
-     - 6 macro runs
-     - 0
-     - 0
-     - 0
+     - 6 macro runs, 2 draws at each corner
+     - 0 in each run
+     -
+     - 0 in each run
      - 0 at tt
      -
      - T
-     - CI
+     - CI (see notes)
    * - Lead sigma of A over B
      - tt, 32 seeds
      -
@@ -313,7 +334,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 0.59 (ff_hot)
      - 3.86
      - 3.86 (tt)
-     - 1000 (stretch)
+     - 70.7 (0.15 sigma)
      - ps
      - T
      - CI
@@ -443,7 +464,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - \%
      - T, schematic core
      - D
-   * - Vres codes that lock a pair 38 mV apart (about 6.3 sigma) within 16 cycles
+   * - Vres codes that lock a pair 38 mV apart (about 5.4 sigma) within 16 cycles
      - -40 C, 1.08 V, each corner's devices
      - 4
      - 4
@@ -482,13 +503,21 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
 
 Notes on the table:
 
+- Limits are those that bind. The frequency must reach 23.5 MHz, because the 1.1 us pair window needs it, so
+  ss_cold at 24.89 MHz has 1.39 MHz of margin and the sweep's 23.63 MHz at 1.32 V has 0.13 MHz. The slow
+  crossing at 22.06 MHz is 1.44 MHz short, and its pair window and wake-up are over their limits. The bias must
+  settle before the sequencer's 45-clock wait ends (0.9 us), so 0.78 us leaves 0.12 us. The systematic lead
+  binds through the goal of 0.15 of the lead sigma (70.7 ps at 471.4 ps), not through the stretch row's
+  1000 ps.
 - The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
-  power-down row at ff_hot, so the active current at ff_hot (229.6 uA) and the power-down current at tt
-  (4.0 nA) are printed by the same runs but not judged.
-- The first mismatch draw of the macro runs gave KEY 79 at every corner. The second gave 110 at tt and ff_hot
-  and 46 at ss_cold, where its pair 6 has a lead under the arbiter's resolution: its BIT toggled every cycle,
-  the vote stored 0 and the last BIT read 1, which is the one word error at ss_cold. Row function_typ judges the
-  word at tt only.
+  power-down row at ff_hot, so the active current at ff_hot (231.2 uA) and the power-down current at tt
+  (7.1 nA) are printed by the same runs but not judged.
+- Word errors. The six macro runs of the CI run of 0df76bd (draws 1 and 2 at tt, ss_cold and ff_hot) counted
+  no word error, and row function_typ judges the word at tt only. Their KEY values were not recorded. In the CI
+  runs of f0f953c, adae971 and a198ff8, on the cells before the headroom sizes, draw 1 gave KEY 79 at every
+  corner, and draw 2 gave 110 at tt and ff_hot and 46 at ss_cold. There pair 6 of draw 2 has a lead under the
+  arbiter's resolution: its BIT toggled every cycle, the vote stored 0 and the last BIT read 1, one word error
+  at ss_cold that no row judged. Whether that pair still toggles on the present cells is not known.
 - The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
   the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
 - The mismatch budget comes from design runs of the budget bench on the schematic core with the headroom
@@ -568,7 +597,7 @@ and supply, and compares the two bits. The specification's limit is 2 of 32 at e
 Only seed 14 flipped, the CI draw's seed of the smallest reference lead (27.7 ps). At 125 C and 1.08 V it goes
 to -264 ps and at 125 C and 1.32 V to -20 ps. The leads at 125 C and 1.08 V still differ from a scaled copy of
 the 27 C leads, so the weights of the mismatch groups still move with temperature and supply (design notes,
-section Comparators inside the pair). On draws 101, 202 and 303 of ``make flips-wide`` (D), 1, 3, 4 and 0 of 96 flipped
+section Mismatch budget). On draws 101, 202 and 303 of ``make flips-wide`` (D), 1, 3, 4 and 0 of 96 flipped
 at the four conditions, within the 6 of 96 of the main figure, with residuals of the leads against their 27 C
 leads of 0.072, 0.185, 0.170 and 0.127 of sigma. 1 of 32 is a small sample: its 95% interval for the true share
 is 0.1 to 16%.
@@ -612,8 +641,8 @@ Hamming distances of the model's chips
 
 .. image:: model_hamming.png
 
-Drawn by ``doc/plots.py`` from the ``hamming.json`` that the model bench writes at each corner (M, design runs
-of the CI run of 801720b). Solid: the distance between every two of the 1,000 chips of 128 bits at 27 C and
+Drawn by ``doc/plots.py`` from the ``hamming.json`` that the model bench writes at each corner (M, model bench
+runs of the CI run of 801720b). Solid: the distance between every two of the 1,000 chips of 128 bits at 27 C and
 1.2 V, centred on 50%. Dashed: each chip at 27 C and 1.2 V against itself at the four flips conditions, 3.9% of
 the bits on average at tt and 15 bits at most, 4.7% and 22 bits at ff_hot. Both come from the drift of the weights alone, without
 noise.
@@ -689,11 +718,12 @@ of the pending list of the sign-off configuration are:
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero.
-- CI time. The CI run took 80 minutes on 8 cores and 609 CPU-minutes, against the specification's aim of 30 minutes and the first cut's review's 45 minutes and 200
-  CPU-minutes.
-- Crossings (design runs of the pair bench, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair
-  runs at 22.06 MHz, under the 23.5 MHz that the pair window needs. With ff devices, bcs passives, 1.08 V and
-  125 C it runs at 29.40 MHz, inside the window. The macro was not run at any crossing.
+- CI time. The CI run of 0df76bd took 81 minutes on 8 cores and 621 CPU-minutes, against the specification's
+  aim of 30 minutes and the first cut's review's 45 minutes and 200 CPU-minutes.
+- Crossings (Crossings runs, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair runs at
+  22.06 MHz, under the 23.5 MHz that the pair window needs, and the macro there takes 1.140 us a pair and about
+  10.29 us to VALID. With ff devices, bcs passives, 1.08 V and 125 C the pair runs at 29.40 MHz, inside the
+  window.
 
 Plots and how they were made
 ----------------------------

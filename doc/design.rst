@@ -2,35 +2,36 @@ Design notes
 ============
 
 Transistor figures below come from the pair with its core extracted from the layout and every other block as
-its schematic, unless a note says otherwise. Each figure names its run, either a CI run by its commit or a design
-run made outside CI (``signoff sim`` or a block bench), and model figures say so.
+its schematic, unless a note says otherwise. Each figure names its run: a CI run by its commit, or a design run
+made outside CI (``signoff sim``, a make target or a block bench). Model figures say so. The sections up to
+Independent checks describe the present cells. Section Comparator trials keeps the candidates that led to
+them, on the cells that each was tried on.
 
 Pair
 ----
 
 - The pair has two upper threshold inputs, VHA and VHB, where the plan has one VH. The macro ties both to the
-  ladder's VH. The coupling bench feeds VHB from its own rppd divider 3.5% of VDD lower (38 mV at 1.08 V). With
-  the wider comp_hi and the 0.30 pF MIM the lead sigma is 434 ps and the model's locked-pair deck gives 72.0 ps
-  per mV at tt (CI run of f0f953c), so the threshold-referred sigma is 6.0 mV and the step is about 6.3 sigma.
-  The step stays.
+  ladder's VH. The coupling bench feeds VHB from its own rppd divider 3.5% of VDD lower (38 mV at 1.08 V). The
+  lead sigma at tt is 471 ps (CI run of 0df76bd) and the locked pair gives 67.3 ps per mV of VHB at tt (model
+  bench, CI run of 801720b), so the threshold-referred sigma is 7.0 mV and the step is about 5.4 sigma. The
+  same step was 4 sigma on the first cut and 6.3 sigma on the cells of f0f953c (434 ps and 72.0 ps/mV), and we
+  kept it.
 - The coupler is 0.5/9 um. At 12 um a 4 sigma pair settled at an 11.2 ns lead at code 0 at ss_cold, past a
-  quarter period, so that code did not lock. At 9 um it settles at 4.8 ns (coupling bench, design run). The
-  shorter coupler also moved the lead of seed 7 at tt from +233 to -275 ps while most leads only shrank (bits
-  bench, design runs). The lead mixes mismatch whose lead scales with the coupler's resistance and mismatch whose
-  lead hardly depends on it, which is one way the weights move with temperature and supply.
+  quarter period, so that code did not lock (coupling bench, design run). In the CI run of 0df76bd code 0
+  settles at 4.28 ns with ss devices at -40 C and 1.08 V. The shorter coupler also moved the lead of seed 7 at
+  tt from +233 to -275 ps while most leads only shrank (bits bench, design runs). The lead mixes mismatch whose
+  lead scales with the coupler's resistance and mismatch whose lead hardly depends on it, which is one way the
+  weights move with temperature and supply.
 - The comparators' output stages take EN, not the delayed ENI, because releasing every block of the pair on one
   edge stopped the macro at ss_cold and one startup state at ff_hot (Design failures). ENI's driver is weak
-  (0.3/1 um), so ENI rises over 2.6 ns (10 to 90%), a slope that ngspice's truncation error follows. With a
-  0.5 ns edge the macro at ss_cold stopped at a release once the sine clock let the steps grow to 0.45 ns.
+  (0.3/1 um), so ENI rises over 2.6 ns (10 to 90%), a slope that ngspice's truncation error follows.
 - The MIM is 0.30 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
   counts four times in the period, and the extracted cap nodes carry about 35 fF of wiring. The pair runs at
-  25.09, 24.61 and 25.41 MHz at tt, ss_cold and ff_hot on the extracted core (CI run of f0f953c), above the
-  23.5 MHz that the 1.1 us pair window needs. The units went from 7.45 to 7.05 um when comp_hi's wider input pair
-  and loads added about 0.6 ns to its delay (22.85 MHz at ss_cold with the old units, design run). The
-  thresholds scale with VDD and the current does not, so the frequency falls with the supply. At tt and 1.32 V
-  it is 23.50 to 23.57 MHz from -40 to 125 C (``make datasheet-plots`` sweep, design run), and 23.498 to
-  23.500 MHz from -40 to 27 C, just under the 23.5 MHz (``signoff/pending``, crossings). Design review, D3,
-  gives the reasons for keeping this capacitor.
+  25.27, 24.89 and 25.50 MHz at tt, ss_cold and ff_hot (CI run of 0df76bd), 1.39 MHz over the 23.5 MHz that
+  the 1.1 us pair window needs at its slowest. The thresholds scale with VDD and the current does not, so the
+  frequency falls with the supply. At tt and 1.32 V it is 23.63 to 23.84 MHz from -40 to 125 C (datasheet
+  sweep, design run on the cells of 801720b), 0.13 MHz over the 23.5 MHz at its lowest. The same sweep gave
+  23.50 to 23.57 MHz on the cells of a376cc0. Design review, D3, gives the reasons for keeping this capacitor.
 - The bias cell has no IREF port. The IREF pin of the macro is the NB net, so the reference current flows
   straight into the diode. There is no PB branch. Each pair makes its own pMOS mirror bias from NB
   (``cells/pbias.sp``) behind its header, so the header drop cancels in the charge mirrors.
@@ -38,251 +39,76 @@ Pair
   in the bias and in each pair's local bias are drawn from the same fingers. Narrow fingers carry 17% less
   (nMOS) and 6% more (pMOS) current than one wide device of the same area, so single-device references would
   move the frequency by 10%.
+- The header is two 60 um pMOS in series, which take 14 to 19 mV in the locked pair over the corners and the
+  flips conditions (bits bench, design runs). At 30 um they took 28 to 37 mV, which the comparators could not
+  spare.
 - The sampler's offset sigma is 2.2 ps, and every sample gave 16 ticks and a BIT margin of 30 ps or more
   (sampler block bench, 16 mismatch samples at tt, schematic, design run).
 - BIT and TICK leave each pair through always-on gates that hold them low while EN is low, so idle pairs never
   drive mid-level inputs into the sequencer.
-- A pair whose lead is under the arbiter's resolution gives a BIT that toggles every cycle. With mismatch off
-  every pair is such a pair, so the macro's nominal run cannot judge the word. A mismatched pair can be one
-  too. At ss_cold the second draw's pair 6 toggled, and the vote stored 0 while its last BIT read 1 (CI run of
-  f0f953c). Masking such weak pairs is later work.
 
-Comparators at their thresholds, ss_cold
-----------------------------------------
+A pair whose lead is under the arbiter's resolution gives a BIT that toggles every cycle. With mismatch off
+every pair is such a pair, so the macro's nominal run cannot judge the word. A mismatched pair can be one too.
+In the CI runs of f0f953c, adae971 and a198ff8 the second draw's pair 6 toggled at ss_cold, and the vote stored
+0 while its last BIT read 1. That is one word error, and row function_typ, which runs at tt only, did not judge
+it. The six macro runs of the CI run of 0df76bd, on the headroom sizes, counted no word error. Their KEY
+values were not recorded, so we do not know whether that pair still sits under the arbiter's resolution.
+Masking such weak pairs is later work.
 
-Operating points from ``benches/blocks/comparators.sp`` (schematic, ss_cold, each comparator's input tied to
-its threshold). Margin is \|Vds\| - \|Vdsat\|.
+Comparators inside the pair
+---------------------------
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - comp_lo Vgs
-     - Vds
-     - Vdsat
-     - margin
-     - comp_hi Vgs
-     - Vds
-     - Vdsat
-     - margin
+     - comp_lo (pMOS input, at VL)
+     - comp_hi (nMOS input, at VH)
    * - tail
-     - 0.616
-     - 0.225
-     - 0.177
-     - 48 mV
-     - 0.477
-     - 0.220
-     - 0.158
-     - 61 mV
+     - XMTAIL pMOS 12/1 um on PBL
+     - XMTAIL nMOS 5/1 um on NB
    * - input pair
-     - 0.587
-     - 0.252
-     - 0.134
-     - 118 mV
-     - 0.372
-     - 0.250
-     - 0.096
-     - 154 mV
+     - XMINP, XMINM pMOS 10/0.5 um
+     - XMINP, XMINM nMOS 12/0.5 um
    * - loads
-     - 0.490
-     - 0.490
-     - 0.129
-     - 361 mV
-     - 0.610
-     - 0.610
-     - 0.170
-     - 440 mV
-
-comp_hi's input pair is 16/0.5 um and its loads and gain device 4.8/0.6 um, on a 5 um tail (27 uA). With
-8/0.5 um inputs and 2.4/0.6 um loads the input pair sat in triode at tt, 125 C and 1.08 V (137 mV of Vds
-against 177 mV of Vdsat) with the tail 17 mV from triode, and 8 of 32 bits flipped there. comp_hi's tail margin
-is now 61, 154 and 243 mV at ss_cold, tt and ff_hot, 80 mV at tt, 125 C and 1.08 V (input pair 18 mV), and 119
-to 185 mV at the four crossings. Its delay on a 29 mV/ns ramp is 1.79 to 2.46 ns over those eight conditions,
-against 1.44 to 1.82 ns for comp_lo (block bench, design runs).
-
-These operating points are taken on the bare supply, not behind the pair's header. The design review's run
-of the bits deck at tt, 125 C and 1.08 V found comp_hi's input pair in triode at its trip inside the pair
-(Design review, D2). An operating-point bench of both comparators inside the pair does not exist yet, so their
-headroom in the pair is not verified (``signoff/pending``, headroom_in_pair).
-
-Comparators inside the pair
----------------------------
+     - XMLD1, XMLD2 nMOS 2/0.5 um over 8 kOhm rppd (1/30.4 um)
+     - XMLD1, XMLD2 pMOS 7.2/0.3 um
+   * - gain stage
+     - XMGN nMOS 1/0.5 um on D2, XMGP pMOS 1.5/1 um on PBL
+     - XMGP pMOS 7.2/0.3 um on D2, XMGN nMOS 2.9/1 um on NB
+   * - output
+     - NAND-type stage held high while EN is low
+     - the same
 
 The bits and flips benches save, for both comparators of both oscillators, the first stage's outputs D1 and D2
 and PSP's vds and vdss of the input pair and the tail, behind the pair's header. ``wetmark.post`` reads them at
 each of the last eight trips, where D2 rises through D1 and both input devices share one Vds, and prints the
 least vds - vdss of each group over both oscillators (PSP prints both as positive numbers for either type). It
-fails unless the devices' vds add up to the node voltages at the trips, which caught PSP's vectors after the
-flips deck's ``reset`` (Design failures). The trip lies later than the crossing of the inputs by the first
-stage's delay, so the input has overshot its threshold and the tail has followed it: at tt, 125 C and 1.08 V
-comp_hi's input pair reads -58 mV at its trip and about -30 mV where its inputs cross.
+fails unless the devices' vds add up to the node voltages at the trips. The trip lies later than the crossing
+of the inputs by the first stage's delay, so the input has overshot its threshold and the tail has followed.
 
-.. list-table::
-   :header-rows: 1
+To first order comp_hi's input pair has VDDS - Vsg(load) - VH + Vth(input) of room from triode, less a few
+thermal voltages, whatever its width, because a wider pair lowers its Vgs and its vdss together. The nMOS
+threshold falls with temperature faster than the load's Vsg, so the room shrinks at hot. Short loads of a low
+Vsg and a header of twice the width give it back, and comp_lo's 8 kOhm source resistors do the same for
+comp_lo's input pair (section Comparator trials).
 
-   * - condition
-     - comp_hi pair (mV)
-     - comp_hi tail (mV)
-     - comp_lo pair (mV)
-     - comp_lo tail (mV)
-     - header drop, mean (mV)
-     - header dip (mV)
-   * - tt, 27 C, 1.2 V
-     - 52.8
-     - 186.1
-     - 147.2
-     - 142.1
-     - 31.4
-     - 67.9
-   * - ss_cold
-     - 63.7
-     - 88.4
-     - 120.8
-     - 44.8
-     - 29.9
-     - 56.2
-   * - ff_hot
-     - 38.6
-     - 279.6
-     - 149.1
-     - 243.5
-     - 32.0
-     - 76.2
-   * - tt, -40 C, 1.08 V
-     - 58.9
-     - 129.6
-     - 136.6
-     - 85.8
-     - 28.0
-     - 56.7
-   * - tt, -40 C, 1.32 V
-     - 157.1
-     - 263.4
-     - 207.0
-     - 238.0
-     - 27.7
-     - 71.4
-   * - tt, 125 C, 1.08 V
-     - -58.4
-     - 98.8
-     - 61.6
-     - 49.4
-     - 37.4
-     - 67.1
-   * - tt, 125 C, 1.32 V
-     - 33.4
-     - 236.7
-     - 134.7
-     - 199.7
-     - 36.1
-     - 80.3
+In the CI run of 0df76bd row headroom_corners (bits bench, mismatch off, three corners) gave 66.98 mV at its
+worst, comp_lo's tail at ss_cold, and row headroom_in_pair (flips runs, 32 seeds at the four flips conditions)
+61.44 mV, at 125 C and 1.08 V on sample 2. Both rows ask for 50 mV.
 
-Bits bench through ``signoff sim``, mismatch off, schematic with the extracted core, design runs on the cells
-of a376cc0; its leads and frequencies equal those of the CI run of adae971 (7.2984 ps and 25.088 MHz at tt).
-Two seeds of the flips bench at tt, 125 C and 1.08 V read comp_hi's input pair at -56.1 and -60.3 mV against
--58.4 mV without mismatch.
+Flips and the wide record
+-------------------------
 
-Five of these 28 figures are under 50 mV out of triode: comp_hi's input pair at 125 C with either supply and at
-ff_hot, and comp_lo's tail at ss_cold and at 125 C and 1.08 V. comp_hi's input pair loses 117 mV from -40 C to
-125 C at 1.08 V. To first order its distance from triode is VDDS - Vsg(load) - VH + Vth(input) minus a few
-thermal voltages, whatever the input pair's width: a wider pair lowers its Vgs and its vdss together. The
-nMOS threshold falls with temperature faster than the load's Vsg, so the margin falls at hot, and the header
-takes 28 to 37 mV more.
+In the CI run of 0df76bd the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
+1.08 V) and (125 C, 1.32 V). Only seed 14 flipped, the CI draw's seed of the smallest 27 C lead (27.7 ps).
 
-Candidates for headroom, each on a copy of the cells of a376cc0 (bits bench through ``signoff sim`` at the seven
-conditions of the table above, mismatch off, design runs). The least distance from triode is over both
-comparators' input pairs and tails at all seven conditions; the pair window of 1.1 us needs 23.5 MHz or more.
-
-.. list-table::
-   :header-rows: 1
-
-   * - candidate
-     - change
-     - least distance from triode (mV)
-     - ss_cold (MHz)
-     - least at 1.32 V, tt (MHz)
-   * - C1
-     - header 2 x 60 um (was 2 x 30 um)
-     - -45.6 (comp_hi pair at tt, 125 C, 1.08 V)
-     - 24.68
-     - 23.52
-   * - C2
-     - C1, comp_hi loads and XMGP 9.6/0.6 um
-     - 13.5 (comp_hi pair at tt, 125 C, 1.08 V)
-     - 23.60
-     - 22.46
-   * - C3
-     - C1, comp_hi loads and XMGP 4.8/0.3 um
-     - 19.6 (comp_hi pair at tt, 125 C, 1.08 V)
-     - 25.18
-     - 23.96
-   * - C4
-     - C1, comp_hi loads and XMGP 7.2/0.3 um
-     - 51.9 (comp_hi pair at tt, 125 C, 1.08 V)
-     - 24.77
-     - 23.55
-   * - C5
-     - C3, comp_hi input pair 12/0.5 um
-     - 40.6 (comp_hi pair at tt, 125 C, 1.08 V)
-     - 25.68
-     - 24.44
-   * - C6
-     - C4, comp_hi input pair 12/0.5 um
-     - 54.0 (comp_lo tail at ss_cold)
-     - 25.22
-     - 23.98
-   * - C7
-     - C1, comp_hi loads and XMGP 9.6/0.4 um, input pair 12/0.5 um, comp_lo input pair 10/0.5 um
-     - 57.0 (comp_lo pair at tt, 125 C, 1.08 V)
-     - 24.15
-     - 22.97
-   * - C8
-     - C6, comp_lo input pair 10/0.5 um
-     - 57.1 (comp_lo pair at tt, 125 C, 1.08 V)
-     - 24.88
-     - 23.65
-   * - C9
-     - C8, comp_lo's load resistors 8 kOhm (were 10 kOhm)
-     - 67.0 (comp_lo tail at ss_cold)
-     - 24.89
-     - 23.63
-
-- Halving the header's drop gives 12 mV at hot and closes comp_lo's tail (C1), but comp_hi's input pair stays
-  46 mV inside triode at 125 C and 1.08 V.
-- Loads of a lower Vsg are the lever. At L = 0.6 um (C2) their area loads D1 and D2, and the pair falls to
-  23.60 MHz at ss_cold and 22.5 MHz at 1.32 V. Short loads (C3, C4) are lighter than the present ones and the
-  pair runs faster.
-- A narrower comp_hi input pair gains about 20 mV at hot, where it works in weak inversion, and takes about
-  20 mV from its tail at ss_cold (C4 to C6).
-- A wider comp_lo input pair lowers its Vsg and gives its tail 13 mV at ss_cold, for 6 mV of its own margin at
-  125 C and 1.08 V (C6 to C8).
-- Smaller source resistors under comp_lo's loads lower D1 and give comp_lo's input pair 24 mV at 125 C and
-  1.08 V, at no cost in frequency (C8 to C9).
-
-C8 kept every input pair and tail 57 mV or more out of triode at all seven conditions without mismatch, ran at
-24.88 MHz at ss_cold and 23.65 MHz or more at 1.32 V (23.50 MHz before), and on the same copy kept the
-power-down current at 2.05 uA at ff_hot, the active current at 196.6 uA, all four codes locked at -40 C and
-1.08 V at every corner and no stuck start-up state (current, coupling and startup benches, design runs). With
-mismatch, a draw of 32 seeds (``--seed 101``) at 125 C and 1.08 V put comp_lo's input pair at 48.7 to 59.3 mV
-over its first nine seeds, because mismatch moves its trip, so 57 mV without mismatch was too little. The
-source resistors of comp_lo's loads at 8 kOhm lower D1 by 22 mV and give that input pair 81 mV (C9). The cells
-carry C9.
-
-The flips bench on C8 with a draw of 32 seeds that CI never runs (``signoff sim ... flips --seed 101``, design
-run, summary by ``python3 -m wetmark.wide``) flipped 0, 1, 0 and 0 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V),
-(125 C, 1.08 V) and (125 C, 1.32 V). The leads there were 1.066, 0.567, 2.659 and 1.182 times their 27 C leads
-with residuals of 0.083, 0.196, 0.185 and 0.136 of each condition's sigma. The review measured 0.21 at 125 C and
-1.08 V on the cells of a376cc0 and another draw, so the weights still turn: headroom was part of the cause, as
-the review found, and the residual stays over the 0.08 that D1 asks for.
-
-C9 on the same draw flipped 0, 1, 0 and 0 of 32, with leads 1.058, 0.566, 2.630 and 1.182 times their 27 C
-leads and residuals of 0.081, 0.192, 0.168 and 0.127 of sigma (design run). Its least distance from triode over
-the 128 runs was 64.9 mV, at 125 C and 1.08 V. Draw 202, run on commit ef3d083 with the same cells, flipped 1,
-1, 2 and 0 of 32 with residuals of 0.058, 0.168, 0.155 and 0.112 of sigma and a least distance from triode of
-62.8 mV (design run). Over both draws that is 1, 2, 2 and 0 of 64; the two seeds flipped at 125 C and 1.08 V had
-27 C leads of 116 and 154 ps, so they are not weak pairs: the weights still turn. Draw 303, run on commit
-616f3a2 with the same cells, flipped 0, 1, 2 and 0 of 32 with a least distance from triode of 61.6 mV (design
-run). The whole wide record of C9 is below.
+``make flips-wide`` runs the flips bench on draws 101, 202 and 303 of 32 seeds that CI never runs, and
+``python3 -m wetmark.wide`` fits each condition's leads as a + b times their 27 C leads. The residual is the
+rms of what that fit leaves, over the sigma of the condition's leads. On the present cells (C9 of section
+Comparator trials) draw 101 flipped 0, 1, 0 and 0 of 32 (design run on a copy, before 801720b), draw 202 1, 1, 2
+and 0 (design run on ef3d083) and draw 303 0, 1, 2 and 0 (design run on 616f3a2). The least distance from
+triode over those runs was 61.6 mV.
 
 .. list-table::
    :header-rows: 1
@@ -314,31 +140,156 @@ run). The whole wide record of C9 is below.
      -
 
 Every condition is within the 6 of 96 of the main figure, and all but 125 C and 1.08 V within the aim of 3 of
-96. The residual is over the 0.08 that D1 asks for at three of the four conditions. A cubic fit of the leads on
-their 27 C leads leaves nearly the same residual (0.158 and 0.156 of sigma at -40 C, 1.32 V and at 125 C,
-1.08 V over draws 101 and 202), so the lock's own bend at large leads is not the cause; the groups' weights are
-(section Mismatch budget).
+96. The residual is over the 0.08 that the design review (D1) asks for at three of the four conditions. The two
+seeds flipped at 125 C and 1.08 V with 27 C leads of 116 and 154 ps are not weak pairs, so the weights turn.
+A cubic fit leaves nearly the same residual (0.158 and 0.156 of sigma at -40 C, 1.32 V and at 125 C, 1.08 V
+over draws 101 and 202), so the lock's own bend at large leads is not the cause.
 
-In the CI run of 801720b, with C9's cells, row headroom_corners gave 67.0 mV at its worst (comp_lo's tail at
-ss_cold) and row headroom_in_pair 61.4 mV (comp_hi's input pair at 125 C and 1.08 V, CI seed 2), and the flips
-row 0, 0, 1 and 1 of 32. The fast crossing (ff devices, bcs passives, 1.08 V, 125 C) runs at 29.40 MHz
-(29.70 MHz before, bits bench through ``make crossings``' configuration, design run).
+Coupling per cycle
+------------------
+
+Write alpha = 2 g T / C for the coupling per cycle, with g the coupler's mean conductance over the locked cycle,
+T the period and C the cap node. An offset of comp_hi moves the lead by w_hi = (P/2)/sinh(alpha/2) per mV and
+one of comp_lo by w_lo = (P/2) coth(alpha/2), so comp_lo counts cosh(alpha/2) times comp_hi, and a coupling that
+changes with temperature and supply turns the bit's weights.
+
+The coupling bench (``make coupling-steps``, ``benches/coupling.toml``) measures, with mismatch off, the lead per
+mV of a VHB step and of a VLB step at Vres codes 0 and 3, and reads the coupler's own gds and current over the
+locked cycle (schematic core, because the operating point is read by instance name). The pair's VL input is
+split into VLA and VLB for it; in the macro both are VL. alpha_g comes from the conductance, the cap node's
+ramp slope and the period. The P of the free-running pair is not usable: A and B still pull on each other as
+their phases drift, so its slope depends on the window (Design failures). alpha taken from the rising and
+falling edges of both steps agrees with alpha_g within -4 to -13% at all 14 points, and w_lo/w_hi follows
+cosh(alpha_g/2) within 10%.
+
+On the landed coupler (Vres a fixed fraction of VDD, code 0 at 0.90 VDD), design runs of the bench on the
+split pair with the fixture of 3a89352 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - alpha_g, code 0
+     - w_lo/w_hi, code 0
+     - alpha_g, code 3
+     - w_lo/w_hi, code 3
+   * - tt
+     - 1.28
+     - 1.25
+     - 1.76
+     - 1.47
+   * - ss_cold
+     - 1.03
+     - 1.12
+     - 1.61
+     - 1.31
+   * - ff_hot
+     - 1.22
+     - 1.24
+     - 1.54
+     - 1.43
+   * - -40 C, 1.08 V
+     - 1.28
+     - 1.19
+     - 1.90
+     - 1.45
+   * - -40 C, 1.32 V
+     - 2.13
+     - 1.68
+     - 2.95
+     - 2.36
+   * - 125 C, 1.08 V
+     - 0.73
+     - 1.16
+     - 0.96
+     - 1.22
+   * - 125 C, 1.32 V
+     - 1.09
+     - 1.19
+     - 1.41
+     - 1.35
+
+So the weights turn by up to 35% at code 0 between 27 C and -40 C, 1.32 V, and alpha at 125 C and 1.08 V is
+under the lock floor: the coupling bench's 38 mV pair (4.9 sigma there) locked 3 of 4 codes at tt and ff_hot
+and 2 of 4 at ss_cold at 125 C, 1.08 V (design runs on the split pair).
+
+Vres servo, built but not in the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A long MOS in triode carries the integral of its channel conductance over the channel potential. So a stack of
+copies of the coupler with its gates on VRES, its top on VH and its foot X held at the bottom of the ramp carries
+N times less than the coupler's mean conductance over the ramp times the swing. We checked this on single kit
+devices: I/(VH - VL) equals the ramp mean of g within 1.6% at five temperature and supply conditions (design
+runs). A servo that forces a current mirrored from NB through such a stack therefore holds g at
+N I_R/(0.3 VDD), and alpha = 2 g T / C at about 4 N I_R / I plus a delay term, whatever the mobility, the
+threshold and the supply.
+
+The cell built on the branch ``vres-servo`` (commit 920958b, not merged) has eight replicas of a 0.5/3 um
+coupler, a sink of seven reference fingers in series (2.5 uA over seven), a two-stage amplifier (degenerated pMOS
+pair, nMOS common-source output with a pMOS load, 0.5 pF Miller cap), a start-up pull-down on X while VRES is
+low, and a clamp and pull-ups for power-down. The ladder's selector picks the span's foot at 2, 2 1/3, 2 2/3 or 3
+units below VL for codes 3 to 0, and the core's MIM units grow to 7.25 um to keep the frequency. In design runs
+the loop had a phase margin of 75 to 83 degrees at 1.0 to 2.6 MHz over the three corners at -40 and 125 C, VRES
+settled within 1% 0.24 to 0.57 us after PD release, at least 153 mV under VDD at ss, 125 C, 1.08 V, and the
+cell draws about 10 uA in operation by design (2.5 uA bias, 2.5 uA tail, 5 uA output) and drew 45 nA in
+power-down at ff_hot. The coupling bench on it (tt, mismatch off):
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - alpha_g, code 0
+     - w_lo/w_hi, code 0
+     - alpha_g, code 3
+     - w_lo/w_hi, code 3
+   * - -40 C, 1.08 V
+     - 1.04
+     - 1.10
+     - 1.25
+     - 1.14
+   * - -40 C, 1.32 V
+     - 0.89
+     - 1.11
+     - 1.12
+     - 1.15
+   * - 125 C, 1.08 V
+     - 1.01
+     - 1.18
+     - 1.16
+     - 1.20
+   * - 125 C, 1.32 V
+     - 0.96
+     - 1.13
+     - 1.12
+     - 1.16
+
+alpha stays within 0.89 to 1.25 over codes and conditions, so cosh(alpha_max/2)/cosh(alpha_min/2) is 1.09, and
+w_lo/w_hi moves by -2 to +4% around its mean at code 0. The 27 C point and the corners were not run on the servo,
+and code 3 reaches 1.25 at -40 C, 1.08 V, over the 1.2 aimed at.
+
+On the flips bench (draw 101 of 32 seeds, design runs on the servo branch's cells) the servo removed the leads'
+growth at 125 C, 1.08 V (leads 1.03 times their 27 C leads, against 2.66 on the landed coupler over three draws)
+but not the residual: 1 of 32 flipped there with a residual of 0.149 of sigma, and 3 of 32 at -40 C, 1.32 V
+with 0.157 (0.170 and 0.185 on the landed coupler). The flipped seeds' 27 C leads were -40.9 ps at 125 C and
+-41.8, -26.4 and -72.2 ps at -40 C; one of the four is under 30 ps. Draw 202 was not run. So the coupling was
+one cause of the turning, and the rest lies inside the comparators, as the budget showed at 125 C.
+
+The servo is not in the macro, because with it the model's lead per mV missed the transistors by 31 to 33% at
+ff_hot (10.4% at ss_cold, 17.6% at tt; model bench, design runs), against 6.3% for the same model on the landed
+coupler. A 2 pF VRES decoupling left the miss at 32%, so VRES ripple is not its cause.
 
 Mismatch budget
 ---------------
 
 ``benches/blocks/budget.py`` switches mismatch off (``mm_ok=0``) for every device outside one group and runs
 the pair bench for fixed seeds at 27 C and 1.2 V and at the four flips conditions. Sigma is the lead sigma of
-the group alone. Weight is the slope of its leads at a condition against its leads at 27 C and 1.2 V, and the
-residual is what that slope leaves. Runs that stopped are left out.
+the group alone. Weight is the slope of its leads at a condition against its leads at 27 C and 1.2 V.
 
-With the headroom sizes of C9 (section Comparators inside the pair) the budget bench ran for seeds 1 to 8 at 27 C
-and 1.2 V and at the four flips conditions (design runs on commit 616f3a2, schematic core, every run finished).
+The table is from design runs on 616f3a2 (present cells, schematic core, seeds 1 to 8, every run finished).
 The finer groups ran at 27 C, at -40 C and 1.32 V and at 125 C and 1.08 V only. Each cell gives the group's
 weight and its part of the turning in ps, which is its own residual and its weight's distance from every
-source's weight times its sigma at 27 C, added in quadrature. A group whose weight equals every source's and
-whose leads scale exactly has no part. The groups not listed (sampler, coupler, bias and ladder) were 4 ps or
-less at 27 C in the runs before and were not run again.
+source's weight times its sigma at 27 C, added in quadrature. The sampler, coupler, bias and ladder were 4 ps or
+less at 27 C on earlier cells and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -434,248 +385,30 @@ less at 27 C in the runs before and were not run again.
      - 3.98 / 89
      - not run
 
-Eight seeds give each sigma to about ±25%, and the parts do not add up to every source's residual, because the
-groups' deviations partly cancel. The turning at 125 C and 1.08 V comes from both comparators and from the
-discharge mirrors. comp_hi's input pair counts 16% more there than every source, with a residual of its own of
-142 ps, comp_hi's loads 28% more, and comp_lo's loads and gain stage 15% and 40% more. The discharge mirrors
-count 42% less. At 125 C and 1.08 V PSP's vdss of a discharge finger is 0.286 V, and the mirror sits 73 mV
-inside triode at the foot of each discharge ramp (0.223 V on the cap), against 15 mV clear at 27 C and 84 mV at
--40 C and 1.32 V (bits deck, seed 1, design runs). In triode a finger's current depends less on its threshold,
-which fits its low weight there. At -40 C and
-1.32 V only comp_lo turns (its input pair and loads count 30% more than every source) and the discharge
-mirrors 60% more. Against every source's variance the input pairs hold 0.47 at 27 C and 0.50 at 125 C and
-1.08 V, and the loads and gain stage 0.39 and 0.53, at 0.91 of the input pairs' sigma.
-
-Four candidates were tried against this budget on copies of the cells (budget bench, every source, seeds 1 to
-8, five conditions, design runs):
-
-- C10: discharge mirrors of four 3/2.5 um fingers on a diode of their own in the pair, fed from PBL, so that
-  the fingers' vdss falls to 0.194 V at 125 C and 1.08 V and the mirror stays 11 mV out of triode at the foot
-  of the ramp. Every source's residual there rose from 256 to 652 ps (0.47 of sigma) and a seed flipped. At
-  half the overdrive each finger's threshold mismatch moves its current about twice as much (inferred from the
-  overdrive, the group was not run alone). The added devices change the seeds'
-  draws, so this comparison is not seed for seed. Not kept.
-- C11: comp_hi's loads and gain device at 14.4/0.6 um (four times the area, same W/L). The same seeds' residual
-  at 125 C and 1.08 V fell from 256 to 112 ps (0.126 to 0.064 of sigma), and at the other three conditions it
-  went from 20, 29 and 27 ps to 39, 28 and 43 ps. The larger gates slow comp_hi, so the pair ran 2.3 to 2.7 MHz
-  slower (23.11 MHz at -40 C and 1.32 V and 22.93 MHz at 125 C and 1.32 V at tt, under the 23.5 MHz that the
-  pair window needs), and the longer loads' higher Vsg left comp_hi's input pair 43.6 mV out of triode at
-  125 C and 1.08 V, under row headroom_in_pair. Not kept.
-- C12: comp_hi's loads and gain device at 10.2/0.42 um (twice the area). Residual at 125 C and 1.08 V 163 ps
-  (0.085 of sigma), 28, 28 and 29 ps at the other three, 1.0 MHz slower, input pair 60.1 mV out of triode at
-  125 C and 1.08 V. Not kept.
-- C13: comp_hi's loads alone at 14.4/0.6 um, with the gain device left at 7.2/0.3 um, so D2 keeps its load.
-  Residual at 125 C and 1.08 V 199 ps (0.106 of sigma), 20, 27 and 32 ps at the other three, 0.3 MHz slower,
-  and the input pair 76.8 mV out of triode at 125 C and 1.08 V, 15 mV more than C9. The gain device, now
-  shorter than the loads, probably conducts more at a given D2 and moves the trip (inferred, not measured). On
-  draw 101 of the flips bench (design run, C9's cells with this change) it flipped 3, 2, 1 and 0 of 32
-  against C9's 0, 1, 0 and 0, with residuals of 0.080, 0.169, 0.159 and 0.125 of sigma against 0.081, 0.192,
-  0.168 and 0.127, and its least distance from triode was 70.6 mV. The seeds that flipped had 27 C leads of
-  -5.6, -17.5 and 33.9 ps, so the smaller residual did not buy fewer flips on this draw. Not kept.
-
-The three comp_hi candidates show that comp_hi's load area is the lever at 125 C and 1.08 V. Gate area on D2
-(the gain device) costs frequency and headroom, while both loads' gates sit on D1 and cost little, so the next
-step is to take comp_lo's loads and the discharge mirrors in turn, with C13, and judge them on the wide record.
-
-With the cells of a376cc0 (comp_hi input pair 16/0.5 um, loads and gain device 4.8/0.6 um, 0.30 pF MIM) the
-budget bench ran for five groups at 27 C, 1.2 V and at 125 C, 1.08 V, seeds 1 to 4 (design run, schematic
-core). Every source's weight through zero is 2.81, and the residual is taken against it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - group
-     - sigma at 27 C (ps)
-     - sigma at 125 C, 1.08 V (ps)
-     - weight
-     - residual (ps)
-   * - every source
-     - 842
-     - 2525
-     - 2.99
-     - 388
-   * - comparator input pairs
-     - 413
-     - 1240
-     - 3.00
-     - 77
-   * - comparator loads and gain stage
-     - 421
-     - 1498
-     - 3.55
-     - 320
-   * - comparator tails and output logic
-     - 29
-     - 290
-     - 9.55
-     - 190
-   * - latches and steering
-     - 23
-     - 180
-     - 7.71
-     - 101
-
 .. image:: mismatch_budget.png
 
-Against the summed variance of these four groups the input pairs held 0.49 at 27 C and 0.39 at 125 C,
-1.08 V, below the 0.62 and 0.49 of the cells before (next table), because comp_hi's input pair has twice the
-area. The loads and gain stage sit at 1.02 of the input pairs' sigma. The residuals are smaller relative to the
-lead than with the cells before (388 ps against 2.81 times 842 ps, where those cells left 479 against 2.40
-times 853 ps), which is what the flips bench shows. The dominance that the review asks for is further away, so
-row mismatch_budget stays pending.
+Eight seeds give each sigma to about ±25%, and the parts do not add up to every source's residual, because the
+groups' deviations partly cancel. Against every source's variance the input pairs hold 0.47 at 27 C and 0.50 at
+125 C and 1.08 V, and the loads and gain stage 0.39 and 0.53, at 0.91 of the input pairs' sigma. The plan asks
+for 0.85 and a third, so row mismatch_budget stays pending.
 
-With the cells before the last comp_hi change (9 um coupler, comp_hi input pair 8/0.5 um, loads 2.4/0.6 um,
-0.33 pF MIM) the budget bench ran for every group at 27 C, 1.2 V and at 125 C, 1.08 V, where the flips were
-worst, for seeds 1 to 4 (design run, schematic core, every run finished). Share is the group's variance over
-that of every source at the condition. With four seeds the groups' variances add up to only 0.59 of every
-source's at 27 C, so against the summed group variance the input pairs' share is 0.62 at 27 C and 0.49 at
-125 C, 1.08 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - group
-     - sigma at 27 C (ps)
-     - share
-     - sigma at 125 C, 1.08 V (ps)
-     - share
-     - weight
-     - residual (ps)
-   * - every source
-     - 1011
-     - 1
-     - 2559
-     - 1
-     - 2.53
-     - 197
-   * - comparator input pairs
-     - 613
-     - 0.37
-     - 1403
-     - 0.30
-     - 2.29
-     - 44
-   * - comparator loads and gain stage
-     - 444
-     - 0.19
-     - 1325
-     - 0.27
-     - 2.89
-     - 407
-   * - comparator tails and output logic
-     - 43
-     - 0.002
-     - 382
-     - 0.022
-     - 8.81
-     - 25
-   * - charge mirrors
-     - 119
-     - 0.014
-     - 315
-     - 0.015
-     - 2.64
-     - 34
-   * - discharge mirrors
-     - 118
-     - 0.014
-     - 135
-     - 0.003
-     - 1.14
-     - 16
-   * - MIM
-     - 52
-     - 0.003
-     - 146
-     - 0.003
-     - 2.83
-     - 7
-   * - latches and steering
-     - 22
-     - 0.0005
-     - 200
-     - 0.006
-     - 9.01
-     - 48
-   * - sampler, coupler, bias and ladder
-     - 4 or less
-     -
-     - 9 or less
-     -
-     -
-     -
-
-Four seeds give each sigma to about ±35%, so the table shows direction more than share. At 125 C and 1.08 V
-the loads' weight grows faster than the input pairs', and their residual (407 ps) is the largest, while the
-tails and output logic and the latches grow about ninefold. comp_hi's tail was 17 mV out of triode there. The
-shares at 27 C remain far from the plan's 85%, and the loads at 0.72 of the input pairs' sigma remain above
-the third that the review asks for.
-
-The finer groups of the budget bench split the comparators by cell and device (same cells, seeds 1 to 6, 27 C
-and 125 C at 1.08 V, design run). The residual here is taken against every source's own weight through zero
-(2.40), since that is what moves a lead across zero.
-
-.. list-table::
-   :header-rows: 1
-
-   * - group
-     - sigma at 27 C (ps)
-     - sigma at 125 C, 1.08 V (ps)
-     - weight
-     - residual (ps)
-   * - every source
-     - 853
-     - 2233
-     - 2.60
-     - 479
-   * - comp_lo loads
-     - 354
-     - 888
-     - 2.49
-     - 138
-   * - comp_lo gain stage
-     - 77
-     - 324
-     - 4.13
-     - 137
-   * - comp_lo tail
-     - 12
-     - 50
-     - 3.97
-     - 22
-   * - comp_hi loads
-     - 110
-     - 357
-     - 2.81
-     - 175
-   * - comp_hi gain stage
-     - 86
-     - 723
-     - 8.24
-     - 574
-   * - comp_hi tail
-     - 8
-     - 244
-     - 25.0
-     - 212
-   * - output logic of both
-     - under 1
-     - under 1
-     -
-     - 2
-
-comp_hi's gain stage and tail turn. At that condition its input pair sat in triode, so the first stage's gain
-fell, and the gain stage's offset and the share of the tail current that XMGN copies counted several times
-more. The present input pair of 16/0.5 um and loads of 4.8/0.6 um keep it out of triode on the comparator
-bench (section Comparators at their thresholds, ss_cold), though not inside the pair (Design review, D2).
+- At 125 C and 1.08 V the turning comes from both comparators and from the discharge mirrors. comp_hi's input
+  pair counts 16% more than every source, with a residual of its own of 142 ps, comp_hi's loads 28% more, and
+  comp_lo's loads and gain stage 15% and 40% more.
+- The discharge mirrors count 42% less there. A discharge finger's vdss is 0.286 V, and the mirror sits 73 mV
+  inside triode at the foot of each discharge ramp (0.223 V on the cap), against 15 mV clear at 27 C and 84 mV at
+  -40 C and 1.32 V (bits deck, seed 1, design runs). In triode a finger's current depends less on its
+  threshold.
+- At -40 C and 1.32 V only comp_lo turns (its input pair and loads count 30% more than every source), and the
+  discharge mirrors count 60% more.
 
 Flip budget
 -----------
 
-A bit can differ from its own value at 27 C and 1.2 V in two ways. Its lead can drift through zero, because
-the groups' weights move with temperature and supply, which the flips bench measures without noise. Or noise
-can win the vote of seven samples. The specification's main figure is 6% over temperature and supply, and the
-two add.
+A bit can differ from its own value at 27 C and 1.2 V in two ways. Its lead can drift through zero, because the
+groups' weights move with temperature and supply, which the flips bench measures without noise. Or noise can
+win the vote of seven samples. The specification's main figure is 6% over temperature and supply, and the two
+add.
 
 The model prints both for each Vres code at its corner (project row flip_budget, stretch). For each code it
 takes Vres from the ladder's DC run, sweeps the coupler's conductance along the ramp there, and runs the same
@@ -792,24 +525,20 @@ corner's own condition. Their sum is the code's budget, and the row takes the wo
      - 0.75
      - 9.61
 
-Model bench in the CI run of 801720b, with the comparators' headroom sizes (schematic with the extracted core;
-no figure is typed in). The drift rows of code 0 are the model's flips_corners figures.
+Model bench in the CI run of 801720b, on the present cells (no figure is typed in). The drift rows of code 0
+are the model's flips_corners figures.
 
-- Voted noise takes 0.32 to 0.75% of the bits at every code and corner, inside the 1% that the earlier budget
-  gave it. A weaker code lowers the lead sigma but barely the jitter, so the voted share grows from code 0 to
-  code 3 by a fifth to a half.
-- The drift is the larger part: 5.2 to 6.7% at tt and ss_cold and 8.5 to 8.9% at ff_hot. With the voted errors
-  the sum is 5.71 to 7.08% at tt, 6.42 to 7.21% at ss_cold and 9.10 to 9.61% at ff_hot, over the main figure
-  at every corner apart from tt's code 0. With the cells of a376cc0 the sums were 6.16 to 6.73%, 5.67 to 6.22%
-  and 8.92 to 8.95% (design runs, repeated by the CI run of a198ff8): the model's drift did not fall with the
-  headroom sizes.
-- The transistors' flips bench gives 0, 0, 1 and 1 of 32 on its CI seeds (CI run of 801720b), and gave 13 of 128
-  at 125 C and 1.08 V over the CI draw and three unseen draws with the cells of a376cc0 (Design review, D1). The model's drift leaves out the
-  gain stages and tails, whose weights turn most (section Mismatch budget), so the transistors' drift is larger
-  than the model's.
+- Voted noise takes 0.32 to 0.75% of the bits at every code and corner. A weaker code lowers the lead sigma but
+  barely the jitter, so the voted share grows from code 0 to code 3 by a fifth to a half.
+- The drift is the larger part, 5.2 to 6.7% at tt and ss_cold and 8.5 to 8.9% at ff_hot. The sum is over the
+  main figure at every corner apart from tt's code 0. On the cells of a376cc0 the sums were 6.16 to 6.73%, 5.67
+  to 6.22% and 8.92 to 8.95% (CI run of a198ff8), so the model's drift did not fall with the headroom sizes.
+- The transistors flipped 0, 0, 1 and 1 of 32 on the CI seeds (CI run of 0df76bd) and 4 of 96 at 125 C and
+  1.08 V on the wide record. The model's drift leaves out the gain stages and tails, whose weights turn most.
 
-The budget is therefore missed through the drift, not through noise, and stays listed in ``signoff/pending``
-(flip_budget). Its fix is the one of D1 and D2: leads with the same make-up at every condition.
+The budget is missed through the drift, not through noise, and stays listed in ``signoff/pending``
+(flip_budget). Its fix is the one of D1 and D2 of the design review: leads with the same make-up at every
+condition.
 
 Model
 -----
@@ -820,19 +549,20 @@ runs that it makes there (``benches/model/``):
 - the pair with the coupler off (Vres at VSS), run twice with VHA and VHB equal, at 0.55 and 0.545 of VDD, for
   the period, the ramp slopes, the comparator delays and how far each turning point and the period move with
   the upper threshold. A and B of one run are twins at one threshold, because at two thresholds they beat
-  through the VL, PBL and supply that they share, and the slow walk of their phase moved the turning points
-  and the period (Design failures);
+  through the VL, PBL and supply that they share (Design failures);
 - DC runs of the ladder taps, of both comparators at their trip points (gm and current of the input pairs,
   loads and mirror fingers), of the mirror current and coupler conductance along the ramp with both caps held,
-  and ``.noise`` of both comparators at their trip points, with the pair's own local bias cell
-  (``cells/pbias.sp``) and the enables driven by the sequencer's output stage;
+  and ``.noise`` of both comparators at their trip points, with the pair's own local bias cell and the enables
+  driven by the sequencer's output stage;
 - the locked pair with VHB 0.5% of VDD below and above VHA, which is the transistor side of
   ``model_agreement`` and gives the systematic lead.
 
 The pair decks start from zero and raise EN 0.9 us later, as the pair benches do, because the operating point
-of a pair behind its open header is ill-conditioned (Design failures). The DC and free-running runs are
-repeated at the four flips conditions for the drift of each weight. Each source's weight is the phase model's
-lead at a difference of +h between A and B minus its lead at -h, over 2h.
+of a pair behind its open header is ill-conditioned (Design failures). VHA and VHB are each half of the
+ladder's VH tap, with its widths, lengths and decoupling read from the ladder's netlist, so comp_hi's kickback
+meets the macro's source impedance. The DC and free-running runs are repeated at the four flips conditions for
+the drift of each weight. Each source's weight is the phase model's lead at a difference of +h between A and
+B minus its lead at -h, over 2h.
 
 The model then draws 1,000 chips of 16 macros (seed 1) from the kit's mismatch coefficients, read from the
 kit's model files: threshold and current factor by area, and the current factor's width and length terms
@@ -919,49 +649,36 @@ composes each pair's lead from those offsets, their weights and the coupler's co
      - 249
      -
 
-These figures come from the model bench in the CI run of 801720b, with the comparators' headroom sizes
-(extracted core, schematic elsewhere). With the cells of a376cc0 the model gave 5.66, 6.39 and 12.38% against
-the pair, a lead sigma of 434.9 ps and flip budgets of 6.73, 6.22 and 8.95% (design runs, repeated by the CI
-run of a198ff8).
+Model bench in the CI run of 801720b, on the present cells (extracted core, schematic elsewhere). The CI run of
+0df76bd printed the same row figures.
 
-Against the decks of a376cc0 the pair decks now feed VHA and VHB as halves of the ladder's VH tap: each is an
-rppd divider of the ladder's own tap resistance (read from the ladder's netlist) behind its 1 pF MIM, with 20 fF
-of wiring, where they were 6.4 kOhm dividers behind 40 fF. The kickback of the two comp_hi now meets the same
-source impedance as in the macro, and the gap between the model's lead per mV and the pair's fell from 13.0% to 5.7% at tt
-(Design failures). Each model deck at tt, run alone on one thread, took 276.8 CPU-seconds in all against
-279.7 for the decks of a376cc0: the code sweeps add 2.6 s to each DC run, and the pair and oscillator decks
-run 2 to 9 s faster, so the change adds no CPU time to CI.
-
-With the cells of a376cc0 the model's lead sigma at tt was 434.9 ps against the transistors' 434.26 ps over 32
-seeds (CI run of adae971), 0.15% apart; with the headroom sizes it is 420.6 ps against 471.45 ps (CI run of
-801720b), 11% under, which 32 seeds know to about 13%. At code 3 a one-step pair deck by hand (tt, Vres of code 3, VHB 0.5% of VDD under VHA) gave
--49.87 ps/mV against the model's -50.23 ps/mV at that code, 0.7% apart (design run). The phase model with the
-coupler off reproduces the twins' period per mV within 1.4% at every corner (``pair_transient`` with the
-conductance set to zero, run outside the bench on the block runs of adae971), so what is left of the
-disagreement lies in the lock.
-
-The bench also writes ``hamming.json``, the counts of the Hamming distance between every two chips at 27 C and
-1.2 V and between each chip there and itself at the four flips conditions. ``doc/plots.py`` draws them as
-``model_hamming.png`` for the datasheet (tt: 50.00% between chips, 3.9% across temperature and supply on
-average, 15 of 128 bits at most; ff_hot 4.7% and 22 bits; CI run of 801720b).
+- The model's lead sigma at tt is 420.6 ps against the transistors' 471.45 ps over 32 seeds, 11% under, which
+  32 seeds know to about 13%. On the cells of a376cc0 it was 434.9 ps against 434.26 ps.
+- At code 3 a one-step pair deck (tt, VHB 0.5% of VDD under VHA) gave -49.87 ps/mV against the model's
+  -50.23 ps/mV at that code (design run on the work after a376cc0).
+- The phase model with the coupler off reproduces the twins' period per mV within 1.4% at every corner (run
+  outside the bench on the block runs of adae971), so the rest of the disagreement lies in the lock.
+- The bench also writes ``hamming.json``, the Hamming distances between every two chips at 27 C and 1.2 V and
+  between each chip there and itself at the four flips conditions. ``doc/plots.py`` draws them for the
+  datasheet (tt: 50.00% between chips, 3.9% across temperature and supply on average, 15 of 128 bits at most;
+  ff_hot: 4.7% and 22 bits).
 
 What the model leaves out or estimates:
 
 - The phase model turns each ramp a fixed delay after its crossing, so a comparator's delay does not depend on
   the ramp's overdrive or on the supply that both oscillators share, and the coupler is a conductance that
-  follows the two caps' mean voltage. The lock is where the model still differs from the pair by 2.9% at tt,
-  1.0% at ss_cold and 12.3% at ff_hot. Which of these leaves it there was not tested.
+  follows the two caps' mean voltage. Which of these leaves the lock 2.9%, 1.0% and 12.3% from the pair at tt,
+  ss_cold and ff_hot was not tested.
 - The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's.
 - The model's shares of the lead variance at tt are 37.2% for the comparator input pairs, 47.0% for their
-  loads, 14.4% for the discharge mirrors, 1.1% for the charge mirrors and 0.4% for the MIM (CI run of 801720b). The budget bench on transistors gave the discharge mirrors 118 ps of 1011 ps, about 1.4% of the
-  variance, with the cells before the last comp_hi change, and it has not run the mirror groups with the
-  present cells. So the model's discharge share is not confirmed by a transistor run, and the core's sizing
-  comment that 30 um2 keeps the mirrors' share small rests on the budget bench.
+  loads, 14.4% for the discharge mirrors, 1.1% for the charge mirrors and 0.4% for the MIM. The budget bench
+  gives the discharge mirrors 96 ps of 711 ps at 27 C, about 1.8% of the variance, so the model's discharge
+  share is not confirmed by the transistors.
 - Gain stages, tails and output logic, comp_lo's rppd resistors, latches and steering, the sampler, the
   coupler, bias and ladder, and comparator delay mismatch are left out. comp_lo's loads are referred to its
   input as gm/(1+gm R), an approximation. The systematic lead is simulated at the corner only and added at
-  every condition, although the sweep for the datasheet shows it moving from 2.80 to 34.29 ps with temperature
-  and supply.
+  every condition, although the datasheet sweep shows it moving from 0.90 to 5.12 ps with temperature and
+  supply.
 - The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
   transient. The comparators' input-referred noise from ``.noise``, integrated from 100 kHz to 1/(4 delay), is
   divided by the ramp slope. Both oscillators add, and the lock forgets errors over a memory taken from the
@@ -969,16 +686,14 @@ What the model leaves out or estimates:
   comp_hi's noise summary, and the bench fails if they do not. The core's mirror noise does not reach the
   estimate, because the DC deck holds both caps with sources and drives the comparators' inputs from sources
   through 1 kOhm, whose noise the estimate then includes.
-- The model's flips come from the drift of the weights alone, without noise; the flip budget (section Flip
-  budget) adds the voted errors. Its 5.3 to 8.3% at the worst condition compares with the transistors' 2 of 32
-  (6.25%) at 125 C on the CI seeds and 13 of 128 (10.2%) at 125 C and 1.08 V over four draws. The model leaves
-  out the gain stages and tails whose weights turn most.
+- The model's flips come from the drift of the weights alone, without noise. Its 5.22 to 8.48% at the worst
+  condition compares with the transistors' 1 of 32 on the CI seeds and 4 of 96 at 125 C and 1.08 V on the wide
+  record.
 
 The planted fault ``tests/faults/capb_wire_load.patch`` types oscillator B's wire-load estimate as 10 fF for
-1 fF. With the present cells and model it shows a systematic lead of 775, 1082 and 779 ps, 94.7, 97.2 and
-97.7% ones, and 10.04, 5.47 and 4.49% uniqueness at tt, ss_cold and ff_hot, out of the specification's limit
-at every corner, and every run finished (``signoff sim`` of the model bench on a patched copy, design runs of
-the work after a376cc0).
+1 fF. It gave a systematic lead of 775, 1082 and 779 ps, 94.7, 97.2 and 97.7% ones, and 10.04, 5.47 and 4.49%
+uniqueness at tt, ss_cold and ff_hot, out of the specification's limit at every corner (``signoff sim`` of the
+model bench on a patched copy, design runs on the work after a376cc0).
 
 Pair core layout
 ----------------
@@ -1001,35 +716,39 @@ breaks each rule.
      - run
    * - area
      - 10,199 um2
-     - ``signoff run signoff/pair_core.toml``, design run
+     - CI run of 0df76bd, pair core configuration
    * - DRC errors, kit deck (density and antenna rules not run)
      - 0
      - same
    * - LVS
-     - match
+     - 61 devices and 10 ports match
      - same
+   * - extracted wiring capacitance, all nets
+     - 204.9 fF
+     - same
+   * - ramp_skew at tt, ss_cold, ff_hot
+     - 3.41, 2.68, 5.35 ps
+     - same
+   * - wiring on CAPA, CAPB (coupling between them included)
+     - 36.4, 36.7 fF
+     - extracted netlist of a design run of ``signoff/pair_core.toml`` on the 7.05 um units
    * - own LU.b and wide-metal check
      - 0 violations
      - ``layout/rules.py``, design run
-   * - wiring on CAPA, CAPB (coupling between them included)
-     - 36.4, 36.7 fF
-     - extracted netlist of the same run
-   * - ramp_skew at tt, ss_cold, ff_hot
-     - 3.41, 2.68, 5.35 ps
-     - CI run of adae971 (extracted layout)
 
 The planted layout fault (``tests/faults/core_cap_load.patch``) draws CAPA's Metal3 vertical 3 um wide, which
-adds about 4 fF to CAPA alone. It must fail ``ramp_skew`` and the goal ``lead_systematic_ratio``.
+adds about 4 fF to CAPA alone. signoff refuses a fault aimed at the goal ``lead_systematic_ratio``, so the
+fault is caught by ``ramp_skew`` instead (109 to 120 ps against 20 ps in the CI run of f0f953c).
 
 Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench once, outside CI, at four crossings: ss devices with wcs
 passives at 1.32 V and -40 C (slow_high), ff devices with bcs passives at 1.08 V and 125 C (fast_low), and tt
-devices against wcs and bcs passives at 1.2 V and 27 C. The pair bench stands for the comparators, latch, core
-and bias, and the comparator block bench gives their operating points and delay. Figures from a design run of
-``make crossings`` on commit 616f3a2 with the headroom sizes (extracted core in the pair bench, schematic
-elsewhere, mismatch off):
+devices against wcs and bcs passives at 1.2 V and 27 C (tt_wcs, tt_bcs). The pair bench stands for the
+comparators, latch, core and bias, and the comparator block bench gives their operating points and delay. The
+table is from a design run of ``make crossings`` on 616f3a2, the present cells (extracted core in the pair
+bench, schematic elsewhere, mismatch off).
 
 .. list-table::
    :header-rows: 1
@@ -1075,11 +794,45 @@ elsewhere, mismatch off):
      - 1.78, 2.15
      - 1.76, 2.14
 
-- fast_low is inside the frequency window at 29.40 MHz (Design review, E4).
-- slow_high stays in the frequency window but runs at 22.06 MHz, under the 23.5 MHz that the 1.1 us pair window
-  needs (Design review, C8). tt_wcs is just above it at 23.90 MHz.
-- With the cells of a376cc0 the same run gave 21.76, 29.70, 23.74 and 26.59 MHz.
-- The macro was not run at a crossing.
+- slow_high stays in the specification's window but runs at 22.06 MHz, 1.44 MHz under the 23.5 MHz that the
+  1.1 us pair window needs (Design review, C8).
+- tt_wcs is 0.40 MHz over the 23.5 MHz at 23.90 MHz.
+- fast_low is inside the window at 29.40 MHz, 0.60 MHz under 30 MHz (Design review, E4). The loads of the idle
+  pairs on VH, VL and VRES take it to 30.04 MHz, and the stiffer ladder to 30.46 MHz, over the 30 MHz (pair
+  bench, design runs on 3a89352 with those changes only).
+
+The macro deck now stops at 11 us. ``make crossings-macro`` runs it at the four crossings with mismatch off. On
+3a89352 with the 11 us stop (design runs, one thread each, 73 to 91 minutes beside other work):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_high
+     - fast_low
+     - tt_wcs
+     - tt_bcs
+   * - longest pair window (us)
+     - 1.140
+     - 0.880
+     - 1.060
+     - 0.960
+   * - PD release to VALID (us)
+     - 10.286
+     - 8.206
+     - 9.646
+     - 8.826
+   * - PD release to bias (us)
+     - 0.468
+     - 0.789
+     - 0.578
+     - 0.573
+
+At slow_high the pair window is 0.040 us over the 1.1 us and the wake-up 0.286 us over the 10 us. VALID rose at
+every crossing. With mismatch off every pair's lead is its few-picosecond systematic lead, under the arbiter's
+resolution, so the sequencer's vote and the pair's last BIT differ on 1 to 7 of 8 pairs in these runs; that
+says nothing about the word of a mismatched macro.
+- On the cells of a376cc0 the same run gave 21.76, 29.70, 23.74 and 26.59 MHz.
 
 Benches and convergence
 -----------------------
@@ -1089,27 +842,24 @@ Benches and convergence
 - The macro bench's 50 MHz clock is a sine through 1 kOhm and 20 fF into the bridge, whose threshold stands for
   the sequencer's clock receiver. A pulse's corners cost ngspice about 35 time points each, a third of a run.
 - d_cosim's output delay, which stands for the sequencer's clock-to-output time, is 1 ns, no less than the
-  largest time step. With 100 ps the sine's longer steps made d_cosim cut steps back after a clock edge, and
-  four of six macro runs of the CI run of 7b8eaf4 printed a "time reversal" error, which voids a run (Design
-  failures). The six macro runs of the CI runs of 25dc193 and f0f953c printed none.
-- There is no step cap. At the release both latches raise QA and QB together, and the mutex used to meet that
-  exact tie as its first contest, sat metastable and stopped the transient. The armed mutex removes that case
-  from the circuit. A 0.5 to 1 ns step across a comparator trip still makes Newton diverge into a NaN that
-  ngspice 45 does not recover from with OSDI devices. It retries from the last Newton iterate, which OSDI
-  devices read, and PSP 103 has no limiting. The ``[spice]`` options therefore keep a tighter truncation error
-  (``trtol=0.2`` with ``reltol=1e-3``, gear). Against the old 0.2 ns cap with ``reltol=1e-4`` the lead moved
-  by 0.6 to 5.3% and the frequency by under 0.1%, and no bit changed (seeds 1 and 2 at tt). It is not proven
-  robust, and a stopped run fails its row.
+  largest time step, so no output forces a step back and d_cosim reports no time reversal (Design failures).
+- There is no step cap. A 0.5 to 1 ns step across a comparator trip still makes Newton diverge into a NaN
+  that ngspice 45 does not recover from with OSDI devices, because it retries from the last Newton iterate and
+  PSP 103 has no limiting. The ``[spice]`` options therefore keep a tighter truncation error (``trtol=0.2``
+  with ``reltol=1e-3``, gear). Against the old 0.2 ns cap with ``reltol=1e-4`` the lead moved by 0.6 to 5.3%
+  and the frequency by under 0.1%, and no bit changed (seeds 1 and 2 at tt). It is not proven robust, and a
+  stopped run fails its row.
 - Every deck with idle pairs starts from initial conditions (``uic``), because the DC operating point of the
-  unpowered pairs, floating behind open headers, does not converge. The model's pair decks start from zero too
-  (section Model). Its DC deck has no pair behind a header and starts from an operating point.
+  unpowered pairs, floating behind open headers, does not converge. The model's DC deck has no pair behind a
+  header and starts from an operating point.
 
 Simulation time
 ---------------
 
-The table gives the time of one run of each bench in the CI run of commit adae971 (80 minutes on 8 cores and
-617 CPU-minutes, run alone; the README gives the last CI run's totals). Each run had one thread, eight ran side by side, and the times were taken from the
-times of each run folder's files. The targets are those of the first cut's review (Design review, C5).
+The CI run of 0df76bd took 81 minutes on 8 cores and 621 CPU-minutes, alone on the machine, and its six macro
+runs took 55 to 63 minutes each. The per-bench times below were taken in the CI run of adae971 (80 minutes and
+617 CPU-minutes, cells of adae971) from the times of each run folder's files, one thread a run and eight side by
+side, and were not taken again. The targets are those of the first cut's review (Design review, C5).
 
 .. list-table::
    :header-rows: 1
@@ -1155,12 +905,12 @@ times of each run folder's files. The targets are those of the first cut's revie
      - 12 (CPU)
      -
 
-The truncation error that C4 needs (``trtol=0.2``) sets the time points. A locked pair takes about 7,000
-accepted time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time point
-costs about 70 ms, 91% of it in device evaluation (PSP for the eight pairs' 1,600 MOS devices, ``rusage`` of a
-bits run). A profile of a bits run at tt put 57% of the CPU in PSP 103's evaluation and 19% in the math
-library's power, logarithm and exponential, with 3.2 Newton iterations per time point tried and a quarter of
-the points tried rejected (``perf`` and ``rusage``, 1.2 us of the bits deck, design run).
+The truncation error that convergence needs (``trtol=0.2``) sets the time points. A locked pair takes about
+7,000 accepted time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time
+point costs about 70 ms, 91% of it in device evaluation (PSP for the eight pairs' 1,600 MOS devices,
+``rusage`` of a bits run). A profile of a bits run at tt put 57% of the CPU in PSP 103's evaluation and 19% in
+the math library's power, logarithm and exponential, with 3.2 Newton iterations per time point tried and a
+quarter of the points tried rejected (``perf`` and ``rusage``, 1.2 us of the bits deck, design run).
 
 - The flips deck runs its 27 C reference again for each of its four conditions, 96 of its 256 transients,
   because signoff runs each condition as a deck of its own.
@@ -1171,7 +921,8 @@ the points tried rejected (``perf`` and ``rusage``, 1.2 us of the bits deck, des
 Independent checks
 ------------------
 
-Before a bench's figure gated anything it was compared once with a run that must agree.
+Before a bench's figure gated anything it was compared once with a run that must agree. Each check names the
+cells that it ran on.
 
 .. list-table::
    :header-rows: 1
@@ -1179,7 +930,7 @@ Before a bench's figure gated anything it was compared once with a run that must
    * - figure
      - compared with
      - result
-   * - flips reference leads (27 C, 1.2 V) with the present cells
+   * - flips reference leads (27 C, 1.2 V), cells of f0f953c
      - bits bench at tt in the CI run of f0f953c, seeds 1 to 3, flips runs at -40 C, 1.08 V and 125 C, 1.32 V
      - equal to the picosecond (1167.28, 277.578 and -504.986 ps)
    * - flips of the CI run of f0f953c
@@ -1191,24 +942,238 @@ Before a bench's figure gated anything it was compared once with a run that must
    * - bits bench without the step cap (``trtol=0.2``)
      - the same seeds with the 0.2 ns cap and ``reltol=1e-4``
      - lead within 0.6 to 5.3%, frequency within 0.07%, same bits
-   * - power-down current at ff_hot (current bench)
+   * - power-down current at ff_hot, current bench, 30 um header
      - sum of the off-width ledgers of pair, bias and ladder (DC run)
-     - 1.1746 uA, equal
-   * - model's pair lead per mV (tt, mismatch off)
+     - 1.1746 uA, equal. Not repeated with the 60 um header, whose ledger entry is inferred from the current
+       bench's 2.05 uA
+   * - model's pair lead per mV (tt, mismatch off), cells of f0f953c
      - a one-step deck on the same fixture with VHA and VHB equal, paired with the bench's lower step
-     - -71.158 against -71.141 ps/mV (design runs, decks started from an operating point; the bench now gives -72.16)
+     - -71.158 against -71.141 ps/mV (design runs, decks started from an operating point)
    * - the same figure
-     - ``benches/blocks/step.sp`` at tt through ``signoff sim`` (A on the ladder's VH, B on its own divider, one edge, 4.8 mV step)
-     - -80.2 against -71.1 ps/mV, 12.7% apart; the fixtures differ, and step.sp's even run already shows 43 ps of lead
+     - ``benches/blocks/step.sp`` at tt through ``signoff sim`` (A on the ladder's VH, B on its own divider, one
+       edge, 4.8 mV step)
+     - -80.2 against -71.1 ps/mV, 12.7% apart. The fixtures differ, and step.sp's even run already shows 43 ps of
+       lead
    * - KEY of the macro
      - each pair's BIT just before its EN falls, in the same run
-     - counted by row function_typ at tt; in the CI run of f0f953c 0 errors in five macro runs and 1 at ss_cold sample 2, whose pair 6 has a lead under the arbiter's resolution and a BIT that toggles every cycle
-   * - model's turning points and period per volt of upper threshold, ss_cold (twins at 0.55 and 0.545 of VDD, 330 ns)
+     - counted by the macro bench at every corner, judged by row function_typ at tt only (section Pair)
+   * - model's turning points and period per volt of upper threshold, ss_cold (twins at 0.55 and 0.545 of VDD,
+       330 ns)
      - the same two decks run to 900 ns outside the bench
-     - top 0.920 and 0.921, bottom 0.001 and -0.005, period 75.6 and 76.3 ps/mV (design runs, decks started from an operating point; the final bench, started from zero, gives 0.925, -0.001 and 76.2 ps/mV)
+     - top 0.920 and 0.921, bottom 0.001 and -0.005, period 75.6 and 76.3 ps/mV (design runs, decks started from
+       an operating point)
    * - bits bench with the local PMOS bias as its own cell (``cells/pbias.sp``)
      - bits bench at tt in the CI run of f0f953c, seeds 1 to 3
-     - equal to the picosecond (1167.28, 277.578 and -504.986 ps, design run), so ngspice's mismatch draws kept their order
-   * - model's mean distance between chips in ``hamming.json`` (tt)
+     - equal to the picosecond (design run), so ngspice's mismatch draws kept their order
+   * - model's mean distance between chips in ``hamming.json`` (tt), cells of adae971
      - row uniqueness of the same run, computed by ``uniqueness``
      - 49.9857% both (design run)
+
+Comparator trials
+-----------------
+
+The comparators reached their present sizes through the trials below. Each names the cells that it changed.
+
+Earlier sizing
+~~~~~~~~~~~~~~
+
+- On the first cut comp_lo's 0.6/0.3 um loads set the lead. At tt over 8 seeds they alone gave 2,267 ps of
+  lead sigma and the four input pairs 831 ps. comp_lo then got an 8/0.5 um input pair and 2/0.5 um loads over
+  10 kOhm rppd resistors, and the lead sigma fell from 2,117 to 1,066 ps (bits bench, design runs).
+- comp_hi's tail went from 6 to 5 um (32 to about 27 uA) with 2.4/0.6 um loads, for tail headroom at hot.
+- The budget bench on earlier cells gave the input pairs 0.62 and 0.49 of the summed group variance at 27 C and
+  at 125 C, 1.08 V (9 um coupler, comp_hi input pair 8/0.5 um, 0.33 pF MIM, seeds 1 to 4), and 0.49 and 0.39 on
+  the cells of a376cc0, because comp_hi's input pair had twice the area. Finer groups on the first of these
+  found comp_hi's gain stage (weight 8.24) and tail (weight 25.0) turning, which led to the 16/0.5 um input pair
+  (Design failures).
+
+Comparators at their thresholds, ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/comparators.sp`` ties each comparator's input to its threshold on the bare supply. On the cells
+of f0f953c (comp_hi input pair 16/0.5 um, loads 4.8/0.6 um) it put comp_hi's tail 61 mV and comp_lo's 48 mV out
+of triode at ss_cold, and comp_hi's input pair 18 mV out at tt, 125 C and 1.08 V (design runs). The bare supply
+misses the header's drop, and inside the pair that input pair sat in triode (Design review, D2). We judge
+headroom inside the pair since, and the table of that bench was dropped with those cells.
+
+Headroom inside the pair, C1 to C9
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The starting point was the cells of a376cc0 (30 um header, comp_hi input pair 16/0.5 um with 4.8/0.6 um loads,
+comp_lo input pair 8/0.5 um over 10 kOhm). The table gives each group's least vds - vdss at its trips inside
+the pair and the header's drop (bits bench through ``signoff sim``, mismatch off, design runs). Its leads and
+frequencies equal those of the CI run of adae971 (7.2984 ps and 25.088 MHz at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - comp_hi pair (mV)
+     - comp_hi tail (mV)
+     - comp_lo pair (mV)
+     - comp_lo tail (mV)
+     - header drop, mean (mV)
+     - header dip (mV)
+   * - tt, 27 C, 1.2 V
+     - 52.8
+     - 186.1
+     - 147.2
+     - 142.1
+     - 31.4
+     - 67.9
+   * - ss_cold
+     - 63.7
+     - 88.4
+     - 120.8
+     - 44.8
+     - 29.9
+     - 56.2
+   * - ff_hot
+     - 38.6
+     - 279.6
+     - 149.1
+     - 243.5
+     - 32.0
+     - 76.2
+   * - tt, -40 C, 1.08 V
+     - 58.9
+     - 129.6
+     - 136.6
+     - 85.8
+     - 28.0
+     - 56.7
+   * - tt, -40 C, 1.32 V
+     - 157.1
+     - 263.4
+     - 207.0
+     - 238.0
+     - 27.7
+     - 71.4
+   * - tt, 125 C, 1.08 V
+     - -58.4
+     - 98.8
+     - 61.6
+     - 49.4
+     - 37.4
+     - 67.1
+   * - tt, 125 C, 1.32 V
+     - 33.4
+     - 236.7
+     - 134.7
+     - 199.7
+     - 36.1
+     - 80.3
+
+Five of these 28 figures are under 50 mV, and comp_hi's input pair loses 117 mV from -40 C to 125 C at 1.08 V.
+Two seeds of the flips bench at tt, 125 C and 1.08 V read it at -56.1 and -60.3 mV against -58.4 mV without
+mismatch.
+
+Each candidate below ran on a copy of the cells of a376cc0 (bits bench through ``signoff sim`` at the seven
+conditions of the table above, mismatch off, design runs). The least distance from triode is over both
+comparators' input pairs and tails at all seven conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - change
+     - least distance from triode (mV)
+     - ss_cold (MHz)
+     - least at 1.32 V, tt (MHz)
+   * - C1
+     - header 2 x 60 um (was 2 x 30 um)
+     - -45.6 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 24.68
+     - 23.52
+   * - C2
+     - C1, comp_hi loads and XMGP 9.6/0.6 um
+     - 13.5 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 23.60
+     - 22.46
+   * - C3
+     - C1, comp_hi loads and XMGP 4.8/0.3 um
+     - 19.6 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 25.18
+     - 23.96
+   * - C4
+     - C1, comp_hi loads and XMGP 7.2/0.3 um
+     - 51.9 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 24.77
+     - 23.55
+   * - C5
+     - C3, comp_hi input pair 12/0.5 um
+     - 40.6 (comp_hi pair at tt, 125 C, 1.08 V)
+     - 25.68
+     - 24.44
+   * - C6
+     - C4, comp_hi input pair 12/0.5 um
+     - 54.0 (comp_lo tail at ss_cold)
+     - 25.22
+     - 23.98
+   * - C7
+     - C1, comp_hi loads and XMGP 9.6/0.4 um, input pair 12/0.5 um, comp_lo input pair 10/0.5 um
+     - 57.0 (comp_lo pair at tt, 125 C, 1.08 V)
+     - 24.15
+     - 22.97
+   * - C8
+     - C6, comp_lo input pair 10/0.5 um
+     - 57.1 (comp_lo pair at tt, 125 C, 1.08 V)
+     - 24.88
+     - 23.65
+   * - C9
+     - C8, comp_lo's load resistors 8 kOhm (were 10 kOhm)
+     - 67.0 (comp_lo tail at ss_cold)
+     - 24.89
+     - 23.63
+
+- Halving the header's drop gives 12 mV at hot and closes comp_lo's tail (C1), but comp_hi's input pair stays
+  46 mV inside triode at 125 C and 1.08 V.
+- Loads of a lower Vsg are the lever, 97 mV from C1 to C4. At L = 0.6 um (C2) their area loads D1 and D2, and
+  the pair falls to 23.60 MHz at ss_cold and 22.5 MHz at 1.32 V. Short loads (C3, C4) are lighter and the pair
+  runs faster.
+- A narrower comp_hi input pair gains about 20 mV at hot, where it works in weak inversion, and takes about
+  20 mV from its tail at ss_cold (C4 to C6).
+- A wider comp_lo input pair lowers its Vsg and gives its tail 13 mV at ss_cold, for 6 mV of its own margin at
+  125 C and 1.08 V (C6 to C8).
+- Smaller source resistors under comp_lo's loads lower D1 and give comp_lo's input pair 24 mV at 125 C and
+  1.08 V, at no cost in frequency (C8 to C9).
+
+C8 kept every input pair and tail 57 mV or more out of triode at all seven conditions without mismatch. On the
+same copy it kept the power-down current at 2.05 uA at ff_hot, the active current at 196.6 uA, all four codes
+locked at -40 C and 1.08 V at every corner and no stuck start-up state (current, coupling and startup benches,
+design runs). With mismatch, draw 101 at 125 C and 1.08 V put comp_lo's input pair at 48.7 to 59.3 mV over its
+first nine seeds, so 57 mV without mismatch was too little. C8 flipped 0, 1, 0 and 0 of draw 101 with residuals
+of 0.083, 0.196, 0.185 and 0.136 of sigma.
+
+C9 is C8 with comp_lo's load resistors at 8 kOhm, which lower D1 by 22 mV and give comp_lo's input pair 81 mV
+at 125 C and 1.08 V. comp_hi's input pair sits 73 mV out of triode there and its tail 75 mV at ss_cold (bits
+bench, mismatch off, design runs). The cells carry C9, whose wide record is in section Flips and the wide
+record.
+
+Budget candidates, C10 to C13
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each ran on a copy of the present cells (budget bench, every source, seeds 1 to 8, five conditions, design
+runs). The residual of every source at 125 C and 1.08 V is 256 ps on the present cells.
+
+- C10: discharge mirrors of four 3/2.5 um fingers on a diode of their own in the pair, fed from PBL. The
+  fingers' vdss falls to 0.194 V at 125 C and 1.08 V and the mirror stays 11 mV out of triode at the foot of
+  the ramp, but every source's residual there rose to 652 ps (0.47 of sigma) and a seed flipped. At half the
+  overdrive each finger's threshold mismatch moves its current about twice as much (inferred, the group was
+  not run alone). The added devices change the seeds' draws, so this comparison is not seed for seed. Not kept.
+- C11: comp_hi's loads and gain device at 14.4/0.6 um (four times the area, same W/L). The residual at 125 C
+  and 1.08 V fell to 112 ps (0.064 of sigma), and at the other three conditions it went from 20, 29 and 27 ps
+  to 39, 28 and 43 ps. The pair ran 2.3 to 2.7 MHz slower (23.11 MHz at -40 C and 1.32 V and 22.93 MHz at
+  125 C and 1.32 V at tt), and comp_hi's input pair kept only 43.6 mV at 125 C and 1.08 V. Not kept.
+- C12: comp_hi's loads and gain device at 10.2/0.42 um (twice the area). Residual 163 ps (0.085 of sigma) at
+  125 C and 1.08 V, 28, 28 and 29 ps at the other three, 1.0 MHz slower, input pair 60.1 mV. Not kept.
+- C13: comp_hi's loads alone at 14.4/0.6 um, the gain device left at 7.2/0.3 um. Residual 199 ps (0.106 of
+  sigma), 20, 27 and 32 ps at the other three, 0.3 MHz slower, input pair 76.8 mV. We infer that the gain
+  device, now shorter than the loads, conducts more at a given D2 and moves the trip. On draw 101 it flipped 3,
+  2, 1 and 0 of 32 against C9's 0, 1, 0 and 0, with residuals of 0.080, 0.169, 0.159 and 0.125 of sigma and a
+  least distance from triode of 70.6 mV. The seeds that flipped had 27 C leads of -5.6, -17.5 and 33.9 ps, so
+  the smaller residual did not buy fewer flips on this draw. Not kept.
+
+comp_hi's load area is the lever at 125 C and 1.08 V. Gate area on D2 (the gain device) costs frequency and
+headroom, while both loads' gates sit on D1 and cost little. The next step is to take comp_lo's loads and the
+discharge mirrors in turn, with C13, and judge them on the wide record.

@@ -398,3 +398,179 @@ Still open from this review:
 - D5 leaves CI over the 45 minutes and 200 CPU-minutes of the first cut's review and over the specification's
   30 minutes. The budget is out of reach and stays listed (ci_time).
 - D3 and E1 to E5 need no change while the capacitor stays at 0.30 pF.
+
+Review of the landed pair, the documents and the coupling plan
+--------------------------------------------------------------
+
+Three reviews followed the CI run of 0df76bd. G read the pair as netlists and waveforms (two transient probes at
+tt with mismatch off), H read the documents as an integrator and as a maintainer, and I worked the coupling plan
+by hand. The coupling plan was then reviewed twice more before anything was built, by readers who had only the
+specification and the plan: J on a Vres made of a ladder tap plus a replica's Vgs, K on a Vres servo on a replica
+that spans the ramp. Both ran single-device decks of the kit and no pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - G1, I1
+     - The coupler's mean conductance over the cycle is 3.6 uS at 125 C, 1.08 V and 10.3 uS at -40 C, 1.32 V, so
+       the coupling per cycle alpha = 2 g T / C changes about three times, and comp_lo counts cosh(alpha/2) times
+       comp_hi.
+     - serious
+     - Measured, not fixed in the macro. The coupling bench gives alpha from the coupler's own conductance of
+       0.73 to 2.13 at code 0 and 0.96 to 2.95 at code 3, and w_lo/w_hi of 1.12 to 2.36, following
+       cosh(alpha/2) within 10% (Design notes, Coupling). The Vres servo of K meets the window in design runs
+       but is not in the macro (open).
+     - ``make coupling-steps``; pending coupling_window.
+   * - G2
+     - The pair fixture loads NB with the idle pairs but not VH, VL and VRES, which carry 1 to 1.3 pF, 1 pF and
+       0.4 pF of idle gates in the macro.
+     - serious
+     - Fixed. ``benches/idle_pairs.inc`` hangs the seven idle pairs' gates and routes on VH, VL and VRES after the
+       pair, so the pair's mismatch draws stay as they were. One macro pair and the bits bench agree within
+       0.04% in frequency at tt.
+     - Every pair bench; ``benches/macro_pair.toml`` (design run).
+   * - G3
+     - comp_hi's first stage collapses each cycle and its reference-side gate carries the ramp onto VH, which sits
+       12 to 19 mV above its tap at the trip.
+     - moderate
+     - Fixed in the ladder: 6.5 pF on VH, 1.9 pF on VL and a string of three times the current, so VH and VL
+       stay within 2.4 to 3.8 mV of their taps at every trip (mismatch off, three corners and four flips
+       conditions, design runs).
+     - Rows thresholds_corners and thresholds_in_pair.
+   * - G4
+     - At 125 C and 1.08 V the discharge fingers are 36 mV inside triode at the VL crossing, so the slope at the
+       sampled threshold falls about 7%.
+     - moderate
+     - Open. The mirrors are not yet in the headroom rows, and the lower-saturation-voltage mirror is not built.
+     - Pending mirror_headroom.
+   * - G5
+     - The sampler's state changes the load on QA and QB, so with mismatch off the lead alternates by 2 to 6 ps.
+     - minor
+     - Fixed. QA and QB drive only two equal inverters at the sampler's input. The even-odd difference of the
+       lead fell from 1.6, 2.1 and 4.9 ps to 0.05, 0.01 and 0.02 ps at tt, ss_cold and ff_hot, and its spread over
+       the last eight cycles from 7.7, 12.7 and 5.1 ps to 0.3, 2.0 and 0.03 ps (bits bench, mismatch off, design
+       runs on 3a89352 with only the sampler changed).
+     - Row lead_alternation.
+   * - H1, H2
+     - Figures disagree between README, datasheet, design notes and pending, and the word-error row hides the
+       ss_cold draw where pair 6 toggled.
+     - serious
+     - Fixed in the documents: every figure names its run, and the word-error row says what was run.
+     - Reading.
+   * - H3, H4
+     - There is no top-level view or behavioural model for an integrator, and nothing says what 8 bits are good
+       for.
+     - serious
+     - Open. Not addressed in this round.
+     - None yet.
+   * - H5
+     - Margins are taken against 30 MHz where 23.5 MHz binds, and the slow crossing's pair window and wake-up
+       are over their limits.
+     - moderate
+     - Margins are now against the binding limit. The macro deck stops at 11 us and ran at the four crossings
+       (``make crossings-macro``): at the slow crossing every pair window took 1.140 us and VALID came 10.286 us
+       after PD release.
+     - Pending crossings.
+   * - H6 to H9
+     - Undefined terms and hashes in the README, device comments that recite trials, stale tables and long
+       failure notes.
+     - moderate
+     - Fixed in the documents and in the comments of comp_hi, comp_lo and bias.
+     - Reading.
+   * - H10
+     - model.py mixes the equations with deck writing and parsing.
+     - minor
+     - Open.
+     - None yet.
+   * - I2
+     - The leads grow about three times at 125 C and 1.08 V, and a 4 sigma lead (about 5.7 ns) exceeds T/8 there;
+       no lock row covers it.
+     - serious
+     - Open. On the landed coupler the lock bench at 125 C and 1.08 V locked 3 of 4 codes at tt and ff_hot and 2
+       of 4 at ss_cold (design runs); the row comes with a coupling that meets it.
+     - Pending lock_weak.
+   * - I3
+     - With Vres a fixed fraction of VDD, alpha changes 1.64 to 1.83 times between the supplies alone.
+     - serious
+     - See K. A servo that holds the coupler's mean conductance over the ramp removes the supply and the
+       mobility.
+     - Pending coupling_window.
+   * - I4
+     - A tenfold comp_lo input pair adds 90 to 150 fF to a cap node and costs the 23.5 MHz floor at ss_cold.
+     - serious
+     - Not taken.
+     - None needed.
+   * - I5
+     - Moving VL up for the discharge mirror's room takes the pair over 30 MHz or takes the coupler's overdrive.
+     - serious
+     - Not taken; G4 stays open.
+     - Pending mirror_headroom.
+   * - J1
+     - A diode replica of 0.25 uA at the ramp's middle gives alpha 0.35 at code 0, 125 C, 1.08 V, under the lock
+       floor, and a larger current puts VRES over VDD at ss, -40 C.
+     - serious
+     - The tap-plus-Vgs plan was dropped for K.
+     - None needed.
+   * - J2
+     - The ramp mean of the coupler's conductance is set by the bottom of the ramp, where it follows the mobility,
+       not its root: g(-40 C)/g(125 C) is 1.7 to 2.0.
+     - serious
+     - Dropped for K, whose replica spans the ramp.
+     - ``make coupling-steps`` on the servo (design runs).
+   * - J3
+     - 0.25 uA into 0.5 pF leaves VRES at 0.49 V at the first EN.
+     - serious
+     - Dropped for K, whose amplifier slews VRES within 0.25 to 0.57 us of PD release (design runs).
+     - A macro run with the servo, not yet made.
+   * - J4 to J7
+     - The replica's pMOS source runs short of headroom, idle couplers' gate leakage, two devices missing from
+       the off-width ledger, and alpha figures that do not follow the plan's own formula.
+     - moderate to minor
+     - Dropped with J1 to J3; the formula point is answered by the coupling bench, whose alpha from the
+       conductance tracks w_lo/w_hi.
+     - ``make coupling-steps``.
+   * - K1
+     - A pMOS output stage cannot reach VRES at ff, 125 C, 1.32 V, because the first stage's output stops near
+       VL + Vsg.
+     - serious
+     - Built as an nMOS common-source second stage with a pMOS current load.
+     - Servo's DC runs (design runs).
+   * - K2
+     - With the bias cut, the output device turns on against the VRES clamp and draws 250 uA in power-down.
+     - serious
+     - The load's gate is pulled to VDD in power-down. The whole servo drew 45 nA at ff_hot with PD high.
+     - pd_current, once the servo is in the macro.
+   * - K3
+     - Span taps above VH hardly change the coupling, because the coupler barely conducts there.
+     - serious
+     - The codes move the span's foot below VL instead, in thirds of a unit, where the channel conducts most:
+       code 3 gives alpha 1.12 to 1.25 and code 0 0.89 to 1.04 (design runs).
+     - ``make coupling-steps`` on the servo.
+   * - K4
+     - VRES comes within 91 mV of VDD at ss, 125 C, 1.08 V.
+     - moderate
+     - Coupler and replica at W/L 1/6 (0.5/3 um): at least 153 mV at code 3 there.
+     - Servo's DC runs (design runs).
+   * - K5
+     - VRES is not settled at the first EN with 16 replica devices.
+     - moderate
+     - Eight replica devices of 0.5/3 um: VRES within 1% 0.24 to 0.57 us after PD release (design runs).
+     - A macro run with the servo, not yet made.
+   * - K6, K7, K8
+     - About 43 more PSP devices per pair bench, gate tunnelling in a long replica stack at 125 C, and a replica
+       current sink that leaves saturation at 125 C.
+     - moderate to minor
+     - Eight replica devices and a stack of seven reference fingers (26 devices), 0.5% gate current.
+     - Open until the servo is in the macro.
+
+Still open from this round: the servo (K) is built on a copy and meets the coupling window in design runs, but
+it is not in the macro. With it the model's lead sensitivity misses the transistors by 31 to 33% at ff_hot
+against the specification's 20% (model bench, design runs), while the same model on the landed coupler agrees
+within 6.3% there. Its first unseen draw (101) flipped 3 of 32 at -40 C and 1.32 V with a residual of 0.157 of
+sigma. G4, H3, H4, H10 and I2 stay open as pending rows.

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from wetmark.measure import MeasureError, crossings, leads, lock_cycle, logic_level, mean_period, read_wrdata, settled_lead
+from wetmark.measure import (MeasureError, crossings, lead_alternation, leads, lock_cycle, logic_level, mean_period,
+                             read_wrdata, settled_lead)
 from waves import VDD, pair, pulses, write
 
 
@@ -85,3 +86,44 @@ def test_wrong_column_count_fails(tmp_path):
     write(path, pair(cycles=3)[:3])
     with pytest.raises(MeasureError):
         read_wrdata(path, ["vdd", "qa", "qb"])
+
+
+# LEAD ALTERNATION
+
+def alternating_edges(lead_even, lead_odd, cycles=12, period=40e-9):
+    edges_a = 5e-9 + period * np.arange(cycles)
+    edges_b = edges_a + np.where(np.arange(cycles) % 2 == 0, lead_even, lead_odd)
+    return edges_a, edges_b
+
+
+def test_alternation_of_a_lead_that_takes_turns():
+    alternation, spread = lead_alternation(*alternating_edges(2e-12, 6e-12))
+    assert alternation == pytest.approx(4e-12, abs=1e-15)
+    assert spread == pytest.approx(4e-12, abs=1e-15)
+
+
+def test_alternation_does_not_depend_on_which_cycle_is_larger():
+    first = lead_alternation(*alternating_edges(10e-12, 2e-12))
+    second = lead_alternation(*alternating_edges(2e-12, 10e-12))
+    assert first[0] == pytest.approx(8e-12, abs=1e-15)
+    assert second[0] == pytest.approx(first[0], abs=1e-15)
+
+
+def test_steady_lead_does_not_alternate():
+    alternation, spread = lead_alternation(*alternating_edges(5e-12, 5e-12))
+    assert alternation == pytest.approx(0.0, abs=1e-15)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+
+
+def test_pattern_of_three_cycles_shows_in_the_spread():
+    edges_a = 5e-9 + 40e-9 * np.arange(12)
+    edges_b = edges_a + np.array([7e-12, 2e-12, -0.5e-12] * 4)
+    _, spread = lead_alternation(edges_a, edges_b)
+    assert spread == pytest.approx(7.5e-12, abs=1e-15)
+
+
+def test_alternation_needs_enough_cycles():
+    with pytest.raises(MeasureError):
+        lead_alternation(*alternating_edges(1e-12, 2e-12, cycles=6))
+    with pytest.raises(MeasureError):
+        lead_alternation(*alternating_edges(1e-12, 2e-12), last=7)

@@ -41,16 +41,16 @@ def write(path, columns):
 
 
 def comparator(kind, pair_margin, tail_margin, period=40e-9, cycles=12, vdd=1.08, drop=0.035, dip=0.054,
-               step=0.1e-9):
+               step=0.1e-9, delay=0.0):
     """Columns of one comparator's headroom file with known distances from triode at its trips.
 
     kind "hi" has an nMOS input pair with its tail on VSS, "lo" a pMOS pair with its tail on VDDS; the device
     voltages add up to D1 and D2 as in the circuit. D2 rises through D1 at whole periods. There the input
     devices sit pair_margin and the tail tail_margin out of triode; half a period later, where D2 falls back,
-    each sits 0.2 V further out. VDDS sits drop under VDD and dips to dip once.
+    each sits 0.2 V further out. VDDS sits drop under VDD and dips to dip once. delay moves every trip later.
     """
     time = np.arange(0, cycles * period, step)
-    phase = 2 * np.pi * time / period
+    phase = 2 * np.pi * (time - delay) / period
     away = 0.1 * (1 - np.cos(phase))
     vdss = np.full_like(time, 0.165)
     inp = vdss + pair_margin + away
@@ -65,3 +65,22 @@ def comparator(kind, pair_margin, tail_margin, period=40e-9, cycles=12, vdd=1.08
         inm = inp - swing
         d1, d2 = vdds - inp - tail, vdds - inm - tail
     return [time, np.full_like(time, vdd), vdds, d1, d2, inp, vdss, inm, vdss, tail, vdss + 0.1]
+
+
+def thresholds(vh_kick, vl_kick, period=40e-9, cycles=20, vdd=1.08, step=0.1e-9, enable=300e-9, drift=0.0):
+    """Columns VDD, EN, VH, VL and VRES on the time axis of comparator() with the same period, cycles and step.
+
+    Each kick is (cosine, sine, offset) in volts: after EN rises the node sits at its tap plus
+    cosine * cos(phase) + sine * sin(phase) + offset, with the phase of comparator(). Before EN rises the nodes sit
+    at their taps, and drift adds a linear ramp of that many volts over the run to all three.
+    """
+    time = np.arange(0, cycles * period, step)
+    phase = 2 * np.pi * time / period
+    running = time >= enable
+    ramp = drift * time / time[-1]
+    columns = [time, np.full_like(time, vdd), np.where(running, vdd, 0.0)]
+    for tap, (cosine, sine, offset) in ((0.55 * vdd, vh_kick), (0.25 * vdd, vl_kick), (0.9 * vdd, (0.02, 0.0, 0.0))):
+        kick = cosine * np.cos(phase) + sine * np.sin(phase) + offset
+        columns.append(tap + ramp + np.where(running, kick, 0.0))
+    return columns
+

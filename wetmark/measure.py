@@ -82,6 +82,20 @@ def settled_lead(edges_a, edges_b, last=4):
     return float(np.mean(values[-last:]))
 
 
+def lead_alternation(edges_a, edges_b, last=8):
+    """Difference of the mean lead of even and odd cycles over the last cycles, and the leads' full spread there.
+
+    With mismatch off a pair whose latches see a load that follows the sampler's state leads by turns.
+    """
+    if last < 4 or last % 2:
+        raise MeasureError("an even number of four cycles or more is needed")
+    values = leads(edges_a, edges_b)
+    if values.size < last:
+        raise MeasureError(f"only {values.size} paired cycles, {last} needed")
+    values = values[-last:]
+    return float(abs(values[0::2].mean() - values[1::2].mean())), float(values.max() - values.min())
+
+
 def lock_cycle(edges_a, edges_b, tolerance, last=4):
     """First cycle from which every lead stays within tolerance of the settled lead, or None.
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from wetmark.measure import MeasureError, crossings, lock_cycle, logic_level, mean_period, read_wrdata, settled_lead
+from wetmark.measure import (MeasureError, crossings, lead_alternation, lock_cycle, logic_level, mean_period,
+                             read_wrdata, settled_lead)
 
 WAVES = ["vdd", "qa", "qb", "bit", "tick"]
 LOCK_CYCLES = 16
@@ -27,10 +28,13 @@ def pair_figures(path):
     period = mean_period(edges_a[-8:])
     lead = settled_lead(edges_a, edges_b)
     tolerance = 0.1 * abs(lead) + 0.005 * period
+    alternation, spread = lead_alternation(edges_a, edges_b)
     return {
         "oscillates": True,
         "bit": logic_level(waves["bit"][-1], vdd),
         "lead": lead,
+        "alternation": alternation,
+        "spread": spread,
         "freq": 1.0 / period,
         "lock": lock_cycle(edges_a, edges_b, tolerance),
     }
@@ -44,8 +48,8 @@ TRIPS = 8
 VDS_TOLERANCE = 5e-3
 
 
-def comparator_trips(path, kind):
-    """The last trips of one comparator, with each device's distance from triode there and the supply behind the header.
+def comparator_trips(path, kind, end=None):
+    """The last trips of one comparator before end, with each device's distance from triode there and the supply behind the header.
 
     A trip is where the first stage's outputs cross, D2 rising through D1: both input devices then share one Vds.
     PSP prints vds and vdss as positive numbers for either device type, so vds - vdss is the distance from triode.
@@ -55,6 +59,8 @@ def comparator_trips(path, kind):
     waves = read_wrdata(path, HEADROOM_WAVES)
     time = waves["time"]
     trips = crossings(time, waves["d2"] - waves["d1"], 0.0)
+    if end is not None:
+        trips = trips[trips < end]
     if len(trips) < TRIPS:
         raise MeasureError(f"{path}: {len(trips)} trips, {TRIPS} needed")
     trips = trips[-TRIPS:]
@@ -68,7 +74,7 @@ def comparator_trips(path, kind):
     window = time >= trips[0]
     drop = waves["vdd"][window] - waves["vdds"][window]
     return {"pair": float(min(margin["inp"].min(), margin["inm"].min())), "tail": float(margin["tail"].min()),
-            "drop_mean": float(drop.mean()), "drop_max": float(drop.max())}
+            "drop_mean": float(drop.mean()), "drop_max": float(drop.max()), "trips": trips, "time": time}
 
 
 def headroom(folder, suffix=""):
@@ -86,6 +92,76 @@ def headroom(folder, suffix=""):
     return result
 
 
+# THRESHOLDS AT THE TRIPS
+
+THRESHOLD_WAVES = ["vdd", "en", "vh", "vl", "vres"]
+THRESHOLD_NODES = {"hi": "vh", "lo": "vl"}
+TAP_SPAN = 200e-9
+TAP_DRIFT = 0.2e-3
+
+
+def window_mean(time, value, start, end):
+    """Time-weighted mean of value from start to end."""
+    inside = (time > start) & (time < end)
+    span = np.concatenate(([start], time[inside], [end]))
+    level = np.interp(span, time, value)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(span)) / (end - start))
+
+
+def taps(time, waves, vdd):
+    """VH, VL and VRES over the last TAP_SPAN before EN rises, checked to have settled there.
+
+    The halves of the span must agree within TAP_DRIFT, or the ladder is still moving and no tap is taken.
+    """
+    rises = crossings(time, waves["en"], 0.5 * vdd)
+    if len(rises) == 0:
+        raise MeasureError("EN never rises, so there is no span with the pair disabled")
+    enable = rises[-1]
+    start = enable - TAP_SPAN
+    if start < time[0]:
+        raise MeasureError(f"EN rises at {enable * 1e9:.0f} ns, under {TAP_SPAN * 1e9:.0f} ns into the run")
+    middle = start + 0.5 * TAP_SPAN
+    result = {}
+    for node in ("vh", "vl", "vres"):
+        early = window_mean(time, waves[node], start, middle)
+        late = window_mean(time, waves[node], middle, enable)
+        if abs(late - early) > TAP_DRIFT:
+            raise MeasureError(f"{node} moves {1e3 * (late - early):.2f} mV before EN rises: the ladder has not settled")
+        result[node] = 0.5 * (early + late)
+    if result["vh"] <= result["vl"]:
+        raise MeasureError("VH sits at or below VL before EN rises: the columns are swapped")
+    return result
+
+
+def thresholds(folder, suffix="", end=None):
+    """Largest distance of VH at comp_hi's trips and of VL at comp_lo's trips from their taps, in mV.
+
+    Each trip is read from the comparator's own headroom file of the same run, so both must share one time axis.
+    The ripple of VH, VL and VRES is taken from the earliest of those trips to the last, and trips after end
+    are left out.
+    """
+    path = folder / f"thresholds{suffix}.txt"
+    waves = read_wrdata(path, THRESHOLD_WAVES)
+    time = waves["time"]
+    vdd = float(np.median(waves["vdd"]))
+    tap = taps(time, waves, vdd)
+    result, first, last = {}, time[-1], time[0]
+    for comparator, node in THRESHOLD_NODES.items():
+        distance = []
+        for side in COMPARATORS[comparator]:
+            trips = comparator_trips(folder / f"headroom_{comparator}_{side}{suffix}.txt", comparator, end)
+            if trips["time"].shape != time.shape or np.any(trips["time"] != time):
+                raise MeasureError(f"{path} and the {comparator}_{side} headroom file are not from the same run")
+            distance.append(np.interp(trips["trips"], time, waves[node]) - tap[node])
+            first, last = min(first, trips["trips"][0]), max(last, trips["trips"][-1])
+        result[f"{comparator}_threshold_mv"] = 1e3 * float(np.max(np.abs(np.concatenate(distance))))
+    result["threshold_mv"] = max(result["hi_threshold_mv"], result["lo_threshold_mv"])
+    locked = (time >= first) & (time <= last)
+    for node in ("vh", "vl", "vres"):
+        result[f"{node}_ripple_mv"] = 1e3 * float(np.ptp(waves[node][locked]))
+    return result
+
+
 # BENCHES
 
 def bits(folder):
@@ -96,8 +172,10 @@ def bits(folder):
         "bit": figures["bit"],
         "lead_ps": figures["lead"] * 1e12,
         "lead_abs_ps": abs(figures["lead"]) * 1e12,
+        "lead_alternation_ps": figures["alternation"] * 1e12,
+        "lead_spread_ps": figures["spread"] * 1e12,
         "freq_mhz": figures["freq"] * 1e-6,
-    } | headroom(folder)
+    } | headroom(folder) | thresholds(folder)
 
 
 def flips(folder):
@@ -110,7 +188,7 @@ def flips(folder):
         "flipped": int(reference["bit"] != row["bit"]),
         "lead_ref_ps": reference["lead"] * 1e12,
         "lead_row_ps": row["lead"] * 1e12,
-    } | headroom(folder, "_row")
+    } | headroom(folder, "_row") | thresholds(folder, "_row")
 
 
 def coupling(folder):
@@ -247,7 +325,29 @@ def fault(folder):
     } | {f"stall{index}_us": (fall - rise) * 1e6 for index, (rise, fall) in enumerate(windows)}
 
 
-BENCHES = {"macro": macro, "fault": fault, "bits": bits, "flips": flips, "coupling": coupling, "startup": startup}
+MACRO_PAIR_WAVES = ["vdd", "pd", "en", "qa", "qb"]
+EDGES = 8
+
+
+def macro_pair(folder):
+    """Frequency, settled lead and thresholds of the first pair of a whole-macro run, while its EN is high."""
+    waves, time, vdd, release = macro_run(folder / "waves.txt", MACRO_PAIR_WAVES)
+    (rise, fall), = enable_windows(time, [waves["en"]], vdd, release)
+    edges = {}
+    for side in ("qa", "qb"):
+        found = crossings(time, waves[side], 0.5 * vdd)
+        edges[side] = found[(found > rise) & (found < fall)]
+        if len(edges[side]) < EDGES:
+            raise MeasureError(f"{side}: {len(edges[side])} rising edges while EN is high, {EDGES} needed")
+    return {
+        "lead_ps": settled_lead(edges["qa"], edges["qb"]) * 1e12,
+        "freq_mhz": 1e-6 / mean_period(edges["qa"][-EDGES:]),
+        "pair_us": (fall - rise) * 1e6,
+    } | thresholds(folder, end=fall)
+
+
+BENCHES = {"macro": macro, "fault": fault, "macro_pair": macro_pair, "bits": bits, "flips": flips,
+           "coupling": coupling, "startup": startup}
 
 
 def main(argv):

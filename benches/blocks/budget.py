@@ -47,6 +47,7 @@ RULES = {
     "cells/pbias.sp": [(r"X", BIAS)],
     "cells/ladder.sp": [(r"X", BIAS)],
     "benches/pair_fixture.inc": [(r"X", BIAS)],
+    "benches/idle_pairs.inc": [(r"X", BIAS)],
 }
 # Finer groups that can be asked for by name, each a part of one group above, by file and instance name.
 SUBGROUPS = {"comp_hi input pairs": ("cells/comp_hi.sp", r"XMIN"), "comp_lo input pairs": ("cells/comp_lo.sp", r"XMIN"),

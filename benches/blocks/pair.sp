@@ -34,7 +34,7 @@ XCH vh 0 cap_cmim w=36u l=36u
 XCR vres 0 cap_cmim w=26u l=26u
 
 * PAIR
-xpair vddp 0 en nb vl vh vh vres bit tick pair
+xpair vddp 0 en nb vl vl vh vh vres bit tick pair
 
 * SEQUENCER INPUT LOAD
 XBLP bitl bit vdd vdd sg13_lv_pmos w=0.5u l=0.13u

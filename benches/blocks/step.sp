@@ -12,7 +12,8 @@ xrtop vdd vhb 0 rppd w=1u l={step_top_len}
 xrbot vhb 0 0 rppd w=1u l={step_bottom_len}
 xwire_vhb vhb 0 cparasitic c=40f
 
-xpair vdd 0 en nb vl vh vhb vres bit tick pair
+xpair vdd 0 en nb vl vl vh vhb vres bit tick pair
+.include $ROOT/benches/idle_pairs.inc
 
 .control
 set num_threads=1

@@ -9,7 +9,8 @@ Wetmark oscillator ramps and period at one upper threshold, coupler off
 .param model_share_b=0.55
 
 * Vres at VSS turns the coupler off, so A and B run free and each shows its own period.
-xpair vdd 0 en nb vl vha vhb 0 bit tick pair
+xpair vdd 0 en nb vl vl vha vhb 0 bit tick pair
+.include $ROOT/benches/idle_pairs.inc
 
 .control
 set num_threads=1

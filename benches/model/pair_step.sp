@@ -6,7 +6,8 @@ Wetmark locked pair lead against an upper threshold step
 .param model_share_a=0.55
 .param model_share_b=0.545
 
-xpair vdd 0 en nb vl vha vhb vres bit tick pair
+xpair vdd 0 en nb vl vl vha vhb vres bit tick pair
+.include $ROOT/benches/idle_pairs.inc
 
 .control
 set num_threads=1
