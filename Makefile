@@ -28,18 +28,26 @@ fault-run: cosim layout
 CROSSINGS := slow_high fast_low tt_wcs tt_bcs
 CROSSING_BENCHES := bits ladder_block sampler_block comparators_block
 
-crossings: layout
+# The macro deck of CI stops at 10.3 us. The crossings' copy stops at 11 us, which reaches VALID at the slow
+# crossing; it is made here from the CI deck, so the two never differ in anything else.
+LONG_MACRO := build/crossings/macro_long.sp
+
+$(LONG_MACRO): benches/macro.sp
+	mkdir -p build/crossings
+	sed 's|^tran 1n 10.3u 0 1n uic$$|tran 1n 11u 0 1n uic|' $< > $@
+	grep -q '^tran 1n 11u 0 1n uic$$' $@
+
+crossings: layout $(LONG_MACRO)
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench-$$corner || { echo "crossing run failed: $$bench $$corner"; status=1; }; \
 	done; done; exit $$status
 
 # The whole macro at the four crossings, mismatch off, one thread each: 73 to 91 minutes a run side by side.
-# Its deck stops at 11 us, which reaches VALID at the slow crossing.
-crossings-macro: cosim layout
-	mkdir -p build/crossings
-	$(SIGNOFF) sim benches/crossings.toml macro --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 4 \
-	  --out build/crossings/macro > build/crossings/macro.txt; status=$$?; cat build/crossings/macro.txt; exit $$status
+crossings-macro: cosim layout $(LONG_MACRO)
+	$(SIGNOFF) sim benches/crossings.toml macro_long --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
+	  -j 4 --out build/crossings/macro > build/crossings/macro.txt; status=$$?; cat build/crossings/macro.txt; \
+	  exit $$status
 
 # WIDE SEED RECORD
 # The flips bench on three draws of 32 seeds that CI never runs, at its four conditions: 384 runs of about 75 s

@@ -28,7 +28,7 @@ set num_threads=1
 save v(vdd) v(pd) v(iref) v(valid) v(fault) v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7)
 + v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7)
-tran 1n 11u 0 1n uic
+tran 1n 10.3u 0 1n uic
 wrdata waves.txt v(vdd) v(pd) v(iref) v(valid) v(fault) v(key0) v(key1) v(key2) v(key3) v(key4) v(key5)
 + v(key6) v(key7) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7)

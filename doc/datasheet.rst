@@ -155,7 +155,7 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the six macro runs of the CI run of 0df76bd (two mismatch draws at each
+schematic, with the times measured in the six macro runs of the CI run of 231125c (two mismatch draws at each
 corner).
 
 #. PD falls. The bias and the ladder start, and the sequencer leaves reset two clocks later.
@@ -167,7 +167,7 @@ corner).
    edges through a two-flop synchroniser, lets 16 cycles pass for lock, samples BIT on the next seven edges and
    stores the majority.
 #. EN falls, and after a gap of two clocks the next pair is enabled. One pair window, lock and vote included,
-   lasted 1.00 to 1.04 us.
+   lasted 1.00 to 1.02 us.
 #. After pair 7 all pairs are off, KEY is held and VALID rises, 9.09 to 9.45 us after PD fell.
 
 If a pair gives no TICK edge for 60 clocks (1.2 us), its bit is stored as 0, FAULT is set and the sequence goes
@@ -196,9 +196,10 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit 0df76bd on a clean clone, ``signoff run`` of the macro configuration, with the
-  comparators' headroom sizes. It ended SIGNOFF PASS. No netlist, bench or setting changed after the CI run of
-  801720b, and every row's figure of the two runs is the same.
+- CI, the CI run of commit 231125c on a clean clone, ``signoff run`` of the macro configuration, with the
+  idle pairs' loads in the fixture, the stiffer ladder and the sampler's input buffers. It ended SIGNOFF PASS.
+  The landed commit after it returns the sampler and the macro deck's stop to those of 3a89352 (section
+  Open items); figures that the sampler moves are marked.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet on the cells of 801720b (section Plots and how they were
   made).
@@ -223,18 +224,18 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - Run
    * - Frequency of a locked pair, mismatch off
      - three corners
-     - 24.89 (ss_cold)
-     - 25.27
-     - 25.50 (ff_hot)
+     - 25.61 (ss_cold)
+     - 26.19
+     - 26.56 (ff_hot)
      - 20 to 30, 23.5 binds
      - MHz
      - T
      - CI
    * - Frequency, 32 seeds
      - tt
-     - 24.85
-     - 25.18 (median)
-     - 25.83
+     - 25.76
+     - 26.09 (median)
+     - 26.74
      -
      - MHz
      - T
@@ -252,7 +253,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - ss, wcs, 1.32 V, -40 C; ff, bcs, 1.08 V, 125 C; tt with wcs and bcs, 1.2 V, 27 C
      - 22.06 (ss, 1.32 V, -40 C), under 23.5
      - 23.90 (tt, wcs), 26.81 (tt, bcs)
-     - 29.40 (ff, 1.08 V, 125 C)
+     - 29.40 (ff, 1.08 V, 125 C); 30.46 with the stiffer ladder and the idle pairs' loads, over 30
      - 20 to 30, 23.5 binds
      - MHz
      - T
@@ -260,7 +261,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Pair window and wake-up at the slow crossing, mismatch off
      - ss, wcs, 1.32 V, -40 C
      -
-     - 1.140 and about 10.29, both over
+     - 1.140 and 10.286, both over
      -
      - 1.1 and 10
      - us
@@ -269,8 +270,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Active current, one pair running
      - tt and ff_hot
      -
-     - 196.6
-     - 231.2 (ff_hot)
+     - 216.8
+     - 256.0 (ff_hot)
      - 300 at tt
      - uA
      - T
@@ -278,8 +279,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Power-down current, IREF cut
      - tt and ff_hot
      -
-     - 0.0071
-     - 2.050 (ff_hot)
+     - 0.0073
+     - 2.143 (ff_hot)
      - 5 at ff_hot
      - uA
      - T
@@ -287,7 +288,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Bias settling to 1% after PD release
      - 6 macro runs
      - 0.472 (ss_cold)
-     - 0.575
+     - 0.574
      - 0.782 (ff_hot)
      - 1, and 0.9 for the first EN
      - us
@@ -295,18 +296,18 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Pair window, lock and vote included
      - 6 macro runs, longest of each
-     - 1.000 (ff_hot)
-     - 1.010
-     - 1.040 (ss_cold)
+     - 1.000 (tt)
+     - 1.000
+     - 1.020 (ss_cold)
      - 1.1
      - us
      - T
      - CI
    * - Wake-up, PD release to VALID
      - 6 macro runs
-     - 9.086 (ff_hot)
-     - 9.166 to 9.286
-     - 9.446 (ss_cold)
+     - 8.986 (ff_hot)
+     - 9.026 to 9.166
+     - 9.326 (ss_cold)
      - 10
      - us
      - T
@@ -323,7 +324,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Lead sigma of A over B
      - tt, 32 seeds
      -
-     - 471.4
+     - 409.5 (buffered sampler)
      -
      - no limit
      - ps
@@ -331,10 +332,10 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Systematic lead, mismatch off
      - three corners
-     - 0.59 (ff_hot)
-     - 3.86
-     - 3.86 (tt)
-     - 70.7 (0.15 sigma)
+     - 0.04 (ff_hot)
+     - 4.22
+     - 16.0 (ss_cold), buffered sampler
+     - 61.4 (0.15 sigma)
      - ps
      - T
      - CI
@@ -342,7 +343,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - three corners
      -
      -
-     - 0.0082
+     - 0.039
      - 0.15
      -
      - T
@@ -367,8 +368,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Least distance from triode of the comparators' input pairs and tails at their trips, in the pair
      - three corners, mismatch off; tt with 32 seeds at -40 and 125 C, 1.08 and 1.32 V
-     - 61.4 (125 C, 1.08 V, seed 2)
-     - 166.8
+     - 64.2 (ss_cold)
+     - 156.8
      -
      - 50
      - mV
@@ -394,63 +395,63 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Flipped bits over temperature and supply, worst condition
      - 1,000 chips, three corners, code 0
-     - 5.22 (tt)
-     - 5.22
-     - 8.48 (ff_hot), missed
+     - 5.14 (ss_cold)
+     - 5.24
+     - 5.34 (ff_hot), missed
      - 3 (stretch)
      - \%
      - M
      - CI
    * - Flip budget, drift and voted errors, worst Vres code
      - 1,000 chips, three corners, codes 0 to 3
-     - 7.08 (tt)
-     - 7.08
-     - 9.61 (ff_hot), missed
+     - 6.76 (ss_cold)
+     - 7.00
+     - 7.00 (tt), missed
      - 6 (stretch)
      - \%
      - M
      - CI
    * - Uniqueness, mean pairwise Hamming distance
      - 1,000 chips of 16 macros
-     - 49.986 (ss_cold)
-     - 49.995
-     - 49.995 (tt)
+     - 49.984 (ss_cold)
+     - 49.994
+     - 49.994 (tt)
      - 45 to 55
      - \%
      - M
      - CI
    * - Bit error rate after the vote of seven
      - 1,000 chips, with the jitter estimate
-     - 3.2e-3 (ss_cold)
-     - 5.0e-3
-     - 6.1e-3 (ff_hot), missed
+     - 3.4e-3 (ss_cold)
+     - 5.3e-3
+     - 6.2e-3 (ff_hot), missed
      - 1e-4 (stretch)
      -
      - M
      - CI
    * - Weak pairs, lead under twice the jitter
      - 1,000 chips
-     - 3.5 (ss_cold)
-     - 5.5
-     - 6.6 (ff_hot)
+     - 3.6 (ss_cold)
+     - 5.8
+     - 6.7 (ff_hot)
      -
      - \%
      - M
      - CI
    * - Lead per unit threshold mismatch, model against transistors
      - three corners
-     - 0.96 (ss_cold)
-     - 2.86
-     - 12.28 (ff_hot)
+     - 6.03 (tt)
+     - 6.03
+     - 6.88 (ss_cold)
      - 20
      - \%
      - M, T
      - CI
    * - Lead jitter per sample, estimate from .noise
      - three corners
-     - 13.8 (ss_cold)
-     - 14.6
-     - 17.9 (ff_hot)
+     - 13.6 (ss_cold)
+     - 15.1
+     - 17.7 (ff_hot)
      -
      - ps
      - M
@@ -504,16 +505,20 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
 Notes on the table:
 
 - Limits are those that bind. The frequency must reach 23.5 MHz, because the 1.1 us pair window needs it, so
-  ss_cold at 24.89 MHz has 1.39 MHz of margin and the sweep's 23.63 MHz at 1.32 V has 0.13 MHz. The slow
-  crossing at 22.06 MHz is 1.44 MHz short, and its pair window and wake-up are over their limits. The bias must
-  settle before the sequencer's 45-clock wait ends (0.9 us), so 0.78 us leaves 0.12 us. The systematic lead
-  binds through the goal of 0.15 of the lead sigma (70.7 ps at 471.4 ps), not through the stretch row's
-  1000 ps.
+  ss_cold at 25.61 MHz has 2.11 MHz of margin. The sweep's 23.63 MHz at 1.32 V (0.13 MHz of margin) was taken
+  before the stiffer ladder and the idle pairs' loads, which raise the frequency about 1.4%. The slow crossing
+  at 22.06 MHz is 1.44 MHz short, and its pair window and wake-up are over their limits. The bias must settle
+  before the sequencer's 45-clock wait ends (0.9 us), so 0.78 us leaves 0.12 us. The systematic lead binds
+  through the goal of 0.15 of the lead sigma (61.4 ps at 409.5 ps), not through the stretch row's 1000 ps.
+- Figures marked "buffered sampler" come from the CI run's sampler with input buffers, which the landed commit
+  does not have (Open items). With the landed sampler the lead takes turns by a few ps with mismatch off, and
+  at ss_cold its mean is a sawtooth's (1.7 ps on 3a89352's cells).
 - The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
-  power-down row at ff_hot, so the active current at ff_hot (231.2 uA) and the power-down current at tt
-  (7.1 nA) are printed by the same runs but not judged.
-- Word errors. The six macro runs of the CI run of 0df76bd (draws 1 and 2 at tt, ss_cold and ff_hot) counted
-  no word error, and row function_typ judges the word at tt only. Their KEY values were not recorded. In the CI
+  power-down row at ff_hot, so the active current at ff_hot (256.0 uA) and the power-down current at tt
+  (7.3 nA) are printed by the same runs but not judged. The stiffer ladder adds 20 uA.
+- Word errors. The six macro runs of the CI run of 231125c (draws 1 and 2 at tt, ss_cold and ff_hot) counted
+  no word error, and row function_typ judges the word at tt only. Their KEY values were 191 and 250 at tt,
+  191 and 122 at ss_cold, and 191 and 248 at ff_hot. In the CI
   runs of f0f953c, adae971 and a198ff8, on the cells before the headroom sizes, draw 1 gave KEY 79 at every
   corner, and draw 2 gave 110 at tt and ff_hot and 46 at ss_cold. There pair 6 of draw 2 has a lead under the
   arbiter's resolution: its BIT toggled every cycle, the vote stored 0 and the last BIT read 1, one word error
@@ -701,16 +706,26 @@ Pair core layout
 Open items
 ----------
 
-The CI run of 0df76bd ended SIGNOFF PASS for both configurations. The stretch rows stay missed, and the items
-of the pending list of the sign-off configuration are:
+The CI run of 231125c ended SIGNOFF PASS for both configurations. It took 785 CPU-minutes, over the 720 that CI
+may take, so the landed commit drops the sampler's input buffers and the macro deck's 11 us stop; its own CI
+time was not measured. The stretch rows stay missed, and the items of the pending list are:
 
-- Flip budget. Drift and voted errors together, for each Vres code, come to 5.71 to 7.08% at tt, 6.42 to 7.21%
-  at ss_cold and 9.10 to 9.61% at ff_hot, against the main figure of 6%. Voted noise takes only 0.32 to 0.75%;
-  the drift of the leads through zero is the larger part (M, CI, design notes section Flip budget).
+- Flip budget. Drift and voted errors together, at the worst Vres code, come to 7.00% at tt, 6.76% at ss_cold
+  and 6.91% at ff_hot, against the main figure of 6% (M, CI). The drift of the leads through zero is the larger
+  part (design notes, section Flip budget).
+- Coupling window. The coupling per cycle runs 0.73 to 2.95 over codes and conditions, and comp_lo's weight
+  turns against comp_hi's by up to 35%. A Vres servo holds it at 0.89 to 1.25 in design runs but is not in the
+  macro, because the model then misses the transistors by 31 to 33% at ff_hot (design notes, Coupling per cycle).
+- Lock at the weakest coupling. On the landed coupler 2 to 3 of 4 codes lock a 4.9 sigma pair at 125 C, 1.08 V
+  (D); its row comes with a coupling that meets it.
+- Sampler load. With mismatch off the lead takes turns by 1.6 to 4.9 ps; input buffers cure it but cost CPU
+  time that CI lacks.
+- Mirrors' headroom, the model's own comp_lo step and an integrator's views are not built.
 - Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
   unseen draws (Design review, D1). With the headroom sizes, draws 101, 202 and 303 of ``make flips-wide`` flipped 1, 3,
   4 and 0 of 96 (D), within 6 of 96, but the leads still turn by 0.07 to 0.19 of sigma against 0.08.
-- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds.
+- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds (CI run of 231125c). With the landed sampler the
+  same seeds gave 0, 2, 2 and 2 of 32 (D), at the limit.
 - The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead.
@@ -718,12 +733,12 @@ of the pending list of the sign-off configuration are:
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero.
-- CI time. The CI run of 0df76bd took 81 minutes on 8 cores and 621 CPU-minutes, against the specification's
-  aim of 30 minutes and the first cut's review's 45 minutes and 200 CPU-minutes.
+- CI time. The CI run of 231125c took 102 minutes on 8 cores and 785 CPU-minutes, over the 720 allowed (0df76bd:
+  81 and 621), against the specification's aim of 30 minutes.
 - Crossings (Crossings runs, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair runs at
-  22.06 MHz, under the 23.5 MHz that the pair window needs, and the macro there takes 1.140 us a pair and about
-  10.29 us to VALID. With ff devices, bcs passives, 1.08 V and 125 C the pair runs at 29.40 MHz, inside the
-  window.
+  22.06 MHz, under the 23.5 MHz that the pair window needs, and the macro there takes 1.140 us a pair and
+  10.286 us to VALID. With ff devices, bcs passives, 1.08 V and 125 C the pair ran at 29.40 MHz, and at 30.46 MHz
+  with the stiffer ladder and the idle pairs' loads, over the window.
 
 Plots and how they were made
 ----------------------------

@@ -27,8 +27,9 @@ Pair
   (0.3/1 um), so ENI rises over 2.6 ns (10 to 90%), a slope that ngspice's truncation error follows.
 - The MIM is 0.30 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
   counts four times in the period, and the extracted cap nodes carry about 35 fF of wiring. The pair runs at
-  25.27, 24.89 and 25.50 MHz at tt, ss_cold and ff_hot (CI run of 0df76bd), 1.39 MHz over the 23.5 MHz that
-  the 1.1 us pair window needs at its slowest. The thresholds scale with VDD and the current does not, so the
+  26.19, 25.61 and 26.56 MHz at tt, ss_cold and ff_hot (CI run of 231125c; 25.27, 24.89 and 25.50 MHz in the CI
+  run of 0df76bd, before the stiffer ladder and the idle pairs' loads), 2.11 MHz over the 23.5 MHz that the 1.1 us
+  pair window needs at its slowest. The thresholds scale with VDD and the current does not, so the
   frequency falls with the supply. At tt and 1.32 V it is 23.63 to 23.84 MHz from -40 to 125 C (datasheet
   sweep, design run on the cells of 801720b), 0.13 MHz over the 23.5 MHz at its lowest. The same sweep gave
   23.50 to 23.57 MHz on the cells of a376cc0. Design review, D3, gives the reasons for keeping this capacitor.
@@ -93,15 +94,38 @@ threshold falls with temperature faster than the load's Vsg, so the room shrinks
 Vsg and a header of twice the width give it back, and comp_lo's 8 kOhm source resistors do the same for
 comp_lo's input pair (section Comparator trials).
 
-In the CI run of 0df76bd row headroom_corners (bits bench, mismatch off, three corners) gave 66.98 mV at its
-worst, comp_lo's tail at ss_cold, and row headroom_in_pair (flips runs, 32 seeds at the four flips conditions)
-61.44 mV, at 125 C and 1.08 V on sample 2. Both rows ask for 50 mV.
+In the CI run of 231125c row headroom_corners (bits bench, mismatch off, three corners) gave 64.18 mV at its
+worst, at ss_cold, and row headroom_in_pair (flips runs, 32 seeds at the four flips conditions) 72.98 mV, at
+125 C and 1.08 V on sample 28. Both rows ask for 50 mV. The stiffer ladder took 4 mV from comp_hi's tail at
+ss_cold (68.7 to 64.2 mV, bits bench, design runs on 3a89352).
+
+Thresholds and the fixture
+--------------------------
+
+The pair benches include ``benches/idle_pairs.inc`` after the pair: the comp_hi reference inputs, comp_lo inputs
+and couplers of the seven idle pairs, as devices with every other terminal at VSS, and their routes on VH, VL and
+VRES. Placed after the pair, they leave its mismatch draws as they were (with the loads made tiny the leads of
+seed 7 came back within 0.09 ps). One macro pair (``benches/macro_pair.toml``, about 11 minutes) and the bits
+bench agree within 0.04% in frequency at tt with mismatch off (design runs on 3a89352 with the loads).
+
+comp_hi's first stage collapses every cycle, so its reference input sits in triode with its channel on the tail,
+which follows the ramp, and moves about 25 fC on and off VH per cycle in both oscillators together. With the
+macro's loads and 1 pF, VH stood 8 to 13 mV off its tap at the trips. The ladder now has 6.5 pF on VH, 1.9 pF on
+VL and three times the string current (30 uA at 1.2 V), and its header is three times wider. The bits and flips
+benches read VH and VL at each comparator's trip against their values in the 200 ns before EN, which must agree
+within 0.2 mV over that span. In the CI run of 231125c the distance was at most 3.82 mV at the corners and 3.98 mV
+over 32 seeds at the four flips conditions (rows thresholds_corners and thresholds_in_pair, 5 mV). The cost is
+about 4,500 um2 of MIM and poly, 20 uA of active current (216.8 uA at tt in that run), 0.09 uA in power-down and
+0.4 MHz.
 
 Flips and the wide record
 -------------------------
 
-In the CI run of 0df76bd the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
-1.08 V) and (125 C, 1.32 V). Only seed 14 flipped, the CI draw's seed of the smallest 27 C lead (27.7 ps).
+In the CI run of 231125c the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
+1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14 flipped, the CI draw's seed of the
+smallest 27 C lead (27.7 ps). Without the sampler's input buffers, as landed, the same seeds gave 0, 2, 2 and 2
+of 32 (design runs on the landed commit): seeds 13 (4.0 ps at 27 C), 14 (32.4 ps) and 18 (-77.3 ps), whose BIT
+the arbiter decides within a few ps of its resolution while the lead takes turns with the sampler's state.
 
 ``make flips-wide`` runs the flips bench on draws 101, 202 and 303 of 32 seeds that CI never runs, and
 ``python3 -m wetmark.wide`` fits each condition's leads as a + b times their 27 C leads. The residual is the
@@ -801,8 +825,9 @@ bench, schematic elsewhere, mismatch off).
   pairs on VH, VL and VRES take it to 30.04 MHz, and the stiffer ladder to 30.46 MHz, over the 30 MHz (pair
   bench, design runs on 3a89352 with those changes only).
 
-The macro deck now stops at 11 us. ``make crossings-macro`` runs it at the four crossings with mismatch off. On
-3a89352 with the 11 us stop (design runs, one thread each, 73 to 91 minutes beside other work):
+``make crossings-macro`` runs a copy of the macro deck that stops at 11 us, made from the CI deck, at the four
+crossings with mismatch off. On 3a89352 with that stop (design runs, one thread each, 73 to 91 minutes beside
+other work):
 
 .. list-table::
    :header-rows: 1
@@ -856,8 +881,12 @@ Benches and convergence
 Simulation time
 ---------------
 
-The CI run of 0df76bd took 81 minutes on 8 cores and 621 CPU-minutes, alone on the machine, and its six macro
-runs took 55 to 63 minutes each. The per-bench times below were taken in the CI run of adae971 (80 minutes and
+The CI run of 231125c took 102 minutes on 8 cores and 785 CPU-minutes, alone on the machine: its six macro runs
+took about 79 minutes each, the 128 flips runs 95 s, the 35 bits runs 45 s, the two current runs 9 minutes, the
+coupling and startup runs about 6 minutes each (from the times of each run folder's files). That is over the 720
+CPU-minutes allowed, so the landed commit drops the sampler's input buffers (about 7% of a pair bench) and the
+11 us macro stop. The CI run of 0df76bd took 81 minutes and 621 CPU-minutes, its macro runs 55 to 63 minutes
+each. The per-bench times below were taken in the CI run of adae971 (80 minutes and
 617 CPU-minutes, cells of adae971) from the times of each run folder's files, one thread a run and eight side by
 side, and were not taken again. The targets are those of the first cut's review (Design review, C5).
 

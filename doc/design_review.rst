@@ -452,11 +452,12 @@ that spans the ramp. Both ran single-device decks of the kit and no pair.
    * - G5
      - The sampler's state changes the load on QA and QB, so with mismatch off the lead alternates by 2 to 6 ps.
      - minor
-     - Fixed. QA and QB drive only two equal inverters at the sampler's input. The even-odd difference of the
-       lead fell from 1.6, 2.1 and 4.9 ps to 0.05, 0.01 and 0.02 ps at tt, ss_cold and ff_hot, and its spread over
-       the last eight cycles from 7.7, 12.7 and 5.1 ps to 0.3, 2.0 and 0.03 ps (bits bench, mismatch off, design
-       runs on 3a89352 with only the sampler changed).
-     - Row lead_alternation.
+     - Built, not in main. Two equal inverters at the sampler's input took the even-odd difference of the lead
+       from 1.6, 2.1 and 4.9 ps to 0.05, 0.01 and 0.02 ps at tt, ss_cold and ff_hot, and its spread over the last
+       eight cycles from 7.7, 12.7 and 5.1 ps to 0.3, 2.0 and 0.03 ps (bits bench, mismatch off, design runs on
+       3a89352 with only the sampler changed), and row lead_alternation gave 0.138 ps in the CI run of 231125c.
+       They cost about 7% of every pair bench's CPU time, which CI cannot spare yet.
+     - Pending sampler_load; the buffers and their row are on branch vres-servo.
    * - H1, H2
      - Figures disagree between README, datasheet, design notes and pending, and the word-error row hides the
        ss_cold draw where pair 6 toggled.
@@ -473,9 +474,9 @@ that spans the ramp. Both ran single-device decks of the kit and no pair.
      - Margins are taken against 30 MHz where 23.5 MHz binds, and the slow crossing's pair window and wake-up
        are over their limits.
      - moderate
-     - Margins are now against the binding limit. The macro deck stops at 11 us and ran at the four crossings
-       (``make crossings-macro``): at the slow crossing every pair window took 1.140 us and VALID came 10.286 us
-       after PD release.
+     - Margins are now against the binding limit. ``make crossings-macro`` runs a copy of the macro deck that
+       stops at 11 us at the four crossings: at the slow crossing every pair window took 1.140 us and VALID came
+       10.286 us after PD release.
      - Pending crossings.
    * - H6 to H9
      - Undefined terms and hashes in the README, device comments that recite trials, stale tables and long
@@ -573,4 +574,4 @@ Still open from this round: the servo (K) is built on a copy and meets the coupl
 it is not in the macro. With it the model's lead sensitivity misses the transistors by 31 to 33% at ff_hot
 against the specification's 20% (model bench, design runs), while the same model on the landed coupler agrees
 within 6.3% there. Its first unseen draw (101) flipped 3 of 32 at -40 C and 1.32 V with a residual of 0.157 of
-sigma. G4, H3, H4, H10 and I2 stay open as pending rows.
+sigma. G4, G5, H3, H4, H10 and I2 stay open as pending rows.

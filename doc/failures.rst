@@ -146,8 +146,13 @@ VH off its tap at the trips
 
 Lead taking turns with the sampler's state
    The arbiter, hold latch and toggle loaded QA and QB differently in each state, so with mismatch off the lead
-   took turns by up to 4.9 ps and ran a 7-cycle sawtooth of 12.7 ps at ss_cold. QA and QB now drive only two
-   equal inverters at the sampler's input.
+   took turns by up to 4.9 ps and ran a 7-cycle sawtooth of 12.7 ps at ss_cold. Two equal inverters at the
+   sampler's input cure it, but cost 7% of every pair bench's CPU time, so they wait on a branch until CI has room.
+
+CI over its CPU time
+   With the fixture loads, the sampler's buffers and an 11 us macro stop, the CI run of 231125c took 785
+   CPU-minutes against the 720 allowed, its macro runs about 79 minutes each. The buffers and the longer stop
+   were taken out again, and the crossings get their own copy of the macro deck with the 11 us stop.
 
 Servo held VRES low after power-down
    When the amplifier's tail rose, the replica's foot X floated up, and the loop held VRES low while the small
