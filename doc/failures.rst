@@ -242,6 +242,11 @@ Loop gain bench loaded by its own break
    A 1 kH inductor that opened the servo's loop for AC loaded the amplifier's output at a few kHz and gave a
    resonance near 1 MHz at ss_cold. The break is now 1 GH.
 
+Tiny idle loads that still loaded
+   To show that the idle pairs' loads keep the pair's mismatch draws, the loads were made tiny, but with their 14
+   fingers kept the leads still moved 1.0 and 6.6 ps through the fingers' overlap capacitance. One finger of
+   0.15/0.13 um and no route caps gave the old leads within 0.09 ps.
+
 Sequencer
 ---------
 

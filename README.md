@@ -198,7 +198,7 @@ Every figure above comes from one of these runs. Dates are those of the commits.
 |---|---|---|---|
 | CI run | 231125c | 2026-12-26 | SIGNOFF PASS on both configurations, clean clone, 102 minutes, 785 CPU-minutes |
 | earlier CI run | 0df76bd | 2026-12-26 | SIGNOFF PASS in 81 minutes and 621 CPU-minutes |
-| validation | landed commit | 2026-12-26 | flips on the CI seeds and bits, design runs |
+| validation | ace7bd3 | 2026-12-26 | flips on the CI seeds and bits, design runs |
 | coupling bench | 3a89352 with the split | 2026-12-26 | `make coupling-steps`, alpha and w_lo/w_hi |
 | Vres servo | 920958b (branch) | 2026-12-26 | coupling bench and flips draw 101 on the servo |
 | sweep | 801720b | 2026-12-26 | bits bench at tt with mismatch off from -40 to 125 C and 1.08 to 1.32 V, 23.63 to 27.10 MHz |
