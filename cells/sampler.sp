@@ -1,13 +1,25 @@
 .subckt sampler VDD VSS EN QA QB QAN QBN BIT TICK
 
+* INPUT BUFFERS
+* QA and QB drive only these equal inverters, so the latch outputs see one load whatever state the arbiter,
+* hold latch and toggle are in.
+XIA1_P request_a_n QA VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; light, equal load on both latches
+XIA1_N request_a_n QA VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; light, equal load on both latches
+XIA2_P request_a request_a_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u  ; drives the mutex and the stacks
+XIA2_N request_a request_a_n VSS VSS sg13_lv_nmos w=1u l=0.13u  ; drives the mutex and the stacks
+XIB1_P request_b_n QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; mirror of side A
+XIB1_N request_b_n QB VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; mirror of side A
+XIB2_P request_b request_b_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u  ; mirror of side A
+XIB2_N request_b request_b_n VSS VSS sg13_lv_nmos w=1u l=0.13u  ; mirror of side A
+
 * ARMING
-* Both latches leave the release together, so QA and QB rise as an exact tie, which is no arbitration. The mutex
+* Both latches leave the release together, so both requests rise as an exact tie, which is no arbitration. The mutex
 * is armed only once both requests have been high and then both low, so its first contest is the first real
 * one. The release tie could leave the mutex metastable, and the transients that stopped at the release at
 * -40 C and 1.08 V stopped there.
 XSP seen_n EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; clears SEEN while EN is low
-XSN1 seen_n QA seen_stack VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
-XSN2 seen_stack QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
+XSN1 seen_n request_a seen_stack VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
+XSN2 seen_stack request_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; both requests high, one gate on each
 XSIP seen seen_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; logic
 XSIN seen seen_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; logic
 XSKP seen_n seen VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak keeper, loses to the stack
@@ -23,15 +35,15 @@ XAKN arm_n arm VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak keeper, loses to the 
 
 * MUTEX
 * The cross-coupled nMOS sits at the foot, so both stack nodes are cleared while idle.
-XMA_P1 mutex_a QA VDD VDD sg13_lv_pmos w=1u l=0.2u  ; area for a few ps of offset
+XMA_P1 mutex_a request_a VDD VDD sg13_lv_pmos w=1u l=0.2u  ; area for a few ps of offset
 XMA_P2 mutex_a mutex_b VDD VDD sg13_lv_pmos w=1u l=0.2u  ; same as its twin
-XMA_N1 mutex_a QA mutex_a_stack VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
+XMA_N1 mutex_a request_a mutex_a_stack VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
 XMA_N2 mutex_a_stack mutex_b mutex_a_foot VSS sg13_lv_nmos w=1u l=0.2u  ; area for a few ps of offset
 XMA_N3 mutex_a_foot arm VSS VSS sg13_lv_nmos w=2u l=0.13u  ; on once armed, wide so the mutex keeps its speed
 XMA_P3 mutex_a arm VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; holds mutex_a high, no grant, until armed
-XMB_P1 mutex_b QB VDD VDD sg13_lv_pmos w=1u l=0.2u  ; mirror of side A
+XMB_P1 mutex_b request_b VDD VDD sg13_lv_pmos w=1u l=0.2u  ; mirror of side A
 XMB_P2 mutex_b mutex_a VDD VDD sg13_lv_pmos w=1u l=0.2u  ; mirror of side A
-XMB_N1 mutex_b QB mutex_b_stack VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
+XMB_N1 mutex_b request_b mutex_b_stack VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
 XMB_N2 mutex_b_stack mutex_a mutex_b_foot VSS sg13_lv_nmos w=1u l=0.2u  ; mirror of side A
 XMB_N3 mutex_b_foot arm VSS VSS sg13_lv_nmos w=2u l=0.13u  ; mirror of side A
 XMB_P3 mutex_b arm VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; mirror of side A
@@ -48,9 +60,9 @@ XFB_N grant_b mutex_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; mirror of side A
 * HOLD LATCH
 * Written only while both requests are high, so a lone edge never changes BIT.
 XHS_1 bit_n grant_a hold_set VSS sg13_lv_nmos w=1u l=0.13u  ; wider than the toggle branch so BIT moves first
-XHS_2 hold_set QB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; wider than the toggle branch so BIT moves first
+XHS_2 hold_set request_b VSS VSS sg13_lv_nmos w=1u l=0.13u  ; wider than the toggle branch so BIT moves first
 XHR_1 BIT grant_b hold_reset VSS sg13_lv_nmos w=1u l=0.13u  ; mirror of the set branch
-XHR_2 hold_reset QA VSS VSS sg13_lv_nmos w=1u l=0.13u  ; mirror of the set branch
+XHR_2 hold_reset request_a VSS VSS sg13_lv_nmos w=1u l=0.13u  ; mirror of the set branch
 XHK_P1 BIT bit_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; keeper, sets the rising edge
 XHK_N1 BIT bit_n VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak so the reset pMOS wins
 XHK_P2 bit_n BIT VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; keeper, sets the rising edge
@@ -71,9 +83,9 @@ XTMK_N2 master_n master VSS VSS sg13_lv_nmos w=0.15u l=0.3u  ; weak keeper
 * TOGGLE SLAVE
 * Written from the grants rather than the raw requests, so TICK never moves ahead of BIT.
 XTC_A1 tick_tail grant_a tick_stack_a VSS sg13_lv_nmos w=0.5u l=0.13u  ; narrow so TICK lags BIT
-XTC_A2 tick_stack_a QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; narrow so TICK lags BIT
+XTC_A2 tick_stack_a request_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; narrow so TICK lags BIT
 XTC_B1 tick_tail grant_b tick_stack_b VSS sg13_lv_nmos w=0.5u l=0.13u  ; mirror of side A
-XTC_B2 tick_stack_b QA VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; mirror of side A
+XTC_B2 tick_stack_b request_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; mirror of side A
 XTS_1 TICK master_n tick_tail VSS sg13_lv_nmos w=0.3u l=0.5u  ; narrow so TICK trails BIT
 XTS_2 tick_n master tick_tail VSS sg13_lv_nmos w=0.3u l=0.5u  ; narrow so TICK trails BIT
 XTK_P1 TICK tick_n VDD VDD sg13_lv_pmos w=0.15u l=0.3u  ; weak, so the TICK rise trails BIT
@@ -88,6 +100,10 @@ XCTICK TICK VSS cparasitic c=2f
 
 * WIRE LOADS
 * Short local routes, about 1 fF each, on every inner node.
+XWL_request_a_n request_a_n VSS cparasitic c=1f
+XWL_request_b_n request_b_n VSS cparasitic c=1f
+XWL_request_a request_a VSS cparasitic c=1f
+XWL_request_b request_b VSS cparasitic c=1f
 XWL_mutex_a_stack mutex_a_stack VSS cparasitic c=1f
 XWL_mutex_b_stack mutex_b_stack VSS cparasitic c=1f
 XWL_grant_a grant_a VSS cparasitic c=1f
