@@ -198,8 +198,8 @@ Runs are given as:
 
 - CI, the CI run of commit 231125c on a clean clone, ``signoff run`` of the macro configuration, with the
   idle pairs' loads in the fixture, the stiffer ladder and the sampler's input buffers. It ended SIGNOFF PASS.
-  The landed commit after it returns the sampler and the macro deck's stop to those of 3a89352 (section
-  Open items); figures that the sampler moves are marked.
+  The landed commit has its circuits and mismatch draws, and a macro deck that stops at 10.3 us rather than
+  11 us, after every VALID of that run.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet on the cells of 801720b (section Plots and how they were
   made).
@@ -324,7 +324,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Lead sigma of A over B
      - tt, 32 seeds
      -
-     - 409.5 (buffered sampler)
+     - 409.5
      -
      - no limit
      - ps
@@ -334,8 +334,17 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - three corners
      - 0.04 (ff_hot)
      - 4.22
-     - 16.0 (ss_cold), buffered sampler
+     - 16.0 (ss_cold)
      - 61.4 (0.15 sigma)
+     - ps
+     - T
+     - CI
+   * - Lead of even against odd cycles, mismatch off
+     - three corners
+     - 0.005 (ff_hot)
+     - 0.030
+     - 0.138 (ss_cold)
+     - 1
      - ps
      - T
      - CI
@@ -510,9 +519,8 @@ Notes on the table:
   at 22.06 MHz is 1.44 MHz short, and its pair window and wake-up are over their limits. The bias must settle
   before the sequencer's 45-clock wait ends (0.9 us), so 0.78 us leaves 0.12 us. The systematic lead binds
   through the goal of 0.15 of the lead sigma (61.4 ps at 409.5 ps), not through the stretch row's 1000 ps.
-- Figures marked "buffered sampler" come from the CI run's sampler with input buffers, which the landed commit
-  does not have (Open items). With the landed sampler the lead takes turns by a few ps with mismatch off, and
-  at ss_cold its mean is a sawtooth's (1.7 ps on 3a89352's cells).
+- The sampler's input buffers hold the lead's turns with the arbiter's winner to 0.14 ps with mismatch off.
+  Without them (a7eeb93) CI counted one word error at tt and a model agreement of 20.4% at ff_hot.
 - The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
   power-down row at ff_hot, so the active current at ff_hot (256.0 uA) and the power-down current at tt
   (7.3 nA) are printed by the same runs but not judged. The stiffer ladder adds 20 uA.
@@ -652,6 +660,24 @@ runs of the CI run of 801720b). Solid: the distance between every two of the 1,0
 the bits on average at tt and 15 bits at most, 4.7% and 22 bits at ff_hot. Both come from the drift of the weights alone, without
 noise.
 
+Using the word
+--------------
+
+One macro gives 8 bits, so it names no chip by itself: among 1,000 chips nearly every one of the 256 words
+occurs several times. At the main figure's limit of 6% flipped bits an 8-bit word reads back exactly as enrolled
+with a probability of 0.94^8, about 61%. The word is therefore meant to be compared by Hamming distance, never
+by equality, and a product that needs a name or a key places several macros and keeps helper data off chip.
+
+- Enrolment. Read the word at test, at 27 C and 1.2 V, and store it (or a hash of it with the helper data of an
+  error-correcting code) outside the chip.
+- Identification. With 16 macros (128 bits, the model's chip) the model gives at most 15 bits between a chip
+  and itself at tt and 22 at ff_hot over the flips conditions, against 64 bits on average between two chips
+  (M, CI run of 801720b, drift without noise). A threshold of 32 bits leaves 10 bits above the worst chip, and
+  two of 1,000 chips fall under it by chance with a probability of 6.4e-9 per pair (a binomial of 128 bits at
+  one half), about 0.003 over the 499,500 pairs.
+- Keys. At 6% flipped bits a key needs helper data and a code that corrects that many errors, or an
+  enrolment that masks the pairs of small lead. Neither is part of the macro.
+
 Sequencer
 ---------
 
@@ -718,14 +744,12 @@ time was not measured. The stretch rows stay missed, and the items of the pendin
   macro, because the model then misses the transistors by 31 to 33% at ff_hot (design notes, Coupling per cycle).
 - Lock at the weakest coupling. On the landed coupler 2 to 3 of 4 codes lock a 4.9 sigma pair at 125 C, 1.08 V
   (D); its row comes with a coupling that meets it.
-- Sampler load. With mismatch off the lead takes turns by 1.6 to 4.9 ps; input buffers cure it but cost CPU
-  time that CI lacks.
 - Mirrors' headroom, the model's own comp_lo step and an integrator's views are not built.
 - Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
   unseen draws (Design review, D1). With the headroom sizes, draws 101, 202 and 303 of ``make flips-wide`` flipped 1, 3,
   4 and 0 of 96 (D), within 6 of 96, but the leads still turn by 0.07 to 0.19 of sigma against 0.08.
-- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds (CI run of 231125c). With the landed sampler the
-  same seeds gave 0, 2, 2 and 2 of 32 (D), at the limit.
+- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds (CI run of 231125c). Without the sampler's input
+  buffers the same seeds gave 0, 2, 2 and 2 of 32 (D, on ace7bd3), at the limit.
 - The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead.

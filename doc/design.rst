@@ -123,9 +123,14 @@ Flips and the wide record
 
 In the CI run of 231125c the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
 1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14 flipped, the CI draw's seed of the
-smallest 27 C lead (27.7 ps). Without the sampler's input buffers, as landed, the same seeds gave 0, 2, 2 and 2
-of 32 (design runs on the landed commit): seeds 13 (4.0 ps at 27 C), 14 (32.4 ps) and 18 (-77.3 ps), whose BIT
-the arbiter decides within a few ps of its resolution while the lead takes turns with the sampler's state.
+smallest 27 C lead (27.7 ps). Without the sampler's input buffers (ace7bd3) the same seeds gave 0, 2, 2 and 2
+of 32 (design runs): seeds 13 (4.0 ps at 27 C), 14 (32.4 ps) and 18 (-77.3 ps), whose BIT the arbiter decides
+within a few ps of its resolution while the mutex's kickback on QA and QB follows the winner.
+
+The kickback was found by moving one group of the sampler's loads at a time back from the buffers onto QA and
+QB (bits bench, ff_hot, mismatch off, design runs on ace7bd3 with the buffers of 231125c): the lead took turns
+by 4.906 ps with the mutex on QA and QB, and by 0.001, 0.029 and 0.001 ps with the arming stack, the hold
+latch or the toggle there. Balancing TICK's load on its inverse moved nothing (4.909 ps).
 
 ``make flips-wide`` runs the flips bench on draws 101, 202 and 303 of 32 seeds that CI never runs, and
 ``python3 -m wetmark.wide`` fits each condition's leads as a + b times their 27 C leads. The residual is the

@@ -452,12 +452,12 @@ that spans the ramp. Both ran single-device decks of the kit and no pair.
    * - G5
      - The sampler's state changes the load on QA and QB, so with mismatch off the lead alternates by 2 to 6 ps.
      - minor
-     - Built, not in main. Two equal inverters at the sampler's input took the even-odd difference of the lead
-       from 1.6, 2.1 and 4.9 ps to 0.05, 0.01 and 0.02 ps at tt, ss_cold and ff_hot, and its spread over the last
-       eight cycles from 7.7, 12.7 and 5.1 ps to 0.3, 2.0 and 0.03 ps (bits bench, mismatch off, design runs on
-       3a89352 with only the sampler changed), and row lead_alternation gave 0.138 ps in the CI run of 231125c.
-       They cost about 7% of every pair bench's CPU time, which CI cannot spare yet.
-     - Pending sampler_load; the buffers and their row are on branch vres-servo.
+     - Fixed. Two equal inverters at the sampler's input took the even-odd difference of the lead from 1.6, 2.1
+       and 4.9 ps to 0.05, 0.01 and 0.02 ps at tt, ss_cold and ff_hot (bits bench, mismatch off, design runs on
+       3a89352 with only the sampler changed); the mutex's kickback, which follows the winner, is the cause
+       (design notes, Flips and the wide record). Taken out once for CPU time (ace7bd3), which cost CI its
+       function_typ and model_agreement rows, and put back.
+     - Row lead_alternation, 1 ps: 0.138 ps in the CI run of 231125c.
    * - H1, H2
      - Figures disagree between README, datasheet, design notes and pending, and the word-error row hides the
        ss_cold draw where pair 6 toggled.

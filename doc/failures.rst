@@ -145,14 +145,20 @@ VH off its tap at the trips
    string three times the current, which keeps both within 2.4 to 3.8 mV.
 
 Lead taking turns with the sampler's state
-   The arbiter, hold latch and toggle loaded QA and QB differently in each state, so with mismatch off the lead
-   took turns by up to 4.9 ps and ran a 7-cycle sawtooth of 12.7 ps at ss_cold. Two equal inverters at the
-   sampler's input cure it, but cost 7% of every pair bench's CPU time, so they wait on a branch until CI has room.
+   With mismatch off the lead sits inside the arbiter's reach, so the winner changes every cycle, and the mutex
+   gates kicked QA and QB by the winner, so the lead took turns by up to 4.9 ps at ff_hot. Moving only the mutex
+   back onto QA and QB brings the 4.9 ps back (bits, ff_hot, design run). Two equal inverters at the sampler's
+   input hold it at 0.14 ps or less (row lead_alternation).
+
+Sampler without its input buffers
+   To save CPU time the buffers were taken out again (a7eeb93). CI then missed function_typ (one word bit at tt,
+   draw 2, against the pair's own decision) and model_agreement (20.4% at ff_hot). The buffers are back, and
+   CPU time is found without touching the circuit.
 
 CI over its CPU time
    With the fixture loads, the sampler's buffers and an 11 us macro stop, the CI run of 231125c took 785
-   CPU-minutes against the 720 allowed, its macro runs about 79 minutes each. The buffers and the longer stop
-   were taken out again, and the crossings get their own copy of the macro deck with the 11 us stop.
+   CPU-minutes against the 720 allowed, its macro runs about 79 minutes each. The macro deck stops at 10.3 us
+   again, and the crossings get their own copy of it with the 11 us stop.
 
 Servo held VRES low after power-down
    When the amplifier's tail rose, the replica's foot X floated up, and the loop held VRES low while the small

@@ -5,7 +5,6 @@ from SIGNOFF_DIR), or as `python3 -m wetmark.coupling table FOLDER` on a folder 
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from wetmark.measure import MeasureError, crossings, leads, read_wrdata
+from wetmark.post import print_figures
 
 FREE_WAVES = ["vdd", "vha", "vhb", "vla", "vlb", "qa", "qb"]
 LOCKED_WAVES = FREE_WAVES + ["capa", "capb", "gds", "ids", "charge"]
@@ -327,20 +327,8 @@ def main(argv):
         for name, value in summary.items():
             print(f"largest {name}: {value:+.1%} (aim within {ALPHA_AGREEMENT:.0%})")
         return 0
-    benches = {"free": free, "steps": steps}
-    if len(argv) != 2 or argv[1] not in benches:
-        print("usage: python3 -m wetmark.coupling {free,steps,table}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = benches[argv[1]](folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return print_figures({"free": free, "steps": steps}, argv,
+                         "usage: python3 -m wetmark.coupling {free,steps,table}")
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -350,19 +350,24 @@ BENCHES = {"macro": macro, "fault": fault, "macro_pair": macro_pair, "bits": bit
            "coupling": coupling, "startup": startup}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m wetmark.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def print_figures(benches, argv, usage):
+    """Runs the measurement that argv names on the bench folder and prints its figures, one per line."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(usage, file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = benches[argv[1]](folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return print_figures(BENCHES, argv, f"usage: python3 -m wetmark.post {{{','.join(BENCHES)}}}")
 
 
 if __name__ == "__main__":

@@ -28,9 +28,9 @@ so every figure is untrimmed.
 The table condenses `spec/table.md` of the CI run of 231125c (section Runs), which ended SIGNOFF PASS for the
 macro's configuration, with its three planted faults caught, and for the pair core's configuration. T marks
 transistor figures, with the pair core extracted from its layout and every other block as its schematic
-(signoff prints "schematic" because most blocks are). M marks the Python model. Each margin is taken against the limit that binds. Stretch rows gate nothing. That run took 785
-CPU-minutes, over the 720 that CI may take, so the commit after it returns the sampler's input and the macro
-deck's stop to those of 3a89352 (notes below the table).
+(signoff prints "schematic" because most blocks are). M marks the Python model. Each margin is taken against
+the limit that binds. Stretch rows gate nothing. The landed commit has that run's circuits and mismatch draws,
+and its macro deck stops at 10.3 us rather than 11 us, after every VALID of that run.
 
 | Row | Figure | Limit | Worst (where) | Margin |
 |---|---|---|---|---|
@@ -55,6 +55,7 @@ deck's stop to those of 3a89352 (notes below the table).
 | headroom_in_pair | the same, 32 seeds at the four flips conditions (T) | 50 mV | 72.98 mV (125 C, 1.08 V, seed 28) | 23.0 mV |
 | thresholds_corners | VH and VL off their taps at the trips, mismatch off (T) | 5 mV | 3.82 mV (ff_hot) | 1.18 mV |
 | thresholds_in_pair | the same, 32 seeds at the four flips conditions (T) | 5 mV | 3.98 mV (-40 C, 1.32 V, seed 1) | 1.02 mV |
+| lead_alternation | lead of even against odd cycles, mismatch off (T) | 1 ps | 0.138 ps (ss_cold) | 0.86 ps |
 | sequencer_bench | failed checks of the self-checking bench around the model | 0 | 0 | met |
 | sequencer_reset | outputs unknown after reset in Icarus | 0 | 0 | met |
 | flow_violations | DRC, routing and antenna violations of the routed sequencer | 0 | 0 | met |
@@ -73,11 +74,8 @@ deck's stop to those of 3a89352 (notes below the table).
 - Word errors are counted at every corner, judged at tt only. The CI run counted none.
 - The wide record flipped 1, 3, 4 and 0 of 96 at the four flips conditions, within 6 of 96, with residuals of
   0.072 to 0.185 against 0.08 (flips_wide).
-- The CI run of 231125c also had the sampler's input buffers and a macro deck that stopped at 11 us, and its
-  row lead_alternation gave 0.138 ps at worst (limit 1 ps). Both cost CPU time, so the landed commit has the
-  sampler and the 10.3 us stop of 3a89352 and no lead_alternation row (sampler_load in the pending list).
-  Design runs on the landed commit: flips 0, 2, 2 and 2 of 32 on the CI seeds (at the limit; pairs of 4 and
-  32 ps at 27 C), ones 15 of 32, lead sigma 384.6 ps, systematic lead 5.18 ps at worst.
+- Without the sampler's input buffers (a7eeb93, to save CPU time) CI missed function_typ, with one word bit at
+  tt (draw 2) against its pair's own decision, and model_agreement, 20.4% at ff_hot. The buffers are back.
 
 ## Technique
 
@@ -93,8 +91,9 @@ deck's stop to those of 3a89352 (notes below the table).
   6.5 pF, VL 1.9 pF and the string 30 uA, which keeps both within 5 mV of their taps at every trip.
 - Symmetric arbiter. The sampler is a cross-coupled NAND mutex with a metastability filter, armed only after
   both requests have been high and then both low, so the release is never arbitrated. TICK toggles only on a
-  completed arbitration, so a dead oscillator stops TICK, and the sequencer stores 0 and sets FAULT. Its load on
-  QA and QB follows its state, so with mismatch off the lead takes turns by 1.6 to 4.9 ps (sampler_load).
+  completed arbitration, so a dead oscillator stops TICK, and the sequencer stores 0 and sets FAULT. QA and QB
+  drive only two equal inverters, because the mutex's kickback follows the winner and, with mismatch off, made
+  the lead take turns by up to 4.9 ps.
 - Coupling. Vres is a fixed share of VDD, so the coupling per cycle changes about three times over temperature
   and supply and turns comp_lo's weight against comp_hi's. A Vres servo on a replica that spans the ramp holds
   it in design runs but is not in the macro yet (coupling_window; design notes, Coupling per cycle).
@@ -170,8 +169,8 @@ aims at 30 minutes. Each bench's time is in the design notes (section Simulation
 ## Open
 
 CI prints `signoff/pending`, which lists every open item with its reason: the stretch rows, the turning of the
-leads (flips_wide), the coupling window, the lock row at the weakest coupling, the mirrors' headroom, the
-sampler's load, the model's own comp_lo step, an integrator's views, the mismatch budget, convergence, CI time,
+leads (flips_wide), the coupling window, the lock row at the weakest coupling, the mirrors' headroom,
+the model's own comp_lo step, an integrator's views, the mismatch budget, convergence, CI time,
 the crossings and fault_layout_goal.
 
 ## Glossary
