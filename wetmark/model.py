@@ -61,7 +61,8 @@ def ladder_tap(netlist):
 
 
 # BLOCK RUNS
-PARALLEL = 3
+# Three block runs side by side by default. A smaller machine sets WETMARK_MODEL_JOBS, which changes no figure.
+PARALLEL = int(os.environ.get("WETMARK_MODEL_JOBS", "3"))
 SHARE_STEP = 0.005
 OSCILLATOR_CYCLES = 3
 TWIN_TOLERANCE = 3e-3  # about half the step between the two runs (0.005 of 1.08 V); kickback moves each mean by about 1 mV
