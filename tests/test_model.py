@@ -85,11 +85,11 @@ def test_factor_of_two_and_sign_are_caught():
 
 # PHASE MODEL
 
-def triangle(high_a=0.66, high_b=0.66, conductance=0.0, variants=1):
+def triangle(high_a=0.66, high_b=0.66, conductance=0.0, variants=1, low_a=0.3, low_b=0.3):
     level = np.linspace(0.0, 1.2, 13)
     return model.Oscillators(
         level=level, up=np.full(13, 10e-6), down=np.full(13, 10e-6), conductance=np.full(13, conductance),
-        capacitance=0.4e-12, high=np.tile([high_a, high_b], (variants, 1)), low=np.full((variants, 2), 0.3),
+        capacitance=0.4e-12, high=np.tile([high_a, high_b], (variants, 1)), low=np.tile([low_a, low_b], (variants, 1)),
         delay_high=1e-9, delay_low=1e-9, up_scale=np.ones((variants, 2)), down_scale=np.ones((variants, 2)),
         cap_scale=np.ones((variants, 2)))
 
@@ -197,14 +197,14 @@ def test_settled_unsettled_and_short_pair_runs(tmp_path):
         run(6)
 
 
-def twins(path, vha=0.66, vhb=0.66, top=0.70, bottom=0.26, period=38e-9, cycles=8):
+def twins(path, vha=0.66, vhb=0.66, top=0.70, bottom=0.26, period=38e-9, cycles=8, vla=0.3, vlb=0.3):
     """Free-running twins: triangles from bottom to top, QA and QB high while charging, thresholds held."""
     time = np.arange(0, cycles * period, 20e-12)
     phase = (time % period) / period
     cap = np.where(phase < 0.5, bottom + (top - bottom) * 2 * phase, top - (top - bottom) * 2 * (phase - 0.5))
     q = np.where(phase < 0.5, 1.2, 0.0)
-    columns = [time, np.full_like(time, 1.2), np.full_like(time, 0.3), np.full_like(time, vha),
-               np.full_like(time, vhb), cap, cap, q, q]
+    columns = [time, np.full_like(time, 1.2), np.full_like(time, vla), np.full_like(time, vlb),
+               np.full_like(time, vha), np.full_like(time, vhb), cap, cap, q, q]
     write(path, columns)
     return model.oscillator_figures(path)
 
@@ -222,18 +222,58 @@ def test_twins_known_figures(tmp_path):
 def test_twins_at_two_thresholds_fail(tmp_path):
     with pytest.raises(MeasureError):
         twins(tmp_path / "oscillator.txt", vhb=0.654)
-
-
-def test_threshold_response_known_answer_and_order(tmp_path):
-    nominal = twins(tmp_path / "a.txt", vha=0.66, vhb=0.66, top=0.70, bottom=0.26, period=38.0e-9)
-    stepped = twins(tmp_path / "b.txt", vha=0.654, vhb=0.654, top=0.6946, bottom=0.26, period=37.55e-9)
-    response = model.threshold_response(nominal, stepped)
-    assert response["top_share"] == pytest.approx(0.9, abs=0.02)
-    assert response["bottom_share"] == pytest.approx(0.0, abs=0.02)
-    assert response["period_per_volt"] * 1e-3 == pytest.approx(75e-12, rel=0.01)
-    assert model.threshold_response(stepped, nominal) == pytest.approx(response)
     with pytest.raises(MeasureError):
-        model.threshold_response(nominal, nominal)
+        twins(tmp_path / "oscillator.txt", vla=0.306)
+
+
+def test_twins_without_split_lower_threshold_fail(tmp_path):
+    time = np.arange(0, 8 * 38e-9, 20e-12)
+    flat = np.full_like(time, 0.3)
+    write(tmp_path / "oscillator.txt", [time, np.full_like(time, 1.2), flat, flat, flat, flat, flat, flat, flat])
+    with pytest.raises(MeasureError):
+        model.oscillator_figures(tmp_path / "oscillator.txt")
+
+
+def test_garbled_oscillator_run_fails():
+    with pytest.raises(MeasureError):
+        model.oscillator_figures(CASES / "model_garbled_oscillator.txt")
+
+
+def three_runs(folder, cross=0.0):
+    """Nominal twins, VH 6 mV lower and VL 6 mV higher, each step also moving the other threshold by cross."""
+    nominal = twins(folder / "nominal.txt")
+    # VH: 0.9 of the step at the top, nothing at the bottom, 80 ps/mV. VL: 0.95 at the bottom, 0.05 at the top,
+    # -80 ps/mV. Every period is a whole number of 40 ps, so both turning points fall on the 20 ps samples, and
+    # each edge of Q is read to within one sample.
+    upper = twins(folder / "upper.txt", vha=0.654, vhb=0.654, vla=0.3 + cross, vlb=0.3 + cross,
+                  top=0.70 - 0.9 * 0.006 + 0.05 * cross, bottom=0.26 + 0.95 * cross,
+                  period=38e-9 - 80e-9 * 0.006 - 80e-9 * cross)
+    lower = twins(folder / "lower.txt", vha=0.66 + cross, vhb=0.66 + cross, vla=0.306, vlb=0.306,
+                  top=0.70 + 0.9 * cross + 0.05 * 0.006, bottom=0.26 + 0.95 * 0.006,
+                  period=38e-9 + 80e-9 * cross - 80e-9 * 0.006)
+    return nominal, upper, lower
+
+
+@pytest.mark.parametrize("cross", [0.0, 1e-3, -1e-3])
+def test_threshold_response_known_answer(tmp_path, cross):
+    response = model.threshold_response(*three_runs(tmp_path, cross))
+    assert response["top_share"] == pytest.approx(0.9, abs=0.005)
+    assert response["bottom_share"] == pytest.approx(0.0, abs=0.005)
+    assert response["period_per_volt"] * 1e-3 == pytest.approx(80e-12, rel=0.03)
+    assert response["low_bottom_share"] == pytest.approx(0.95, abs=0.005)
+    assert response["low_top_share"] == pytest.approx(0.05, abs=0.005)
+    assert response["low_period_per_volt"] * 1e-3 == pytest.approx(-80e-12, rel=0.03)
+
+
+def test_threshold_response_needs_each_step_in_its_place(tmp_path):
+    nominal, upper, lower = three_runs(tmp_path)
+    for runs in ((nominal, lower, upper), (nominal, nominal, lower), (nominal, upper, nominal)):
+        with pytest.raises(MeasureError):
+            model.threshold_response(*runs)
+    # A lower step that moved VH by half its own size is no lower step.
+    skewed = twins(tmp_path / "skewed.txt", vha=0.663, vhb=0.663, vla=0.306, vlb=0.306)
+    with pytest.raises(MeasureError):
+        model.threshold_response(nominal, upper, skewed)
 
 
 def test_central_difference_of_a_line():
@@ -242,14 +282,38 @@ def test_central_difference_of_a_line():
     assert model.central_difference(100e-12, -100e-12, 1e-3) == pytest.approx(100e-9)
 
 
+def triangle_block(conductance=8e-6, low_bottom_share=1.0, low_top_share=0.0):
+    return {"level": np.linspace(0.0, 1.2, 13), "up": np.full(13, 10e-6), "down": np.full(13, 10e-6),
+            "conductance": np.full(13, conductance), "capacitance": 0.4e-12, "trip_high": 0.66, "trip_low": 0.3,
+            "delay_high": 1e-9, "delay_low": 1e-9, "top_share": 1.0, "bottom_share": 0.0,
+            "low_top_share": low_top_share, "low_bottom_share": low_bottom_share}
+
+
 def test_weight_is_the_lead_of_one_pair_per_volt():
-    block = {"level": np.linspace(0.0, 1.2, 13), "up": np.full(13, 10e-6), "down": np.full(13, 10e-6),
-             "conductance": np.full(13, 8e-6), "capacitance": 0.4e-12, "trip_high": 0.66, "trip_low": 0.3,
-             "delay_high": 1e-9, "delay_low": 1e-9, "top_share": 1.0, "bottom_share": 0.0}
-    weights, nominal, _ = model.lead_weights(block)
+    weights, nominal, _ = model.lead_weights(triangle_block())
     one_pair = model.settled_leads(model.pair_transient(triangle(high_a=0.66 + 1e-3, high_b=0.66, conductance=8e-6)))
     assert nominal == pytest.approx(0.0, abs=1e-13)
     assert weights["high"] == pytest.approx(one_pair[0] / 1e-3, rel=0.02)
+
+
+def test_lower_weight_follows_its_own_shares():
+    weights, _, _ = model.lead_weights(triangle_block())
+    one_pair = model.settled_leads(model.pair_transient(triangle(low_a=0.3 + 1e-3, conductance=8e-6)))
+    # A higher VLA narrows A's swing, so A leads.
+    assert one_pair[0] > 0
+    assert weights["low"] == pytest.approx(one_pair[0] / 1e-3, rel=0.02)
+    half, _, _ = model.lead_weights(triangle_block(low_bottom_share=0.5))
+    assert half["low"] == pytest.approx(0.5 * weights["low"], rel=0.02)
+    assert half["high"] == pytest.approx(weights["high"], rel=1e-6)
+
+
+@pytest.mark.parametrize("conductance", [4e-6, 8e-6])
+def test_weight_ratio_is_cosh_of_half_the_coupling(conductance):
+    # A triangle of 0.41 V each way at 25 mV/ns, so T = 32.8 ns, and alpha = 2 g T / C is 0.66 and 1.31. At 2.6
+    # the phase model gives 1.86 against a cosh of 1.99.
+    weights, _, _ = model.lead_weights(triangle_block(conductance=conductance))
+    alpha = 2 * conductance * 32.8e-9 / 0.4e-12
+    assert model.weight_ratio(weights) == pytest.approx(math.cosh(alpha / 2), rel=0.05)
 
 
 # KIT FILES
@@ -429,9 +493,10 @@ def test_drift_without_a_condition_fails():
 # LADDER TAP OF THE THRESHOLD DIVIDERS
 
 SMALL_LADDER = """.subckt ladder VDD VSS PD VSEL0 VSEL1 VL VH VRES
-XR1 n1 VSS VSS rppd w=0.5u l=2u
-XR2 VH n1 VSS rppd w=0.5u l=2u
+XR1 VL VSS VSS rppd w=0.5u l=2u
+XR2 VH VL VSS rppd w=0.5u l=2u
 XR3 top VH VSS rppd w=0.5u l=4u
+XDEC_VL VL VSS cap_cmim w=5u l=10u
 XDEC_VH VH VSS cap_cmim w=10u l=20u
 .ends ladder
 """
@@ -439,15 +504,19 @@ XDEC_VH VH VSS cap_cmim w=10u l=20u
 
 def test_ladder_tap_known_answer():
     tap = model.ladder_tap(SMALL_LADDER)
-    assert tap == pytest.approx({"width": 0.5, "length": 8.0, "share": 0.5, "decoupling": 200.0})
+    assert tap == pytest.approx({"width": 0.5, "length": 8.0, "share": 0.5, "decoupling": 200.0,
+                                 "low_share": 0.25, "low_decoupling": 50.0})
     project = model.ladder_tap((Path(__file__).parents[1] / "cells" / "ladder.sp").read_text())
     assert project["share"] == pytest.approx(33 / 60)
+    assert project["low_share"] == pytest.approx(15 / 60)
     assert project["length"] == pytest.approx(216.0)
 
 
 def test_broken_or_uneven_ladder_fails():
-    for broken in (SMALL_LADDER.replace("XR2 VH n1", "XR2 VH n9"), SMALL_LADDER.replace("w=0.5u l=4u", "w=1u l=4u"),
-                   SMALL_LADDER.replace("XDEC_VH", "XDEC_VL"), SMALL_LADDER.replace("XR3 top VH", "XR3 top n2")):
+    for broken in (SMALL_LADDER.replace("XR2 VH VL", "XR2 VH n9"), SMALL_LADDER.replace("w=0.5u l=4u", "w=1u l=4u"),
+                   SMALL_LADDER.replace("XDEC_VH", "XDEC_VX"), SMALL_LADDER.replace("XDEC_VL", "XDEC_VX"),
+                   SMALL_LADDER.replace("XR3 top VH", "XR3 top n2"),
+                   SMALL_LADDER.replace("XR1 VL VSS", "XR1 n1 VSS").replace("XR2 VH VL", "XR2 VH n1")):
         with pytest.raises(model.ModelError):
             model.ladder_tap(broken)
 
@@ -456,5 +525,18 @@ def test_decks_get_half_the_tap(tmp_path):
     tap = model.ladder_tap(SMALL_LADDER)
     run = model.Run("pair_lower", "pair_step.sp", 27.0, 1.2, shares=(0.5, 0.495))
     text = model.deck_text(run, tmp_path / "header.spice", tmp_path / "cells.spice", tap)
-    assert ".param model_tap_width=0.5000u model_tap_length=16.0000u model_tap_side=10.0000u" in text
+    assert (".param model_tap_width=0.5000u model_tap_length=16.0000u model_tap_side=10.0000u "
+            "model_tap_low_side=5.0000u") in text
     assert ".param model_share_b=0.495000" in text
+
+
+def test_oscillator_deck_gets_both_steps(tmp_path):
+    tap = model.ladder_tap(SMALL_LADDER)
+    runs = {run.name: run for run in model.block_runs((27.0, 1.2), tap["share"], tap["low_share"])}
+    text = {name: model.deck_text(runs[name], tmp_path / "h.spice", tmp_path / "c.spice", tap)
+            for name in ("oscillator_27C_1.2V", "oscillator_step_27C_1.2V", "oscillator_low_step_27C_1.2V")}
+    assert ".param model_low_share_a=0.250000\n.param model_low_share_b=0.250000" in text["oscillator_27C_1.2V"]
+    assert ".param model_share_b=0.495000" in text["oscillator_step_27C_1.2V"]
+    assert ".param model_low_share_b=0.250000" in text["oscillator_step_27C_1.2V"]
+    assert ".param model_share_a=0.500000" in text["oscillator_low_step_27C_1.2V"]
+    assert ".param model_low_share_a=0.255000\n.param model_low_share_b=0.255000" in text["oscillator_low_step_27C_1.2V"]

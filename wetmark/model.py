@@ -34,7 +34,8 @@ CHIP_SEED = 1
 SAMPLES = 7
 
 def ladder_tap(netlist):
-    """The ladder's rppd unit width, string length and VH share, and its VH decoupling area, all in um.
+    """The ladder's rppd unit width and string length, and the share of the string and the decoupling area of its
+    VH and VL taps, all in um.
 
     The string is followed unit by unit from VSS to the header's node.
     """
@@ -43,21 +44,25 @@ def ladder_tap(netlist):
         raise ModelError("subcircuit ladder not found")
     units = {bottom.lower(): (top.lower(), float(width), float(length)) for top, bottom, width, length in re.findall(
         r"^XR\w*\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u", block.group(0), re.MULTILINE | re.IGNORECASE)}
-    node, widths, length, below_vh = "vss", set(), 0.0, None
+    node, widths, length, below = "vss", set(), 0.0, {}
     while node in units:
         node, width, unit_length = units.pop(node)
         widths.add(width)
         length += unit_length
-        if node == "vh":
-            below_vh = length
-    if units or node != "top" or below_vh is None or len(widths) != 1:
-        raise ModelError("the ladder's rppd string is not one chain of equal widths from VSS through VH to its top")
-    decoupling = re.search(r"^XDEC_VH\s+VH\s+VSS\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", block.group(0),
-                           re.MULTILINE | re.IGNORECASE)
-    if not decoupling:
-        raise ModelError("the ladder's VH decoupling capacitor not found")
-    return {"width": widths.pop(), "length": length, "share": below_vh / length,
-            "decoupling": float(decoupling.group(1)) * float(decoupling.group(2))}
+        if node in ("vl", "vh"):
+            below[node] = length
+    if units or node != "top" or set(below) != {"vl", "vh"} or below["vl"] >= below["vh"] or len(widths) != 1:
+        raise ModelError("the ladder's rppd string is not one chain of equal widths from VSS through VL and VH to "
+                         "its top")
+    area = {}
+    for tap in ("VL", "VH"):
+        decoupling = re.search(rf"^XDEC_{tap}\s+{tap}\s+VSS\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", block.group(0),
+                               re.MULTILINE | re.IGNORECASE)
+        if not decoupling:
+            raise ModelError(f"the ladder's {tap} decoupling capacitor not found")
+        area[tap] = float(decoupling.group(1)) * float(decoupling.group(2))
+    return {"width": widths.pop(), "length": length, "share": below["vh"] / length, "decoupling": area["VH"],
+            "low_share": below["vl"] / length, "low_decoupling": area["VL"]}
 
 
 # BLOCK RUNS
@@ -154,6 +159,7 @@ class Run:
     temp: float
     vdd: float
     shares: tuple
+    low_shares: tuple = ()
 
 
 def condition_header(header, temp, vdd):
@@ -166,16 +172,18 @@ def condition_header(header, temp, vdd):
 
 
 def deck_text(run, header_path, netlist_path, tap):
-    """The deck with the header, the netlist, its shares and the ladder's VH tap halved for each of A and B."""
+    """The deck with the header, the netlist, its shares and the ladder's VH and VL taps halved for each of A and B."""
     lines = (DECKS / run.deck).read_text().split("\n")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     halves = (f".param model_tap_width={tap['width']:.4f}u model_tap_length={2 * tap['length']:.4f}u "
-              f"model_tap_side={math.sqrt(tap['decoupling'] / 2):.4f}u")
-    for side, share in zip("ab", run.shares):
-        body, found = re.subn(rf"^\.param model_share_{side}=\S+$", f".param model_share_{side}={share:.6f}",
-                              body, flags=re.MULTILINE)
+              f"model_tap_side={math.sqrt(tap['decoupling'] / 2):.4f}u "
+              f"model_tap_low_side={math.sqrt(tap['low_decoupling'] / 2):.4f}u")
+    settings = [(f"model_share_{side}", share) for side, share in zip("ab", run.shares)]
+    settings += [(f"model_low_share_{side}", share) for side, share in zip("ab", run.low_shares)]
+    for name, share in settings:
+        body, found = re.subn(rf"^\.param {name}=\S+$", f".param {name}={share:.6f}", body, flags=re.MULTILINE)
         if found > 1:
-            raise ModelError(f"{run.deck} sets model_share_{side} more than once")
+            raise ModelError(f"{run.deck} sets {name} more than once")
     return f"{lines[0]}\n.include {header_path}\n.include {netlist_path}\n{halves}\n{body}"
 
 
@@ -267,15 +275,17 @@ def ramp_slopes(time, cap, low, high):
 
 
 def oscillator_figures(path):
-    """Period, turning points, threshold and slopes of the free-running twins A and B, which run at one threshold.
+    """Period, turning points, thresholds and slopes of the free-running twins A and B, which run at one pair of
+    thresholds.
 
-    A and B of one run share VL, PBL and the supply. At two thresholds they beat, and the slow walk of their phase
-    moves each one's turning points and period, so one run holds one threshold and the step is a second run.
+    A and B of one run share PBL and the supply. At two thresholds they beat, and the slow walk of their phase
+    moves each one's turning points and period, so one run holds one pair of thresholds and each step is a run
+    of its own.
     """
-    waves = read_wrdata(path, ["vdd", "vl", "vha", "vhb", "capa", "capb", "qa", "qb"])
+    waves = read_wrdata(path, ["vdd", "vla", "vlb", "vha", "vhb", "capa", "capb", "qa", "qb"])
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
-    sides = {"period": [], "top": [], "bottom": [], "vh": []}
+    sides = {"period": [], "top": [], "bottom": [], "vh": [], "vl": []}
     windows = {}
     for side in "ab":
         edges = crossings(time, waves["q" + side], 0.5 * vdd)
@@ -287,11 +297,13 @@ def oscillator_figures(path):
         sides["top"].append(float(np.max(cap[window])))
         sides["bottom"].append(float(np.min(cap[window])))
         sides["vh"].append(float(np.mean(waves["vh" + side][window])))
-    if abs(sides["vh"][0] - sides["vh"][1]) > TWIN_TOLERANCE:
-        raise MeasureError(f"the twins' upper thresholds differ by {abs(sides['vh'][0] - sides['vh'][1]) * 1e3:.2f} mV")
+        sides["vl"].append(float(np.mean(waves["vl" + side][window])))
+    for threshold in ("vh", "vl"):
+        apart = abs(sides[threshold][0] - sides[threshold][1])
+        if apart > TWIN_TOLERANCE:
+            raise MeasureError(f"the twins' {threshold.upper()} differ by {apart * 1e3:.2f} mV")
     result = {name: float(np.mean(values)) for name, values in sides.items()}
     window = windows["a"]
-    result["vl"] = float(np.mean(waves["vl"][window]))
     span = sides["top"][0] - sides["bottom"][0]
     low, high = sides["bottom"][0] + 0.25 * span, sides["bottom"][0] + 0.75 * span
     result["slope_up"], result["slope_down"] = ramp_slopes(time[window], waves["capa"][window], low, high)
@@ -299,14 +311,23 @@ def oscillator_figures(path):
     return result
 
 
-def threshold_response(nominal, stepped):
-    """Turning points and period per volt of the upper threshold, from the twins' runs at two thresholds."""
-    step = nominal["vh"] - stepped["vh"]
-    if abs(step) < 1e-4:
-        raise MeasureError("the two oscillator runs have the same upper threshold")
-    return {"top_share": (nominal["top"] - stepped["top"]) / step,
-            "bottom_share": (nominal["bottom"] - stepped["bottom"]) / step,
-            "period_per_volt": (nominal["period"] - stepped["period"]) / step}
+def threshold_response(nominal, upper, lower):
+    """Turning points and period per volt of each threshold, from the twins' nominal run, a run with VH stepped and
+    one with VL stepped.
+
+    Each step also moves the other threshold a little through kickback, so both runs are solved together: a run's
+    change is its VH change times the VH shares plus its VL change times the VL shares.
+    """
+    steps = np.array([[upper[name] - nominal[name] for name in ("vh", "vl")],
+                      [lower[name] - nominal[name] for name in ("vh", "vl")]])
+    if abs(steps[0, 0]) < 1e-4 or abs(steps[1, 1]) < 1e-4:
+        raise MeasureError("a stepped oscillator run has the nominal run's threshold")
+    if abs(steps[0, 1]) > 0.2 * abs(steps[0, 0]) or abs(steps[1, 0]) > 0.2 * abs(steps[1, 1]):
+        raise MeasureError("a step moved the other threshold by more than a fifth of itself")
+    changes = np.array([[run[name] - nominal[name] for name in ("top", "bottom", "period")] for run in (upper, lower)])
+    shares = np.linalg.solve(steps, changes)
+    return {"top_share": shares[0, 0], "bottom_share": shares[0, 1], "period_per_volt": shares[0, 2],
+            "low_top_share": shares[1, 0], "low_bottom_share": shares[1, 1], "low_period_per_volt": shares[1, 2]}
 
 
 def pair_figures(path):
@@ -501,8 +522,7 @@ SOURCES = ["high", "low", "up", "down", "cap"]
 def source_variants(block):
     """Nominal, then each source stepped by +h/2 on A and -h/2 on B (a difference of h), then the reverse (-h).
 
-    An upper threshold step moves both turning points by the shares that the oscillator runs measured. The pair
-    shares one VL, so no lower threshold step is run, and a lower step is given the same shares mirrored.
+    A threshold step moves both turning points by the shares that the oscillator runs measured for that threshold.
     """
     steps = {"high": THRESHOLD_STEP, "low": THRESHOLD_STEP, "up": RELATIVE_STEP, "down": RELATIVE_STEP,
              "cap": RELATIVE_STEP}
@@ -517,13 +537,20 @@ def source_variants(block):
                 high[row] += block["top_share"] * delta
                 low[row] += block["bottom_share"] * delta
             elif source == "low":
-                low[row] += block["top_share"] * delta
-                high[row] += block["bottom_share"] * delta
+                low[row] += block["low_bottom_share"] * delta
+                high[row] += block["low_top_share"] * delta
             else:
                 arrays[f"{source}_scale"][row] += delta
     return Oscillators(level=block["level"], up=block["up"], down=block["down"], conductance=block["conductance"],
                        capacitance=block["capacitance"], high=high, low=low, delay_high=block["delay_high"],
                        delay_low=block["delay_low"], **arrays)
+
+
+def weight_ratio(weights):
+    """Lower threshold weight over upper threshold weight, positive when each narrower swing speeds its side up."""
+    if weights["high"] == 0 or not math.isfinite(weights["high"]):
+        raise ModelError("the upper threshold weight is zero or not a number")
+    return -weights["low"] / weights["high"]
 
 
 def central_difference(plus, minus, step):
@@ -560,6 +587,8 @@ def phase_block(dc, oscillator, response):
         "capacitance": capacitance, "trip_high": trip_high, "trip_low": trip_low,
         "delay_high": delay_high, "delay_low": delay_low,
         "top_share": response["top_share"], "bottom_share": response["bottom_share"],
+        "low_top_share": response["low_top_share"], "low_bottom_share": response["low_bottom_share"],
+        "low_period_per_volt": response["low_period_per_volt"],
         "slope_up": oscillator["slope_up"], "slope_down": oscillator["slope_down"],
         "period": oscillator["period"], "period_per_volt": response["period_per_volt"],
     }
@@ -756,13 +785,25 @@ def label(condition):
     return f"{condition[0]:g}C_{condition[1]:g}V".replace("-", "m")
 
 
-def block_runs(corner, share):
+def figure_label(condition):
+    return label(condition).lower().replace(".", "")
+
+
+def block_runs(corner, share, low_share):
+    """Block runs at every condition, then the locked pair at the corner.
+
+    VL is stepped upwards, because a lower VL takes room from comp_lo's input pair at ss_cold and from the
+    discharge mirror at 125 C and 1.08 V.
+    """
     runs = []
+    even, low = (share, share), (low_share, low_share)
     for condition in conditions(corner):
-        runs.append(Run("dc_" + label(condition), "blocks_dc.sp", *condition, shares=(share, share)))
-        runs.append(Run("oscillator_" + label(condition), "oscillator.sp", *condition, shares=(share, share)))
+        runs.append(Run("dc_" + label(condition), "blocks_dc.sp", *condition, shares=even))
+        runs.append(Run("oscillator_" + label(condition), "oscillator.sp", *condition, shares=even, low_shares=low))
         runs.append(Run("oscillator_step_" + label(condition), "oscillator.sp", *condition,
-                        shares=(share - SHARE_STEP, share - SHARE_STEP)))
+                        shares=(share - SHARE_STEP, share - SHARE_STEP), low_shares=low))
+        runs.append(Run("oscillator_low_step_" + label(condition), "oscillator.sp", *condition, shares=even,
+                        low_shares=(low_share + SHARE_STEP, low_share + SHARE_STEP)))
     runs.append(Run("pair_lower", "pair_step.sp", *corner, shares=(share, share - SHARE_STEP)))
     runs.append(Run("pair_higher", "pair_step.sp", *corner, shares=(share, share + SHARE_STEP)))
     return runs
@@ -793,16 +834,16 @@ def run_bench(work, header, netlist_path, netlist, corner):
     kit = mismatch_coefficients(models)
     sigmas = device_sigmas(netlist, (ROOT / "cells" / "core.sp").read_text(), kit)
     tap = ladder_tap(netlist)
-    folders = simulate_all(block_runs(corner, tap["share"]), work, header, netlist_path, models, tap)
+    folders = simulate_all(block_runs(corner, tap["share"], tap["low_share"]), work, header, netlist_path, models, tap)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # BLOCKS AT EACH CONDITION
     dc, blocks, weights = {}, {}, {}
     for condition in conditions(corner):
         dc[condition] = dc_figures(folders["dc_" + label(condition)])
-        nominal = oscillator_figures(folders["oscillator_" + label(condition)] / "oscillator.txt")
-        stepped = oscillator_figures(folders["oscillator_step_" + label(condition)] / "oscillator.txt")
-        blocks[condition] = phase_block(dc[condition], nominal, threshold_response(nominal, stepped))
+        nominal, upper, lower = (oscillator_figures(folders[prefix + label(condition)] / "oscillator.txt")
+                                 for prefix in ("oscillator_", "oscillator_step_", "oscillator_low_step_"))
+        blocks[condition] = phase_block(dc[condition], nominal, threshold_response(nominal, upper, lower))
         weights[condition], _, memory = lead_weights(blocks[condition])
         if condition == corner:
             corner_memory = memory
@@ -856,13 +897,16 @@ def run_bench(work, header, netlist_path, netlist, corner):
 
     block = blocks[corner]
     shares = variance_shares(draws, dc[corner], weights[corner])
-    drift = {f"drift_{source}_{label(condition).lower().replace('.', '')}": weights[condition][source] / weights[REFERENCE][source]
+    drift = {f"drift_{source}_{figure_label(condition)}": weights[condition][source] / weights[REFERENCE][source]
              for condition in FLIP_CONDITIONS for source in ("high", "low")}
+    turning = {f"low_high_ratio_{figure_label(condition)}": weight_ratio(weights[condition])
+               for condition in [REFERENCE] + FLIP_CONDITIONS}
     return {
         "uniqueness_pct": 100 * uniqueness(bits[corner]),
         "block_cpu_s": children.ru_utime + children.ru_stime,
         "lead_sens_error_pct": agreement_error(model_per_volt, pair_per_volt),
         "model_lead_per_mv_ps": model_per_volt * 1e-3 * 1e12,
+        "model_lo_per_mv_ps": weights[corner]["low"] * 1e-3 * 1e12,
         "pair_lead_per_mv_ps": pair_per_volt * 1e-3 * 1e12,
         "flips_pct": 100 * max(flips),
         "flips_mean_pct": 100 * float(np.mean(flips)),
@@ -882,7 +926,10 @@ def run_bench(work, header, netlist_path, netlist, corner):
         "delay_low_ns": block["delay_low"] * 1e9,
         "top_share": block["top_share"],
         "bottom_share": block["bottom_share"],
-    } | {f"share_{group}_pct": 100 * value for group, value in shares.items()} | drift | budget
+        "low_top_share": block["low_top_share"],
+        "low_bottom_share": block["low_bottom_share"],
+        "low_period_per_mv_ps": block["low_period_per_volt"] * 1e-3 * 1e12,
+    } | {f"share_{group}_pct": 100 * value for group, value in shares.items()} | drift | turning | budget
 
 
 if __name__ == "__main__":
