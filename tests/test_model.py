@@ -226,6 +226,24 @@ def test_twins_at_two_thresholds_fail(tmp_path):
         twins(tmp_path / "oscillator.txt", vla=0.306)
 
 
+def test_twins_threshold_is_a_mean_over_time(tmp_path):
+    # A 10 mV kick on VHA and VHB for 0.2 ns after each rising edge of Q, drawn with 1 ps points against 20 ps
+    # elsewhere. Over time it adds 10 mV x 0.2/38, about 0.05 mV; a mean over the points would add about 1 mV.
+    period = 38e-9
+    coarse = np.arange(0, 8 * period, 20e-12)
+    fine = (np.arange(8)[:, None] * period + np.arange(0, 0.2e-9, 1e-12)[None, :]).ravel()
+    time = np.unique(np.concatenate([coarse, fine]))
+    phase = (time % period) / period
+    cap = np.where(phase < 0.5, 0.26 + 0.44 * 2 * phase, 0.70 - 0.44 * 2 * (phase - 0.5))
+    q = np.where(phase < 0.5, 1.2, 0.0)
+    high = 0.66 + np.where((time % period) < 0.2e-9, 0.01, 0.0)
+    write(tmp_path / "oscillator.txt", [time, np.full_like(time, 1.2), np.full_like(time, 0.3),
+                                        np.full_like(time, 0.3), high, high, cap, cap, q, q])
+    figures = model.oscillator_figures(tmp_path / "oscillator.txt")
+    assert figures["vh"] == pytest.approx(0.66 + 0.01 * 0.2 / 38, abs=0.1e-3)
+    assert figures["vl"] == pytest.approx(0.3, abs=1e-6)
+
+
 def test_twins_without_split_lower_threshold_fail(tmp_path):
     time = np.arange(0, 8 * 38e-9, 20e-12)
     flat = np.full_like(time, 0.3)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wetmark.measure import MeasureError, crossings, leads, read_wrdata
+from wetmark.measure import MeasureError, crossings, leads, read_wrdata, time_mean
 from wetmark.post import print_figures
 
 FREE_WAVES = ["vdd", "vha", "vhb", "vla", "vlb", "qa", "qb"]
@@ -21,17 +21,6 @@ WHOLE_PERIODS = 4      # whole periods at the end of a run that every figure is 
 RAMP_MIDDLE = 0.5      # share of the charge ramp, about its middle, that the slope is fitted on
 SMALLEST_STEP = 1e-3   # V
 ALPHA_AGREEMENT = 0.15
-
-
-def time_mean(time, value, start, stop):
-    """Mean of value over [start, stop] by the trapezoid rule, for unevenly spaced time points."""
-    if stop <= start or start < time[0] or stop > time[-1]:
-        raise MeasureError("averaging window outside the run")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
-    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
-    return float(area / (stop - start))
 
 
 def run_edges(path, waves):

@@ -30,6 +30,19 @@ def read_wrdata(path, names):
     return columns
 
 
+# MEANS
+
+def time_mean(time, value, start, stop):
+    """Mean of value over [start, stop] by the trapezoid rule, for unevenly spaced time points."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("averaging window outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
 # EDGES
 
 def crossings(time, value, level, rising=True):

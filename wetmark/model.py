@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, special, stats
 
-from wetmark.measure import MeasureError, crossings, leads, read_wrdata
+from wetmark.measure import MeasureError, crossings, leads, read_wrdata, time_mean
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -296,8 +296,10 @@ def oscillator_figures(path):
         sides["period"].append(float(np.mean(np.diff(edges[-OSCILLATOR_CYCLES - 1:]))))
         sides["top"].append(float(np.max(cap[window])))
         sides["bottom"].append(float(np.min(cap[window])))
-        sides["vh"].append(float(np.mean(waves["vh" + side][window])))
-        sides["vl"].append(float(np.mean(waves["vl" + side][window])))
+        # Kickback ripples the thresholds at the trips, where the time points crowd, so they are averaged over
+        # time and over whole periods.
+        for threshold in ("vh", "vl"):
+            sides[threshold].append(time_mean(time, waves[threshold + side], edges[-OSCILLATOR_CYCLES - 1], edges[-1]))
     for threshold in ("vh", "vl"):
         apart = abs(sides[threshold][0] - sides[threshold][1])
         if apart > TWIN_TOLERANCE:
