@@ -334,6 +334,14 @@ def test_weight_ratio_is_cosh_of_half_the_coupling(conductance):
     assert model.weight_ratio(weights) == pytest.approx(math.cosh(alpha / 2), rel=0.05)
 
 
+def test_weight_ratio_sign_and_missing_weight():
+    assert model.weight_ratio({"high": -70e-9, "low": 84e-9}) == pytest.approx(1.2)
+    assert model.weight_ratio({"high": 70e-9, "low": 84e-9}) == pytest.approx(-1.2)
+    for high in (0.0, math.nan):
+        with pytest.raises(model.ModelError):
+            model.weight_ratio({"high": high, "low": 84e-9})
+
+
 # KIT FILES
 
 def test_kit_coefficients_are_read(tmp_path):
