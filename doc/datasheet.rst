@@ -744,7 +744,8 @@ time was not measured. The stretch rows stay missed, and the items of the pendin
   macro, because the model then misses the transistors by 31 to 33% at ff_hot (design notes, Coupling per cycle).
 - Lock at the weakest coupling. On the landed coupler 2 to 3 of 4 codes lock a 4.9 sigma pair at 125 C, 1.08 V
   (D); its row comes with a coupling that meets it.
-- Mirrors' headroom, the model's own comp_lo step and an integrator's views are not built.
+- Mirrors' headroom and an integrator's views (top-level view, behavioural model, LEF, pin timing) are not
+  built.
 - Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
   unseen draws (Design review, D1). With the headroom sizes, draws 101, 202 and 303 of ``make flips-wide`` flipped 1, 3,
   4 and 0 of 96 (D), within 6 of 96, but the leads still turn by 0.07 to 0.19 of sigma against 0.08.

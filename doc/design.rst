@@ -575,10 +575,13 @@ Model
 ``wetmark/model.py`` runs as the command bench ``model`` at each corner and takes every parameter from block
 runs that it makes there (``benches/model/``):
 
-- the pair with the coupler off (Vres at VSS), run twice with VHA and VHB equal, at 0.55 and 0.545 of VDD, for
-  the period, the ramp slopes, the comparator delays and how far each turning point and the period move with
-  the upper threshold. A and B of one run are twins at one threshold, because at two thresholds they beat
-  through the VL, PBL and supply that they share (Design failures);
+- the pair with the coupler off (Vres at VSS), run three times with A and B as twins: at the nominal
+  thresholds, with both upper thresholds 0.5% of VDD lower and with both lower thresholds 0.5% of VDD higher,
+  for the period, the ramp slopes, the comparator delays and how far each turning point and the period move
+  with each threshold. The two steps are solved together, because a step moves the other threshold a little
+  through kickback. The thresholds are time means over whole periods, because kickback crowds the time points
+  at the trips. A and B of one run are twins, because at two thresholds they beat through the PBL and supply
+  that they share (Design failures);
 - DC runs of the ladder taps, of both comparators at their trip points (gm and current of the input pairs,
   loads and mirror fingers), of the mirror current and coupler conductance along the ramp with both caps held,
   and ``.noise`` of both comparators at their trip points, with the pair's own local bias cell and the enables
@@ -698,7 +701,12 @@ What the model leaves out or estimates:
   the ramp's overdrive or on the supply that both oscillators share, and the coupler is a conductance that
   follows the two caps' mean voltage. Which of these leaves the lock 2.9%, 1.0% and 12.3% from the pair at tt,
   ss_cold and ff_hot was not tested.
-- The pair has one VL port, so comp_lo's weight is taken as the mirror image of comp_hi's.
+- comp_lo's weight comes from its own VL step. Against the coupling bench (code 0, mismatch off) the model's
+  w_lo/w_hi is 5.6 to 13.6% under the transistors' at the three corners and the four flips conditions, with
+  w_hi within 1 to 9%, and its turning from 27 C agrees within 0.2 to 5.2% except at 125 C and 1.08 V (0.877
+  against 0.925). At tt the model's ratio corresponds to a coupling per cycle of about 1.06, against 1.13
+  from the bench's edges, so the phase model's lock couples a little weaker than the pair (design runs on
+  the work after 465c7fe, extracted core in the model, schematic core in the coupling bench).
 - The model's shares of the lead variance at tt are 37.2% for the comparator input pairs, 47.0% for their
   loads, 14.4% for the discharge mirrors, 1.1% for the charge mirrors and 0.4% for the MIM. The budget bench
   gives the discharge mirrors 96 ps of 711 ps at 27 C, about 1.8% of the variance, so the model's discharge

@@ -346,6 +346,11 @@ Model's own threshold dividers cut its lead per mV
 Per-code Vres values split in the DC deck's log
    ngspice's notes on standard error cut values apart on standard output. Each value now goes to its own file.
 
+Model's thresholds read as point means
+   Kickback crowds the time points at the trips, so a mean over points read a 6.0 mV VH step as 6.38 mV at tt
+   and gave each step cross-shares of -0.028 and +0.023. The oscillator thresholds are now time means over
+   whole periods.
+
 Model against the servo's coupler
    With the servo's 0.5/3 um coupler, whose gate sits near 0.8 V, the model's lead per mV missed the transistors
    by 31 to 33% at ff_hot (10 to 18% at tt and ss_cold). A 2 pF VRES decoupling changed nothing, so VRES ripple

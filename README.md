@@ -170,7 +170,7 @@ aims at 30 minutes. Each bench's time is in the design notes (section Simulation
 
 CI prints `signoff/pending`, which lists every open item with its reason: the stretch rows, the turning of the
 leads (flips_wide), the coupling window, the lock row at the weakest coupling, the mirrors' headroom,
-the model's own comp_lo step, an integrator's views, the mismatch budget, convergence, CI time,
+an integrator's views, the mismatch budget, convergence, CI time,
 the crossings and fault_layout_goal.
 
 ## Glossary
