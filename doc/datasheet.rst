@@ -741,7 +741,8 @@ time was not measured. The stretch rows stay missed, and the items of the pendin
   part (design notes, section Flip budget).
 - Coupling window. The coupling per cycle runs 0.73 to 2.95 over codes and conditions, and comp_lo's weight
   turns against comp_hi's by up to 35%. A Vres servo holds it at 0.89 to 1.25 in design runs but is not in the
-  macro, because the model then misses the transistors by 31 to 33% at ff_hot (design notes, Coupling per cycle).
+  macro, because the model then misses the transistors by 31 to 33% at ff_hot, for want of the core's A-to-B
+  layout capacitances (design notes, Coupling per cycle).
 - Lock at the weakest coupling. On the landed coupler 2 to 3 of 4 codes lock a 4.9 sigma pair at 125 C, 1.08 V
   (D); its row comes with a coupling that meets it.
 - Mirrors' headroom and an integrator's views (top-level view, behavioural model, LEF, pin timing) are not

@@ -307,6 +307,19 @@ The servo is not in the macro, because with it the model's lead per mV missed th
 ff_hot (10.4% at ss_cold, 17.6% at tt; model bench, design runs), against 6.3% for the same model on the landed
 coupler. A 2 pF VRES decoupling left the miss at 32%, so VRES ripple is not its cause.
 
+The coupler is not the cause either. Over a locked cycle at ff_hot the MOS coupler's differential current is
+4.225 uS times the cap difference, against 4.208 uS from the model's conductance table, and a transistor pair
+with an ideal coupler that carries that table still gives -68.2 ps/mV against the model's -89.9. The missing
+term is the layout's coupling between the two oscillators: the extracted core has 3.10 fF from CAPA to CAPB,
+1.97 fF from CHA to CHB and 3.02 fF from DSA to DSB, and with the coupler off they pull a phase error back by
+27 to 32% a cycle. With the three removed the locked pair gives -91.6 ps/mV at ff_hot, within 1.9% of the
+model (design runs on 920958b, extracted core, mismatch off). We infer, without isolating it, that the
+discharge drain's step of about 0.5 V at each bottom turn reaches the other oscillator through DSA to DSB.
+Carrying CAPA to CAPB alone in the model took the servo's ff_hot miss to 25.7% (17.3% at tt, 5.1% at
+ss_cold), and moved main's to 9.0%, 11.1% and 2.4% at tt, ss_cold and ff_hot, so it waits on branch
+vres-servo until the mirror drains are carried too. The same capacitances are a coupling that Vres does not
+set, so a shield between the A and B halves of the core would also narrow the coupling window.
+
 Mismatch budget
 ---------------
 

@@ -573,5 +573,6 @@ that spans the ramp. Both ran single-device decks of the kit and no pair.
 Still open from this round: the servo (K) is built on a copy and meets the coupling window in design runs, but
 it is not in the macro. With it the model's lead sensitivity misses the transistors by 31 to 33% at ff_hot
 against the specification's 20% (model bench, design runs), while the same model on the landed coupler agrees
-within 6.3% there. Its first unseen draw (101) flipped 3 of 32 at -40 C and 1.32 V with a residual of 0.157 of
+within 6.3% there. The miss was later traced to the extracted core's capacitances between the A and B halves,
+which the model lacks (design notes, Coupling per cycle). Its first unseen draw (101) flipped 3 of 32 at -40 C and 1.32 V with a residual of 0.157 of
 sigma. G4, G5, H3, H4, H10 and I2 stay open as pending rows.

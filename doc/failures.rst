@@ -353,6 +353,6 @@ Model's thresholds read as point means
 
 Model against the servo's coupler
    With the servo's 0.5/3 um coupler, whose gate sits near 0.8 V, the model's lead per mV missed the transistors
-   by 31 to 33% at ff_hot (10 to 18% at tt and ss_cold). A 2 pF VRES decoupling changed nothing, so VRES ripple
-   is not the cause. We infer that the model's resistive coupler misses how the MOS coupler couples near the top
-   of the ramp. The servo stays out of the macro until the model follows it.
+   by 31 to 33% at ff_hot (10 to 18% at tt and ss_cold). The coupler was not the cause: the extracted core's
+   A-to-B capacitances (CAPA-CAPB, CHA-CHB, DSA-DSB, 8 fF together) pull the two oscillators together, and
+   the model had none. CAPA-CAPB in the model took the miss to 25.7%; the mirror drains are still to be added.
