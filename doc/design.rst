@@ -318,7 +318,17 @@ discharge drain's step of about 0.5 V at each bottom turn reaches the other osci
 Carrying CAPA to CAPB alone in the model took the servo's ff_hot miss to 25.7% (17.3% at tt, 5.1% at
 ss_cold), and moved main's to 9.0%, 11.1% and 2.4% at tt, ss_cold and ff_hot, so it waits on branch
 vres-servo until the mirror drains are carried too. The same capacitances are a coupling that Vres does not
-set, so a shield between the A and B halves of the core would also narrow the coupling window.
+set: with the coupler off (VRES at VSS, tt, mismatch off) they alone lock the pair, at -585 ps, and a 1.1 fC
+step on CAPA decays by 12% a cycle (bits bench copy, design run on 13e7852).
+
+Branch core-shield (6aa406b) separates the halves in the layout: a supply track between CHA and CHB and
+between DSA and DSB, and grounded TopMetal1 lines between facing A and B cap units. Extraction gives 0.58,
+0.20 and 0.17 fF for the three capacitances, at 3.1% more area, with DRC, LVS, the layout rules and ramp_skew
+(3.17 to 3.25 ps) clean. With the coupler off the pair no longer locks. The shields load each node by 1.4 to
+2.3 fF, so the frequency falls 1.1 to 1.7%, and the systematic lead with mismatch off moves to -24.4, -9.1
+and -43.0 ps at tt, ss_cold and ff_hot (4.2, 16.0 and -0.04 ps before), inside the goal of 61.4 ps but not
+yet balanced (bits bench, design runs). It is not in main: the 32-seed rows, the macro and the other codes
+were not run on it.
 
 Mismatch budget
 ---------------
