@@ -118,6 +118,23 @@ over 32 seeds at the four flips conditions (rows thresholds_corners and threshol
 about 4,500 um2 of MIM and poly, 20 uA of active current (216.8 uA at tt in that run), 0.09 uA in power-down and
 0.4 MHz.
 
+Mirror headroom
+---------------
+
+The 1.5/5 um discharge fingers need about 0.28 V from drain to source at 125 C and 1.08 V, and at the VL
+crossing they have less. Branch mirror-headroom measures each finger's distance from triode where its cap
+crosses its threshold, the finger's saturation voltage taken from the local bias finger of the same size on
+the same gate (within 1 uV of the finger's own in a schematic check). On the landed cells the discharge
+fingers give -34.2 mV at 125 C and 1.08 V, 30.8 mV at 125 C and 1.32 V and 34.4 mV at ff_hot, and 65.7 mV or
+more elsewhere; the charge fingers keep 116 mV or more (bits bench, mismatch off, design runs).
+
+Fingers of the same area at 3.75/2 um (0.18 V), with the reference and local bias fingers changed with them
+and comp_hi's tail and gain device widened for the lower NB, keep 73 mV or more everywhere. They also double
+the fingers' gm/I, and so their weight in the lead, which turns with temperature: on draw 101 at 125 C and
+1.08 V they flipped 4 of 32 (0 on the landed cells) with a residual of 0.262 of sigma, and ss_cold fell to
+24.03 MHz. So the room must come from more mirror area or from a smaller drop in the discharge switch, and the
+rows wait for that mirror (pending mirror_headroom).
+
 Flips and the wide record
 -------------------------
 

@@ -346,6 +346,11 @@ Model's own threshold dividers cut its lead per mV
 Per-code Vres values split in the DC deck's log
    ngspice's notes on standard error cut values apart on standard output. Each value now goes to its own file.
 
+Mirror room bought with gm/I
+   Discharge fingers of the same area at a lower saturation voltage met 50 mV at every condition, but their
+   doubled gm/I doubled their weight in the lead, which turns with temperature: 4 of 32 flipped at 125 C,
+   1.08 V on draw 101. Kept on branch mirror-headroom; more area or a smaller switch drop is next.
+
 Model's thresholds read as point means
    Kickback crowds the time points at the trips, so a mean over points read a 6.0 mV VH step as 6.38 mV at tt
    and gave each step cross-shares of -0.028 and +0.023. The oscillator thresholds are now time means over
