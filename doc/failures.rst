@@ -144,6 +144,11 @@ VH off its tap at the trips
    and the idle pairs' gates VH stood 8 to 13 mV off its tap at the trips. VH now has 6.5 pF, VL 1.9 pF, and the
    string three times the current, which keeps both within 2.4 to 3.8 mV.
 
+Mirror room bought with gm/I
+   Discharge fingers of the same area at a lower saturation voltage met 50 mV at every condition, but their
+   doubled gm/I doubled their weight in the lead, which turns with temperature: 4 of 32 flipped at 125 C,
+   1.08 V on draw 101. Kept on branch mirror-headroom; more area or a smaller switch drop is next.
+
 Lead taking turns with the sampler's state
    With mismatch off the lead sits inside the arbiter's reach, so the winner changes every cycle, and the mutex
    gates kicked QA and QB by the winner, so the lead took turns by up to 4.9 ps at ff_hot. Moving only the mutex
@@ -345,11 +350,6 @@ Model's own threshold dividers cut its lead per mV
 
 Per-code Vres values split in the DC deck's log
    ngspice's notes on standard error cut values apart on standard output. Each value now goes to its own file.
-
-Mirror room bought with gm/I
-   Discharge fingers of the same area at a lower saturation voltage met 50 mV at every condition, but their
-   doubled gm/I doubled their weight in the lead, which turns with temperature: 4 of 32 flipped at 125 C,
-   1.08 V on draw 101. Kept on branch mirror-headroom; more area or a smaller switch drop is next.
 
 Model's thresholds read as point means
    Kickback crowds the time points at the trips, so a mean over points read a 6.0 mV VH step as 6.38 mV at tt
