@@ -155,7 +155,7 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the six macro runs of the CI run of 231125c (two mismatch draws at each
+schematic, with the times measured in the six macro runs of the CI run of c45a2b2 (two mismatch draws at each
 corner).
 
 #. PD falls. The bias and the ladder start, and the sequencer leaves reset two clocks later.
@@ -196,10 +196,10 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit 231125c on a clean clone, ``signoff run`` of the macro configuration, with the
-  idle pairs' loads in the fixture, the stiffer ladder and the sampler's input buffers. It ended SIGNOFF PASS.
-  The landed commit has its circuits and mismatch draws, and a macro deck that stops at 10.3 us rather than
-  11 us, after every VALID of that run.
+- CI, the CI run of commit c45a2b2 on a clean clone, ``signoff run`` of the macro configuration, with the
+  idle pairs' loads in the fixture, the stiffer ladder, the sampler's input buffers and the model's own comp_lo
+  step. It ended SIGNOFF PASS. Its transistor figures equal those of the CI run of 231125c, which had the same
+  circuits and mismatch draws and a macro deck that stopped at 11 us.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet on the cells of 801720b (section Plots and how they were
   made).
@@ -404,18 +404,18 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - CI
    * - Flipped bits over temperature and supply, worst condition
      - 1,000 chips, three corners, code 0
-     - 5.14 (ss_cold)
-     - 5.24
-     - 5.34 (ff_hot), missed
+     - 5.20 (ss_cold)
+     - 5.72
+     - 5.79 (ff_hot), missed
      - 3 (stretch)
      - \%
      - M
      - CI
    * - Flip budget, drift and voted errors, worst Vres code
      - 1,000 chips, three corners, codes 0 to 3
-     - 6.76 (ss_cold)
-     - 7.00
-     - 7.00 (tt), missed
+     - 6.83 (ss_cold)
+     - 7.49
+     - 7.49 (tt), missed
      - 6 (stretch)
      - \%
      - M
@@ -423,8 +423,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Uniqueness, mean pairwise Hamming distance
      - 1,000 chips of 16 macros
      - 49.984 (ss_cold)
-     - 49.994
-     - 49.994 (tt)
+     - 49.996
+     - 49.996 (tt)
      - 45 to 55
      - \%
      - M
@@ -432,7 +432,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Bit error rate after the vote of seven
      - 1,000 chips, with the jitter estimate
      - 3.4e-3 (ss_cold)
-     - 5.3e-3
+     - 5.0e-3
      - 6.2e-3 (ff_hot), missed
      - 1e-4 (stretch)
      -
@@ -441,17 +441,17 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Weak pairs, lead under twice the jitter
      - 1,000 chips
      - 3.6 (ss_cold)
-     - 5.8
-     - 6.7 (ff_hot)
+     - 5.5
+     - 6.6 (ff_hot)
      -
      - \%
      - M
      - CI
    * - Lead per unit threshold mismatch, model against transistors
      - three corners
-     - 6.03 (tt)
-     - 6.03
-     - 6.88 (ss_cold)
+     - 1.18 (tt)
+     - 1.18
+     - 6.72 (ff_hot)
      - 20
      - \%
      - M, T
@@ -459,7 +459,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Lead jitter per sample, estimate from .noise
      - three corners
      - 13.6 (ss_cold)
-     - 15.1
+     - 15.2
      - 17.7 (ff_hot)
      -
      - ps
@@ -524,7 +524,7 @@ Notes on the table:
 - The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
   power-down row at ff_hot, so the active current at ff_hot (256.0 uA) and the power-down current at tt
   (7.3 nA) are printed by the same runs but not judged. The stiffer ladder adds 20 uA.
-- Word errors. The six macro runs of the CI run of 231125c (draws 1 and 2 at tt, ss_cold and ff_hot) counted
+- Word errors. The six macro runs of the CI run of c45a2b2 (draws 1 and 2 at tt, ss_cold and ff_hot) counted
   no word error, and row function_typ judges the word at tt only. Their KEY values were 191 and 250 at tt,
   191 and 122 at ss_cold, and 191 and 248 at ff_hot. In the CI
   runs of f0f953c, adae971 and a198ff8, on the cells before the headroom sizes, draw 1 gave KEY 79 at every
@@ -732,12 +732,11 @@ Pair core layout
 Open items
 ----------
 
-The CI run of 231125c ended SIGNOFF PASS for both configurations. It took 785 CPU-minutes, over the 720 that CI
-may take, so the landed commit drops the sampler's input buffers and the macro deck's 11 us stop; its own CI
-time was not measured. The stretch rows stay missed, and the items of the pending list are:
+The CI run of c45a2b2 ended SIGNOFF PASS for both configurations, in 97 minutes and 709 CPU-minutes. The
+stretch rows stay missed, and the items of the pending list are:
 
-- Flip budget. Drift and voted errors together, at the worst Vres code, come to 7.00% at tt, 6.76% at ss_cold
-  and 6.91% at ff_hot, against the main figure of 6% (M, CI). The drift of the leads through zero is the larger
+- Flip budget. Drift and voted errors together, at the worst Vres code, come to 7.49% at tt, 6.83% at ss_cold
+  and 7.37% at ff_hot, against the main figure of 6% (M, CI). The drift of the leads through zero is the larger
   part (design notes, section Flip budget).
 - Coupling window. The coupling per cycle runs 0.73 to 2.95 over codes and conditions, and comp_lo's weight
   turns against comp_hi's by up to 35%. A Vres servo holds it at 0.89 to 1.25 in design runs but is not in the
@@ -750,7 +749,7 @@ time was not measured. The stretch rows stay missed, and the items of the pendin
 - Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
   unseen draws (Design review, D1). With the headroom sizes, draws 101, 202 and 303 of ``make flips-wide`` flipped 1, 3,
   4 and 0 of 96 (D), within 6 of 96, but the leads still turn by 0.07 to 0.19 of sigma against 0.08.
-- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds (CI run of 231125c). Without the sampler's input
+- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds (CI run of c45a2b2). Without the sampler's input
   buffers the same seeds gave 0, 2, 2 and 2 of 32 (D, on ace7bd3), at the limit.
 - The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
@@ -759,8 +758,8 @@ time was not measured. The stretch rows stay missed, and the items of the pendin
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero.
-- CI time. The CI run of 231125c took 102 minutes on 8 cores and 785 CPU-minutes, over the 720 allowed (0df76bd:
-  81 and 621), against the specification's aim of 30 minutes.
+- CI time. The CI run of c45a2b2 took 97 minutes on 8 cores and 709 CPU-minutes, 11 under the 720 allowed
+  (0df76bd: 81 and 621), against the specification's aim of 30 minutes.
 - Crossings (Crossings runs, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair runs at
   22.06 MHz, under the 23.5 MHz that the pair window needs, and the macro there takes 1.140 us a pair and
   10.286 us to VALID. With ff devices, bcs passives, 1.08 V and 125 C the pair ran at 29.40 MHz, and at 30.46 MHz

@@ -27,7 +27,7 @@ Pair
   (0.3/1 um), so ENI rises over 2.6 ns (10 to 90%), a slope that ngspice's truncation error follows.
 - The MIM is 0.30 pF per oscillator, below the specification's "about 0.5 pF". Each comparator-and-latch delay
   counts four times in the period, and the extracted cap nodes carry about 35 fF of wiring. The pair runs at
-  26.19, 25.61 and 26.56 MHz at tt, ss_cold and ff_hot (CI run of 231125c; 25.27, 24.89 and 25.50 MHz in the CI
+  26.19, 25.61 and 26.56 MHz at tt, ss_cold and ff_hot (CI run of c45a2b2; 25.27, 24.89 and 25.50 MHz in the CI
   run of 0df76bd, before the stiffer ladder and the idle pairs' loads), 2.11 MHz over the 23.5 MHz that the 1.1 us
   pair window needs at its slowest. The thresholds scale with VDD and the current does not, so the
   frequency falls with the supply. At tt and 1.32 V it is 23.63 to 23.84 MHz from -40 to 125 C (datasheet
@@ -94,7 +94,7 @@ threshold falls with temperature faster than the load's Vsg, so the room shrinks
 Vsg and a header of twice the width give it back, and comp_lo's 8 kOhm source resistors do the same for
 comp_lo's input pair (section Comparator trials).
 
-In the CI run of 231125c row headroom_corners (bits bench, mismatch off, three corners) gave 64.18 mV at its
+In the CI run of c45a2b2 row headroom_corners (bits bench, mismatch off, three corners) gave 64.18 mV at its
 worst, at ss_cold, and row headroom_in_pair (flips runs, 32 seeds at the four flips conditions) 72.98 mV, at
 125 C and 1.08 V on sample 28. Both rows ask for 50 mV. The stiffer ladder took 4 mV from comp_hi's tail at
 ss_cold (68.7 to 64.2 mV, bits bench, design runs on 3a89352).
@@ -113,7 +113,7 @@ which follows the ramp, and moves about 25 fC on and off VH per cycle in both os
 macro's loads and 1 pF, VH stood 8 to 13 mV off its tap at the trips. The ladder now has 6.5 pF on VH, 1.9 pF on
 VL and three times the string current (30 uA at 1.2 V), and its header is three times wider. The bits and flips
 benches read VH and VL at each comparator's trip against their values in the 200 ns before EN, which must agree
-within 0.2 mV over that span. In the CI run of 231125c the distance was at most 3.82 mV at the corners and 3.98 mV
+within 0.2 mV over that span. In the CI run of c45a2b2 the distance was at most 3.82 mV at the corners and 3.98 mV
 over 32 seeds at the four flips conditions (rows thresholds_corners and thresholds_in_pair, 5 mV). The cost is
 about 4,500 um2 of MIM and poly, 20 uA of active current (216.8 uA at tt in that run), 0.09 uA in power-down and
 0.4 MHz.
@@ -138,7 +138,7 @@ rows wait for that mirror (pending mirror_headroom).
 Flips and the wide record
 -------------------------
 
-In the CI run of 231125c the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
+In the CI run of c45a2b2 the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
 1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14 flipped, the CI draw's seed of the
 smallest 27 C lead (27.7 ps). Without the sampler's input buffers (ace7bd3) the same seeds gave 0, 2, 2 and 2
 of 32 (design runs): seeds 13 (4.0 ps at 27 C), 14 (32.4 ps) and 18 (-77.3 ps), whose BIT the arbiter decides
@@ -500,108 +500,108 @@ corner's own condition. Their sum is the code's budget, and the row takes the wo
    * - tt
      - 0
      - 1.075
-     - 421
-     - 14.6
-     - 5.22
+     - 437
+     - 15.2
+     - 5.72
      - 0.50
-     - 5.71
+     - 6.22
    * - tt
      - 1
      - 1.115
-     - 377
-     - 14.5
-     - 5.64
-     - 0.55
-     - 6.19
+     - 391
+     - 15.1
+     - 6.12
+     - 0.54
+     - 6.66
    * - tt
      - 2
      - 1.155
-     - 342
-     - 14.5
-     - 6.04
+     - 355
+     - 15.1
+     - 6.50
      - 0.60
-     - 6.64
+     - 7.10
    * - tt
      - 3
      - 1.195
-     - 315
-     - 14.5
-     - 6.41
+     - 326
+     - 15.1
+     - 6.82
      - 0.67
-     - 7.08
+     - 7.49
    * - ss_cold
      - 0
      - 0.967
-     - 613
-     - 13.8
-     - 6.10
-     - 0.32
-     - 6.42
+     - 594
+     - 13.6
+     - 5.20
+     - 0.34
+     - 5.53
    * - ss_cold
      - 1
      - 1.003
-     - 519
-     - 13.4
-     - 6.29
-     - 0.36
-     - 6.65
+     - 502
+     - 13.2
+     - 5.58
+     - 0.37
+     - 5.95
    * - ss_cold
      - 2
      - 1.039
-     - 449
-     - 13.2
-     - 6.51
-     - 0.42
-     - 6.93
+     - 434
+     - 13.0
+     - 5.95
+     - 0.43
+     - 6.38
    * - ss_cold
      - 3
      - 1.075
-     - 395
-     - 13.2
-     - 6.72
-     - 0.49
-     - 7.21
+     - 382
+     - 13.0
+     - 6.33
+     - 0.50
+     - 6.83
    * - ff_hot
      - 0
      - 1.184
-     - 428
-     - 17.9
-     - 8.48
-     - 0.61
-     - 9.10
+     - 422
+     - 17.7
+     - 5.79
+     - 0.62
+     - 6.41
    * - ff_hot
      - 1
      - 1.227
-     - 395
-     - 17.7
-     - 8.70
+     - 389
+     - 17.5
+     - 6.16
      - 0.66
-     - 9.36
+     - 6.82
    * - ff_hot
      - 2
      - 1.271
-     - 367
-     - 17.7
-     - 8.78
+     - 363
+     - 17.5
+     - 6.44
      - 0.71
-     - 9.49
+     - 7.15
    * - ff_hot
      - 3
      - 1.315
-     - 345
-     - 17.7
-     - 8.86
+     - 340
+     - 17.5
+     - 6.62
      - 0.75
-     - 9.61
+     - 7.37
 
-Model bench in the CI run of 801720b, on the present cells (no figure is typed in). The drift rows of code 0
-are the model's flips_corners figures.
+Model bench in the CI run of c45a2b2, with the model's own comp_lo step (no figure is typed in). The drift rows
+of code 0 are the model's flips_corners figures.
 
-- Voted noise takes 0.32 to 0.75% of the bits at every code and corner. A weaker code lowers the lead sigma but
+- Voted noise takes 0.34 to 0.75% of the bits at every code and corner. A weaker code lowers the lead sigma but
   barely the jitter, so the voted share grows from code 0 to code 3 by a fifth to a half.
-- The drift is the larger part, 5.2 to 6.7% at tt and ss_cold and 8.5 to 8.9% at ff_hot. The sum is over the
-  main figure at every corner apart from tt's code 0. On the cells of a376cc0 the sums were 6.16 to 6.73%, 5.67
-  to 6.22% and 8.92 to 8.95% (CI run of a198ff8), so the model's drift did not fall with the headroom sizes.
+- The drift is the larger part, 5.20 to 6.82%. The sum is over the main figure at every code of every corner
+  apart from ss_cold's codes 0 and 1. In the CI run of 801720b, before the stiffer ladder and the model's own
+  comp_lo step, the sums were 5.71 to 7.08% at tt, 6.42 to 7.21% at ss_cold and 9.10 to 9.61% at ff_hot.
 - The transistors flipped 0, 0, 1 and 1 of 32 on the CI seeds (CI run of 0df76bd) and 4 of 96 at 125 C and
   1.08 V on the wide record. The model's drift leaves out the gain stages and tails, whose weights turn most.
 
@@ -934,14 +934,14 @@ Benches and convergence
 Simulation time
 ---------------
 
-The CI run of 231125c took 102 minutes on 8 cores and 785 CPU-minutes, alone on the machine: its six macro runs
-took about 79 minutes each, the 128 flips runs 95 s, the 35 bits runs 45 s, the two current runs 9 minutes, the
-coupling and startup runs about 6 minutes each (from the times of each run folder's files). That is over the 720
-CPU-minutes allowed, so the landed commit drops the sampler's input buffers (about 7% of a pair bench) and the
-11 us macro stop. The CI run of 0df76bd took 81 minutes and 621 CPU-minutes, its macro runs 55 to 63 minutes
-each. The per-bench times below were taken in the CI run of adae971 (80 minutes and
-617 CPU-minutes, cells of adae971) from the times of each run folder's files, one thread a run and eight side by
-side, and were not taken again. The targets are those of the first cut's review (Design review, C5).
+The CI run of c45a2b2 took 97 minutes on 8 cores and 709 CPU-minutes, with two design runs beside it for its
+first 20 minutes. The table gives its runs' times, from the times of each run folder's files, one thread a run
+and eight side by side. The sampler's input buffers cost about 10% of a macro run and 14% of a flips run
+(macro at tt, mismatch off, 3,069 against 3,371 s of user time, 62,486 against 65,432 time points; flips at
+two conditions and three seeds, 499 against 567 s; side-by-side design runs on ace7bd3 with and without them).
+The CI run of a7eeb93, without them, took 80 minutes and 616 CPU-minutes on CI's machine, and that of 231125c,
+with them and an 11 us macro stop, 102 minutes and 785 CPU-minutes here. The targets are those of the first
+cut's review (Design review, C5).
 
 .. list-table::
    :header-rows: 1
@@ -953,38 +953,38 @@ side, and were not taken again. The targets are those of the first cut's review 
      - target
    * - macro
      - 6
-     - 56 to 63 min
-     - 358
+     - 66 to 70 min
+     - 406
      - 10 min
    * - flips
      - 128
-     - 65 to 95 s, median 75 s
-     - 162
+     - 74 to 150 s, median 89 s
+     - 194
      - 40 s
    * - bits
      - 35
-     - 34 to 51 s, median 40 s
-     - 23
+     - 40 to 62 s, median 48 s
+     - 29
      - 20 s
    * - coupling
      - 3
-     - 5.0 to 5.7 min
-     - 16
+     - 6.3 to 7.1 min
+     - 20
      -
    * - startup
      - 3
-     - 4.9 to 5.1 min
-     - 15
+     - 6.3 to 6.6 min
+     - 19
      -
    * - current
      - 2
-     - about 8.6 min
-     - 17
+     - about 11 min
+     - 22
      -
    * - model
      - 3
-     - about 3 min, three ngspice at once, 223 to 249 s of block-run CPU
-     - 12 (CPU)
+     - three ngspice at once, 350 to 391 s of block-run CPU
+     - 19 (CPU)
      -
 
 The truncation error that convergence needs (``trtol=0.2``) sets the time points. A locked pair takes about

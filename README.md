@@ -25,12 +25,12 @@ so every figure is untrimmed.
 
 ## Results
 
-The table condenses `spec/table.md` of the CI run of 231125c (section Runs), which ended SIGNOFF PASS for the
+The table condenses `spec/table.md` of the CI run of c45a2b2 (section Runs), which ended SIGNOFF PASS for the
 macro's configuration, with its three planted faults caught, and for the pair core's configuration. T marks
 transistor figures, with the pair core extracted from its layout and every other block as its schematic
 (signoff prints "schematic" because most blocks are). M marks the Python model. Each margin is taken against
-the limit that binds. Stretch rows gate nothing. The landed commit has that run's circuits and mismatch draws,
-and its macro deck stops at 10.3 us rather than 11 us, after every VALID of that run.
+the limit that binds. Stretch rows gate nothing. Its transistor figures equal those of the CI run of 231125c,
+which had the same circuits and mismatch draws; the model rows follow the model's own comp_lo step.
 
 | Row | Figure | Limit | Worst (where) | Margin |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ and its macro deck stops at 10.3 us rather than 11 us, after every VALID of that
 | pd_current | power-down, IREF cut, ff_hot (T) | 5 uA | 2.143 uA | 2.86 uA |
 | active_current | one pair running, tt (T) | 300 uA | 216.8 uA | 83 uA |
 | uniqueness | mean pairwise Hamming distance, 1,000 chips of 16 macros (M) | 45 to 55% | 49.984% (ss_cold) | 4.98 points |
-| model_agreement | lead per mV, model against transistors | 20% | 6.88% (ss_cold) | 13.1 points |
+| model_agreement | lead per mV, model against transistors | 20% | 6.72% (ff_hot) | 13.3 points |
 | lock_cold | Vres codes that lock a 5.4 sigma pair at -40 C, 1.08 V (T) | 4 of 4 | 4 at every corner | at its limit |
 | startup | initial states from which a pair fails to lock (T) | 0 | 0 of 8 at every corner | met |
 | idle_outputs | highest BIT or TICK level of an idle pair (T) | 60 mV | 0.026 mV (ff_hot) | 59.97 mV |
@@ -61,9 +61,9 @@ and its macro deck stops at 10.3 us rather than 11 us, after every VALID of that
 | flow_violations | DRC, routing and antenna violations of the routed sequencer | 0 | 0 | met |
 | flow_slack | worst setup or hold slack, slow and fast, 5% derate | 0 ns | 0.0956 ns | 0.0956 ns |
 | flips_tight (stretch) | flipped share (T) | 3% | 3.125% (1 of 32) | missed by 1 of 32 |
-| flips_corners (stretch) | flipped bits over temperature and supply (M) | 3% | 5.34% (ff_hot) | missed by 2.34 points |
+| flips_corners (stretch) | flipped bits over temperature and supply (M) | 3% | 5.79% (ff_hot) | missed by 2.79 points |
 | ber_voted (stretch) | bit error rate after the vote of seven (M) | 1e-4 | 6.2e-3 (ff_hot) | missed, 62 times |
-| flip_budget (stretch) | flips plus voted errors, worst Vres code (M) | 6% | 7.00% (tt) | missed by 1.00 point |
+| flip_budget (stretch) | flips plus voted errors, worst Vres code (M) | 6% | 7.49% (tt) | missed by 1.49 points |
 
 - The frequency must reach 23.5 MHz, because the 1.1 us pair window needs it. At tt with 1.32 V the sweep
   gave 23.63 MHz at its lowest on the cells of 801720b, before the stiffer ladder and the idle pairs' loads,
@@ -124,7 +124,7 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws from PD release to VALID, and prints KEY and the
-wake-up time (about 79 minutes a draw on one thread in the CI run of 231125c). `make check` runs pytest, the
+wake-up time (about 67 minutes a draw on one thread in the CI run of c45a2b2). `make check` runs pytest, the
 sequencer's Icarus tests and `signoff run` on both configurations, and prints `signoff/pending`. `.ci/run`
 installs what it needs, calls `make check` and prints its wall and CPU time. Longer records are make targets outside CI:
 `fault-run`, `flips-wide` (with `FLIPS_AT` to pick conditions), `crossings`, `crossings-macro`,
@@ -159,12 +159,11 @@ capacitance-only extraction, ramp skew), and every bench of `signoff/wetmark.tom
 
 ## Run times
 
-The CI run of 231125c took 102 minutes on 8 cores and 785 CPU-minutes, as printed by `.ci/run` on a clean clone
-alone on the machine. Its six macro runs took about 79 minutes each (55 to 63 in the CI run of 0df76bd) and the
-flips runs 95 s on average. That is over the 720 CPU-minutes that CI may take, so the landed commit drops the
-two costs that the change added and that it could drop (the sampler's input buffers, about 7% of each pair
-bench, and the macro's 0.7 us longer stop); its own CI time was not measured here (ci_time). The specification
-aims at 30 minutes. Each bench's time is in the design notes (section Simulation time).
+The CI run of c45a2b2 took 97 minutes on 8 cores and 709 CPU-minutes, as printed by `.ci/run` on a clean clone,
+with two design runs beside it for its first 20 minutes. Its six macro runs took 66 to 70 minutes each and the
+flips runs 89 s at the median. CI may take 720 CPU-minutes, and the specification aims at 30 minutes
+(ci_time). The CI run of a7eeb93, without the sampler's input buffers, took 80 minutes and 616 CPU-minutes
+on CI's machine and failed. Each bench's time is in the design notes (section Simulation time).
 
 ## Open
 
@@ -195,9 +194,10 @@ Every figure above comes from one of these runs. Dates are those of the commits.
 
 | run | commit | date | what it gave |
 |---|---|---|---|
-| CI run | 231125c | 2026-12-26 | SIGNOFF PASS on both configurations, clean clone, 102 minutes, 785 CPU-minutes |
-| earlier CI run | 0df76bd | 2026-12-26 | SIGNOFF PASS in 81 minutes and 621 CPU-minutes |
-| validation | ace7bd3 | 2026-12-26 | flips on the CI seeds and bits, design runs |
+| CI run | c45a2b2 | 2026-12-26 | SIGNOFF PASS on both configurations, clean clone, 97 minutes, 709 CPU-minutes |
+| CI run on record | a7eeb93 | 2026-12-26 | failed function_typ and model_agreement without the sampler's buffers; 80 minutes, 616 CPU-minutes |
+| earlier CI run | 231125c | 2026-12-26 | SIGNOFF PASS, same transistor figures, macro stop 11 us, 102 minutes, 785 CPU-minutes |
+| without buffers | ace7bd3 | 2026-12-26 | flips on the CI seeds and bits, design runs |
 | coupling bench | 3a89352 with the split | 2026-12-26 | `make coupling-steps`, alpha and w_lo/w_hi |
 | Vres servo | 920958b (branch) | 2026-12-26 | coupling bench and flips draw 101 on the servo |
 | sweep | 801720b | 2026-12-26 | bits bench at tt with mismatch off from -40 to 125 C and 1.08 to 1.32 V, 23.63 to 27.10 MHz |
