@@ -670,11 +670,11 @@ by equality, and a product that needs a name or a key places several macros and 
 
 - Enrolment. Read the word at test, at 27 C and 1.2 V, and store it (or a hash of it with the helper data of an
   error-correcting code) outside the chip.
-- Identification. With 16 macros (128 bits, the model's chip) the model gives at most 15 bits between a chip
-  and itself at tt and 22 at ff_hot over the flips conditions, against 64 bits on average between two chips
-  (M, CI run of 801720b, drift without noise). A threshold of 32 bits leaves 10 bits above the worst chip, and
-  two of 1,000 chips fall under it by chance with a probability of 6.4e-9 per pair (a binomial of 128 bits at
-  one half), about 0.003 over the 499,500 pairs.
+- Identification. With 16 macros (128 bits, the model's chip) the model gives at most 17 bits between a chip
+  and itself over the flips conditions at every corner, against 64 bits on average and 38 at the least
+  between two of its 1,000 chips (M, CI run of c45a2b2, drift without noise). A threshold of 32 bits leaves 15
+  bits above the worst chip, and two chips fall under it by chance with a probability of 6.4e-9 per pair (a
+  binomial of 128 bits at one half), about 0.003 over the 499,500 pairs of 1,000 chips.
 - Keys. At 6% flipped bits a key needs helper data and a code that corrects that many errors, or an
   enrolment that masks the pairs of small lead. Neither is part of the macro.
 
