@@ -342,10 +342,16 @@ Branch core-shield (6aa406b) separates the halves in the layout: a supply track 
 between DSA and DSB, and grounded TopMetal1 lines between facing A and B cap units. Extraction gives 0.58,
 0.20 and 0.17 fF for the three capacitances, at 3.1% more area, with DRC, LVS, the layout rules and ramp_skew
 (3.17 to 3.25 ps) clean. With the coupler off the pair no longer locks. The shields load each node by 1.4 to
-2.3 fF, so the frequency falls 1.1 to 1.7%, and the systematic lead with mismatch off moves to -24.4, -9.1
-and -43.0 ps at tt, ss_cold and ff_hot (4.2, 16.0 and -0.04 ps before), inside the goal of 61.4 ps but not
-yet balanced (bits bench, design runs). It is not in main: the 32-seed rows, the macro and the other codes
-were not run on it.
+2.3 fF, so the frequency falls 1.1 to 1.7%, and the systematic lead with mismatch off first moved to -24.4,
+-9.1 and -43.0 ps at tt, ss_cold and ff_hot (4.2, 16.0 and -0.04 ps before). A was about 0.37 fF heavier than
+B, because every mirror finger had its output on the right and the ENB track ran under B's verticals only.
+With the fingers right of the axis flipped, CHA/CHB and DSA/DSB swapping rows at the axis and ENB run under
+both halves (ae2f781), every A-to-B load difference is 0.013 fF or less, the three cross capacitances are
+0.58, 0.42 and 0.41 fF, and the systematic lead is 0.011, 0.065 and -0.016 ps, with the frequency 1.3% under
+main's and ramp_skew 0.01 ps or less (bits bench, mismatch off, design runs). Of two crossovers with equal
+extracted loads, the one of the smaller lead was kept (0.1 to 0.17 ps apart). It is not in main: the 32-seed
+rows, the macro and the other codes were not run on it, and the extracted devices' order, and so the
+mismatch draws, changed.
 
 Mismatch budget
 ---------------
