@@ -333,8 +333,14 @@ term is the layout's coupling between the two oscillators: the extracted core ha
 model (design runs on 920958b, extracted core, mismatch off). We infer, without isolating it, that the
 discharge drain's step of about 0.5 V at each bottom turn reaches the other oscillator through DSA to DSB.
 Carrying CAPA to CAPB alone in the model took the servo's ff_hot miss to 25.7% (17.3% at tt, 5.1% at
-ss_cold), and moved main's to 9.0%, 11.1% and 2.4% at tt, ss_cold and ff_hot, so it waits on branch
-vres-servo until the mirror drains are carried too. The same capacitances are a coupling that Vres does not
+ss_cold), and moved main's to 9.0%, 11.1% and 2.4% at tt, ss_cold and ff_hot. Branch vres-servo (8e28b82)
+also carries the mirror drains: CHA to CHB and DSA to DSB from the extracted core, and each drain's level and
+step time from the free-running twins' run (the discharge drain steps +0.50 V at the bottom turn at ff_hot).
+With the threshold step taken at the pair runs' own 0.5% of VDD, because the drain pull saturates as the
+lead grows, the servo's miss falls to 3.3%, 4.4% and 7.3% at tt, ss_cold and ff_hot. On main's coupler the
+same model misses by 18.8%, 18.8% and 22.3% (branch model-drains, 4bfafcf; model bench, design runs), so
+neither change is in main. A main pair with CHA to CHB and DSA to DSB removed, not yet run, tells whether
+the drain term over-pulls or main's model errs elsewhere. The same capacitances are a coupling that Vres does not
 set: with the coupler off (VRES at VSS, tt, mismatch off) they alone lock the pair, at -585 ps, and a 1.1 fC
 step on CAPA decays by 12% a cycle (bits bench copy, design run on 13e7852).
 
