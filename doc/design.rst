@@ -339,8 +339,34 @@ step time from the free-running twins' run (the discharge drain steps +0.50 V at
 With the threshold step taken at the pair runs' own 0.5% of VDD, because the drain pull saturates as the
 lead grows, the servo's miss falls to 3.3%, 4.4% and 7.3% at tt, ss_cold and ff_hot. On main's coupler the
 same model misses by 18.8%, 18.8% and 22.3% (branch model-drains, 4bfafcf; model bench, design runs), so
-neither change is in main. A main pair with CHA to CHB and DSA to DSB removed, not yet run, tells whether
-the drain term over-pulls or main's model errs elsewhere. The same capacitances are a coupling that Vres does not
+neither change is in main. The model bench's own locked-pair decks of the CI run of c45a2b2, rerun with
+capacitances taken out of the extracted core, give main's transistor lead per mV as follows (design runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - main, ps/mV
+     - tt
+     - ff_hot
+   * - transistors, all capacitances
+     - -69.63
+     - -58.56
+   * - transistors, CHA-CHB and DSA-DSB removed
+     - -73.94
+     - -73.37
+   * - transistors, all three removed
+     - -75.86
+     - -75.78
+   * - model without them (landed)
+     - -68.81
+     - -62.50
+   * - model with all three (model-drains)
+     - -56.53
+     - -45.52
+
+So the capacitances weaken main's lead per mV by 8.2% at tt and 22.7% at ff_hot, against 17.8% and 27.2% in
+the model: the drain term pulls about twice too hard at tt. Without them the model is 9.3% and 17.5% under
+the transistors, so the landed model's agreement on main rests on two errors that cancel. The same capacitances are a coupling that Vres does not
 set: with the coupler off (VRES at VSS, tt, mismatch off) they alone lock the pair, at -585 ps, and a 1.1 fC
 step on CAPA decays by 12% a cycle (bits bench copy, design run on 13e7852).
 
