@@ -356,6 +356,11 @@ Model's thresholds read as point means
    and gave each step cross-shares of -0.028 and +0.023. The oscillator thresholds are now time means over
    whole periods.
 
+Model agreement from two errors that cancel
+   The landed model leaves out the core's A-to-B capacitances, which weaken main's lead per mV by 8 to 23%,
+   and without them it is itself 9 to 18% weak, so row model_agreement is met by cancellation. Carrying the
+   capacitances fixes the servo's pair but over-pulls main's at tt; both wait on branches (design notes).
+
 Model against the servo's coupler
    With the servo's 0.5/3 um coupler, whose gate sits near 0.8 V, the model's lead per mV missed the transistors
    by 31 to 33% at ff_hot (10 to 18% at tt and ss_cold). The coupler was not the cause: the extracted core's
