@@ -74,8 +74,8 @@ which had the same circuits and mismatch draws; the model rows follow the model'
 - Word errors are counted at every corner, judged at tt only. The CI run counted none.
 - The wide record flipped 1, 3, 4 and 0 of 96 at the four flips conditions, within 6 of 96, with residuals of
   0.072 to 0.185 against 0.08 (flips_wide).
-- model_agreement is met through two errors that cancel: the model leaves out the core's A-to-B
-  capacitances and is otherwise 9 to 18% weak (design notes, Coupling per cycle).
+- model_agreement is met through two errors that cancel: the model lacks the core's A-to-B capacitances and
+  is otherwise 9 to 18% weak (design notes).
 - Without the sampler's input buffers (a7eeb93, to save CPU time) CI missed function_typ, with one word bit at
   tt (draw 2) against its pair's own decision, and model_agreement, 20.4% at ff_hot. The buffers are back.
 
