@@ -381,9 +381,13 @@ With the fingers right of the axis flipped, CHA/CHB and DSA/DSB swapping rows at
 both halves (ae2f781), every A-to-B load difference is 0.013 fF or less, the three cross capacitances are
 0.58, 0.42 and 0.41 fF, and the systematic lead is 0.011, 0.065 and -0.016 ps, with the frequency 1.3% under
 main's and ramp_skew 0.01 ps or less (bits bench, mismatch off, design runs). Of two crossovers with equal
-extracted loads, the one of the smaller lead was kept (0.1 to 0.17 ps apart). It is not in main: the 32-seed
-rows, the macro and the other codes were not run on it, and the extracted devices' order, and so the
-mismatch draws, changed.
+extracted loads, the one of the smaller lead was kept (0.1 to 0.17 ps apart). On draw 101 it flipped 2 of 32
+at 125 C, 1.08 V (leads 2.05 times their 27 C leads, residual 0.169 of sigma; flipped pairs of -72.0 and -28.0
+ps at 27 C) and 2 of 32 at -40 C, 1.32 V (0.61 times, residual 0.166; 5.9 and -35.5 ps), against 0 of 32
+(2.10 times, residual 0.167) and 1 of 16 on main's cells, and gave 16 ones of 32 and a lead sigma of 554.5 ps
+at tt (flips and bits benches, design runs on ae2f781). The extracted devices' order, and so the mismatch
+draws, changed, so the comparison is statistical; the residuals show that the A-to-B capacitances are not
+what turns the leads. It is not in main: the macro and the other codes were not run on it.
 
 Mismatch budget
 ---------------
