@@ -781,8 +781,9 @@ What the model leaves out or estimates:
 
 - The phase model turns each ramp a fixed delay after its crossing, so a comparator's delay does not depend on
   the ramp's overdrive or on the supply that both oscillators share, and the coupler is a conductance that
-  follows the two caps' mean voltage. Which of these leaves the lock 2.9%, 1.0% and 12.3% from the pair at tt,
-  ss_cold and ff_hot was not tested.
+  follows the two caps' mean voltage. The core's A-to-B capacitances are left out, and they move main's pair
+  by 8.2% at tt and 22.7% at ff_hot (section Coupling per cycle), so the model's agreement with the pair rests
+  on that omission and a weakness of its own of about the same size.
 - comp_lo's weight comes from its own VL step. Against the coupling bench (code 0, mismatch off) the model's
   w_lo/w_hi is 5.6 to 13.6% under the transistors' at the three corners and the four flips conditions, with
   w_hi within 1 to 9%, and its turning from 27 C agrees within 0.2 to 5.2% except at 125 C and 1.08 V (0.877

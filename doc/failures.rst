@@ -312,6 +312,11 @@ Coupler off the axis lost its gate
    A shorter coupler drawn from the old corner left its gate contact off the VRES track, so the extracted core
    had a floating coupler and a 4.4 ns lead with mismatch off. The coupler is placed by its centre on the axis.
 
+Shielded core unbalanced (branch core-shield)
+   Supply tracks between the A and B mirror outputs sat beside each A track on one side and each B track on
+   the other, and every finger had its output on the right, so A was 0.37 fF heavier and the lead with mismatch
+   off went to -43 ps at ff_hot. Fingers right of the axis are now mirrored and the rows swap at the axis.
+
 Model
 -----
 
@@ -355,6 +360,10 @@ Model's thresholds read as point means
    Kickback crowds the time points at the trips, so a mean over points read a 6.0 mV VH step as 6.38 mV at tt
    and gave each step cross-shares of -0.028 and +0.023. The oscillator thresholds are now time means over
    whole periods.
+
+Drain step cut off by the end of a model run (branch model-drains)
+   The model's drain measurement failed at -40 C, 1.08 V because the free-running record ended inside a drain
+   step. A step cut off by the end of the record is now left out, with a test.
 
 Model agreement from two errors that cancel
    The landed model leaves out the core's A-to-B capacitances, which weaken main's lead per mV by 8 to 23%,
