@@ -69,7 +69,9 @@ Pins
        code is named. The benches hold the code static.
    * - CLK
      - input
-     - 50 MHz sequencer clock.
+     - 50 MHz sequencer clock. The sequencer's clock tree and flip-flops keep switching while CLK runs during
+       power-down, which draws far more than the power-down limit allows, so the power-down current below
+       holds only with CLK stopped and without the sequencer's cells.
    * - KEY[7:0]
      - output
      - The word, held from VALID until PD rises.
@@ -267,7 +269,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - us
      - T
      - Crossings
-   * - Active current, one pair running
+   * - Active current, one pair running, analog cell only (sequencer's standard cells not included; with them the
+       row fails)
      - tt and ff_hot
      -
      - 216.8
@@ -276,7 +279,8 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - uA
      - T
      - CI
-   * - Power-down current, IREF cut
+   * - Power-down current, IREF cut, analog cell only (sequencer's standard cells not included; with them the row
+       fails)
      - tt and ff_hot
      -
      - 0.0073
@@ -384,7 +388,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - mV
      - T
      - CI
-   * - Flipped bits against 27 C and 1.2 V, 32 seeds
+   * - Flipped bits against 27 C and 1.2 V, 32 seeds, CI draw (another draw fails the limit at 125 C, 1.08 V)
      - tt devices, -40 and 125 C, 1.08 and 1.32 V
      - 0
      -
@@ -524,6 +528,10 @@ Notes on the table:
 - The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
   power-down row at ff_hot, so the active current at ff_hot (256.0 uA) and the power-down current at tt
   (7.3 nA) are printed by the same runs but not judged. The stiffer ladder adds 20 uA.
+- Both currents are those of the analog cell (bias, ladder and eight pairs). The bench drives EN and the pins
+  from stand-in stages on a second source, and the sequencer's standard cells are not in it. With them both
+  rows fail, because nothing cuts the logic's supply or clock in power-down and its clock tree and flip-flops
+  switch at 50 MHz while a pair is read.
 - Word errors. The six macro runs of the CI run of c45a2b2 (draws 1 and 2 at tt, ss_cold and ff_hot) counted
   no word error, and row function_typ judges the word at tt only. Their KEY values were 191 and 250 at tt,
   191 and 122 at ss_cold, and 191 and 248 at ff_hot. In the CI
@@ -531,8 +539,7 @@ Notes on the table:
   corner, and draw 2 gave 110 at tt and ff_hot and 46 at ss_cold. There pair 6 of draw 2 has a lead under the
   arbiter's resolution: its BIT toggled every cycle, the vote stored 0 and the last BIT read 1, one word error
   at ss_cold that no row judged. Whether that pair still toggles on the present cells is not known.
-- The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run. The coupling bench gives
-  the lead of a pair whose VHB sits 3.5% of VDD (38 mV at 1.08 V) below VHA, for every code, in the table below.
+- The lead sigma is known at code 0 and tt only. A sigma for each Vres code was not run.
 - The mismatch budget comes from design runs of the budget bench on the schematic core with the headroom
   sizes, seeds 1 to 8, at 27 C, 1.2 V and the four flips conditions, for seven groups (sampler, coupler, bias
   and ladder not run). The 85% is the target of the design plan, not a limit of the specification.
@@ -543,44 +550,19 @@ Notes on the table:
 Coupling codes
 --------------
 
-Lead of A over B with VHB 38 mV below VHA, at -40 C and 1.08 V (coupling bench, T, CI). All four codes locked
-within 16 cycles at all three corners.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 24 20 20 20
-
-   * - Code
-     - Vres (share of VDD)
-     - tt devices (ns)
-     - ss devices (ns)
-     - ff devices (ns)
-   * - 0
-     - 0.90
-     - -3.09
-     - -4.28
-     - -2.34
-   * - 1
-     - 0.93
-     - -2.45
-     - -3.25
-     - -1.90
-   * - 2
-     - 0.96
-     - -1.98
-     - -2.58
-     - -1.56
-   * - 3
-     - 1.0
-     - -1.63
-     - -2.09
-     - -1.30
+The coupling bench runs one pair at -40 C and 1.08 V with A's upper threshold on the ladder's VH tap (0.55 VDD)
+and B's on its own rppd divider at 0.515 VDD, 38 mV lower at 1.08 V, once for each Vres code. In the CI run of
+c45a2b2 all four codes locked within 16 cycles at all three corners (T, row lock_cold). The leads that the bench
+gives for each code on the present cells are not published here: the table that stood in this section came
+from an older run, before the stiffer ladder, the idle pairs' loads and the split pair.
 
 Flipped bits
 ------------
 
 The flips bench runs one pair with its own mismatch draw first at 27 C and 1.2 V, then at the row's temperature
 and supply, and compares the two bits. The specification's limit is 2 of 32 at each of the four conditions.
+The table gives the CI draw of 32 seeds (CI run of c45a2b2), on which the row is met. On another draw of 32 seeds
+the same bench fails the limit at 125 C and 1.08 V, so the row holds on the CI draw only.
 
 .. list-table::
    :header-rows: 1
@@ -610,9 +592,9 @@ and supply, and compares the two bits. The specification's limit is 2 of 32 at e
 Only seed 14 flipped, the CI draw's seed of the smallest reference lead (27.7 ps). At 125 C and 1.08 V it goes
 to -264 ps and at 125 C and 1.32 V to -20 ps. The leads at 125 C and 1.08 V still differ from a scaled copy of
 the 27 C leads, so the weights of the mismatch groups still move with temperature and supply (design notes,
-section Mismatch budget). On draws 101, 202 and 303 of ``make flips-wide`` (D), 1, 3, 4 and 0 of 96 flipped
-at the four conditions, within the 6 of 96 of the main figure, with residuals of the leads against their 27 C
-leads of 0.072, 0.185, 0.170 and 0.127 of sigma. 1 of 32 is a small sample: its 95% interval for the true share
+section Mismatch budget). On draws 101, 202 and 303 of ``make flips-wide`` (D, on cells before the sampler's
+input buffers came back), 1, 3, 4 and 0 of 96 flipped at the four conditions, 2 of 32 at most on each draw,
+with residuals of the leads against their 27 C leads of 0.072, 0.185, 0.170 and 0.127 of sigma. 1 of 32 is a small sample: its 95% interval for the true share
 is 0.1 to 16%.
 
 .. image:: flips_leads.png
@@ -749,8 +731,11 @@ stretch rows stay missed, and the items of the pending list are:
 - Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
   unseen draws (Design review, D1). With the headroom sizes, draws 101, 202 and 303 of ``make flips-wide`` flipped 1, 3,
   4 and 0 of 96 (D), within 6 of 96, but the leads still turn by 0.07 to 0.19 of sigma against 0.08.
-- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI seeds (CI run of c45a2b2). Without the sampler's input
-  buffers the same seeds gave 0, 2, 2 and 2 of 32 (D, on ace7bd3), at the limit.
+- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI draw only (CI run of c45a2b2). On another draw of 32
+  seeds the flips bench fails the limit of 2 of 32 at 125 C and 1.08 V. Without the sampler's input buffers
+  the CI draw gave 0, 2, 2 and 2 of 32 (D, on ace7bd3), at the limit.
+- Supply current. The active and power-down currents above are those of the analog cell. With the sequencer's
+  standard cells both rows fail, and CLK running during power-down keeps the logic switching.
 - The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead.

@@ -115,7 +115,7 @@ VL and three times the string current (30 uA at 1.2 V), and its header is three 
 benches read VH and VL at each comparator's trip against their values in the 200 ns before EN, which must agree
 within 0.2 mV over that span. In the CI run of c45a2b2 the distance was at most 3.82 mV at the corners and 3.98 mV
 over 32 seeds at the four flips conditions (rows thresholds_corners and thresholds_in_pair, 5 mV). The cost is
-about 4,500 um2 of MIM and poly, 20 uA of active current (216.8 uA at tt in that run), 0.09 uA in power-down and
+about 4,500 um2 of MIM and poly, 20 uA of active current (216.8 uA at tt in that run, analog cell only), 0.09 uA in power-down and
 0.4 MHz.
 
 Mirror headroom
@@ -138,8 +138,9 @@ rows wait for that mirror (pending mirror_headroom).
 Flips and the wide record
 -------------------------
 
-In the CI run of c45a2b2 the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V), (125 C,
-1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14 flipped, the CI draw's seed of the
+The flips row is met on the CI draw only. On another draw of 32 seeds the same bench fails it at 125 C and
+1.08 V. In the CI run of c45a2b2 the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V),
+(125 C, 1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14 flipped, the CI draw's seed of the
 smallest 27 C lead (27.7 ps). Without the sampler's input buffers (ace7bd3) the same seeds gave 0, 2, 2 and 2
 of 32 (design runs): seeds 13 (4.0 ps at 27 C), 14 (32.4 ps) and 18 (-77.3 ps), whose BIT the arbiter decides
 within a few ps of its resolution while the mutex's kickback on QA and QB follows the winner.

@@ -40,12 +40,12 @@ which had the same circuits and mismatch draws; the model rows follow the model'
 | bias_settle | PD release to bias within 1% (T) | 1 us, 0.9 binds | 0.782 us (ff_hot) | 0.12 us before the first EN |
 | function | VALID raised with the word held (T) | 1 | 1 in all six runs | met |
 | function_typ | word bits that differ from the pairs' own decisions, tt (T) | 0 | 0 | met |
-| flips | flipped of 32 seeds at -40 and 125 C, 1.08 and 1.32 V (T) | 2 of 32 | 1 of 32 (125 C, both supplies) | 1 of 32 |
+| flips | flipped of 32 seeds at -40 and 125 C, 1.08 and 1.32 V (T) | 2 of 32 | 1 of 32 (125 C, both supplies) on the CI draw; fails on another draw at 125 C, 1.08 V | met on the CI draw only |
 | ones | ones of the 32 seeds at tt (T) | 10 to 22 | 16 | 6 of 32 |
 | lead_sigma | lead sigma at tt, 32 seeds (T) | none | 409.5 ps | |
 | lead_systematic | lead with mismatch off (T, extracted core) | 0.15 sigma binds, 1000 ps (stretch) | 16.0 ps (ss_cold), 0.039 sigma | 45.4 ps under 61.4 ps |
-| pd_current | power-down, IREF cut, ff_hot (T) | 5 uA | 2.143 uA | 2.86 uA |
-| active_current | one pair running, tt (T) | 300 uA | 216.8 uA | 83 uA |
+| pd_current | power-down, IREF cut, ff_hot (T) | 5 uA | 2.143 uA, analog cell only | the sequencer's cells not counted; with them the row fails |
+| active_current | one pair running, tt (T) | 300 uA | 216.8 uA, analog cell only | the sequencer's cells not counted; with them the row fails |
 | uniqueness | mean pairwise Hamming distance, 1,000 chips of 16 macros (M) | 45 to 55% | 49.984% (ss_cold) | 4.98 points |
 | model_agreement | lead per mV, model against transistors | 20% | 6.72% (ff_hot) | 13.3 points |
 | lock_cold | Vres codes that lock a 5.4 sigma pair at -40 C, 1.08 V (T) | 4 of 4 | 4 at every corner | at its limit |
@@ -72,8 +72,13 @@ which had the same circuits and mismatch draws; the model rows follow the model'
 - The bias must settle before the 45-clock wait enables pair 0 (0.9 us).
 - lead_systematic binds through the goal of 0.15 times lead_sigma (61.4 ps), not through its 1000 ps.
 - Word errors are counted at every corner, judged at tt only. The CI run counted none.
-- The wide record flipped 1, 3, 4 and 0 of 96 at the four flips conditions, within 6 of 96, with residuals of
-  0.072 to 0.185 against 0.08 (flips_wide).
+- The flips row is met on the CI draw of 32 seeds only. On another draw of 32 seeds the same bench fails it at
+  125 C and 1.08 V, so the row is not met by the design as a whole (flips_wide).
+- The wide record flipped 1, 3, 4 and 0 of 96 at the four flips conditions, with residuals of 0.072 to 0.185
+  against 0.08 (flips_wide). It was taken before the sampler's input buffers came back.
+- pd_current and active_current are those of the analog cell alone (bias, ladder and eight pairs). The
+  sequencer's standard cells are not in the current bench, and with them both rows fail: nothing cuts the
+  logic's supply or clock in power-down, and its clock tree and flip-flops switch at 50 MHz while a pair is read.
 - model_agreement is met through two errors that cancel: the model lacks the core's A-to-B capacitances and
   is otherwise 9 to 18% weak (design notes).
 - Without the sampler's input buffers (a7eeb93, to save CPU time) CI missed function_typ, with one word bit at
@@ -170,7 +175,8 @@ on CI's machine and failed. Each bench's time is in the design notes (section Si
 ## Open
 
 CI prints `signoff/pending`, which lists every open item with its reason: the stretch rows, the turning of the
-leads (flips_wide), the coupling window, the lock row at the weakest coupling, the mirrors' headroom,
+leads and the flips row on draws other than CI's (flips_wide), the supply current with the sequencer
+(supply_current), the coupling window, the lock row at the weakest coupling, the mirrors' headroom,
 an integrator's views, the mismatch budget, convergence, CI time,
 the crossings and fault_layout_goal.
 
