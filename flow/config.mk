@@ -4,7 +4,9 @@ export PLATFORM        = ihp-sg13g2
 
 export FLOW_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export VERILOG_FILES      = $(FLOW_ROOT)/../rtl/sequencer.sv
+export VERILOG_FILES      = $(FLOW_ROOT)/../rtl/clock_gate.sv $(FLOW_ROOT)/../rtl/sequencer.sv
+# The platform maps OPENROAD_CLKGATE to its integrated clock gate only with this define.
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 export SDC_FILE           = $(FLOW_ROOT)/constraint.sdc
 export SEQUENCER_SDC      = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
@@ -14,14 +16,18 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.6
+# The ports meet the analog cell a few microns away, so they are left unbuffered, which saves a buffer a port
+# in the supply current.
+export CORE_UTILIZATION  = 45
+export DONT_BUFFER_PORTS = 1
+export PLACE_DENSITY     = 0.6
 
 # CLOCK TREE
-# Liberty allows a fanout of 8. The sink region spans only a few 18 um wire units, and with 100 um
-# between buffers the root drove all 16 cluster buffers, so the spacing is cut to one unit.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 20
+# Small buffers in clusters of up to 16 sinks. The tree switches on every clock edge, so its size counts in the
+# active current: sg13g2_buf_8 in clusters of 8 gave 30 buffers for 74 flops.
+export CTS_CLUSTER_SIZE = 16
+export CTS_BUF_DISTANCE = 40
+export CTS_BUF_LIST     = sg13g2_buf_2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL          = $(FLOW_ROOT)/post_cts.tcl
 

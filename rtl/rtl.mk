@@ -1,9 +1,9 @@
 # SEQUENCER BUILD AND TESTS
 RTL_BUILD   := build/rtl
-RTL_SOURCES := rtl/sequencer.sv rtl/sequencer_cosim.sv
+RTL_SOURCES := rtl/clock_gate.sv rtl/sequencer.sv rtl/sequencer_cosim.sv
 SEQ_TESTS   := bench stuck_tick reset reset_catch
 
-.PHONY: cosim cosim-check seq-test
+.PHONY: cosim cosim-check seq-test logic-netlist
 
 cosim: $(RTL_BUILD)/sequencer_cosim.vvp
 
@@ -21,3 +21,18 @@ cosim-check: cosim
 
 seq-test:
 	for test in $(SEQ_TESTS); do sh tests/seq/run.sh $$test || exit 1; done
+
+# ROUTED SEQUENCER AS TRANSISTORS
+# The current bench runs the flow's routed netlist on the kit's cell netlists, with the extracted wire loads.
+LOGIC_BUILD  := build/logic
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
+STDCELL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+logic-netlist: $(LOGIC_BUILD)/sequencer.sp
+
+$(LOGIC_BUILD)/sequencer.sp: rtl/clock_gate.sv rtl/sequencer.sv $(wildcard flow/*) wetmark/logic_netlist.py
+	sh flow/run.sh
+	mkdir -p $(LOGIC_BUILD)
+	yosys -q -p "read_liberty -lib $(STDCELL_LIB); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -top sequencer; write_json $(LOGIC_BUILD)/sequencer.json"
+	$(PYTHON) -m wetmark.logic_netlist $(LOGIC_BUILD)/sequencer.json $(FLOW_RESULTS)/6_final.spef $(STDCELL_SPICE) $@

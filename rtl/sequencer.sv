@@ -42,37 +42,38 @@ module sequencer (
   assign rst_n = reset_sync[1];
 
   // INPUT SYNCHRONISERS
-  logic [7:0] tick_meta, tick_sync;
-  logic [7:0] bit_meta, bit_sync;
-  logic       tick_last;
+  // Only the pair being read is synchronised. Its TICK and BIT are picked ahead of the first flop, and the
+  // flops are cleared outside READ, so that a change of pair gives no edge.
+  logic reading;
+  logic tick_meta, tick_sync, bit_meta, bit_sync, tick_last;
+  logic tick_edge, bit_selected;
+
+  assign reading = state == READ;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tick_meta <= '0;
-      tick_sync <= '0;
-      bit_meta  <= '0;
-      bit_sync  <= '0;
+      tick_meta <= 1'b0;
+      tick_sync <= 1'b0;
+      tick_last <= 1'b0;
+      bit_meta  <= 1'b0;
+      bit_sync  <= 1'b0;
+    end else if (!reading) begin
+      tick_meta <= 1'b0;
+      tick_sync <= 1'b0;
+      tick_last <= 1'b0;
+      bit_meta  <= 1'b0;
+      bit_sync  <= 1'b0;
     end else begin
-      tick_meta <= tick;
+      tick_meta <= tick[pair];
       tick_sync <= tick_meta;
-      bit_meta  <= bit_in;
+      tick_last <= tick_sync;
+      bit_meta  <= bit_in[pair];
       bit_sync  <= bit_meta;
     end
   end
 
-  // EDGE DETECT
-  // The pair select sits after the synchronisers. A change of pair gives one false edge, which
-  // falls in the gap and is ignored there.
-  logic tick_selected, bit_selected, tick_edge;
-
-  assign tick_selected = tick_sync[pair];
-  assign bit_selected  = bit_sync[pair];
-  assign tick_edge     = tick_selected ^ tick_last;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) tick_last <= 1'b0;
-    else        tick_last <= tick_selected;
-  end
+  assign tick_edge    = tick_sync ^ tick_last;
+  assign bit_selected = bit_sync;
 
   // READ SEQUENCE
   logic [3:0] votes_total;
@@ -82,72 +83,70 @@ module sequencer (
   assign last_sample = sample_due && cycles == LOCK_CYCLES + VOTE_CYCLES;
   assign stalled     = !tick_edge && timer == STALL_CLOCKS - 1;
 
+  // WINDOW REGISTERS
+  // The state, the pair, EN and the result change only where a pair window opens or closes, so they run on a
+  // gated clock. The counters and synchronisers below take every clock.
+  logic window_open, window_close, window_update, clk_window;
+
+  assign window_open   = (state == BIAS && timer == BIAS_WAIT - 1) || (state == GAP && timer == GAP_CLOCKS - 1);
+  assign window_close  = reading && (last_sample || stalled);
+  assign window_update = window_open || window_close;
+
+  clock_gate window_gate (
+    .clk       (clk),
+    .enable    (window_update),
+    .gated_clk (clk_window)
+  );
+
+  always_ff @(posedge clk_window or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= BIAS;
+      pair  <= '0;
+      en    <= '0;
+      key   <= '0;
+      valid <= 1'b0;
+      fault <= 1'b0;
+    end else if (window_open) begin
+      state <= READ;
+      en    <= 8'b1 << pair;
+    end else begin
+      key[pair] <= last_sample && votes_total > VOTE_CYCLES / 2;
+      fault     <= fault || !last_sample;
+      en        <= '0;
+      if (pair == 3'd7) begin
+        state <= DONE;
+        valid <= 1'b1;
+      end else begin
+        state <= GAP;
+        pair  <= pair + 1'b1;
+      end
+    end
+  end
+
+  // COUNTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= BIAS;
-      pair       <= '0;
       timer      <= '0;
       cycles     <= '0;
       votes      <= '0;
       sample_due <= 1'b0;
-      en         <= '0;
-      key        <= '0;
-      valid      <= 1'b0;
-      fault      <= 1'b0;
-    end else begin
-      case (state)
-        BIAS: begin
-          timer <= timer + 1'b1;
-          if (timer == BIAS_WAIT - 1) begin
-            state  <= READ;
-            timer  <= '0;
-            cycles <= '0;
-            votes  <= '0;
-            en     <= 8'b1 << pair;
-          end
-        end
-
-        GAP: begin
-          timer <= timer + 1'b1;
-          if (timer == GAP_CLOCKS - 1) begin
-            state      <= READ;
-            timer      <= '0;
-            cycles     <= '0;
-            votes      <= '0;
-            sample_due <= 1'b0;
-            en         <= 8'b1 << pair;
-          end
-        end
-
-        READ: begin
-          if (tick_edge) begin
-            timer      <= '0;
-            cycles     <= cycles + 1'b1;
-            sample_due <= cycles >= LOCK_CYCLES && cycles < LOCK_CYCLES + VOTE_CYCLES;
-          end else begin
-            timer      <= timer + 1'b1;
-            sample_due <= 1'b0;
-          end
-
-          if (sample_due) votes <= votes_total[2:0];
-
-          if (last_sample || stalled) begin
-            key[pair] <= last_sample && votes_total > VOTE_CYCLES / 2;
-            fault     <= fault || !last_sample;
-            en        <= '0;
-            timer     <= '0;
-            if (pair == 3'd7) begin
-              state <= DONE;
-              valid <= 1'b1;
-            end else begin
-              state <= GAP;
-              pair  <= pair + 1'b1;
-            end
-          end
-        end
-
-        default: ;
-      endcase
+    end else if (window_open || window_close) begin
+      timer      <= '0;
+      cycles     <= '0;
+      votes      <= '0;
+      sample_due <= 1'b0;
+    end else if (state == READ) begin
+      if (tick_edge) begin
+        timer      <= '0;
+        cycles     <= cycles + 1'b1;
+        sample_due <= cycles >= LOCK_CYCLES && cycles < LOCK_CYCLES + VOTE_CYCLES;
+      end else begin
+        timer      <= timer + 1'b1;
+        sample_due <= 1'b0;
+      end
+      if (sample_due) votes <= votes_total[2:0];
+    end else if (state != DONE) begin
+      timer <= timer + 1'b1;
     end
   end
 

@@ -11,19 +11,19 @@ expect=pass
 case $test in
   bench)
     top=sequencer_bench
-    files="rtl/sequencer.sv $model tests/seq/sequencer_bench.sv"
+    files="rtl/clock_gate.sv rtl/sequencer.sv $model tests/seq/sequencer_bench.sv"
     figure=failures ;;
   stuck_tick)
     top=stuck_tick
-    files="rtl/sequencer.sv $model tests/seq/stuck_tick.sv"
+    files="rtl/clock_gate.sv rtl/sequencer.sv $model tests/seq/stuck_tick.sv"
     figure=stuck_tick_failures ;;
   reset)
     top=reset_test
-    files="rtl/sequencer.sv $model tests/seq/reset_test.sv"
+    files="rtl/clock_gate.sv rtl/sequencer.sv $model tests/seq/reset_test.sv"
     figure=reset_unknowns ;;
   reset_catch)
     top=reset_test
-    files="rtl/sequencer.sv tests/seq/unreset_fault.sv $model tests/seq/reset_test.sv"
+    files="rtl/clock_gate.sv rtl/sequencer.sv tests/seq/unreset_fault.sv $model tests/seq/reset_test.sv"
     defines="-DDUT=sequencer_unreset_fault"
     figure=reset_unknowns
     expect=fail ;;
