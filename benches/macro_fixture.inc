@@ -68,7 +68,7 @@ ctick7 tick7 0 2f
 * BRIDGES
 * Each bridge switches at one level, because a band between two levels reaches Icarus as 0-x-1 and counts as a
 * second rising edge.
-aclock_in [clk pd] [d_clk d_pd] to_logic
+aclock_in [clk pdl] [d_clk d_pd] to_logic
 atick_in [tick7 tick6 tick5 tick4 tick3 tick2 tick1 tick0]
 + [d_tick7 d_tick6 d_tick5 d_tick4 d_tick3 d_tick2 d_tick1 d_tick0] to_logic
 abit_in [bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0]
@@ -82,14 +82,15 @@ akey_out [d_key7 d_key6 d_key5 d_key4 d_key3 d_key2 d_key1 d_key0 d_valid d_faul
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
 * ENABLE DRIVERS
-xen0 vlogic 0 enl0 en0 buffer
-xen1 vlogic 0 enl1 en1 buffer
-xen2 vlogic 0 enl2 en2 buffer
-xen3 vlogic 0 enl3 en3 buffer
-xen4 vlogic 0 enl4 en4 buffer
-xen5 vlogic 0 enl5 en5 buffer
-xen6 vlogic 0 enl6 en6 buffer
-xen7 vlogic 0 enl7 en7 buffer
+* They stand for the sequencer's output cells, so they sit on its switched supply.
+xen0 vddl 0 enl0 en0 buffer
+xen1 vddl 0 enl1 en1 buffer
+xen2 vddl 0 enl2 en2 buffer
+xen3 vddl 0 enl3 en3 buffer
+xen4 vddl 0 enl4 en4 buffer
+xen5 vddl 0 enl5 en5 buffer
+xen6 vddl 0 enl6 en6 buffer
+xen7 vddl 0 enl7 en7 buffer
 
 * SEQUENCER
 * Input vector {CLK, PD, TICK[7:0], BIT[7:0]}, output vector {EN[7:0], KEY[7:0], VALID, FAULT}, MSB first.
@@ -106,3 +107,9 @@ asequencer
 * reports a time reversal, which voids the run. With 100 ps, the sine clock's longer steps did that in four of
 * six macro runs (doc/failures.rst).
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=1n
+
+* LOGIC SUPPLY SWITCH
+* Cuts VDDL in power-down, holds EN, KEY, VALID and FAULT low there, and keeps the sequencer in reset (PDL) until
+* VDDL is up.
+xswitch vdd 0 pd vddl pdl en0 en1 en2 en3 en4 en5 en6 en7
++ key0 key1 key2 key3 key4 key5 key6 key7 valid fault logic_switch
