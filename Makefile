@@ -104,7 +104,7 @@ datasheet-plots: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test seq-test cosim layout
+check: test seq-test cosim layout logic-netlist
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run signoff/pair_core.toml || status=1; \

@@ -23,7 +23,8 @@ seq-test:
 	for test in $(SEQ_TESTS); do sh tests/seq/run.sh $$test || exit 1; done
 
 # ROUTED SEQUENCER AS TRANSISTORS
-# The current bench runs the flow's routed netlist on the kit's cell netlists, with the extracted wire loads.
+# The current bench runs the flow's routed netlist on the kit's cell netlists, with the extracted wire loads,
+# and starts its active run from the sequencer's state at the last clock of the bias wait.
 LOGIC_BUILD  := build/logic
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
 STDCELL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -35,4 +36,5 @@ $(LOGIC_BUILD)/sequencer.sp: rtl/clock_gate.sv rtl/sequencer.sv $(wildcard flow/
 	sh flow/run.sh
 	mkdir -p $(LOGIC_BUILD)
 	yosys -q -p "read_liberty -lib $(STDCELL_LIB); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -top sequencer; write_json $(LOGIC_BUILD)/sequencer.json"
-	$(PYTHON) -m wetmark.logic_netlist $(LOGIC_BUILD)/sequencer.json $(FLOW_RESULTS)/6_final.spef $(STDCELL_SPICE) $@
+	$(PYTHON) -m wetmark.logic_netlist $(LOGIC_BUILD)/sequencer.json $(FLOW_RESULTS)/6_final.spef $(STDCELL_SPICE) $@ \
+	  --bias-end $(LOGIC_BUILD)/bias_end.ic
