@@ -23,8 +23,9 @@ Block diagram
                                     pair0        pair1  ... pair7
                                     │ BIT,TICK     │         │
    CLK ──► sequencer ◄──────────────┴────────────┴── ... ──┘
-            │ EN[7:0] ──────────────► pairs
-            └─► KEY[7:0], VALID, FAULT
+            ▲ │ EN[7:0] ──────────────► pairs
+            │ └─► KEY[7:0], VALID, FAULT
+   PD ───► logic switch ──VDDL, PDL (reset); clamps EN, KEY, VALID, FAULT low in power-down
 
    pair = supply header, release delay, BIT and TICK isolation
           + core: 2 x 0.30 pF cap_cmim (common centroid), 10 uA charge and discharge mirrors,
@@ -32,8 +33,8 @@ Block diagram
           + per oscillator: comp_lo, comp_hi, SR latch
           + sampler: symmetric NAND arbiter, BIT hold latch, TICK toggle
 
-The pair core is drawn (figure below). The bias, ladder, comparators, latches and sampler exist as schematics
-only, and the sequencer has been through the stock OpenROAD flow on its own. No layout of the whole macro exists,
+The pair core is drawn (figure below). The bias, ladder, comparators, latches, sampler and logic switch exist
+as schematics only, and the sequencer has been through the stock OpenROAD flow on its own. No layout of the whole macro exists,
 so no macro area is given.
 
 .. image:: pair_core.png
@@ -53,7 +54,7 @@ Pins
      - Description
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V. The benches feed the sequencer's output stages from a second source at the same voltage.
+     - 1.08 to 1.32 V, for the analog cell and, through the logic switch, for the sequencer.
    * - IREF
      - input
      - 10 uA reference current into the macro. The pin is the NB net, so the current flows straight into the
@@ -61,17 +62,16 @@ Pins
        simulated.
    * - PD
      - input
-     - High cuts the bias and the ladder, opens every pair's header and resets the sequencer, which clears KEY,
-       VALID and FAULT.
+     - High cuts the bias and the ladder, opens every pair's header, cuts the sequencer's supply and holds EN,
+       KEY, VALID and FAULT low. After PD falls the sequencer stays in reset until its supply is up.
    * - VSEL0, VSEL1
      - input
      - Coupling code 0 to 3, Vres at 0.90, 0.93, 0.96 and 1.0 VDD. All figures below are at code 0 unless a
        code is named. The benches hold the code static.
    * - CLK
      - input
-     - 50 MHz sequencer clock. The sequencer's clock tree and flip-flops keep switching while CLK runs during
-       power-down, which draws far more than the power-down limit allows, so the power-down current below
-       holds only with CLK stopped and without the sequencer's cells.
+     - 50 MHz sequencer clock. It may run in power-down, where the sequencer's supply is cut (power-down
+       current below, with CLK stopped and running).
    * - KEY[7:0]
      - output
      - The word, held from VALID until PD rises.

@@ -956,6 +956,75 @@ resolution, so the sequencer's vote and the pair's last BIT differ on 1 to 7 of 
 says nothing about the word of a mismatched macro.
 - On the cells of a376cc0 the same run gave 21.76, 29.70, 23.74 and 26.59 MHz.
 
+Sequencer supply and clock
+--------------------------
+
+The macro holds the sequencer, so the power-down and active rows count its standard cells as well as the analog
+cell. The routed sequencer of 0df76bd to 490d844 (74 flops, a clock tree of 30 sg13g2_buf_8, all sixteen TICK
+and BIT inputs synchronised) leaked 15.1 uA at ff_hot with PD high and drew about 190 uA clocked at tt, so both
+rows failed for the whole macro. Three changes bring it inside them.
+
+- Only the pair being read is synchronised. TICK and BIT of that pair are picked ahead of one two-flop
+  synchroniser each, and those flops are cleared outside READ, so a change of pair gives no edge. With unbuffered
+  ports and a clock tree of sg13g2_buf_2 in clusters of 16, the flow gives 46 flops and 14 tree buffers, and the
+  clocked current fell to 72 uA (routed netlist alone on VDD, tt, bias wait, design run).
+- State, pair, EN, KEY, VALID and FAULT change only where a pair window opens or closes, so these 22 flops run on
+  a clock from the library's integrated clock gate (sg13g2_lgcp_1), enabled one clock ahead. 43 uA in the same
+  run, 228 cells in all. The self-checking bench printed the same keys, wake-up times and windows for every
+  case before and after both changes.
+- ``cells/logic_switch.sp`` puts the sequencer on VDDL behind a header of two 30 um pMOS in series, gated by PD,
+  with about 10 pF of gate capacitance on VDDL in 2 um fingers. PDL, the sequencer's reset, is PD or NRDY, and
+  NRDY is high while VDDL is under about 0.6 VDD, so no flop leaves reset on a rail that is still rising. The
+  two-flop reset synchroniser then holds the rest for two more clocks. Clamps hold EN, KEY, VALID and FAULT low
+  while PD is high, because the sequencer's outputs float once VDDL is cut. CLK may run in power-down: the
+  clock tree sits on the collapsed VDDL.
+
+The current bench runs the flow's routed netlist on the kit's cell netlists with each net's SPEF capacitance,
+the switch and the whole analog macro (design runs on this head):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - condition
+     - value
+   * - power-down current, CLK stopped
+     - ff_hot, IREF cut
+     - 2.268 uA (analog cell alone 2.143 uA in the CI run of c45a2b2)
+   * - power-down current, CLK at 50 MHz
+     - ff_hot, IREF cut
+     - 2.268 uA
+   * - VDDL in power-down
+     - ff_hot
+     - 6.4 mV
+   * - active current, pair 0 running, over two oscillator periods
+     - tt
+     - 267.5 uA
+   * - VDDL at its lowest in that window
+     - tt
+     - 1.164 V
+
+The VDDL dip comes from the quasi-static model, which leaves out the channel resistance of the gate
+capacitor. With the kit's non-quasi-static mode and 10 um fingers the design review found 71 mV at tt and 94 mV
+at ff_hot, so the fingers are 2 um now. The flow signs off at the library's 1.08 and 1.32 V with a 5% derate,
+and the dip was not carried into its timing.
+
+In the macro bench the switch adds 33 devices, and the enable stand-ins, which stand for the sequencer's
+output cells, now sit on VDDL. Pair 0's window at tt (``benches/macro_pair.toml``, mismatch off, design runs)
+took 14.9 against 14.6 CPU-minutes before the change, and it is one clock shorter (0.980 against 1.000 us): the
+pair's TICK moved by 0.27 ns, and its 23rd edge now falls 0.17 ns before a clock edge instead of 0.07 ns after
+it.
+
+A run from PD release through the sequencer's 45-clock bias wait takes about 300 time points a clock for the
+routed netlist at ``trtol=0.2``, and did not finish within 30 minutes. At ``trtol=1`` and 7 it stopped where the
+pair is released (node iref). So the active run starts from the operating point with PD low and every flop of
+the sequencer held (``.ic`` on its slave latch) at the last clock of the wait, which ``wetmark/logic_netlist.py``
+writes beside the netlist. Its first clock edge enables pair 0, and the current is read between the pair's
+first and second TICK rises after 60 ns, because TICK rises briefly while EN closes the header. The same deck
+was run once from PD release at 50 ns through the whole bias wait at ``trtol=0.2`` (63 CPU-minutes, design
+run): EN0 rose 0.901 us after PD fell, and the active current over the same TICK window came to 267.29 uA
+against 267.49 uA from the held state, with VDDL at 1.1636 V in both.
+
 Benches and convergence
 -----------------------
 
@@ -972,7 +1041,8 @@ Benches and convergence
   and the frequency by under 0.1%, and no bit changed (seeds 1 and 2 at tt). It is not proven robust, and a
   stopped run fails its row.
 - Every deck with idle pairs starts from initial conditions (``uic``), because the DC operating point of the
-  unpowered pairs, floating behind open headers, does not converge. The model's DC deck has no pair behind a
+  unpowered pairs, floating behind open headers, does not converge. The current bench's active run is the
+  exception: with the sequencer's flops held, its operating point converged through gmin stepping. The model's DC deck has no pair behind a
   header and starts from an operating point.
 
 Simulation time
@@ -1068,6 +1138,9 @@ cells that it ran on.
    * - bits bench without the step cap (``trtol=0.2``)
      - the same seeds with the 0.2 ns cap and ``reltol=1e-4``
      - lead within 0.6 to 5.3%, frequency within 0.07%, same bits
+   * - active current at tt, current bench, sequencer held at the end of its bias wait
+     - the same deck from PD release through the 45-clock wait at transistor level (design run)
+     - 267.49 against 267.29 uA, VDDL at its lowest 1.1636 V in both
    * - power-down current at ff_hot, current bench, 30 um header
      - sum of the off-width ledgers of pair, bias and ladder (DC run)
      - 1.1746 uA, equal. Not repeated with the 60 um header, whose ledger entry is inferred from the current

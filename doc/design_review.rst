@@ -576,3 +576,50 @@ against the specification's 20% (model bench, design runs), while the same model
 within 6.3% there. The miss was later traced to the extracted core's capacitances between the A and B halves,
 which the model lacks (design notes, Coupling per cycle). Its first unseen draw (101) flipped 3 of 32 at -40 C and 1.32 V with a residual of 0.157 of
 sigma. G4, G5, H3, H4, H10 and I2 stay open as pending rows.
+
+Review of the sequencer's supply and clock
+------------------------------------------
+
+One fresh reviewer read the specification, the plan and the planned change (switched VDDL, output clamps, reset
+from PD or a rail monitor, one synchroniser, gated window registers) and ran small decks of a stand-in logic on
+the kit's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L0
+     - The current bench left out the sequencer's cells, which leaked 15.1 uA at ff_hot in power-down and drew
+       about 190 uA clocked at tt.
+     - serious
+     - VDDL cut in power-down with clamps, one synchroniser, gated window registers.
+     - ``current`` bench with the routed netlist, rows pd_current, pd_clock_running and active_current.
+   * - L1
+     - A 10 um gate capacitor has about 27 Ohm of channel in the kit's non-quasi-static mode, so VDDL dips 71 mV
+       at tt and 94 mV at ff_hot on each clock edge, not the 43 mV of the quasi-static model.
+     - moderate
+     - Fingers of 2 um. The dip was not rerun in the non-quasi-static mode, and the flow still signs off at the
+       library voltages.
+     - Open. The current bench prints VDDL's lowest level at tt (quasi-static).
+   * - L2
+     - A transistor run through the 45-clock bias wait adds about 17 CPU-minutes or more to CI.
+     - moderate
+     - The active run starts with the flops held at the wait's last clock, checked once against a run through
+       the whole wait (267.49 against 267.29 uA).
+     - The CI run time in the README.
+   * - L3
+     - The planned enrollment reads tilt phases inside a window and captures ENROLL at reset release, where the
+       window clock is gated off.
+     - moderate
+     - None yet. Enrollment is not built, and its registers must take CLK or widen the gate's enable.
+     - Open until enrollment.
+   * - L4
+     - NRDY releases the reset at 0.56 to 0.77 V of VDDL, not with VDDL up.
+     - minor
+     - Wording corrected. The reset synchroniser holds the other flops two more clocks at full VDDL.
+     - Current deck from PD release at tt (design run), not at ss_cold.

@@ -272,6 +272,17 @@ Clock root driving 16 buffers against a fanout limit of 8
    The sink region spans only a few wire units, so with 100 um between buffers none were inserted.
    CTS_BUF_DISTANCE is set to 20 um.
 
+Sequencer current left out of both current rows
+   The current bench drove EN and the pins from stand-in stages, so the routed sequencer (74 flops, 30 clock
+   buffers, all 16 inputs synchronised) was never counted. As transistors it leaked 15.1 uA at ff_hot in
+   power-down and drew about 190 uA clocked at tt. VDDL is now cut in power-down, one pair's inputs are
+   synchronised, the window registers take a gated clock, and the bench runs the routed netlist.
+
+Current bench too slow through the bias wait
+   The routed netlist takes about 300 time points a clock at trtol 0.2, so a run from PD release through the
+   45-clock wait did not finish in 30 minutes, and at trtol 1 or 7 the pair's release stopped the transient
+   (node iref). The active run now starts from the operating point with the flops at the wait's last clock.
+
 Pair core layout
 ----------------
 

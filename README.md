@@ -13,8 +13,9 @@ so every figure is untrimmed.
                                   pair0        pair1  ... pair7
                                   │ BIT,TICK     │         │
  CLK ──► sequencer ◄──────────────┴────────────┴── ... ──┘
-          │ EN[7:0] ──────────────► pairs
-          └─► KEY[7:0], VALID, FAULT
+          ▲ │ EN[7:0] ──────────────► pairs
+          │ └─► KEY[7:0], VALID, FAULT
+ PD ───► logic switch ──VDDL, PDL (reset); clamps EN, KEY, VALID, FAULT low in power-down
 
  pair = supply header (closed while EN is high), release delay, isolation of BIT and TICK
         + core (2 x 0.30 pF cap_cmim in common centroid, 10 uA charge and discharge mirrors
@@ -104,6 +105,10 @@ which had the same circuits and mismatch draws; the model rows follow the model'
 - Coupling. Vres is a fixed share of VDD, so the coupling per cycle changes about three times over temperature
   and supply and turns comp_lo's weight against comp_hi's. A Vres servo on a replica that spans the ramp holds
   it in design runs but is not in the macro yet (coupling_window; design notes, Coupling per cycle).
+- Sequencer on a switched rail. A header of two pMOS in series cuts the sequencer's supply (VDDL) in
+  power-down, clamps hold its outputs low there, and its reset holds until VDDL is up. Only the pair being read
+  is synchronised, and the registers that change once a window run on a gated clock, so the routed sequencer
+  draws about 43 uA clocked at tt (design run) and nothing in power-down, with CLK running or not.
 - The MIM is 0.30 pF per oscillator, below the specification's "about 0.5 pF", because a larger MIM takes the
   pair under the 23.5 MHz that the pair window needs (Design review, D3).
 
@@ -113,9 +118,9 @@ which had the same circuits and mismatch draws; the model rows follow the model'
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | input | 10 uA reference current into the macro |
-| PD | input | power-down, high cuts the bias, the ladder and every pair and resets the sequencer |
+| PD | input | power-down, high cuts the bias, the ladder, every pair and the sequencer's supply, and clears KEY, VALID and FAULT |
 | VSEL0, VSEL1 | input | Vres code, 0 to 3, Vres at 0.90, 0.93, 0.96 and 1.0 VDD |
-| CLK | input | 50 MHz sequencer clock |
+| CLK | input | 50 MHz sequencer clock, may run in power-down |
 | KEY[7:0] | output | the word, held from VALID until PD |
 | VALID | output | all eight pairs read |
 | FAULT | output | a pair gave no TICK for 60 clocks, its bit reads 0 |
@@ -175,8 +180,7 @@ on CI's machine and failed. Each bench's time is in the design notes (section Si
 ## Open
 
 CI prints `signoff/pending`, which lists every open item with its reason: the stretch rows, the turning of the
-leads and the flips row on draws other than CI's (flips_wide), the supply current with the sequencer
-(supply_current), the coupling window, the lock row at the weakest coupling, the mirrors' headroom,
+leads and the flips row on draws other than CI's (flips_wide), the coupling window, the lock row at the weakest coupling, the mirrors' headroom,
 an integrator's views, the mismatch budget, convergence, CI time,
 the crossings and fault_layout_goal.
 
