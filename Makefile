@@ -50,10 +50,11 @@ crossings-macro: cosim layout $(LONG_MACRO)
 	  exit $$status
 
 # WIDE SEED RECORD
-# The flips bench on three draws of 32 seeds that CI never runs, at its four conditions: 384 runs of about 75 s
-# on one thread each. The summary gives the flipped count per condition over the 96 samples, the flipped
-# samples' leads at 27 C, and the turning of the leads against their 27 C leads.
-FLIPS_SEEDS := 101 202 303
+# The flips bench on four draws of 32 seeds that CI never runs, at its four conditions: 512 runs of about 100 s
+# on one thread each, about 110 minutes on 8 cores. The record judges the specification's flips row, 2 of 32 at
+# most, on each draw at each condition, and fails when any draw misses it; it also gives the flipped samples'
+# leads at 27 C and the turning of the leads against their 27 C leads. FLIPS_SEEDS picks fewer draws.
+FLIPS_SEEDS ?= 777 101 202 303
 FLIPS_AT ?=
 JOBS ?= 8
 comma := ,
@@ -104,7 +105,9 @@ datasheet-plots: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test seq-test cosim layout logic-netlist
+# The builds and tests ahead of sign-off share no files, so they run side by side.
+check:
+	$(MAKE) --no-print-directory -j 5 --output-sync=target test seq-test cosim layout logic-netlist
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run signoff/pair_core.toml || status=1; \

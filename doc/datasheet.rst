@@ -157,10 +157,11 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the six macro runs of the CI run of c45a2b2 (two mismatch draws at each
+schematic, with the times measured in the six macro runs of the CI run of a72c942 (two mismatch draws at each
 corner).
 
-#. PD falls. The bias and the ladder start, and the sequencer leaves reset two clocks later.
+#. PD falls. The bias and the ladder start, and the logic switch powers the sequencer's rail (VDDL). Its
+   reset is released once VDDL passes about 0.6 VDD, and the sequencer leaves reset two clocks later.
 #. The bias settles within 1% of its final value in 0.47 to 0.78 us, ahead of the first EN at 0.9 us.
 #. 45 clocks (0.9 us) after PD falls, EN of pair 0 rises. Its header closes and its comparator outputs are
    released. About 30 ns later a local delay releases the clamps, latches and sampler of both oscillators on one
@@ -198,10 +199,10 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit c45a2b2 on a clean clone, ``signoff run`` of the macro configuration, with the
-  idle pairs' loads in the fixture, the stiffer ladder, the sampler's input buffers and the model's own comp_lo
-  step. It ended SIGNOFF PASS. Its transistor figures equal those of the CI run of 231125c, which had the same
-  circuits and mismatch draws and a macro deck that stopped at 11 us.
+- CI, the CI run of commit a72c942 on a clean clone, ``signoff run`` of the macro configuration, with the
+  sequencer on its switched rail and the routed sequencer as transistors in the current bench. It ended SIGNOFF
+  PASS. Every pair's mismatch draw is that of the CI runs of 231125c and c45a2b2, and the figures of the pair
+  benches and the model equal theirs.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet on the cells of 801720b (section Plots and how they were
   made).
@@ -269,23 +270,21 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - us
      - T
      - Crossings
-   * - Active current, one pair running, analog cell only (sequencer's standard cells not included; with them the
-       row fails)
-     - tt and ff_hot
+   * - Active current, one pair running, whole macro with the routed sequencer
+     - tt
      -
-     - 216.8
-     - 256.0 (ff_hot)
-     - 300 at tt
+     - 267.5
+     -
+     - 300
      - uA
      - T
      - CI
-   * - Power-down current, IREF cut, analog cell only (sequencer's standard cells not included; with them the row
-       fails)
-     - tt and ff_hot
+   * - Power-down current, IREF cut, whole macro with the routed sequencer, CLK stopped and CLK at 50 MHz
+     - ff_hot
      -
-     - 0.0073
-     - 2.143 (ff_hot)
-     - 5 at ff_hot
+     -
+     - 2.268 (both)
+     - 5
      - uA
      - T
      - CI
@@ -311,7 +310,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - 6 macro runs
      - 8.986 (ff_hot)
      - 9.026 to 9.166
-     - 9.326 (ss_cold)
+     - 9.306 (ss_cold)
      - 10
      - us
      - T
@@ -497,10 +496,10 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - T
      - CI
    * - Highest BIT or TICK level of an idle pair
-     - tt and ff_hot
+     - tt (pair 0 running), ff_hot (power-down)
      -
-     - 0.0004
-     - 0.026 (ff_hot)
+     - 0.076
+     - 0.064 (ff_hot)
      - 60
      - mV
      - T
@@ -525,14 +524,14 @@ Notes on the table:
   through the goal of 0.15 of the lead sigma (61.4 ps at 409.5 ps), not through the stretch row's 1000 ps.
 - The sampler's input buffers hold the lead's turns with the arbiter's winner to 0.14 ps with mismatch off.
   Without them (a7eeb93) CI counted one word error at tt and a model agreement of 20.4% at ff_hot.
-- The current bench runs at tt and ff_hot only. The specification's active-current row is at tt and its
-  power-down row at ff_hot, so the active current at ff_hot (256.0 uA) and the power-down current at tt
-  (7.3 nA) are printed by the same runs but not judged. The stiffer ladder adds 20 uA.
-- Both currents are those of the analog cell (bias, ladder and eight pairs). The bench drives EN and the pins
-  from stand-in stages on a second source, and the sequencer's standard cells are not in it. With them both
-  rows fail, because nothing cuts the logic's supply or clock in power-down and its clock tree and flip-flops
-  switch at 50 MHz while a pair is read.
-- Word errors. The six macro runs of the CI run of c45a2b2 (draws 1 and 2 at tt, ss_cold and ff_hot) counted
+- The current bench reads the active current at tt and the power-down current at ff_hot, the specification's
+  conditions, and nothing else. Both are for the whole macro: the analog cell, the logic switch and the flow's
+  routed sequencer on the kit's cell netlists with its extracted wire capacitance. The active current is read
+  over two oscillator periods, about four clocks, with the sequencer reading pair 0. The run starts with the
+  sequencer held at the last clock of its bias wait; a run through the whole wait gave 267.29 uA (D). In
+  power-down VDDL sits at 6.4 mV, and the macro draws 2.268 uA with CLK stopped and with CLK running, against
+  2.143 uA for the analog cell alone in the CI run of c45a2b2.
+- Word errors. The six macro runs of the CI run of a72c942 (draws 1 and 2 at tt, ss_cold and ff_hot) counted
   no word error, and row function_typ judges the word at tt only. Their KEY values were 191 and 250 at tt,
   191 and 122 at ss_cold, and 191 and 248 at ff_hot. In the CI
   runs of f0f953c, adae971 and a198ff8, on the cells before the headroom sizes, draw 1 gave KEY 79 at every
@@ -552,7 +551,7 @@ Coupling codes
 
 The coupling bench runs one pair at -40 C and 1.08 V with A's upper threshold on the ladder's VH tap (0.55 VDD)
 and B's on its own rppd divider at 0.515 VDD, 38 mV lower at 1.08 V, once for each Vres code. In the CI run of
-c45a2b2 all four codes locked within 16 cycles at all three corners (T, row lock_cold). The leads that the bench
+a72c942 all four codes locked within 16 cycles at all three corners (T, row lock_cold). The leads that the bench
 gives for each code on the present cells are not published here: the table that stood in this section came
 from an older run, before the stiffer ladder, the idle pairs' loads and the split pair.
 
@@ -561,8 +560,9 @@ Flipped bits
 
 The flips bench runs one pair with its own mismatch draw first at 27 C and 1.2 V, then at the row's temperature
 and supply, and compares the two bits. The specification's limit is 2 of 32 at each of the four conditions.
-The table gives the CI draw of 32 seeds (CI run of c45a2b2), on which the row is met. On another draw of 32 seeds
-the same bench fails the limit at 125 C and 1.08 V, so the row holds on the CI draw only.
+The table gives the CI draw of 32 seeds (CI run of a72c942), on which the row is met. Draw 777 of the same bench
+flips 3 of 32 at 125 C and 1.08 V and 4 of 32 at 125 C and 1.32 V (T, design runs on 375fe3c and b048582), so
+the row holds on the CI draw only.
 
 .. list-table::
    :header-rows: 1
@@ -684,9 +684,16 @@ Sequencer
      - 0
      - CI
    * - Worst setup or hold slack, slow and fast corners, 5% derate (ns)
-     - 0.0956
+     - 0.0939
      - 0
      - CI
+
+The routed sequencer has 228 cells, 46 flip-flops and a clock tree of 14 sg13g2_buf_2, with 0.84 pF of wiring
+(flow of this release). Only the pair being read is synchronised, and the 22 flip-flops that change only where
+a pair window opens or closes (state, pair, EN, KEY, VALID, FAULT) take their clock from the library's
+integrated clock gate. Clocked at 50 MHz in its bias wait at tt it draws 43 uA on its own (T, D: the routed
+netlist on the kit's cell netlists, with its SPEF capacitance). It sits on VDDL, which PD cuts, so it draws
+nothing in power-down, whether CLK runs or not.
 
 Pair core layout
 ----------------
@@ -714,8 +721,8 @@ Pair core layout
 Open items
 ----------
 
-The CI run of c45a2b2 ended SIGNOFF PASS for both configurations, in 97 minutes and 709 CPU-minutes. The
-stretch rows stay missed, and the items of the pending list are:
+The CI runs of a72c942 and 8698769 ended SIGNOFF PASS for both configurations with the same figures, in 114
+minutes and 826 CPU-minutes and, on a slower machine, in 209 minutes and 1523 CPU-minutes. The stretch rows stay missed, and the items of the pending list are:
 
 - Flip budget. Drift and voted errors together, at the worst Vres code, come to 7.49% at tt, 6.83% at ss_cold
   and 7.37% at ff_hot, against the main figure of 6% (M, CI). The drift of the leads through zero is the larger
@@ -728,23 +735,24 @@ stretch rows stay missed, and the items of the pending list are:
   (D); its row comes with a coupling that meets it.
 - Mirrors' headroom and an integrator's views (top-level view, behavioural model, LEF, pin timing) are not
   built.
-- Wide seed record. With the cells of a376cc0, 13 of 128 flipped at 125 C and 1.08 V over the CI draw and three
-  unseen draws (Design review, D1). With the headroom sizes, draws 101, 202 and 303 of ``make flips-wide`` flipped 1, 3,
-  4 and 0 of 96 (D), within 6 of 96, but the leads still turn by 0.07 to 0.19 of sigma against 0.08.
-- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI draw only (CI run of c45a2b2). On another draw of 32
-  seeds the flips bench fails the limit of 2 of 32 at 125 C and 1.08 V. Without the sampler's input buffers
-  the CI draw gave 0, 2, 2 and 2 of 32 (D, on ace7bd3), at the limit.
-- Supply current. The active and power-down currents above are those of the analog cell. With the sequencer's
-  standard cells both rows fail, and CLK running during power-down keeps the logic switching.
+- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI draw only (CI run of a72c942). Draw 777 flips 1, 2, 3
+  and 4 of 32 at the four conditions, its leads at 125 C and 1.08 V turned by 0.142 of sigma against their 27 C
+  leads (D, on 375fe3c and b048582). Draw 101 flips 0, 1, 0 and 0 of 32 (D, b048582). ``make flips-wide``
+  judges the row on draws 777, 101, 202 and 303, each on its own; draws 202 and 303 were last run before the
+  sampler's input buffers came back (D, 616f3a2). Three attempts at the turning, larger comp_lo loads, discharge fingers clear of
+  triode and both, left the residual at 0.148 to 0.184 of sigma and were not kept.
 - The stretch rows of 3% (transistors, 1 of 32, and model) are missed.
 - The planted layout fault cannot be aimed at the goal on the systematic lead, because signoff refuses a fault
   aimed at a goal. It is caught by the core's ramp-skew row instead.
 - Mismatch budget. The comparator input pairs hold less of the lead variance than the planned 85%.
 - Convergence. Every transient of the CI run finished at ``trtol=0.2``, but a larger truncation error stops
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
-  its open header is ill-conditioned, so every pair deck starts from zero.
-- CI time. The CI run of c45a2b2 took 97 minutes on 8 cores and 709 CPU-minutes, 11 under the 720 allowed
-  (0df76bd: 81 and 621), against the specification's aim of 30 minutes.
+  its open header is ill-conditioned, so every pair deck starts from zero, except the current bench's active
+  run, whose operating point converges with the sequencer's flops held.
+- CI time. The CI run of 8698769 took 209 minutes on 8 cores and 1523 CPU-minutes on a slower machine, its
+  macro runs 132 to 140 minutes each. The CI run of a72c942 took 114 minutes and 826 CPU-minutes, and 92
+  minutes on CI's machine, where c51b9ad and b048582, on the same circuits, did not finish within 120 minutes.
+  Both are over the 720 CPU-minutes allowed and far from the specification's aim of 30 minutes.
 - Crossings (Crossings runs, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair runs at
   22.06 MHz, under the 23.5 MHz that the pair window needs, and the macro there takes 1.140 us a pair and
   10.286 us to VALID. With ff devices, bcs passives, 1.08 V and 125 C the pair ran at 29.40 MHz, and at 30.46 MHz

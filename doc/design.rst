@@ -138,10 +138,14 @@ rows wait for that mirror (pending mirror_headroom).
 Flips and the wide record
 -------------------------
 
-The flips row is met on the CI draw only. On another draw of 32 seeds the same bench fails it at 125 C and
-1.08 V. In the CI run of c45a2b2 the flips row gave 0, 0, 1 and 1 of 32 at (-40 C, 1.08 V), (-40 C, 1.32 V),
-(125 C, 1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14 flipped, the CI draw's seed of the
-smallest 27 C lead (27.7 ps). Without the sampler's input buffers (ace7bd3) the same seeds gave 0, 2, 2 and 2
+The flips row is met on the CI draw only. In the CI run of a72c942 it gave 0, 0, 1 and 1 of 32 at (-40 C,
+1.08 V), (-40 C, 1.32 V), (125 C, 1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14
+flipped, the CI draw's seed of the smallest 27 C lead (27.7 ps). Draw 777 of the same bench flips 3 of 32 at
+125 C and 1.08 V on this head (design run on 375fe3c, extracted core), samples 7770005, 7770013 and 7770018
+with 27 C leads of -6.3, -54.3 and +6.5 ps; its leads there are 2.103 times their 27 C leads with a residual of
+0.142 of sigma (27 C sigma 508 ps). At its other three conditions it flips 1, 2 and 4 of 32 (design runs on
+b048582, same circuits); at 125 C and 1.32 V samples 7770005, 7770018, 7770025 and 7770026, three of them with
+leads there under 1.4 ps. Draw 101 flips 0, 1, 0 and 0 of 32 there (design runs on b048582). Without the sampler's input buffers (ace7bd3) the same seeds gave 0, 2, 2 and 2
 of 32 (design runs): seeds 13 (4.0 ps at 27 C), 14 (32.4 ps) and 18 (-77.3 ps), whose BIT the arbiter decides
 within a few ps of its resolution while the mutex's kickback on QA and QB follows the winner.
 
@@ -150,12 +154,14 @@ QB (bits bench, ff_hot, mismatch off, design runs on ace7bd3 with the buffers of
 by 4.906 ps with the mutex on QA and QB, and by 0.001, 0.029 and 0.001 ps with the arming stack, the hold
 latch or the toggle there. Balancing TICK's load on its inverse moved nothing (4.909 ps).
 
-``make flips-wide`` runs the flips bench on draws 101, 202 and 303 of 32 seeds that CI never runs, and
-``python3 -m wetmark.wide`` fits each condition's leads as a + b times their 27 C leads. The residual is the
-rms of what that fit leaves, over the sigma of the condition's leads. On the present cells (C9 of section
-Comparator trials) draw 101 flipped 0, 1, 0 and 0 of 32 (design run on a copy, before 801720b), draw 202 1, 1, 2
-and 0 (design run on ef3d083) and draw 303 0, 1, 2 and 0 (design run on 616f3a2). The least distance from
-triode over those runs was 61.6 mV.
+``make flips-wide`` runs the flips bench on draws 777, 101, 202 and 303 of 32 seeds that CI never runs, about
+110 minutes on 8 cores. ``python3 -m wetmark.wide`` judges the specification's flips row, 2 of 32 at most, on
+each draw at each condition, and fails when one draw misses it. It also fits each condition's leads as a + b
+times their 27 C leads; the residual is the rms of what that fit leaves, over the sigma of the condition's
+leads. Draws 101, 202 and 303 were last run on the comparators of C9 (section Comparator trials), before the
+sampler's input buffers came back: draw 101 flipped 0, 1, 0 and 0 of 32 (design run on a copy, before
+801720b), draw 202 1, 1, 2 and 0 (design run on ef3d083) and draw 303 0, 1, 2 and 0 (design run on 616f3a2),
+each within 2 of 32. The least distance from triode over those runs was 61.6 mV. The table pools them.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +192,8 @@ triode over those runs was 61.6 mV.
      - 0.127
      -
 
-Every condition is within the 6 of 96 of the main figure, and all but 125 C and 1.08 V within the aim of 3 of
-96. The residual is over the 0.08 that the design review (D1) asks for at three of the four conditions. The two
+Each of these draws was within 2 of 32 at each condition on those cells; draw 777 is not, on this head. The
+residual is over the 0.08 that the design review (D1) asks for at three of the four conditions. The two
 seeds flipped at 125 C and 1.08 V with 27 C leads of 116 and 154 ps are not weak pairs, so the weights turn.
 A cubic fit leaves nearly the same residual (0.158 and 0.156 of sigma at -40 C, 1.32 V and at 125 C, 1.08 V
 over draws 101 and 202), so the lock's own bend at large leads is not the cause.
@@ -1048,6 +1054,19 @@ Benches and convergence
 Simulation time
 ---------------
 
+The CI run of 8698769, alone on a clean clone, took 209 minutes on 8 cores and 1523 CPU-minutes on a slower
+machine, with the figures of a72c942. Its macro runs took 132 to 140 minutes and its flips runs 2.5 to 5.3
+minutes, with a median of 3.3.
+The CI run of a72c942 took 114 minutes and 826 CPU-minutes, over the 720 allowed, with macro runs of 80.5 to
+84.0 minutes, and 92 minutes on CI's machine, where the same circuits at c51b9ad and b048582 did not finish
+within 120 minutes. The macro bench's time-out is 180 minutes, so that a slower machine still gives a verdict.
+signoff runs the benches in the order of the specification's rows, so the current, model, coupling and startup
+runs start after every flips and bits run and end the spec check. In the CI run of 8698769 the spec check took
+193 minutes and the planted faults 14 minutes after it. The current bench's active run, 0.18 us of the whole
+macro with the routed sequencer as transistors, took 28.8 minutes and started at 163 minutes.
+The bits deck at tt alone took 121 s, with 9,854 time points accepted and 4,192 rejected and 89% of the time in
+loading the matrix (design run in the build of the CI run of 8698769). Limits of 4, 6 and 15 Newton
+iterations a time point gave the same counts, so every rejection was a truncation rejection and none a failed convergence.
 The CI run of c45a2b2 took 97 minutes on 8 cores and 709 CPU-minutes, with two design runs beside it for its
 first 20 minutes. The table gives its runs' times, from the times of each run folder's files, one thread a run
 and eight side by side. The sampler's input buffers cost about 10% of a macro run and 14% of a flips run
@@ -1138,6 +1157,9 @@ cells that it ran on.
    * - bits bench without the step cap (``trtol=0.2``)
      - the same seeds with the 0.2 ns cap and ``reltol=1e-4``
      - lead within 0.6 to 5.3%, frequency within 0.07%, same bits
+   * - flips row per draw in ``wetmark.wide``, draw 777 at 125 C, 1.08 V (design run on 375fe3c)
+     - signoff's own verdict on row flips printed by the same ``signoff sim`` run
+     - 3 of 32 against 0.09375, the same three samples and leads as the run in review M1
    * - active current at tt, current bench, sequencer held at the end of its bias wait
      - the same deck from PD release through the 45-clock wait at transistor level (design run)
      - 267.49 against 267.29 uA, VDDL at its lowest 1.1636 V in both

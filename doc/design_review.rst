@@ -623,3 +623,21 @@ the kit's cells.
      - minor
      - Wording corrected. The reset synchroniser holds the other flops two more clocks at full VDDL.
      - Current deck from PD release at tt (design run), not at ss_cold.
+
+Review of the flips row on further draws
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Draw 777 flips 3 of 32 at 125 C, 1.08 V; the CI draw hides it.
+     - serious
+     - Not found: three sizing attempts left the residual at 0.148 to 0.184 of sigma.
+     - ``make flips-wide``, judged per draw; pending flips_wide.

@@ -117,6 +117,32 @@ Replica at mid-ramp too weak when hot
    the bottom, where g follows the mobility. Its 4 sigma pair did not lock at 125 C, 1.08 V. The replica now spans
    the ramp from its foot to VH, so its current is the integral of the coupler's conductance over the swing.
 
+Flips row missed on draw 777
+   Draw 777 of the flips bench flipped 3 of 32 at 125 C and 1.08 V (samples 7770005, 7770013 and 7770018), where
+   the CI draw flips 1, with its leads there 2.10 times their 27 C leads and a residual of 0.142 of sigma (design
+   run on 375fe3c), and 4 of 32 at 125 C and 1.32 V (b048582). The wide record had been judged pooled over three
+   draws, which hides a draw that misses. ``make flips-wide`` now judges each draw on its own and includes draw
+   777. Not mended (flips_wide in the pending list).
+
+Larger comp_lo loads did not stop the turning
+   comp_lo's loads at 4/1 um, four times the area at the same W/L, because their lead sigma is the largest after
+   comp_hi's input pair and they turn 15% more than every source. Draw 777 flipped 2 of 32 at 125 C and 1.08 V,
+   but the residual stayed at 0.148 of sigma (0.142 landed), and ss_cold fell to 24.79 MHz (extracted core,
+   design runs). Draw 101 flipped 1 of 32 there with a residual of 0.179. The counts are within 2 of 32 while
+   the turning is not lower, so they are the draws' luck. Not kept.
+
+Discharge fingers out of triode did not stop the turning
+   Discharge, reference and local bias fingers at 6/5 um (4x area and W/L; vdss 0.28 to 0.19 V at 125 C, DC check),
+   comp_hi's tail and gain device at 18/1 and 11.6/1 um for the lower NB. Draw 777 at 125 C, 1.08 V flipped 3 of
+   the first 22, residual 0.180 (schematic core, stopped once missed; landed cells not run in full there), and
+   ff_hot rose to 29.90 MHz, the fingers' drains sitting above their diode's lower NB. Not kept.
+
+Both together did not stop the turning
+   comp_lo's loads at 4/1 um with the discharge fingers of the note above. On draw 777 at 125 C and 1.08 V three
+   of the first 22 samples flipped, with a residual of 0.184 of sigma on them (schematic core, design run,
+   stopped once the draw had missed). Neither change lowers the turning, alone or together, so it does not sit
+   in one device group that area removes. Not kept.
+
 Ladder and sampler
 ------------------
 
@@ -214,6 +240,22 @@ d_cosim time reversals
    With a sine clock (CI run of 7b8eaf4) and with a clock in the event domain, d_cosim cut a step back after an
    output more than its 100 ps delay before the step's end, ngspice shortened the step again, and Icarus had
    already passed that time. The runs were voided. The output delay is now 1 ns, at least the largest step.
+
+CI run timed out beside design runs
+   The CI run of 375fe3c ran with up to ten design threads beside it on 8 cores, on a machine at half the earlier
+   speed (bits deck alone 90 s against 45 s), so its six macro runs reached signoff's 120-minute time-out and it
+   failed (219 minutes, 1275 CPU-minutes). Rerun alone as 8698769 with a 180-minute time-out, it passed in
+   209 minutes (macro runs 132 to 140 minutes).
+
+Trapezoidal integration stopped at node nb
+   ``method=trap`` at ``trtol=0.2`` took 27% fewer time points than gear in the bits deck at tt and 21% less CPU
+   over the macro's first 2.1 us, with leads within 4.5 ps, but stopped 2 of 6 flips runs at 125 C, 1.08 V with
+   a time step too small at node nb (design runs on 375fe3c's circuits). Gear stays.
+
+Flow broke under a parallel make check
+   With the builds ahead of sign-off run as one parallel make, the flow's own Makefile inherited the jobs and
+   stopped with no rule for 2_1_floorplan.sdc. The flow is now called with MAKEFLAGS empty, and gave the same
+   228 cells and 0.843 pF of wire.
 
 Wider comp_hi made the pair transients slower
    Macro runs of the CI run of f0f953c took 80 to 92 minutes against 68 to 72. The CI run of adae971, with the

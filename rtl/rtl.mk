@@ -32,8 +32,9 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 
 logic-netlist: $(LOGIC_BUILD)/sequencer.sp
 
+# The flow's own Makefile is not safe under a parallel make, so it never inherits the caller's jobs.
 $(LOGIC_BUILD)/sequencer.sp: rtl/clock_gate.sv rtl/sequencer.sv $(wildcard flow/*) wetmark/logic_netlist.py
-	sh flow/run.sh
+	MAKEFLAGS= MFLAGS= sh flow/run.sh
 	mkdir -p $(LOGIC_BUILD)
 	yosys -q -p "read_liberty -lib $(STDCELL_LIB); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -top sequencer; write_json $(LOGIC_BUILD)/sequencer.json"
 	$(PYTHON) -m wetmark.logic_netlist $(LOGIC_BUILD)/sequencer.json $(FLOW_RESULTS)/6_final.spef $(STDCELL_SPICE) $@ \

@@ -87,3 +87,82 @@ def test_conditions_with_other_samples_fail(tmp_path):
     write_draw(tmp_path, {(-40.0, 1.08): (1.0, 0.0)}, first=2)
     with pytest.raises(MeasureError):
         wide.record([tmp_path])
+
+
+LIMITS = """
+[[spec]]
+name = "flips"
+figure = "flips.flipped"
+max = 0.0625
+statistic = "mean"
+samples = 32
+at = {temp = [-40, 125], vdd = [1.08, 1.32]}
+"""
+
+
+def write_counts(folder, counts, first=1):
+    """A flips draw in which the first n samples of each condition change sign: n flipped, the rest kept."""
+    for (temp, vdd), n in counts.items():
+        for sample in range(1, 33):
+            run = folder / "spec" / "flips" / f"tt_temp_{temp:g}_vdd_{vdd}_sample_{first + sample - 1}"
+            run.mkdir(parents=True)
+            reference = REFERENCE[sample - 1]
+            row = -reference if sample <= n else 2.0 * reference
+            run.joinpath("post.log").write_text(
+                f"flipped = {int(sample <= n)}\nlead_ref_ps = {reference}\nlead_row_ps = {row}\n")
+
+
+def test_limit_is_read_from_the_flips_row(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    assert wide.flips_row(tmp_path / "limits.toml") == (0.0625, 32)
+
+
+def test_project_limits_file_gives_two_of_32():
+    largest, samples = wide.flips_row()
+    assert int(largest * samples + 1e-9) == 2 and samples == 32
+
+
+def test_each_draw_is_judged_on_its_own_in_both_orders(tmp_path):
+    # Three flipped on one draw and none on the other: 3 of 64 pooled would pass, the first draw must not.
+    write_counts(tmp_path / "three", {(125.0, 1.08): 3, (-40.0, 1.32): 2}, first=7770001)
+    write_counts(tmp_path / "none", {(125.0, 1.08): 0, (-40.0, 1.32): 2}, first=1010001)
+    for order in ([tmp_path / "three", tmp_path / "none"], [tmp_path / "none", tmp_path / "three"]):
+        result = wide.record(order, 32, 0.0625)
+        hot = result[(125.0, 1.08)]["per_draw"]
+        assert hot[str(tmp_path / "three")] == {"flipped": 3, "runs": 32, "met": False}
+        assert hot[str(tmp_path / "none")] == {"flipped": 0, "runs": 32, "met": True}
+        cold = result[(-40.0, 1.32)]["per_draw"]
+        assert all(draw["met"] and draw["flipped"] == 2 for draw in cold.values())
+        assert result[(125.0, 1.08)]["flipped"] == 3
+
+
+def test_main_fails_on_a_missed_draw_and_passes_at_the_limit(tmp_path, capsys):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    write_counts(tmp_path / "at", {(125.0, 1.08): 2})
+    assert wide.main(["wide", "--limits", str(tmp_path / "limits.toml"), str(tmp_path / "at")]) == 0
+    write_counts(tmp_path / "over", {(125.0, 1.08): 3})
+    assert wide.main(["wide", "--limits", str(tmp_path / "limits.toml"), str(tmp_path / "at"),
+                      str(tmp_path / "over")]) == 1
+    out = capsys.readouterr().out
+    assert "3 of 32, MISSED" in out and "2 of 32, met" in out and "draws and conditions missed: 1" in out
+
+
+def test_flipped_figure_other_than_0_or_1_fails(tmp_path):
+    write_counts(tmp_path, {(125.0, 1.08): 0})
+    log = tmp_path / "spec" / "flips" / "tt_temp_125_vdd_1.08_sample_5" / "post.log"
+    log.write_text(log.read_text().replace("flipped = 0", "flipped = 0.5"))
+    with pytest.raises(MeasureError):
+        wide.record([tmp_path], 32, 0.0625)
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        wide.flips_row(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text("[[spec]\nname = flips")
+    with pytest.raises(MeasureError):
+        wide.flips_row(tmp_path / "garbled.toml")
+    (tmp_path / "other.toml").write_text(LIMITS.replace('statistic = "mean"', 'statistic = "max"'))
+    with pytest.raises(MeasureError):
+        wide.flips_row(tmp_path / "other.toml")
+    write_counts(tmp_path / "draw", {(125.0, 1.08): 0})
+    assert wide.main(["wide", "--limits", str(tmp_path / "none.toml"), str(tmp_path / "draw")]) == 1

@@ -26,32 +26,33 @@ so every figure is untrimmed.
 
 ## Results
 
-The table condenses `spec/table.md` of the CI run of c45a2b2 (section Runs), which ended SIGNOFF PASS for the
-macro's configuration, with its three planted faults caught, and for the pair core's configuration. T marks
+The table condenses `spec/table.md` of the CI run of a72c942 (section Runs), which ended SIGNOFF PASS for the
+macro's configuration, with its three planted faults caught, and for the pair core's configuration. The CI run of 8698769 gave the same figures. T marks
 transistor figures, with the pair core extracted from its layout and every other block as its schematic
 (signoff prints "schematic" because most blocks are). M marks the Python model. Each margin is taken against
-the limit that binds. Stretch rows gate nothing. Its transistor figures equal those of the CI run of 231125c,
-which had the same circuits and mismatch draws; the model rows follow the model's own comp_lo step.
+the limit that binds. Stretch rows gate nothing. Every pair's mismatch draw is that of the CI runs of 231125c and
+c45a2b2, and the figures of the pair benches and the model equal theirs.
 
 | Row | Figure | Limit | Worst (where) | Margin |
 |---|---|---|---|---|
-| wakeup | PD release to VALID, whole macro with sequencer (T) | 10 us | 9.326 us (ss_cold, draw 2) | 0.67 us |
-| pair_time | longest pair window, lock and vote included (T) | 1.1 us | 1.020 us (ss_cold, draw 1) | 0.080 us |
+| wakeup | PD release to VALID, whole macro with sequencer (T) | 10 us | 9.306 us (ss_cold, draw 2) | 0.69 us |
+| pair_time | longest pair window, lock and vote included (T) | 1.1 us | 1.020 us (ss_cold, draw 2) | 0.080 us |
 | frequency | locked pair, mismatch off (T) | 20 to 30 MHz, 23.5 binds | 25.61 (ss_cold) to 26.56 MHz (ff_hot) | 2.11 MHz over 23.5 |
 | bias_settle | PD release to bias within 1% (T) | 1 us, 0.9 binds | 0.782 us (ff_hot) | 0.12 us before the first EN |
 | function | VALID raised with the word held (T) | 1 | 1 in all six runs | met |
 | function_typ | word bits that differ from the pairs' own decisions, tt (T) | 0 | 0 | met |
-| flips | flipped of 32 seeds at -40 and 125 C, 1.08 and 1.32 V (T) | 2 of 32 | 1 of 32 (125 C, both supplies) on the CI draw; fails on another draw at 125 C, 1.08 V | met on the CI draw only |
+| flips | flipped of 32 seeds at -40 and 125 C, 1.08 and 1.32 V (T) | 2 of 32 | 1 of 32 (125 C, both supplies) on the CI draw; 3 and 4 of 32 on draw 777 at 125 C, 1.08 and 1.32 V | met on the CI draw only, missed on draw 777 |
 | ones | ones of the 32 seeds at tt (T) | 10 to 22 | 16 | 6 of 32 |
 | lead_sigma | lead sigma at tt, 32 seeds (T) | none | 409.5 ps | |
 | lead_systematic | lead with mismatch off (T, extracted core) | 0.15 sigma binds, 1000 ps (stretch) | 16.0 ps (ss_cold), 0.039 sigma | 45.4 ps under 61.4 ps |
-| pd_current | power-down, IREF cut, ff_hot (T) | 5 uA | 2.143 uA, analog cell only | the sequencer's cells not counted; with them the row fails |
-| active_current | one pair running, tt (T) | 300 uA | 216.8 uA, analog cell only | the sequencer's cells not counted; with them the row fails |
+| pd_current | power-down, IREF cut, ff_hot, whole macro with the routed sequencer, CLK stopped and running (T) | 5 uA | 2.268 uA | 2.73 uA |
+| active_current | one pair running, tt, whole macro with the routed sequencer (T) | 300 uA | 267.5 uA | 32.5 uA |
 | uniqueness | mean pairwise Hamming distance, 1,000 chips of 16 macros (M) | 45 to 55% | 49.984% (ss_cold) | 4.98 points |
 | model_agreement | lead per mV, model against transistors | 20% | 6.72% (ff_hot) | 13.3 points |
 | lock_cold | Vres codes that lock a 5.4 sigma pair at -40 C, 1.08 V (T) | 4 of 4 | 4 at every corner | at its limit |
 | startup | initial states from which a pair fails to lock (T) | 0 | 0 of 8 at every corner | met |
-| idle_outputs | highest BIT or TICK level of an idle pair (T) | 60 mV | 0.026 mV (ff_hot) | 59.97 mV |
+| pd_clock_running | power-down as above with CLK running at 50 MHz (T) | 5 uA | 2.268 uA | 2.73 uA |
+| idle_outputs | highest BIT or TICK level of an idle pair (T) | 60 mV | 0.076 mV (tt) | 59.92 mV |
 | headroom_corners | least distance from triode of comparator input pairs and tails, in the pair, mismatch off (T) | 50 mV | 64.18 mV (ss_cold) | 14.2 mV |
 | headroom_in_pair | the same, 32 seeds at the four flips conditions (T) | 50 mV | 72.98 mV (125 C, 1.08 V, seed 28) | 23.0 mV |
 | thresholds_corners | VH and VL off their taps at the trips, mismatch off (T) | 5 mV | 3.82 mV (ff_hot) | 1.18 mV |
@@ -60,7 +61,7 @@ which had the same circuits and mismatch draws; the model rows follow the model'
 | sequencer_bench | failed checks of the self-checking bench around the model | 0 | 0 | met |
 | sequencer_reset | outputs unknown after reset in Icarus | 0 | 0 | met |
 | flow_violations | DRC, routing and antenna violations of the routed sequencer | 0 | 0 | met |
-| flow_slack | worst setup or hold slack, slow and fast, 5% derate | 0 ns | 0.0956 ns | 0.0956 ns |
+| flow_slack | worst setup or hold slack, slow and fast, 5% derate | 0 ns | 0.0939 ns | 0.0939 ns |
 | flips_tight (stretch) | flipped share (T) | 3% | 3.125% (1 of 32) | missed by 1 of 32 |
 | flips_corners (stretch) | flipped bits over temperature and supply (M) | 3% | 5.79% (ff_hot) | missed by 2.79 points |
 | ber_voted (stretch) | bit error rate after the vote of seven (M) | 1e-4 | 6.2e-3 (ff_hot) | missed, 62 times |
@@ -73,13 +74,18 @@ which had the same circuits and mismatch draws; the model rows follow the model'
 - The bias must settle before the 45-clock wait enables pair 0 (0.9 us).
 - lead_systematic binds through the goal of 0.15 times lead_sigma (61.4 ps), not through its 1000 ps.
 - Word errors are counted at every corner, judged at tt only. The CI run counted none.
-- The flips row is met on the CI draw of 32 seeds only. On another draw of 32 seeds the same bench fails it at
-  125 C and 1.08 V, so the row is not met by the design as a whole (flips_wide).
-- The wide record flipped 1, 3, 4 and 0 of 96 at the four flips conditions, with residuals of 0.072 to 0.185
-  against 0.08 (flips_wide). It was taken before the sampler's input buffers came back.
-- pd_current and active_current are those of the analog cell alone (bias, ladder and eight pairs). The
-  sequencer's standard cells are not in the current bench, and with them both rows fail: nothing cuts the
-  logic's supply or clock in power-down, and its clock tree and flip-flops switch at 50 MHz while a pair is read.
+- The flips row is met on the CI draw of 32 seeds only. Draw 777 flips 1, 2, 3 and 4 of 32 at (-40 C, 1.08 V),
+  (-40 C, 1.32 V), (125 C, 1.08 V) and (125 C, 1.32 V) (T, design runs on 375fe3c and b048582, same circuits),
+  so the row is not met by the design as a whole (flips_wide). Draw 101 flips 0, 1, 0 and 0 of 32 (T, design
+  runs on b048582). `make flips-wide` judges the
+  row on draws 777, 101, 202 and 303, each on its own. Three attempts at the turning of the leads were not kept
+  (design failures).
+- Draws 202 and 303 were last run on the comparators before the sampler's input buffers came back (616f3a2),
+  at most 2 of 32 each at every condition. They were not rerun on this head.
+- pd_current and active_current are those of the whole macro: the analog cell, the logic switch and the flow's
+  routed sequencer on the kit's cell netlists with its SPEF capacitance. pd_current is printed twice, with CLK
+  stopped and with CLK at 50 MHz, and both are judged, so CLK may run in power-down. The active run starts with
+  the sequencer held at the last clock of its bias wait (design notes, Sequencer supply and clock).
 - model_agreement is met through two errors that cancel: the model lacks the core's A-to-B capacitances and
   is otherwise 9 to 18% weak (design notes).
 - Without the sampler's input buffers (a7eeb93, to save CPU time) CI missed function_typ, with one word bit at
@@ -136,10 +142,10 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws from PD release to VALID, and prints KEY and the
-wake-up time (about 67 minutes a draw on one thread in the CI run of c45a2b2). `make check` runs pytest, the
+wake-up time (80.5 to 84.0 minutes a draw on one thread in the CI run of a72c942). `make check` runs pytest, the
 sequencer's Icarus tests and `signoff run` on both configurations, and prints `signoff/pending`. `.ci/run`
 installs what it needs, calls `make check` and prints its wall and CPU time. Longer records are make targets outside CI:
-`fault-run`, `flips-wide` (with `FLIPS_AT` to pick conditions), `crossings`, `crossings-macro`,
+`fault-run`, `flips-wide` (judged per draw, with `FLIPS_AT` and `FLIPS_SEEDS` to pick conditions and draws), `crossings`, `crossings-macro`,
 `coupling-steps`, `budget` and `datasheet-plots`.
 
 The machine image provides ngspice 45 with d_cosim, Icarus Verilog 13, KLayout, the OpenROAD flow scripts with
@@ -171,11 +177,18 @@ capacitance-only extraction, ramp skew), and every bench of `signoff/wetmark.tom
 
 ## Run times
 
-The CI run of c45a2b2 took 97 minutes on 8 cores and 709 CPU-minutes, as printed by `.ci/run` on a clean clone,
-with two design runs beside it for its first 20 minutes. Its six macro runs took 66 to 70 minutes each and the
-flips runs 89 s at the median. CI may take 720 CPU-minutes, and the specification aims at 30 minutes
-(ci_time). The CI run of a7eeb93, without the sampler's input buffers, took 80 minutes and 616 CPU-minutes
-on CI's machine and failed. Each bench's time is in the design notes (section Simulation time).
+The CI run of 8698769, on a clean clone and alone on the machine, ended SIGNOFF PASS for both configurations and
+took 209 minutes on 8 cores and 1523 CPU-minutes, as printed by `.ci/run`. That machine ran the six macro
+runs in 132 to 140 minutes each and the flips runs in 2.5 to 5.3 minutes (median 3.3), against 80.5 to 84.0
+minutes in the CI run of a72c942 and a median of 89 s in that of c45a2b2. The CI run of a72c942 took 114 minutes and 826 CPU-minutes here and 92
+minutes on CI's machine, and the same circuits at c51b9ad and b048582 did not finish within CI's 120 minutes
+there. Every run is over the 720 CPU-minutes that CI may take (ci_time), and the specification aims at 30 minutes.
+
+The macro runs set the length. Each evaluates the eight pairs' 1,650 PSP devices at about 6,000 time points a
+microsecond through eight pair windows, and the other runs do not fit on the two cores beside them. The macro
+bench's time-out is 180 minutes, so that a machine at this speed still gives a verdict. The builds and tests
+ahead of sign-off run side by side (2.6 minutes here, against about 6). Each bench's time is in the design notes
+(section Simulation time).
 
 ## Open
 
@@ -206,14 +219,21 @@ Every figure above comes from one of these runs. Dates are those of the commits.
 
 | run | commit | date | what it gave |
 |---|---|---|---|
-| CI run | c45a2b2 | 2026-12-26 | SIGNOFF PASS on both configurations, clean clone, 97 minutes, 709 CPU-minutes |
+| CI run | 8698769 | 2026-12-28 | SIGNOFF PASS on both configurations, clean clone, alone on a slower machine, same figures as a72c942, macro runs 132 to 140 minutes, 209 minutes, 1523 CPU-minutes |
+| CI run | a72c942 | 2026-12-27 | SIGNOFF PASS on both configurations, clean clone, 114 minutes, 826 CPU-minutes |
+| CI run, not green | 375fe3c | 2026-12-27 | clean clone: SIGNOFF FAIL (spec ERROR), the macro runs timed out at 120 minutes with design runs beside them on a slower machine; every other row as in a72c942, faults 3 of 3, pair core PASS; 219 minutes, 1275 CPU-minutes |
+| earlier CI run | c45a2b2 | 2026-12-26 | SIGNOFF PASS on both configurations, clean clone, 97 minutes, 709 CPU-minutes |
+| current, held start | a72c942 | 2026-12-27 | current deck at tt from PD release through the whole bias wait, 267.29 against 267.49 uA |
 | CI run on record | a7eeb93 | 2026-12-26 | failed function_typ and model_agreement without the sampler's buffers; 80 minutes, 616 CPU-minutes |
-| earlier CI run | 231125c | 2026-12-26 | SIGNOFF PASS, same transistor figures, macro stop 11 us, 102 minutes, 785 CPU-minutes |
+| CI run before that | 231125c | 2026-12-26 | SIGNOFF PASS, same transistor figures, macro stop 11 us, 102 minutes, 785 CPU-minutes |
 | without buffers | ace7bd3 | 2026-12-26 | flips on the CI seeds and bits, design runs |
 | coupling bench | 3a89352 with the split | 2026-12-26 | `make coupling-steps`, alpha and w_lo/w_hi |
 | Vres servo | 920958b (branch) | 2026-12-26 | coupling bench and flips draw 101 on the servo |
 | sweep | 801720b | 2026-12-26 | bits bench at tt with mismatch off from -40 to 125 C and 1.08 to 1.32 V, 23.63 to 27.10 MHz |
-| wide record | 616f3a2 | 2026-12-26 | `make flips-wide` on the present comparators, 1, 3, 4 and 0 of 96 |
+| wide record | 616f3a2 | 2026-12-26 | `make flips-wide` on draws 101, 202 and 303, at most 2 of 32 a draw, 1, 3, 4 and 0 of 96 |
+| draw 777 | 375fe3c | 2026-12-27 | flips bench, draw 777 at 125 C, 1.08 V, extracted core: 3 of 32, residual 0.142 |
+| draws 777 and 101 | b048582 | 2026-12-28 | flips bench, extracted core: draw 777 1, 2 and 4 of 32 at its other three conditions, draw 101 0, 1, 0 and 0 of 32 |
+| flips attempts | 375fe3c with changes | 2026-12-27 | comp_lo loads, discharge fingers and both, draw 777 at 125 C, 1.08 V (design failures) |
 | fault run | 616f3a2 | 2026-12-26 | `make fault-run` at tt, VALID at 10.767 us with FAULT high and KEY 00000000 |
 | crossings | 616f3a2 | 2026-12-26 | `make crossings`, 22.06, 29.40, 23.90 and 26.81 MHz at slow_high, fast_low, tt_wcs and tt_bcs |
 | crossing macro | 3a89352 | 2026-12-26 | macro deck stopped at 11 us at the four crossings |
