@@ -792,12 +792,14 @@ def figure_label(condition):
 
 
 def block_runs(corner, share, low_share):
-    """Block runs at every condition, then the locked pair at the corner.
+    """The locked pair at the corner, then block runs at every condition.
 
-    VL is stepped upwards, because a lower VL takes room from comp_lo's input pair at ss_cold and from the
+    The two pair runs are the longest, so they start first and the block runs fill the other threads beside
+    them. VL is stepped upwards, because a lower VL takes room from comp_lo's input pair at ss_cold and from the
     discharge mirror at 125 C and 1.08 V.
     """
-    runs = []
+    runs = [Run("pair_lower", "pair_step.sp", *corner, shares=(share, share - SHARE_STEP)),
+            Run("pair_higher", "pair_step.sp", *corner, shares=(share, share + SHARE_STEP))]
     even, low = (share, share), (low_share, low_share)
     for condition in conditions(corner):
         runs.append(Run("dc_" + label(condition), "blocks_dc.sp", *condition, shares=even))
@@ -806,8 +808,6 @@ def block_runs(corner, share, low_share):
                         shares=(share - SHARE_STEP, share - SHARE_STEP), low_shares=low))
         runs.append(Run("oscillator_low_step_" + label(condition), "oscillator.sp", *condition, shares=even,
                         low_shares=(low_share + SHARE_STEP, low_share + SHARE_STEP)))
-    runs.append(Run("pair_lower", "pair_step.sp", *corner, shares=(share, share - SHARE_STEP)))
-    runs.append(Run("pair_higher", "pair_step.sp", *corner, shares=(share, share + SHARE_STEP)))
     return runs
 
 
