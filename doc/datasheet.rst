@@ -199,9 +199,9 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit a72c942 on a clean clone, ``signoff run`` of the macro configuration, with the
-  sequencer on its switched rail and the routed sequencer as transistors in the current bench. It ended SIGNOFF
-  PASS. Every pair's mismatch draw is that of the CI runs of 231125c and c45a2b2, and the figures of the pair
+- CI, the CI run of commit c8d9125 on a clean clone (the same figures as that of a72c942), ``signoff run`` of
+  the macro configuration, with the sequencer on its switched rail and the routed sequencer as transistors in
+  the current bench. It ended SIGNOFF PASS. Every pair's mismatch draw is that of the CI runs of 231125c and c45a2b2, and the figures of the pair
   benches and the model equal theirs.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet on the cells of 801720b (section Plots and how they were
@@ -721,8 +721,8 @@ Pair core layout
 Open items
 ----------
 
-The CI runs of a72c942 and 8698769 ended SIGNOFF PASS for both configurations with the same figures, in 114
-minutes and 826 CPU-minutes and, on a slower machine, in 209 minutes and 1523 CPU-minutes. The stretch rows stay missed, and the items of the pending list are:
+The CI run of c8d9125 ended SIGNOFF PASS for both configurations in 106 minutes and 780 CPU-minutes, with the
+figures of the CI runs of a72c942 and 8698769. The stretch rows stay missed, and the items of the pending list are:
 
 - Flip budget. Drift and voted errors together, at the worst Vres code, come to 7.49% at tt, 6.83% at ss_cold
   and 7.37% at ff_hot, against the main figure of 6% (M, CI). The drift of the leads through zero is the larger
@@ -749,10 +749,10 @@ minutes and 826 CPU-minutes and, on a slower machine, in 209 minutes and 1523 CP
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero, except the current bench's active
   run, whose operating point converges with the sequencer's flops held.
-- CI time. The CI run of 8698769 took 209 minutes on 8 cores and 1523 CPU-minutes on a slower machine, its
-  macro runs 132 to 140 minutes each. The CI run of a72c942 took 114 minutes and 826 CPU-minutes, and 92
-  minutes on CI's machine, where c51b9ad and b048582, on the same circuits, did not finish within 120 minutes.
-  Both are over the 720 CPU-minutes allowed and far from the specification's aim of 30 minutes.
+- CI time. The CI run of c8d9125 took 106 minutes on 8 cores and 780 CPU-minutes, its macro runs 71 to 77
+  minutes each. The same circuits took 92 minutes on CI's machine at a72c942, did not finish within 120 minutes
+  there at c51b9ad and b048582, and took 209 minutes and 1523 CPU-minutes in the CI run of 8698769 on a slower
+  day. Every run is over the 720 CPU-minutes allowed and far from the specification's aim of 30 minutes.
 - Crossings (Crossings runs, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair runs at
   22.06 MHz, under the 23.5 MHz that the pair window needs, and the macro there takes 1.140 us a pair and
   10.286 us to VALID. With ff devices, bcs passives, 1.08 V and 125 C the pair ran at 29.40 MHz, and at 30.46 MHz

@@ -1054,81 +1054,74 @@ Benches and convergence
 Simulation time
 ---------------
 
-The CI run of 8698769, alone on a clean clone, took 209 minutes on 8 cores and 1523 CPU-minutes on a slower
-machine, with the figures of a72c942. Its macro runs took 132 to 140 minutes and its flips runs 2.5 to 5.3
-minutes, with a median of 3.3.
-The CI run of a72c942 took 114 minutes and 826 CPU-minutes, over the 720 allowed, with macro runs of 80.5 to
-84.0 minutes, and 92 minutes on CI's machine, where the same circuits at c51b9ad and b048582 did not finish
-within 120 minutes. The macro bench's time-out is 180 minutes, so that a slower machine still gives a verdict.
-signoff runs the benches in the order of the specification's rows, so the current, model, coupling and startup
-runs start after every flips and bits run and end the spec check. In the CI run of 8698769 the spec check took
-193 minutes and the planted faults 14 minutes after it. The current bench's active run, 0.18 us of the whole
-macro with the routed sequencer as transistors, took 28.8 minutes and started at 163 minutes.
-The bits deck at tt alone took 121 s, with 9,854 time points accepted and 4,192 rejected and 89% of the time in
-loading the matrix (design run in the build of the CI run of 8698769). Limits of 4, 6 and 15 Newton
-iterations a time point gave the same counts, so every rejection was a truncation rejection and none a failed convergence.
-The CI run of c45a2b2 took 97 minutes on 8 cores and 709 CPU-minutes, with two design runs beside it for its
-first 20 minutes. The table gives its runs' times, from the times of each run folder's files, one thread a run
-and eight side by side. The sampler's input buffers cost about 10% of a macro run and 14% of a flips run
-(macro at tt, mismatch off, 3,069 against 3,371 s of user time, 62,486 against 65,432 time points; flips at
-two conditions and three seeds, 499 against 567 s; side-by-side design runs on ace7bd3 with and without them).
-The CI run of a7eeb93, without them, took 80 minutes and 616 CPU-minutes on CI's machine, and that of 231125c,
-with them and an 11 us macro stop, 102 minutes and 785 CPU-minutes here. The targets are those of the first
-cut's review (Design review, C5).
+The CI run of c8d9125, alone on a clean clone with an empty HOME, took 106 minutes on 8 cores and 780
+CPU-minutes (2026-12-28): 98 minutes of spec check and 6.5 minutes of planted faults after it. signoff queues the
+runs in the order of the specification's rows, so the six macro runs hold six cores from the start and the other
+benches share the remaining two until the macros end. The times below are from the run folders of that run.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - runs in CI
+     - runs
      - one run
-     - minutes in all
-     - target
+     - started and ended (minutes into the spec check)
    * - macro
      - 6
-     - 66 to 70 min
-     - 406
-     - 10 min
+     - 71.2 to 76.7 min
+     - 0 to 77
    * - flips
      - 128
-     - 74 to 150 s, median 89 s
-     - 194
-     - 40 s
+     - 1.2 to 2.6 min, median 1.6
+     - 0 to 83
    * - bits
      - 35
-     - 40 to 62 s, median 48 s
-     - 29
-     - 20 s
-   * - coupling
-     - 3
-     - 6.3 to 7.1 min
-     - 20
-     -
-   * - startup
-     - 3
-     - 6.3 to 6.6 min
-     - 19
-     -
+     - 0.7 to 1.0 min
+     - 82 to 86
    * - current
      - 2
-     - about 11 min
-     - 22
-     -
+     - 4.1 min (ff_hot) and 13.0 min (tt)
+     - 85 to 98
    * - model
      - 3
-     - three ngspice at once, 350 to 391 s of block-run CPU
-     - 19 (CPU)
-     -
+     - 3.9 to 4.2 min, three ngspice at once
+     - 86 to 90
+   * - coupling
+     - 3
+     - 6.2 to 6.6 min
+     - 86 to 93
+   * - startup
+     - 3
+     - 5.5 to 6.0 min
+     - 89 to 95
+
+The same circuits took 92 minutes on CI's machine at a72c942 and 110 minutes at c45a2b2, did not finish within
+CI's 120 minutes at c51b9ad and b048582, and took 209 minutes and 1523 CPU-minutes here on a slower day (CI run of
+8698769, macro runs of 132 to 140 minutes). The macro bench's time-out is 180 minutes, so that such a machine
+still gives a verdict.
+
+Design runs on 8324637 (same circuits, alone on the machine, one thread each, 2026-12-28) show where the time goes:
+
+- The macro deck at tt with mismatch off, stopped at 2.5 us, took 880 s: 19,080 time points (13,086 accepted)
+  and 62,366 Newton iterations, 3.27 a point. The bits deck at tt took 46 s: 9,992 time points and 3.36
+  iterations a point. A macro iteration costs 11.6 ms of device evaluation against 1.2 ms, for about 1,700 PSP
+  devices against about 230, so the macro's cost is in its devices and not in its convergence.
+- The bits deck at ``trtol=7`` stopped at the release (0.991 us, time step too small at nb), so a larger
+  truncation error is no lever for the macro either.
+- The current bench's active run (0.18 us of the whole macro with the routed sequencer as transistors) took
+  831 s with 5,673 time points, about 630 a clock, and 33 ms an iteration. It is queued after every flips and
+  bits run, so it ends the spec check. The power-down run took 162 s.
+- The model bench at tt took 3.0 minutes and 7.2 CPU-minutes. Its two locked-pair runs now start first.
 
 The truncation error that convergence needs (``trtol=0.2``) sets the time points. A locked pair takes about
-7,000 accepted time points per microsecond (about 280 a cycle, design run of the bits bench), and a macro time
-point costs about 70 ms, 91% of it in device evaluation (PSP for the eight pairs' 1,600 MOS devices,
-``rusage`` of a bits run). A profile of a bits run at tt put 57% of the CPU in PSP 103's evaluation and 19% in
-the math library's power, logarithm and exponential, with 3.2 Newton iterations per time point tried and a
-quarter of the points tried rejected (``perf`` and ``rusage``, 1.2 us of the bits deck, design run).
+7,000 accepted time points per microsecond (about 280 a cycle), and a profile of a bits run at tt put 57% of the
+CPU in PSP 103's evaluation and 19% in the math library's power, logarithm and exponential (``perf`` and
+``rusage``, 1.2 us of the bits deck, design run).
 
 - The flips deck runs its 27 C reference again for each of its four conditions, 96 of its 256 transients,
-  because signoff runs each condition as a deck of its own.
+  because signoff runs each condition as a deck of its own. Only a reference kept across runs would save them,
+  and none is built.
+- The sampler's input buffers cost about 10% of a macro run and 14% of a flips run (design runs on ace7bd3).
 - The sine clock took the macro from 98,000 to about 66,000 time points.
 - A looser truncation error or ``reltol``, a larger largest step and a higher integration order were tried and
   did not help (Design failures), so the budget stays open in ``signoff/pending`` (ci_time).

@@ -26,8 +26,8 @@ so every figure is untrimmed.
 
 ## Results
 
-The table condenses `spec/table.md` of the CI run of a72c942 (section Runs), which ended SIGNOFF PASS for the
-macro's configuration, with its three planted faults caught, and for the pair core's configuration. The CI run of 8698769 gave the same figures. T marks
+The table condenses `spec/table.md` of the CI run of c8d9125 (section Runs), which ended SIGNOFF PASS for the
+macro's configuration, with its three planted faults caught, and for the pair core's configuration. The CI runs of a72c942 and 8698769 gave the same figures. T marks
 transistor figures, with the pair core extracted from its layout and every other block as its schematic
 (signoff prints "schematic" because most blocks are). M marks the Python model. Each margin is taken against
 the limit that binds. Stretch rows gate nothing. Every pair's mismatch draw is that of the CI runs of 231125c and
@@ -142,7 +142,7 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws from PD release to VALID, and prints KEY and the
-wake-up time (80.5 to 84.0 minutes a draw on one thread in the CI run of a72c942). `make check` runs pytest, the
+wake-up time (71 to 77 minutes a draw on one thread in the CI run of c8d9125). `make check` runs pytest, the
 sequencer's Icarus tests and `signoff run` on both configurations, and prints `signoff/pending`. `.ci/run`
 installs what it needs, calls `make check` and prints its wall and CPU time. Longer records are make targets outside CI:
 `fault-run`, `flips-wide` (judged per draw, with `FLIPS_AT` and `FLIPS_SEEDS` to pick conditions and draws), `crossings`, `crossings-macro`,
@@ -177,18 +177,19 @@ capacitance-only extraction, ramp skew), and every bench of `signoff/wetmark.tom
 
 ## Run times
 
-The CI run of 8698769, on a clean clone and alone on the machine, ended SIGNOFF PASS for both configurations and
-took 209 minutes on 8 cores and 1523 CPU-minutes, as printed by `.ci/run`. That machine ran the six macro
-runs in 132 to 140 minutes each and the flips runs in 2.5 to 5.3 minutes (median 3.3), against 80.5 to 84.0
-minutes in the CI run of a72c942 and a median of 89 s in that of c45a2b2. The CI run of a72c942 took 114 minutes and 826 CPU-minutes here and 92
-minutes on CI's machine, and the same circuits at c51b9ad and b048582 did not finish within CI's 120 minutes
-there. Every run is over the 720 CPU-minutes that CI may take (ci_time), and the specification aims at 30 minutes.
+The CI run of c8d9125, on a clean clone and alone on the machine with an empty HOME, ended SIGNOFF PASS for both
+configurations and took 106 minutes on 8 cores and 780 CPU-minutes, as printed by `.ci/run`: 98 minutes of spec
+check and 6.5 minutes of planted faults. Its six macro runs took 71 to 77 minutes each and its flips runs 1.2 to 2.6
+minutes (median 1.6). The same circuits took 92 minutes on CI's machine at a72c942 and 110 minutes at c45a2b2, did
+not finish within CI's 120 minutes at c51b9ad and b048582, and took 209 minutes and 1523 CPU-minutes here on a
+slower day (CI run of 8698769). Every run is over the 720 CPU-minutes that CI may take (ci_time), and the
+specification aims at 30 minutes.
 
-The macro runs set the length. Each evaluates the eight pairs' 1,650 PSP devices at about 6,000 time points a
-microsecond through eight pair windows, and the other runs do not fit on the two cores beside them. The macro
-bench's time-out is 180 minutes, so that a machine at this speed still gives a verdict. The builds and tests
-ahead of sign-off run side by side (2.6 minutes here, against about 6). Each bench's time is in the design notes
-(section Simulation time).
+The macro runs set the length. Each evaluates about 1,700 PSP devices at about 6,000 time points a microsecond
+through eight pair windows. The flips runs on the two cores beside them end a few minutes after them, and the
+current bench's active run, queued after them in the specification's row order, ends the spec check. The macro
+bench's time-out is 180 minutes, so that a slower machine still gives a verdict. Each bench's time is in the design
+notes (section Simulation time).
 
 ## Open
 
@@ -219,6 +220,7 @@ Every figure above comes from one of these runs. Dates are those of the commits.
 
 | run | commit | date | what it gave |
 |---|---|---|---|
+| CI run | c8d9125 | 2026-12-28 | SIGNOFF PASS on both configurations, clean clone, empty HOME, same figures as a72c942, 106 minutes, 780 CPU-minutes |
 | CI run | 8698769 | 2026-12-28 | SIGNOFF PASS on both configurations, clean clone, alone on a slower machine, same figures as a72c942, macro runs 132 to 140 minutes, 209 minutes, 1523 CPU-minutes |
 | CI run | a72c942 | 2026-12-27 | SIGNOFF PASS on both configurations, clean clone, 114 minutes, 826 CPU-minutes |
 | CI run, not green | 375fe3c | 2026-12-27 | clean clone: SIGNOFF FAIL (spec ERROR), the macro runs timed out at 120 minutes with design runs beside them on a slower machine; every other row as in a72c942, faults 3 of 3, pair core PASS; 219 minutes, 1275 CPU-minutes |
