@@ -157,7 +157,7 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the six macro runs of the CI run of a72c942 (two mismatch draws at each
+schematic, with the times measured in the six macro runs of the CI run of c8d9125 (two mismatch draws at each
 corner).
 
 #. PD falls. The bias and the ladder start, and the logic switch powers the sequencer's rail (VDDL). Its
@@ -531,7 +531,7 @@ Notes on the table:
   sequencer held at the last clock of its bias wait; a run through the whole wait gave 267.29 uA (D). In
   power-down VDDL sits at 6.4 mV, and the macro draws 2.268 uA with CLK stopped and with CLK running, against
   2.143 uA for the analog cell alone in the CI run of c45a2b2.
-- Word errors. The six macro runs of the CI run of a72c942 (draws 1 and 2 at tt, ss_cold and ff_hot) counted
+- Word errors. The six macro runs of the CI run of c8d9125 (draws 1 and 2 at tt, ss_cold and ff_hot) counted
   no word error, and row function_typ judges the word at tt only. Their KEY values were 191 and 250 at tt,
   191 and 122 at ss_cold, and 191 and 248 at ff_hot. In the CI
   runs of f0f953c, adae971 and a198ff8, on the cells before the headroom sizes, draw 1 gave KEY 79 at every
@@ -551,7 +551,7 @@ Coupling codes
 
 The coupling bench runs one pair at -40 C and 1.08 V with A's upper threshold on the ladder's VH tap (0.55 VDD)
 and B's on its own rppd divider at 0.515 VDD, 38 mV lower at 1.08 V, once for each Vres code. In the CI run of
-a72c942 all four codes locked within 16 cycles at all three corners (T, row lock_cold). The leads that the bench
+c8d9125 all four codes locked within 16 cycles at all three corners (T, row lock_cold). The leads that the bench
 gives for each code on the present cells are not published here: the table that stood in this section came
 from an older run, before the stiffer ladder, the idle pairs' loads and the split pair.
 
@@ -560,7 +560,7 @@ Flipped bits
 
 The flips bench runs one pair with its own mismatch draw first at 27 C and 1.2 V, then at the row's temperature
 and supply, and compares the two bits. The specification's limit is 2 of 32 at each of the four conditions.
-The table gives the CI draw of 32 seeds (CI run of a72c942), on which the row is met. Draw 777 of the same bench
+The table gives the CI draw of 32 seeds (CI run of c8d9125), on which the row is met. Draw 777 of the same bench
 flips 3 of 32 at 125 C and 1.08 V and 4 of 32 at 125 C and 1.32 V (T, design runs on 375fe3c and b048582), so
 the row holds on the CI draw only.
 
@@ -735,7 +735,7 @@ figures of the CI runs of a72c942 and 8698769. The stretch rows stay missed, and
   (D); its row comes with a coupling that meets it.
 - Mirrors' headroom and an integrator's views (top-level view, behavioural model, LEF, pin timing) are not
   built.
-- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI draw only (CI run of a72c942). Draw 777 flips 1, 2, 3
+- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI draw only (CI run of c8d9125). Draw 777 flips 1, 2, 3
   and 4 of 32 at the four conditions, its leads at 125 C and 1.08 V turned by 0.142 of sigma against their 27 C
   leads (D, on 375fe3c and b048582). Draw 101 flips 0, 1, 0 and 0 of 32 (D, b048582). ``make flips-wide``
   judges the row on draws 777, 101, 202 and 303, each on its own; draws 202 and 303 were last run before the

@@ -138,7 +138,7 @@ rows wait for that mirror (pending mirror_headroom).
 Flips and the wide record
 -------------------------
 
-The flips row is met on the CI draw only. In the CI run of a72c942 it gave 0, 0, 1 and 1 of 32 at (-40 C,
+The flips row is met on the CI draw only. In the CI run of c8d9125 it gave 0, 0, 1 and 1 of 32 at (-40 C,
 1.08 V), (-40 C, 1.32 V), (125 C, 1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14
 flipped, the CI draw's seed of the smallest 27 C lead (27.7 ps). Draw 777 of the same bench flips 3 of 32 at
 125 C and 1.08 V on this head (design run on 375fe3c, extracted core), samples 7770005, 7770013 and 7770018

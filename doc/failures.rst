@@ -252,6 +252,12 @@ Trapezoidal integration stopped at node nb
    over the macro's first 2.1 us, with leads within 4.5 ps, but stopped 2 of 6 flips runs at 125 C, 1.08 V with
    a time step too small at node nb (design runs on 375fe3c's circuits). Gear stays.
 
+A larger truncation error stopped the pair's release
+   To shorten the macro runs, whose figures need no picosecond, ``trtol=7`` was tried in the bits deck at tt
+   first. It stopped at the pair's release (0.991 us, time step too small at node nb), as ``trtol=0.5`` had
+   (design run on 8324637), so the macro deck keeps ``trtol=0.2`` and its runs stay at 71 to 77 minutes (CI
+   run of c8d9125). Nothing was changed.
+
 Flow broke under a parallel make check
    With the builds ahead of sign-off run as one parallel make, the flow's own Makefile inherited the jobs and
    stopped with no rule for 2_1_floorplan.sdc. The flow is now called with MAKEFLAGS empty, and gave the same
