@@ -106,8 +106,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The builds and tests ahead of sign-off share no files, so they run side by side.
+# The store of kept pair runs (wetmark.pair_bench) is emptied first, so that every run of the sign-off is
+# simulated in it.
 check:
 	$(MAKE) --no-print-directory -j 5 --output-sync=target test seq-test cosim layout logic-netlist
+	rm -rf build/pair_runs
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run signoff/pair_core.toml || status=1; \

@@ -1,4 +1,8 @@
 Wetmark pair lead, bit and frequency
+* SOLVER
+* KLU in place of Sparse 1.3: the same equations and tolerances, solved in less time on this matrix.
+.option klu
+
 .include $ROOT/cells/pair.sp
 .include $ROOT/benches/pair_fixture.inc
 

@@ -1,4 +1,8 @@
 Wetmark pair lock with a 4 sigma threshold difference, for each Vres code
+* SOLVER
+* KLU in place of Sparse 1.3: the same equations and tolerances, solved in less time on this matrix.
+.option klu
+
 .include $ROOT/cells/pair.sp
 .include $ROOT/benches/pair_fixture.inc
 

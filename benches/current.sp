@@ -1,4 +1,8 @@
 Wetmark supply current of the whole macro with its sequencer, one pair running or in power-down with the reference cut
+* SOLVER
+* KLU in place of Sparse 1.3: the same equations and tolerances, solved in less time on this matrix.
+.option klu
+
 .include $ROOT/cells/pair.sp
 .include $ROOT/cells/wetmark.sp
 .include $ROOT/build/logic/sequencer.sp

@@ -1,4 +1,10 @@
-Wetmark pair bit at the row's temperature and supply against its own at 27 C and 1.2 V
+Wetmark pair bit at the row's temperature and supply
+* The bit is judged against the same pair's at 27 C and 1.2 V, which is benches/bits.sp with the same seed:
+* wetmark.pair_bench runs both.
+* SOLVER
+* KLU in place of Sparse 1.3: the same equations and tolerances, solved in less time on this matrix.
+.option klu
+
 .include $ROOT/cells/pair.sp
 .include $ROOT/benches/pair_fixture.inc
 
@@ -24,14 +30,5 @@ wrdata headroom_hi_b_row.txt v(vdd) v(xpair.vdds) v(xpair.xhighb.d1) v(xpair.xhi
 wrdata headroom_lo_a_row.txt v(vdd) v(xpair.vdds) v(xpair.xlowa.d1) v(xpair.xlowa.d2) @n.xpair.xlowa.xminp.nsg13_lv_pmos[vds] @n.xpair.xlowa.xminp.nsg13_lv_pmos[vdss] @n.xpair.xlowa.xminm.nsg13_lv_pmos[vds] @n.xpair.xlowa.xminm.nsg13_lv_pmos[vdss] @n.xpair.xlowa.xmtail.nsg13_lv_pmos[vds] @n.xpair.xlowa.xmtail.nsg13_lv_pmos[vdss]
 wrdata headroom_lo_b_row.txt v(vdd) v(xpair.vdds) v(xpair.xlowb.d1) v(xpair.xlowb.d2) @n.xpair.xlowb.xminp.nsg13_lv_pmos[vds] @n.xpair.xlowb.xminp.nsg13_lv_pmos[vdss] @n.xpair.xlowb.xminm.nsg13_lv_pmos[vds] @n.xpair.xlowb.xminm.nsg13_lv_pmos[vdss] @n.xpair.xlowb.xmtail.nsg13_lv_pmos[vds] @n.xpair.xlowb.xmtail.nsg13_lv_pmos[vdss]
 wrdata thresholds_row.txt v(vdd) v(en) v(vh) v(vl) v(vres)
-
-* REFERENCE CONDITIONS
-* The temperature is set after the reset, because the reset re-reads the row's temperature from the netlist.
-* The same mismatch draw is kept across the reset.
-alterparam vdd=1.2
-reset
-option temp=27
-tran 1n 1.72u uic
-wrdata waves_ref.txt v(vdd) v(xpair.qa) v(xpair.qb) v(bit) v(tick)
 .endc
 .end

@@ -1,4 +1,8 @@
 Wetmark macro from power-down release to valid, every pair from its own initial state
+* SOLVER
+* KLU in place of Sparse 1.3: the same equations and tolerances, solved in less time on this matrix.
+.option klu
+
 .include $ROOT/cells/pair.sp
 .include $ROOT/cells/wetmark.sp
 .include $ROOT/benches/macro_fixture.inc

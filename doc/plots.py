@@ -52,7 +52,7 @@ def bench_runs(folder, bench, needed):
         match = RUN_NAME.match(run.name)
         if not run.is_dir() or not match:
             continue
-        log = run / "post.log"
+        log = run / "command.log"
         figures = read_figures(log) if log.is_file() else {}
         if not all(name in figures for name in needed):
             missing.append(run.name)

@@ -22,7 +22,7 @@ def write_draw(folder, conditions, samples=32, skip=None, extra="", first=1):
             reference = REFERENCE[sample - 1]
             row = scale * reference + residual * PATTERN[sample - 1]
             flipped = int((reference > 0) != (row > 0))
-            run.joinpath("post.log").write_text(
+            run.joinpath("command.log").write_text(
                 f"flipped = {flipped}\nlead_ref_ps = {reference}\nlead_row_ps = {row}\n{extra}")
 
 
@@ -57,9 +57,9 @@ def test_missing_sample_fails(tmp_path):
         wide.record([tmp_path])
 
 
-def test_run_without_post_log_fails(tmp_path):
+def test_run_without_command_log_fails(tmp_path):
     write_draw(tmp_path, {(125.0, 1.08): (1.0, 0.0)})
-    (tmp_path / "spec" / "flips" / "tt_temp_125_vdd_1.08_sample_3" / "post.log").unlink()
+    (tmp_path / "spec" / "flips" / "tt_temp_125_vdd_1.08_sample_3" / "command.log").unlink()
     with pytest.raises(MeasureError):
         wide.record([tmp_path])
 
@@ -108,7 +108,7 @@ def write_counts(folder, counts, first=1):
             run.mkdir(parents=True)
             reference = REFERENCE[sample - 1]
             row = -reference if sample <= n else 2.0 * reference
-            run.joinpath("post.log").write_text(
+            run.joinpath("command.log").write_text(
                 f"flipped = {int(sample <= n)}\nlead_ref_ps = {reference}\nlead_row_ps = {row}\n")
 
 
@@ -149,7 +149,7 @@ def test_main_fails_on_a_missed_draw_and_passes_at_the_limit(tmp_path, capsys):
 
 def test_flipped_figure_other_than_0_or_1_fails(tmp_path):
     write_counts(tmp_path, {(125.0, 1.08): 0})
-    log = tmp_path / "spec" / "flips" / "tt_temp_125_vdd_1.08_sample_5" / "post.log"
+    log = tmp_path / "spec" / "flips" / "tt_temp_125_vdd_1.08_sample_5" / "command.log"
     log.write_text(log.read_text().replace("flipped = 0", "flipped = 0.5"))
     with pytest.raises(MeasureError):
         wide.record([tmp_path], 32, 0.0625)

@@ -27,7 +27,7 @@ ROW = "flips"
 
 
 def read_run(path):
-    """The figures that one flips run printed in its post.log."""
+    """The figures that one flips run printed in its command.log."""
     figures = {}
     for line in path.read_text().splitlines():
         match = FIGURE_LINE.match(line)
@@ -53,9 +53,9 @@ def read_draw(folder, samples=SAMPLES):
         match = RUN_NAME.match(run.name)
         if not match:
             raise MeasureError(f"{run}: not a flips run folder of the typical corner")
-        log = run / "post.log"
+        log = run / "command.log"
         if not log.is_file():
-            raise MeasureError(f"{run}: no post.log, the run did not finish")
+            raise MeasureError(f"{run}: no command.log, the run did not finish")
         condition = (float(match.group("temp")), float(match.group("vdd")))
         draw.setdefault(condition, {})[int(match.group("sample"))] = read_run(log)
     if not draw:
