@@ -157,7 +157,7 @@ Power-down release to VALID
 ---------------------------
 
 The word is read once after each release of PD. The sequence below follows the sequencer RTL and the pair
-schematic, with the times measured in the six macro runs of the CI run of c8d9125 (two mismatch draws at each
+schematic, with the times measured in the six macro runs of the CI run of 9502f3f (two mismatch draws at each
 corner).
 
 #. PD falls. The bias and the ladder start, and the logic switch powers the sequencer's rail (VDDL). Its
@@ -199,10 +199,12 @@ Sources are given as:
 
 Runs are given as:
 
-- CI, the CI run of commit c8d9125 on a clean clone (the same figures as that of a72c942), ``signoff run`` of
-  the macro configuration, with the sequencer on its switched rail and the routed sequencer as transistors in
-  the current bench. It ended SIGNOFF PASS. Every pair's mismatch draw is that of the CI runs of 231125c and c45a2b2, and the figures of the pair
-  benches and the model equal theirs.
+- CI, the CI run of commit 9502f3f on a clean clone, ``signoff run`` of the macro configuration, with the
+  sequencer on its switched rail and the routed sequencer as transistors in the current bench. It ended
+  SIGNOFF PASS. Every pair's mismatch draw is that of the CI runs of 231125c to c8d9125. Its transient decks
+  solve with KLU, whose round-off moved the pair benches' figures in their last digits, the lead alternation
+  from 0.138 to 0.341 ps and one flips seed whose lead is under the arbiter's resolution. The model's figures
+  equal those of c8d9125.
 - CI core, the same CI run, ``signoff run`` of the pair core configuration. It ended SIGNOFF PASS.
 - Sweep, the frequency sweep made for this datasheet on the cells of 801720b (section Plots and how they were
   made).
@@ -327,7 +329,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Lead sigma of A over B
      - tt, 32 seeds
      -
-     - 409.5
+     - 409.2
      -
      - no limit
      - ps
@@ -336,17 +338,17 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
    * - Systematic lead, mismatch off
      - three corners
      - 0.04 (ff_hot)
-     - 4.22
-     - 16.0 (ss_cold)
+     - 4.28
+     - 15.7 (ss_cold)
      - 61.4 (0.15 sigma)
      - ps
      - T
      - CI
    * - Lead of even against odd cycles, mismatch off
      - three corners
-     - 0.005 (ff_hot)
-     - 0.030
-     - 0.138 (ss_cold)
+     - 0.014 (ff_hot)
+     - 0.063
+     - 0.341 (ss_cold)
      - 1
      - ps
      - T
@@ -355,7 +357,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - three corners
      -
      -
-     - 0.039
+     - 0.038
      - 0.15
      -
      - T
@@ -391,7 +393,7 @@ Min, typ and max are over the three corners, with typ at tt, unless the conditio
      - tt devices, -40 and 125 C, 1.08 and 1.32 V
      - 0
      -
-     - 1 (125 C, both supplies)
+     - 1 (-40 C at 1.32 V, 125 C at both supplies)
      - 2
      - of 32
      - T
@@ -521,8 +523,8 @@ Notes on the table:
   before the stiffer ladder and the idle pairs' loads, which raise the frequency about 1.4%. The slow crossing
   at 22.06 MHz is 1.44 MHz short, and its pair window and wake-up are over their limits. The bias must settle
   before the sequencer's 45-clock wait ends (0.9 us), so 0.78 us leaves 0.12 us. The systematic lead binds
-  through the goal of 0.15 of the lead sigma (61.4 ps at 409.5 ps), not through the stretch row's 1000 ps.
-- The sampler's input buffers hold the lead's turns with the arbiter's winner to 0.14 ps with mismatch off.
+  through the goal of 0.15 of the lead sigma (61.4 ps at 409.2 ps), not through the stretch row's 1000 ps.
+- The sampler's input buffers hold the lead's turns with the arbiter's winner to 0.34 ps with mismatch off.
   Without them (a7eeb93) CI counted one word error at tt and a model agreement of 20.4% at ff_hot.
 - The current bench reads the active current at tt and the power-down current at ff_hot, the specification's
   conditions, and nothing else. Both are for the whole macro: the analog cell, the logic switch and the flow's
@@ -531,7 +533,7 @@ Notes on the table:
   sequencer held at the last clock of its bias wait; a run through the whole wait gave 267.29 uA (D). In
   power-down VDDL sits at 6.4 mV, and the macro draws 2.268 uA with CLK stopped and with CLK running, against
   2.143 uA for the analog cell alone in the CI run of c45a2b2.
-- Word errors. The six macro runs of the CI run of c8d9125 (draws 1 and 2 at tt, ss_cold and ff_hot) counted
+- Word errors. The six macro runs of the CI run of 9502f3f (draws 1 and 2 at tt, ss_cold and ff_hot) counted
   no word error, and row function_typ judges the word at tt only. Their KEY values were 191 and 250 at tt,
   191 and 122 at ss_cold, and 191 and 248 at ff_hot. In the CI
   runs of f0f953c, adae971 and a198ff8, on the cells before the headroom sizes, draw 1 gave KEY 79 at every
@@ -551,16 +553,16 @@ Coupling codes
 
 The coupling bench runs one pair at -40 C and 1.08 V with A's upper threshold on the ladder's VH tap (0.55 VDD)
 and B's on its own rppd divider at 0.515 VDD, 38 mV lower at 1.08 V, once for each Vres code. In the CI run of
-c8d9125 all four codes locked within 16 cycles at all three corners (T, row lock_cold). The leads that the bench
+9502f3f all four codes locked within 16 cycles at all three corners (T, row lock_cold). The leads that the bench
 gives for each code on the present cells are not published here: the table that stood in this section came
 from an older run, before the stiffer ladder, the idle pairs' loads and the split pair.
 
 Flipped bits
 ------------
 
-The flips bench runs one pair with its own mismatch draw first at 27 C and 1.2 V, then at the row's temperature
-and supply, and compares the two bits. The specification's limit is 2 of 32 at each of the four conditions.
-The table gives the CI draw of 32 seeds (CI run of c8d9125), on which the row is met. Draw 777 of the same bench
+The flips bench runs one pair with its own mismatch draw at the row's temperature and supply and compares its
+bit with the same pair's at 27 C and 1.2 V. The specification's limit is 2 of 32 at each of the four conditions.
+The table gives the CI draw of 32 seeds (CI run of 9502f3f), on which the row is met. Draw 777 of the same bench
 flips 3 of 32 at 125 C and 1.08 V and 4 of 32 at 125 C and 1.32 V (T, design runs on 375fe3c and b048582), so
 the row holds on the CI draw only.
 
@@ -577,20 +579,23 @@ the row holds on the CI draw only.
      -
      -
    * - -40 C, 1.32 V
-     - 0 of 32
-     -
-     -
+     - 1 of 32
+     - 8
+     - -46.1
    * - 125 C, 1.08 V
      - 1 of 32
      - 14
-     - 28
+     - 42.9
    * - 125 C, 1.32 V
      - 1 of 32
      - 14
-     - 28
+     - 42.9
 
-Only seed 14 flipped, the CI draw's seed of the smallest reference lead (27.7 ps). At 125 C and 1.08 V it goes
-to -264 ps and at 125 C and 1.32 V to -20 ps. The leads at 125 C and 1.08 V still differ from a scaled copy of
+Seed 14 goes to -191 ps at 125 C and 1.08 V and to -7.1 ps at 125 C and 1.32 V. Seed 8 reaches 0.55 ps at -40 C
+and 1.32 V, under the arbiter's resolution, where the solver's round-off decides the bit: with Sparse 1.3 it
+reached 0.22 ps there (27 C lead -45.5 ps) and its BIT did not flip (D, flips bench on 6fb4f56, as in the CI run
+of c8d9125). Seed 13, whose 27 C lead is the smallest (3.0 ps), flips nowhere.
+The leads at 125 C and 1.08 V still differ from a scaled copy of
 the 27 C leads, so the weights of the mismatch groups still move with temperature and supply (design notes,
 section Mismatch budget). On draws 101, 202 and 303 of ``make flips-wide`` (D, on cells before the sampler's
 input buffers came back), 1, 3, 4 and 0 of 96 flipped at the four conditions, 2 of 32 at most on each draw,
@@ -721,8 +726,7 @@ Pair core layout
 Open items
 ----------
 
-The CI run of c8d9125 ended SIGNOFF PASS for both configurations in 106 minutes and 780 CPU-minutes, with the
-figures of the CI runs of a72c942 and 8698769. The stretch rows stay missed, and the items of the pending list are:
+The CI run of 9502f3f ended SIGNOFF PASS for both configurations in 107 minutes and 810 CPU-minutes. The stretch rows stay missed, and the items of the pending list are:
 
 - Flip budget. Drift and voted errors together, at the worst Vres code, come to 7.49% at tt, 6.83% at ss_cold
   and 7.37% at ff_hot, against the main figure of 6% (M, CI). The drift of the leads through zero is the larger
@@ -735,7 +739,7 @@ figures of the CI runs of a72c942 and 8698769. The stretch rows stay missed, and
   (D); its row comes with a coupling that meets it.
 - Mirrors' headroom and an integrator's views (top-level view, behavioural model, LEF, pin timing) are not
   built.
-- Flipped bits are met at 0, 0, 1 and 1 of 32 on the CI draw only (CI run of c8d9125). Draw 777 flips 1, 2, 3
+- Flipped bits are met at 0, 1, 1 and 1 of 32 on the CI draw only (CI run of 9502f3f). Draw 777 flips 1, 2, 3
   and 4 of 32 at the four conditions, its leads at 125 C and 1.08 V turned by 0.142 of sigma against their 27 C
   leads (D, on 375fe3c and b048582). Draw 101 flips 0, 1, 0 and 0 of 32 (D, b048582). ``make flips-wide``
   judges the row on draws 777, 101, 202 and 303, each on its own; draws 202 and 303 were last run before the
@@ -749,10 +753,11 @@ figures of the CI runs of a72c942 and 8698769. The stretch rows stay missed, and
   pair transients at comparator trips (5 of 6 tt seeds at ``trtol=0.5``). The operating point of a pair behind
   its open header is ill-conditioned, so every pair deck starts from zero, except the current bench's active
   run, whose operating point converges with the sequencer's flops held.
-- CI time. The CI run of c8d9125 took 106 minutes on 8 cores and 780 CPU-minutes, its macro runs 71 to 77
-  minutes each. The same circuits took 92 minutes on CI's machine at a72c942, did not finish within 120 minutes
-  there at c51b9ad and b048582, and took 209 minutes and 1523 CPU-minutes in the CI run of 8698769 on a slower
-  day. Every run is over the 720 CPU-minutes allowed and far from the specification's aim of 30 minutes.
+- CI time. The CI run of 9502f3f took 107 minutes on 8 cores and 810 CPU-minutes on a slower day, its macro
+  runs 86 to 92 minutes each (71 to 77 in the CI run of c8d9125, 106 minutes and 780 CPU-minutes, before each
+  seed's 27 C run was shared and KLU chosen). The same circuits took 92 minutes on CI's machine at a72c942, did
+  not finish within 120 minutes there at c51b9ad, b048582 and 6fb4f56, and took 209 minutes and 1523
+  CPU-minutes in the CI run of 8698769 on a slower day still. Every run is over the 720 CPU-minutes allowed and far from the specification's aim of 30 minutes.
 - Crossings (Crossings runs, outside CI). With ss devices, wcs passives, 1.32 V and -40 C the pair runs at
   22.06 MHz, under the 23.5 MHz that the pair window needs, and the macro there takes 1.140 us a pair and
   10.286 us to VALID. With ff devices, bcs passives, 1.08 V and 125 C the pair ran at 29.40 MHz, and at 30.46 MHz

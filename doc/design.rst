@@ -138,9 +138,11 @@ rows wait for that mirror (pending mirror_headroom).
 Flips and the wide record
 -------------------------
 
-The flips row is met on the CI draw only. In the CI run of c8d9125 it gave 0, 0, 1 and 1 of 32 at (-40 C,
-1.08 V), (-40 C, 1.32 V), (125 C, 1.08 V) and (125 C, 1.32 V), as in the CI run of 0df76bd, where only seed 14
-flipped, the CI draw's seed of the smallest 27 C lead (27.7 ps). Draw 777 of the same bench flips 3 of 32 at
+The flips row is met on the CI draw only. In the CI run of 9502f3f it gave 0, 1, 1 and 1 of 32 at (-40 C,
+1.08 V), (-40 C, 1.32 V), (125 C, 1.08 V) and (125 C, 1.32 V): seed 14 (27 C lead 42.9 ps) at both 125 C
+conditions, as in every CI run since 0df76bd, and seed 8 at -40 C, 1.32 V, where its lead of 0.55 ps is under
+the arbiter's resolution. With Sparse 1.3 that lead was 0.22 ps and its BIT kept its 27 C value (flips bench on
+6fb4f56, design run), so the CI run of c8d9125 gave 0, 0, 1 and 1. Draw 777 of the same bench flips 3 of 32 at
 125 C and 1.08 V on this head (design run on 375fe3c, extracted core), samples 7770005, 7770013 and 7770018
 with 27 C leads of -6.3, -54.3 and +6.5 ps; its leads there are 2.103 times their 27 C leads with a residual of
 0.142 of sigma (27 C sigma 508 ps). At its other three conditions it flips 1, 2 and 4 of 32 (design runs on
@@ -1036,6 +1038,15 @@ Benches and convergence
 
 - The pair benches release PD at 10 ns and raise EN 0.9 us later, as after the sequencer's 45-clock bias wait,
   and NB carries the gates that the seven idle pairs hang on it (mirrors, comp_hi tails and gain devices).
+- The bits and flips benches are signoff commands (``wetmark.pair_bench``) that run ``benches/bits.sp`` and
+  ``benches/flips.sp`` with signoff's header and netlist. A flips run judges its bit against the same seed's
+  ``bits.sp`` run at 27 C and 1.2 V. Every ``bits.sp`` run is kept in ``build/pair_runs`` under a SHA-256 digest
+  of its whole deck (the header with corner, seed, temperature and supply, the netlist, the deck and its included
+  project files, comments aside) and its ngspice start-up lines, behind a lock on the digest, so a seed's four
+  flips conditions and its bits run at typical share one 27 C run. ``make check`` empties the store first, so
+  every run of a sign-off is simulated in it.
+- The sign-off's transient decks select KLU in place of Sparse 1.3. The model's decks keep Sparse 1.3: KLU
+  breaks ``.noise``, which its DC deck runs, and its figures were not rerun with KLU.
 - The macro bench's 50 MHz clock is a sine through 1 kOhm and 20 fF into the bridge, whose threshold stands for
   the sequencer's clock receiver. A pulse's corners cost ngspice about 35 time points each, a third of a run.
 - d_cosim's output delay, which stands for the sequencer's clock-to-output time, is 1 ns, no less than the
@@ -1054,51 +1065,69 @@ Benches and convergence
 Simulation time
 ---------------
 
-The CI run of c8d9125, alone on a clean clone with an empty HOME, took 106 minutes on 8 cores and 780
-CPU-minutes (2026-12-28): 98 minutes of spec check and 6.5 minutes of planted faults after it. signoff queues the
+The CI run of 9502f3f, alone on a clean clone with an empty HOME, took 107 minutes on 8 cores and 810
+CPU-minutes (2026-12-29): 99 minutes of spec check and 6.7 minutes of planted faults after it. signoff queues the
 runs in the order of the specification's rows, so the six macro runs hold six cores from the start and the other
-benches share the remaining two until the macros end. The times below are from the run folders of that run.
+benches share the remaining two until the macros end. The times below are from the run folders of that run, and
+those of the CI run of c8d9125 (2026-12-28, Sparse 1.3, each flips run with its own 27 C run) beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - one run
-     - started and ended (minutes into the spec check)
+     - one run, 9502f3f
+     - started and ended (minutes into the spec check), 9502f3f
+     - one run, c8d9125
    * - macro
      - 6
+     - 86.3 to 92.3 min
+     - 0 to 92
      - 71.2 to 76.7 min
-     - 0 to 77
    * - flips
      - 128
-     - 1.2 to 2.6 min, median 1.6
-     - 0 to 83
+     - 0.7 to 3.2 min, median 1.0; 160 transients, 166 CPU-minutes
+     - 0 to 84
+     - 1.2 to 2.6 min, median 1.6; 256 transients, 215 CPU-minutes
    * - bits
      - 35
+     - 0.9 min at the three corners; the 32 seeded runs taken from the store
+     - 83 to 86
      - 0.7 to 1.0 min
-     - 82 to 86
    * - current
      - 2
-     - 4.1 min (ff_hot) and 13.0 min (tt)
-     - 85 to 98
+     - 3.2 min (ff_hot) and 13.2 min (tt)
+     - 85 to 99
+     - 4.1 and 13.0 min
    * - model
      - 3
-     - 3.9 to 4.2 min, three ngspice at once
-     - 86 to 90
+     - 5.1 to 5.4 min, three ngspice at once
+     - 86 to 93
+     - 3.9 to 4.2 min
    * - coupling
      - 3
+     - 5.6 to 6.5 min
+     - 91 to 98
      - 6.2 to 6.6 min
-     - 86 to 93
    * - startup
      - 3
+     - 6.4 to 7.1 min
+     - 92 to 99
      - 5.5 to 6.0 min
-     - 89 to 95
 
-The same circuits took 92 minutes on CI's machine at a72c942 and 110 minutes at c45a2b2, did not finish within
-CI's 120 minutes at c51b9ad and b048582, and took 209 minutes and 1523 CPU-minutes here on a slower day (CI run of
-8698769, macro runs of 132 to 140 minutes). The macro bench's time-out is 180 minutes, so that such a machine
-still gives a verdict.
+The machine was slower on the day of 9502f3f: its model bench, which changed in nothing, took 5.1 to 5.4
+minutes a corner against 3.9 to 4.2, and the macro runs 1.20 times as long with KLU, which took 0.90 of
+Sparse 1.3's time in the macro deck side by side. Design runs on 6fb4f56 (2026-12-29, tt, mismatch off, three
+with KLU beside the same three with Sparse 1.3, one thread each) gave:
+
+- the macro deck stopped at 2.5 us: 744 s against 829 s (13,083 and 13,085 accepted time points);
+- the current bench's active run: 619 s against 824 s, 267.51 against 267.49 uA;
+- the bits deck: 42.3 s against 47.5 s, lead 4.28 against 4.22 ps.
+
+Before this change the same circuits took 92 minutes on CI's machine at a72c942 and 110 minutes at c45a2b2, did
+not finish within CI's 120 minutes at c51b9ad, b048582 and 6fb4f56, and took 209 minutes and 1523 CPU-minutes
+here on a slower day (CI run of 8698769, macro runs of 132 to 140 minutes). The macro bench's time-out is 180
+minutes, so that such a machine still gives a verdict.
 
 Design runs on 8324637 (same circuits, alone on the machine, one thread each, 2026-12-28) show where the time goes:
 
@@ -1110,7 +1139,7 @@ Design runs on 8324637 (same circuits, alone on the machine, one thread each, 20
   truncation error is no lever for the macro either.
 - The current bench's active run (0.18 us of the whole macro with the routed sequencer as transistors) took
   831 s with 5,673 time points, about 630 a clock, and 33 ms an iteration. It is queued after every flips and
-  bits run, so it ends the spec check. The power-down run took 162 s.
+  bits run, so it and the start-up bench end the spec check. The power-down run took 162 s.
 - The model bench at tt took 3.0 minutes and 7.2 CPU-minutes. Its two locked-pair runs now start first.
 
 The truncation error that convergence needs (``trtol=0.2``) sets the time points. A locked pair takes about
@@ -1118,9 +1147,9 @@ The truncation error that convergence needs (``trtol=0.2``) sets the time points
 CPU in PSP 103's evaluation and 19% in the math library's power, logarithm and exponential (``perf`` and
 ``rusage``, 1.2 us of the bits deck, design run).
 
-- The flips deck runs its 27 C reference again for each of its four conditions, 96 of its 256 transients,
-  because signoff runs each condition as a deck of its own. Only a reference kept across runs would save them,
-  and none is built.
+- Each seed's 27 C run is simulated once and kept for its four flips conditions and its bits run at typical
+  (section Benches and convergence). Before, the flips deck ran it again in each of its four runs, 96 of its 256
+  transients, and the bits bench a fifth time.
 - The sampler's input buffers cost about 10% of a macro run and 14% of a flips run (design runs on ace7bd3).
 - The sine clock took the macro from 98,000 to about 66,000 time points.
 - A looser truncation error or ``reltol``, a larger largest step and a higher integration order were tried and
@@ -1182,6 +1211,19 @@ cells that it ran on.
    * - model's mean distance between chips in ``hamming.json`` (tt), cells of adae971
      - row uniqueness of the same run, computed by ``uniqueness``
      - 49.9857% both (design run)
+   * - bits and flips of the command benches (``wetmark.pair_bench``, 9502f3f), KLU
+     - the deck benches that they replace (6fb4f56 with KLU added; the flips deck reran its 27 C run itself),
+       seeds 1 and 2, flips at 125 C and 1.08 V, bits at tt
+     - every printed figure equal to its last digit (27 C leads 1170.95 and 331.272 ps, leads at 125 C 2708.3 and
+       888.817 ps); the bits runs at typical were both taken from the store that the flips runs had filled
+       (design runs)
+   * - bits deck and the current bench's active run with KLU, tt, mismatch off (6fb4f56)
+     - the same decks with Sparse 1.3, side by side
+     - bits: lead 4.28 against 4.22 ps, 26.192 MHz both, headroom and thresholds within 0.02 mV, same bit;
+       current: 267.51 against 267.49 uA (design runs)
+   * - flips of the CI run of 9502f3f (KLU), seed 8 at -40 C, 1.32 V
+     - the flips bench of 6fb4f56 (Sparse 1.3), same seed and condition
+     - 27 C lead -46.08 against -45.49 ps, lead there 0.55 against 0.22 ps, flipped with KLU only (design run)
 
 Comparator trials
 -----------------

@@ -179,7 +179,7 @@ Lead taking turns with the sampler's state
    With mismatch off the lead sits inside the arbiter's reach, so the winner changes every cycle, and the mutex
    gates kicked QA and QB by the winner, so the lead took turns by up to 4.9 ps at ff_hot. Moving only the mutex
    back onto QA and QB brings the 4.9 ps back (bits, ff_hot, design run). Two equal inverters at the sampler's
-   input hold it at 0.14 ps or less (row lead_alternation).
+   input hold it at 0.34 ps or less (row lead_alternation, CI run of 9502f3f).
 
 Sampler without its input buffers
    To save CPU time the buffers were taken out again (a7eeb93). CI then missed function_typ (one word bit at tt,
@@ -434,3 +434,11 @@ Model against the servo's coupler
    by 31 to 33% at ff_hot (10 to 18% at tt and ss_cold). The coupler was not the cause: the extracted core's
    A-to-B capacitances (CAPA-CAPB, CHA-CHB, DSA-DSB, 8 fF together) pull the two oscillators together, and
    the model had none. CAPA-CAPB in the model took the miss to 25.7%; the mirror drains are still to be added.
+
+CI over its time at 6fb4f56
+   CI did not finish the run of 6fb4f56 within its 120 minutes, as it had not those of c51b9ad, b048582 and
+   44d7b89, on circuits that took 106 minutes here (CI run of c8d9125). That run was bound by its CPU time: the
+   flips deck ran each seed's 27 C run again for every condition (96 of its 256 transients), and the current
+   bench's 13-minute active run was queued last. The pair benches now share each seed's 27 C run and the
+   transient decks solve with KLU; the CI run of 9502f3f took 107 minutes and 810 CPU-minutes on a slower day,
+   its macro runs 86 to 92 minutes.

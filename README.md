@@ -26,12 +26,16 @@ so every figure is untrimmed.
 
 ## Results
 
-The table condenses `spec/table.md` of the CI run of c8d9125 (section Runs), which ended SIGNOFF PASS for the
-macro's configuration, with its three planted faults caught, and for the pair core's configuration. The CI runs of a72c942 and 8698769 gave the same figures. T marks
+The table condenses `spec/table.md` of the CI run of 9502f3f (section Runs), which ended SIGNOFF PASS for the
+macro's configuration, with its three planted faults caught, and for the pair core's configuration. T marks
 transistor figures, with the pair core extracted from its layout and every other block as its schematic
 (signoff prints "schematic" because most blocks are). M marks the Python model. Each margin is taken against
-the limit that binds. Stretch rows gate nothing. Every pair's mismatch draw is that of the CI runs of 231125c and
-c45a2b2, and the figures of the pair benches and the model equal theirs.
+the limit that binds. Stretch rows gate nothing. Every pair's mismatch draw is that of the CI runs of 231125c to
+c8d9125. The sign-off's transient decks now solve with KLU, whose round-off moved the pair benches' leads a
+little: one more seed flipped, at a lead under the arbiter's resolution (0.55 ps, sample 8 at -40 C, 1.32 V), and
+lead_alternation, a difference of two leads of a few picoseconds, went from 0.138 to 0.341 ps, and the other
+transistor figures moved in their last digits or not at all. The model's decks keep Sparse 1.3, and its figures
+are those of c8d9125.
 
 | Row | Figure | Limit | Worst (where) | Margin |
 |---|---|---|---|---|
@@ -41,10 +45,10 @@ c45a2b2, and the figures of the pair benches and the model equal theirs.
 | bias_settle | PD release to bias within 1% (T) | 1 us, 0.9 binds | 0.782 us (ff_hot) | 0.12 us before the first EN |
 | function | VALID raised with the word held (T) | 1 | 1 in all six runs | met |
 | function_typ | word bits that differ from the pairs' own decisions, tt (T) | 0 | 0 | met |
-| flips | flipped of 32 seeds at -40 and 125 C, 1.08 and 1.32 V (T) | 2 of 32 | 1 of 32 (125 C, both supplies) on the CI draw; 3 and 4 of 32 on draw 777 at 125 C, 1.08 and 1.32 V | met on the CI draw only, missed on draw 777 |
+| flips | flipped of 32 seeds at -40 and 125 C, 1.08 and 1.32 V (T) | 2 of 32 | 1 of 32 (-40 C at 1.32 V, 125 C at both supplies) on the CI draw; 3 and 4 of 32 on draw 777 at 125 C, 1.08 and 1.32 V | met on the CI draw only, missed on draw 777 |
 | ones | ones of the 32 seeds at tt (T) | 10 to 22 | 16 | 6 of 32 |
-| lead_sigma | lead sigma at tt, 32 seeds (T) | none | 409.5 ps | |
-| lead_systematic | lead with mismatch off (T, extracted core) | 0.15 sigma binds, 1000 ps (stretch) | 16.0 ps (ss_cold), 0.039 sigma | 45.4 ps under 61.4 ps |
+| lead_sigma | lead sigma at tt, 32 seeds (T) | none | 409.2 ps | |
+| lead_systematic | lead with mismatch off (T, extracted core) | 0.15 sigma binds, 1000 ps (stretch) | 15.7 ps (ss_cold), 0.038 sigma | 45.7 ps under 61.4 ps |
 | pd_current | power-down, IREF cut, ff_hot, whole macro with the routed sequencer, CLK stopped and running (T) | 5 uA | 2.268 uA | 2.73 uA |
 | active_current | one pair running, tt, whole macro with the routed sequencer (T) | 300 uA | 267.5 uA | 32.5 uA |
 | uniqueness | mean pairwise Hamming distance, 1,000 chips of 16 macros (M) | 45 to 55% | 49.984% (ss_cold) | 4.98 points |
@@ -56,8 +60,8 @@ c45a2b2, and the figures of the pair benches and the model equal theirs.
 | headroom_corners | least distance from triode of comparator input pairs and tails, in the pair, mismatch off (T) | 50 mV | 64.18 mV (ss_cold) | 14.2 mV |
 | headroom_in_pair | the same, 32 seeds at the four flips conditions (T) | 50 mV | 72.98 mV (125 C, 1.08 V, seed 28) | 23.0 mV |
 | thresholds_corners | VH and VL off their taps at the trips, mismatch off (T) | 5 mV | 3.82 mV (ff_hot) | 1.18 mV |
-| thresholds_in_pair | the same, 32 seeds at the four flips conditions (T) | 5 mV | 3.98 mV (-40 C, 1.32 V, seed 1) | 1.02 mV |
-| lead_alternation | lead of even against odd cycles, mismatch off (T) | 1 ps | 0.138 ps (ss_cold) | 0.86 ps |
+| thresholds_in_pair | the same, 32 seeds at the four flips conditions (T) | 5 mV | 3.97 mV (-40 C, 1.32 V, seed 1) | 1.03 mV |
+| lead_alternation | lead of even against odd cycles, mismatch off (T) | 1 ps | 0.341 ps (ss_cold) | 0.66 ps |
 | sequencer_bench | failed checks of the self-checking bench around the model | 0 | 0 | met |
 | sequencer_reset | outputs unknown after reset in Icarus | 0 | 0 | met |
 | flow_violations | DRC, routing and antenna violations of the routed sequencer | 0 | 0 | met |
@@ -142,7 +146,7 @@ make macro
 
 `make setup` installs the Python packages. `make macro` builds the sequencer for d_cosim and the pair core's
 layout, runs the whole macro at tt with two mismatch draws from PD release to VALID, and prints KEY and the
-wake-up time (71 to 77 minutes a draw on one thread in the CI run of c8d9125). `make check` runs pytest, the
+wake-up time (86 to 92 minutes a draw on one thread in the CI run of 9502f3f). `make check` runs pytest, the
 sequencer's Icarus tests and `signoff run` on both configurations, and prints `signoff/pending`. `.ci/run`
 installs what it needs, calls `make check` and prints its wall and CPU time. Longer records are make targets outside CI:
 `fault-run`, `flips-wide` (judged per draw, with `FLIPS_AT` and `FLIPS_SEEDS` to pick conditions and draws), `crossings`, `crossings-macro`,
@@ -177,19 +181,23 @@ capacitance-only extraction, ramp skew), and every bench of `signoff/wetmark.tom
 
 ## Run times
 
-The CI run of c8d9125, on a clean clone and alone on the machine with an empty HOME, ended SIGNOFF PASS for both
-configurations and took 106 minutes on 8 cores and 780 CPU-minutes, as printed by `.ci/run`: 98 minutes of spec
-check and 6.5 minutes of planted faults. Its six macro runs took 71 to 77 minutes each and its flips runs 1.2 to 2.6
-minutes (median 1.6). The same circuits took 92 minutes on CI's machine at a72c942 and 110 minutes at c45a2b2, did
-not finish within CI's 120 minutes at c51b9ad and b048582, and took 209 minutes and 1523 CPU-minutes here on a
-slower day (CI run of 8698769). Every run is over the 720 CPU-minutes that CI may take (ci_time), and the
-specification aims at 30 minutes.
+The CI run of 9502f3f, on a clean clone and alone on the machine with an empty HOME, ended SIGNOFF PASS for both
+configurations and took 107 minutes on 8 cores and 810 CPU-minutes, as printed by `.ci/run`: 99 minutes of spec
+check and 6.7 minutes of planted faults. It ran on a slower day than the CI run of c8d9125 (106 minutes and 780
+CPU-minutes for more work): its macro runs took 86 to 92 minutes each against 71 to 77, and a flips transient
+about 60 s against 48 s. The work is less: each seed's 27 C run is simulated once for its four flips
+conditions and its bits run at typical (160 flips transients against 256, and 3 bits runs against 35), and the
+transient decks solve with KLU, which took 0.90 of the time of the macro deck, 0.75 of the current bench's active
+run and 0.89 of the bits deck in design runs side by side (design notes, section Simulation time). Before this
+change the same circuits took 92 minutes on CI's machine at a72c942 and 110 minutes at c45a2b2, and did
+not finish within CI's 120 minutes at c51b9ad, b048582 and 6fb4f56. Every run is over the 720 CPU-minutes that CI may take (ci_time),
+and the specification aims at 30 minutes.
 
 The macro runs set the length. Each evaluates about 1,700 PSP devices at about 6,000 time points a microsecond
-through eight pair windows. The flips runs on the two cores beside them end a few minutes after them, and the
-current bench's active run, queued after them in the specification's row order, ends the spec check. The macro
-bench's time-out is 180 minutes, so that a slower machine still gives a verdict. Each bench's time is in the design
-notes (section Simulation time).
+through eight pair windows. The flips runs on the two cores beside them end before them, and the current bench's
+active run, queued after them in the specification's row order, and the start-up bench end the spec check a few
+minutes after the macros. The macro bench's time-out is 180 minutes, so that a slower machine still gives a
+verdict. Each bench's time is in the design notes (section Simulation time).
 
 ## Open
 
@@ -220,6 +228,8 @@ Every figure above comes from one of these runs. Dates are those of the commits.
 
 | run | commit | date | what it gave |
 |---|---|---|---|
+| CI run | 9502f3f | 2026-12-29 | SIGNOFF PASS on both configurations, clean clone, empty HOME, KLU and shared 27 C runs, 107 minutes, 810 CPU-minutes on a slower day |
+| solver and benches | 6fb4f56 and 9502f3f | 2026-12-29 | KLU against Sparse 1.3 side by side at tt (macro deck to 2.5 us, current, bits), command benches against the decks they replace (seeds 1 and 2) |
 | CI run | c8d9125 | 2026-12-28 | SIGNOFF PASS on both configurations, clean clone, empty HOME, same figures as a72c942, 106 minutes, 780 CPU-minutes |
 | CI run | 8698769 | 2026-12-28 | SIGNOFF PASS on both configurations, clean clone, alone on a slower machine, same figures as a72c942, macro runs 132 to 140 minutes, 209 minutes, 1523 CPU-minutes |
 | CI run | a72c942 | 2026-12-27 | SIGNOFF PASS on both configurations, clean clone, 114 minutes, 826 CPU-minutes |
