@@ -1,6 +1,7 @@
 Wetmark pair lock with a 4 sigma threshold difference, for each Vres code
 * SOLVER
-* KLU in place of Sparse 1.3: the same equations and tolerances, solved in less time on this matrix.
+* KLU in place of Sparse 1.3, as in the other sign-off decks: the same equations and tolerances. On this deck
+* it saves little time (design notes, Simulation time).
 .option klu
 
 .include $ROOT/cells/pair.sp

@@ -171,7 +171,7 @@ corner).
    stores the majority.
 #. EN falls, and after a gap of two clocks the next pair is enabled. One pair window, lock and vote included,
    lasted 1.00 to 1.02 us.
-#. After pair 7 all pairs are off, KEY is held and VALID rises, 9.09 to 9.45 us after PD fell.
+#. After pair 7 all pairs are off, KEY is held and VALID rises, 8.99 to 9.31 us after PD fell.
 
 If a pair gives no TICK edge for 60 clocks (1.2 us), its bit is stored as 0, FAULT is set and the sequence goes
 on. KEY does not change again until PD rises.

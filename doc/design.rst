@@ -1124,6 +1124,9 @@ with KLU beside the same three with Sparse 1.3, one thread each) gave:
 - the current bench's active run: 619 s against 824 s, 267.51 against 267.49 uA;
 - the bits deck: 42.3 s against 47.5 s, lead 4.28 against 4.22 ps.
 
+In design runs on fac24f5 against 6fb4f56 (2026-12-29, tt, four side by side) the coupling bench took 322 s
+against 326 s and the start-up bench 380 s against 399 s, so KLU saves little there.
+
 Before this change the same circuits took 92 minutes on CI's machine at a72c942 and 110 minutes at c45a2b2, did
 not finish within CI's 120 minutes at c51b9ad, b048582 and 6fb4f56, and took 209 minutes and 1523 CPU-minutes
 here on a slower day (CI run of 8698769, macro runs of 132 to 140 minutes). The macro bench's time-out is 180
@@ -1221,6 +1224,10 @@ cells that it ran on.
      - the same decks with Sparse 1.3, side by side
      - bits: lead 4.28 against 4.22 ps, 26.192 MHz both, headroom and thresholds within 0.02 mV, same bit;
        current: 267.51 against 267.49 uA (design runs)
+   * - coupling and start-up benches with KLU (fac24f5), tt
+     - the same benches with Sparse 1.3 (6fb4f56), side by side
+     - coupling: 4 codes locked in both, leads within 3.2 ps (-2055.9 against -2059.1 ps at code 0); start-up:
+       0 of 8 states stuck in both (design runs)
    * - flips of the CI run of 9502f3f (KLU), seed 8 at -40 C, 1.32 V
      - the flips bench of 6fb4f56 (Sparse 1.3), same seed and condition
      - 27 C lead -46.08 against -45.49 ps, lead there 0.55 against 0.22 ps, flipped with KLU only (design run)

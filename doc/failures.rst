@@ -436,9 +436,7 @@ Model against the servo's coupler
    the model had none. CAPA-CAPB in the model took the miss to 25.7%; the mirror drains are still to be added.
 
 CI over its time at 6fb4f56
-   CI did not finish the run of 6fb4f56 within its 120 minutes, as it had not those of c51b9ad, b048582 and
-   44d7b89, on circuits that took 106 minutes here (CI run of c8d9125). That run was bound by its CPU time: the
-   flips deck ran each seed's 27 C run again for every condition (96 of its 256 transients), and the current
-   bench's 13-minute active run was queued last. The pair benches now share each seed's 27 C run and the
-   transient decks solve with KLU; the CI run of 9502f3f took 107 minutes and 810 CPU-minutes on a slower day,
-   its macro runs 86 to 92 minutes.
+   CI did not finish 6fb4f56 within 120 minutes (106 here, CI run of c8d9125): the spec check was bound by CPU
+   time, with the flips deck running each seed's 27 C run again at every condition (96 of 256 transients) and
+   the current bench's 13-minute active run queued last. The pair benches now share each seed's 27 C run and the
+   transient decks solve with KLU (CI run of 9502f3f: 107 minutes and 810 CPU-minutes on a slower day).

@@ -55,7 +55,7 @@ def read_draw(folder, samples=SAMPLES):
             raise MeasureError(f"{run}: not a flips run folder of the typical corner")
         log = run / "command.log"
         if not log.is_file():
-            raise MeasureError(f"{run}: no command.log, the run did not finish")
+            raise MeasureError(f"{run}: no command.log, the run never started")
         condition = (float(match.group("temp")), float(match.group("vdd")))
         draw.setdefault(condition, {})[int(match.group("sample"))] = read_run(log)
     if not draw:
